@@ -1,0 +1,83 @@
+CORNER ?= tt
+TEMP ?= 27
+SEED ?= 7
+VDD_RAMP ?= 10u
+VTRIM ?= 2
+JOBS ?= $(shell nproc)
+CONFIG := signoff/jointroot_bias.toml
+PROCESSES := tt ss ff sf fs
+NGRUN := python3 scripts/ngrun.py
+
+# supply and passives that go with each process
+VDD_tt := 3.3
+VDD_ss := 3.0
+VDD_ff := 3.6
+VDD_sf := 3.3
+VDD_fs := 3.3
+VDDD_tt := 1.2
+VDDD_ss := 1.08
+VDDD_ff := 1.32
+VDDD_sf := 1.2
+VDDD_fs := 1.2
+RES_tt := typ
+RES_ss := wcs
+RES_ff := bcs
+RES_sf := typ
+RES_fs := typ
+VDD ?= $(VDD_$(CORNER))
+POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
+
+.PHONY: all build sim startup tc mc logic test check-args layout extract model-check datasheet flow clean
+
+all: build
+
+build: build/sar_sequencer.vvp
+
+build/sar_sequencer.vvp: rtl/sar_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+check-args:
+	@case " $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of $(PROCESSES)" >&2; exit 2;; esac
+	@python3 -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 125 else 1)" 2>/dev/null \
+		|| { echo "error: TEMP=$(TEMP) is not a number from -40 to 125" >&2; exit 2; }
+	@python3 -c "import sys; s = int('$(SEED)'); sys.exit(0 if s >= 1 else 1)" 2>/dev/null \
+		|| { echo "error: SEED=$(SEED) is not a whole number of 1 or more" >&2; exit 2; }
+	@python3 -c "import sys; v = int('$(VTRIM)'); sys.exit(0 if 0 <= v <= 3 else 1)" 2>/dev/null \
+		|| { echo "error: VTRIM=$(VTRIM) is not 0, 1, 2 or 3" >&2; exit 2; }
+
+sim: build check-args
+	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --quiet | grep -E "^(iout_ua|iout_raw_ua|code) "
+	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) --quiet | grep -E "^(i1_ua|i2_ua|io_ua|vint_v) "
+
+startup: build check-args
+	@python3 -c "import re, sys; sys.exit(0 if re.fullmatch(r'[0-9.]+(e-?[0-9]+|[munp])?', '$(VDD_RAMP)') else 1)" \
+		|| { echo "error: VDD_RAMP=$(VDD_RAMP) is not a time such as 10u" >&2; exit 2; }
+	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --quiet | grep -E "^(iout_ua|code|t_done_us|t_ready_us) "
+
+tc: build check-args
+	@$(NGRUN) benches/tc.sp $(POINT) --param vtrim=$(VTRIM) --quiet
+
+mc: build check-args
+	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --seed $(SEED) --quiet | grep -E "^(iout_raw_ua|iout_ua|code) "
+
+logic: build
+	bash tests/logic/run.sh
+
+test: build
+	bash tests/run.sh
+
+layout extract:
+	@echo "error: the drawn square-root core is not built yet (signoff/pending lists it)" >&2; exit 1
+
+model-check:
+	@echo "error: the real-number model is not built yet (signoff/pending lists it)" >&2; exit 1
+
+flow:
+	@echo "error: the sequencer's OpenROAD flow script is not built yet (signoff/pending lists it)" >&2; exit 1
+
+datasheet:
+	@echo "error: the datasheet generator is not built yet (signoff/pending lists it)" >&2; exit 1
+
+clean:
+	rm -rf build

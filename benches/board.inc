@@ -1,0 +1,38 @@
+* board around the ip: logic supply, clock, pins and external loads
+
+vdig ndig 0 pwl(0 0 2u {vddd})
+rdig ndig vddd 2
+
+* 1 mhz clock with 5 ns edges
+vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+rclk nclk clk 200
+
+* override and trim pins
+vovr novr 0 {vddd*ovr}
+rovr novr ovr 200
+vovc4 novc4 0 {vddd*(floor(ovcode/16)-2*floor(ovcode/32))}
+vovc3 novc3 0 {vddd*(floor(ovcode/8)-2*floor(ovcode/16))}
+vovc2 novc2 0 {vddd*(floor(ovcode/4)-2*floor(ovcode/8))}
+vovc1 novc1 0 {vddd*(floor(ovcode/2)-2*floor(ovcode/4))}
+vovc0 novc0 0 {vddd*(ovcode-2*floor(ovcode/2))}
+rovc4 novc4 ovc4 200
+rovc3 novc3 ovc3 200
+rovc2 novc2 ovc2 200
+rovc1 novc1 ovc1 200
+rovc0 novc0 ovc0 200
+vtr1 ntr1 0 {vdd*floor(vtrim/2)}
+vtr0 ntr0 0 {vdd*(vtrim-2*floor(vtrim/2))}
+rtr1 ntr1 vtrim1 1k
+rtr0 ntr0 vtrim0 1k
+
+* calibration reference and the external 100 kohm with 10 pf
+vref nref 0 1.0
+rref nref vrefcal 1k
+rext rcal 0 100k
+cext rcal 0 10p
+
+* bias distribution input diode on iout
+vsense iout nload 0
+xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
+
+xdut vdd 0 vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr ovc4 ovc3 ovc2 ovc1 ovc0 code4 code3 code2 code1 code0 done jointroot_bias

@@ -1,0 +1,158 @@
+branch: operating point of the analog chain after a supply ramp, vref through out_dac at code 16 with cal high
+
+.param vdd=3.3 vddd=1.2 vtrim=2
+
+* supply ramp, the dc value serves the trim operating points
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* static pins, vdd level through 1 kohm
+ehigh high 0 vdd 0 1
+vlow low 0 0
+et1 nt1 0 vdd 0 {floor(vtrim/2)}
+et0 nt0 0 vdd 0 {vtrim-2*floor(vtrim/2)}
+rt1 nt1 vtrim1 1k
+rt0 nt0 vtrim0 1k
+rcal1 high cal 1k
+rcal2 low calb 1k
+rc4 high c4 1k
+rc3 low c3 1k
+rc2 low c2 1k
+rc1 low c1 1k
+rc0 low c0 1k
+rc4b low c4b 1k
+rc3b high c3b 1k
+rc2b high c2b 1k
+rc1b high c1b 1k
+rc0b high c0b 1k
+
+* vint generator
+xvref vdd 0 vx vbn vref
+xreg vdd 0 vx vfb vbn vint vint_reg
+xdiv vint 0 vdd vtrim1 vtrim0 vfb vint_divider
+
+* square-root core
+xi1 vint 0 i1 i1_gen
+xi2 vdd 0 i2 i2_gen
+xcore vint 0 i1 i2 io sqrt_core
+
+* output dac
+xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+
+* wire loads
+xwvx vx 0 cparasitic c=20f
+xwvfb vfb 0 cparasitic c=20f
+xwvint vint 0 cparasitic c=100f
+xwi1 i1 0 cparasitic c=30f
+xwi2 i2 0 cparasitic c=50f
+xwio io 0 cparasitic c=50f
+xwrcal rcal 0 cparasitic c=200f
+xwiout iout 0 cparasitic c=200f
+xwvtrim1 vtrim1 0 cparasitic c=50f
+xwvtrim0 vtrim0 0 cparasitic c=50f
+
+* off-chip rcal and the distribution's diode on iout
+rext rcal 0 100k
+cext rcal 0 10p
+vsense iout nload 0
+xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
+
+.control
+save vdd vint vx vtrim1 vtrim0 vsup#branch
+save @n.xi1.xm8.nsg13_hv_pmos[ids] @n.xi2.xmco.nsg13_hv_pmos[ids] @n.xcore.xmco.nsg13_hv_nmos[ids]
+save @n.xcore.xm1.nsg13_hv_pmos[ids] @n.xcore.xm2.nsg13_hv_pmos[ids]
+save @n.xi1.xm8.nsg13_hv_pmos[vds] @n.xi1.xm8.nsg13_hv_pmos[vdss] @n.xcore.xms1i.nsg13_hv_nmos[vds] @n.xcore.xms1i.nsg13_hv_nmos[vdss] @n.xcore.xmc1i.nsg13_hv_nmos[vds] @n.xcore.xmc1i.nsg13_hv_nmos[vdss]
+save @n.xcore.xms1o.nsg13_hv_nmos[vds] @n.xcore.xms1o.nsg13_hv_nmos[vdss] @n.xcore.xmc1o.nsg13_hv_nmos[vds] @n.xcore.xmc1o.nsg13_hv_nmos[vdss] @n.xcore.xms2i.nsg13_hv_nmos[vds] @n.xcore.xms2i.nsg13_hv_nmos[vdss]
+save @n.xcore.xmc2i.nsg13_hv_nmos[vds] @n.xcore.xmc2i.nsg13_hv_nmos[vdss] @n.xcore.xms2o.nsg13_hv_nmos[vds] @n.xcore.xms2o.nsg13_hv_nmos[vdss] @n.xcore.xmc2o.nsg13_hv_nmos[vds] @n.xcore.xmc2o.nsg13_hv_nmos[vdss]
+save @n.xcore.xms3i.nsg13_hv_nmos[vds] @n.xcore.xms3i.nsg13_hv_nmos[vdss] @n.xcore.xmc3i.nsg13_hv_nmos[vds] @n.xcore.xmc3i.nsg13_hv_nmos[vdss] @n.xcore.xms4.nsg13_hv_nmos[vds] @n.xcore.xms4.nsg13_hv_nmos[vdss]
+save @n.xcore.xmc4.nsg13_hv_nmos[vds] @n.xcore.xmc4.nsg13_hv_nmos[vdss] @n.xcore.xmso.nsg13_hv_nmos[vds] @n.xcore.xmso.nsg13_hv_nmos[vdss] @n.xcore.xmco.nsg13_hv_nmos[vds] @n.xcore.xmco.nsg13_hv_nmos[vdss]
+
+* supply ramp, read once settled
+* the 0.1 us step is needed because xvref.w1 swings 2 to 4 V below ground during the ramp and 0.5 us steps aborted
+tran 0.1u 40u
+let n = length(time) - 1
+let i1_ua = @n.xi1.xm8.nsg13_hv_pmos[ids][n]*1e6
+let i2_ua = @n.xi2.xmco.nsg13_hv_pmos[ids][n]*1e6
+let io_ua = @n.xcore.xmco.nsg13_hv_nmos[ids][n]*1e6
+let vint_v = v(vint)[n]
+let vx_v = v(vx)[n]
+let idd_ua = -vsup#branch[n]*1e6
+let i1_track_pct = 100*(@n.xcore.xm1.nsg13_hv_pmos[ids][n]*1e6/i1_ua - 1)
+let i2_track_pct = 100*(@n.xcore.xm2.nsg13_hv_pmos[ids][n]*1e6/i2_ua - 1)
+print i1_ua i2_ua io_ua vint_v vx_v i1_track_pct i2_track_pct idd_ua
+
+* saturation margins under vint
+let margin = vector(15)
+let m8_margin_v = abs(@n.xi1.xm8.nsg13_hv_pmos[vds][n]) - abs(@n.xi1.xm8.nsg13_hv_pmos[vdss][n])
+let margin[0] = m8_margin_v
+let sink_i1_in_margin_v = @n.xcore.xms1i.nsg13_hv_nmos[vds][n] - @n.xcore.xms1i.nsg13_hv_nmos[vdss][n]
+let margin[1] = sink_i1_in_margin_v
+let cas_i1_in_margin_v = @n.xcore.xmc1i.nsg13_hv_nmos[vds][n] - @n.xcore.xmc1i.nsg13_hv_nmos[vdss][n]
+let margin[2] = cas_i1_in_margin_v
+let sink_i1_margin_v = @n.xcore.xms1o.nsg13_hv_nmos[vds][n] - @n.xcore.xms1o.nsg13_hv_nmos[vdss][n]
+let margin[3] = sink_i1_margin_v
+let cas_i1_margin_v = @n.xcore.xmc1o.nsg13_hv_nmos[vds][n] - @n.xcore.xmc1o.nsg13_hv_nmos[vdss][n]
+let margin[4] = cas_i1_margin_v
+let sink_i2_in_margin_v = @n.xcore.xms2i.nsg13_hv_nmos[vds][n] - @n.xcore.xms2i.nsg13_hv_nmos[vdss][n]
+let margin[5] = sink_i2_in_margin_v
+let cas_i2_in_margin_v = @n.xcore.xmc2i.nsg13_hv_nmos[vds][n] - @n.xcore.xmc2i.nsg13_hv_nmos[vdss][n]
+let margin[6] = cas_i2_in_margin_v
+let sink_i2_margin_v = @n.xcore.xms2o.nsg13_hv_nmos[vds][n] - @n.xcore.xms2o.nsg13_hv_nmos[vdss][n]
+let margin[7] = sink_i2_margin_v
+let cas_i2_margin_v = @n.xcore.xmc2o.nsg13_hv_nmos[vds][n] - @n.xcore.xmc2o.nsg13_hv_nmos[vdss][n]
+let margin[8] = cas_i2_margin_v
+let sink_io_in_margin_v = @n.xcore.xms3i.nsg13_hv_nmos[vds][n] - @n.xcore.xms3i.nsg13_hv_nmos[vdss][n]
+let margin[9] = sink_io_in_margin_v
+let cas_io_in_margin_v = @n.xcore.xmc3i.nsg13_hv_nmos[vds][n] - @n.xcore.xmc3i.nsg13_hv_nmos[vdss][n]
+let margin[10] = cas_io_in_margin_v
+let sink_m4_margin_v = @n.xcore.xms4.nsg13_hv_nmos[vds][n] - @n.xcore.xms4.nsg13_hv_nmos[vdss][n]
+let margin[11] = sink_m4_margin_v
+let cas_m4_margin_v = @n.xcore.xmc4.nsg13_hv_nmos[vds][n] - @n.xcore.xmc4.nsg13_hv_nmos[vdss][n]
+let margin[12] = cas_m4_margin_v
+let sink_io_margin_v = @n.xcore.xmso.nsg13_hv_nmos[vds][n] - @n.xcore.xmso.nsg13_hv_nmos[vdss][n]
+let margin[13] = sink_io_margin_v
+let cas_io_margin_v = @n.xcore.xmco.nsg13_hv_nmos[vds][n] - @n.xcore.xmco.nsg13_hv_nmos[vdss][n]
+let margin[14] = cas_io_margin_v
+let margin_min_v = vecmin(margin)
+print m8_margin_v sink_i1_in_margin_v cas_i1_in_margin_v sink_i1_margin_v cas_i1_margin_v
+print sink_i2_in_margin_v cas_i2_in_margin_v sink_i2_margin_v cas_i2_margin_v sink_io_in_margin_v
+print cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_io_margin_v margin_min_v
+
+* trim codes from operating points on the full supply, the run code checks them against the ramp
+* a shell variable keeps six digits, so vint is carried as whole millivolts plus the fraction
+let vtop = v(vdd)[n]
+let code_run = 2*(v(vtrim1)[n] gt vtop/2) + (v(vtrim0)[n] gt vtop/2)
+set code_run = $&code_run
+set vint_run = $&vint_v
+set wholes = ( )
+set parts = ( )
+foreach code 0 1 2 3
+  let bit1 = floor($code/2)
+  let bit0 = $code - 2*floor($code/2)
+  alter et1 gain = $&bit1
+  alter et0 gain = $&bit0
+  op
+  let vend = v(vint)*1e3
+  let whole = floor(vend)
+  let part = vend - whole
+  set wholes = ( $wholes $&whole )
+  set parts = ( $parts $&part )
+  if $code = $code_run
+    let vint_op_check_mv = vend - $vint_run*1e3
+    print vint_op_check_mv
+  end
+end
+compose whole values $wholes
+compose part values $parts
+let vint_code = (whole + part)/1e3
+let vint_code0_v = vint_code[0]
+let vint_code1_v = vint_code[1]
+let vint_code2_v = vint_code[2]
+let vint_code3_v = vint_code[3]
+let step = vector(3)
+let step[0] = vint_code[1] - vint_code[0]
+let step[1] = vint_code[2] - vint_code[1]
+let step[2] = vint_code[3] - vint_code[2]
+let vint_step_min_mv = vecmin(step)*1e3
+print vint_code0_v vint_code1_v vint_code2_v vint_code3_v vint_step_min_mv
+.endc
+.end

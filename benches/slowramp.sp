@@ -1,0 +1,37 @@
+* slowramp: 1 ms supply ramp with power-on reset held low and the clock static, so the code stays 16
+.include circuits/jointroot_bias.spice
+.param vdd=3.3 vddd=1.2 vtrim=2
+
+vsup nsup 0 pwl(0 0 1m {vdd})
+rsup nsup vdd 2
+vpor npor 0 0
+rpor npor por_n 200
+
+vdig ndig 0 pwl(0 0 100u {vddd})
+rdig ndig vddd 2
+vclk nclk 0 0
+rclk nclk clk 200
+vovr novr 0 0
+rovr novr ovr 200
+vtr1 ntr1 0 {vdd*floor(vtrim/2)}
+vtr0 ntr0 0 {vdd*(vtrim-2*floor(vtrim/2))}
+rtr1 ntr1 vtrim1 1k
+rtr0 ntr0 vtrim0 1k
+vref nref 0 1.0
+rref nref vrefcal 1k
+rext rcal 0 100k
+cext rcal 0 10p
+vsense iout nload 0
+xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
+
+xdut vdd 0 vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr novr novr novr novr novr code4 code3 code2 code1 code0 done jointroot_bias
+
+.tran 1u 1.1m 0 1u
+
+.control
+run
+meas tran vrcal avg v(rcal) from=1.05m to=1.1m
+let iout_ua = vrcal / 100k * 1e6
+echo "iout_ua = $&iout_ua"
+.endc
+.end

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Drift by the box method: calibrate at 27 C, freeze the code through the override pins, and run one
+process a temperature, since a d_cosim sequencer runs once a process."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPERATURES = (-40, -10, 27, 50, 75, 100, 125)
+CALIBRATION = """
+.control
+set temp = 27
+tran 10n 75u 0 200n
+meas tran c4 find v(code4) at=75u
+meas tran c3 find v(code3) at=75u
+meas tran c2 find v(code2) at=75u
+meas tran c1 find v(code1) at=75u
+meas tran c0 find v(code0) at=75u
+meas tran vlogic find v(vddd) at=75u
+meas tran tdone when v(done)=0.5*v(vddd) rise=1
+echo "level = $&vlogic $&c4 $&c3 $&c2 $&c1 $&c0"
+.endc
+.end
+"""
+POINT = """
+.control
+set temp = {temp}
+tran 10n 40u 0 200n
+meas tran tdone when v(done)=0.5*v(vddd) rise=1
+meas tran iavg avg i(vsense) from=36u to=40u
+echo "point = {temp} $&iavg"
+.endc
+.end
+"""
+
+
+def deck_text(body, params):
+    """The template with the given parameters last, so that they win over its defaults."""
+    template = (ROOT / "benches/tc_point.inc").read_text()
+    return "* tc\n" + template.split("\n", 1)[1] + "\n" + "".join(f".param {k}={v}\n" for k, v in params.items()) + body
+
+
+def run(name, text, options):
+    folder = Path(options.folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    if os.environ.get("SIGNOFF_HEADER"):
+        lines = text.split("\n")
+        top = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+        deck.write_text("\n".join([lines[0], *top, *inline(lines[1:])]))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        failed = done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|aborted", log)
+    else:
+        deck.write_text(text)
+        command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--folder", str(folder / "run"),
+                   *options.ngrun]
+        done = subprocess.run(command, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        failed = done.returncode
+    (folder / "run.log").write_text(log)
+    if failed:
+        sys.exit(f"tc: the {name} run failed, see {folder}/run.log")
+    return log
+
+
+def inline(lines, seen=()):
+    """The project's own .include files written out, with $ROOT set, as the sign-off tool reads a deck."""
+    for line in lines:
+        match = re.match(r"""\.include\s+["']?([^"'\s]+)["']?""", line.strip(), re.I)
+        path = match and (Path(match[1]) if match[1].startswith("/") else ROOT / match[1]).resolve()
+        if not path or not path.is_relative_to(ROOT) or path in seen:
+            yield line
+        else:
+            yield from inline(path.read_text().replace("$ROOT", str(ROOT)).split("\n"), (*seen, path))
+
+
+def box_drift(points):
+    """Box method: the spread of the output over the range, against the 27 C value, over the span in C."""
+    temperatures = sorted(points)
+    if len(temperatures) < 2 or 27 not in points or any(value <= 0 for value in points.values()):
+        raise ValueError(f"drift needs positive currents at 27 C and at least one other temperature: {points}")
+    values = list(points.values())
+    return (max(values) - min(values)) / points[27] / (temperatures[-1] - temperatures[0]) * 1e6
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/tc")))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("ngrun", nargs=argparse.REMAINDER, help="options for scripts/ngrun.py outside sign-off")
+    options = parser.parse_args()
+    if options.ngrun[:1] == ["--"]:
+        options.ngrun = options.ngrun[1:]
+
+    log = run("calibrate", deck_text(CALIBRATION, {}), options)
+    levels = re.search(r"(?m)^level = (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", log)
+    if not levels:
+        sys.exit("tc: the calibration run printed no code")
+    vddd, *bits = (float(value) for value in levels.groups())
+    code = sum(16 >> bit for bit, value in enumerate(bits) if value > vddd / 2)
+
+    with ThreadPoolExecutor(options.jobs) as pool:
+        logs = list(pool.map(lambda temp: run(f"t{temp}", deck_text(POINT.format(temp=temp), {"ovr": 1, "ovcode": code}), options),
+                             TEMPERATURES))
+    points = {}
+    for text in logs:
+        found = re.search(r"(?m)^point = (\S+) (\S+)$", text)
+        if not found:
+            sys.exit("tc: a temperature run printed no current")
+        points[float(found[1])] = float(found[2])
+    print(f"code = {code}")
+    for name, temp in (("cold", -40), ("room", 27), ("hot", 125)):
+        print(f"iout_{name}_ua = {points[temp] * 1e6:.6g}")
+    print(f"drift_ppm = {box_drift(points):.6g}")
+
+
+if __name__ == "__main__":
+    main()

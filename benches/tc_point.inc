@@ -1,0 +1,13 @@
+* one point of the drift sweep: supply ramp, reset released at its end, override pins as given
+.include circuits/jointroot_bias.spice
+.param vdd=3.3 vddd=1.2 vtrim=2 ovr=0 ovcode=0
+
+vsup nsup 0 pwl(0 0 10u {vdd})
+rsup nsup vdd 2
+vpor npor 0 pwl(0 0 10.25u 0 10.255u {vddd})
+rpor npor por_n 200
+
+.include benches/board.inc
+
+* the clock costs about 80 time points a period, so this long run takes a looser tolerance
+.option method=trap reltol=1e-3

@@ -1,0 +1,10 @@
+.subckt i1_gen vint vss i1
+
+* saturated pair across vint
+xm5 g5 g5 vint vint sg13_hv_pmos w=6u l=10u ng=2 ; own well, long L for square law
+xm6 vss vss g5 g5 sg13_hv_pmos w=1.5u l=10u ng=1 ; own well, S5 = 4 S6 leaves M8 about X/3
+
+* output copy
+xm8 i1 g5 vint vint sg13_hv_pmos w=6u l=10u ng=2
+
+.ends

@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second time later by reading the plan
+against the specification. The table keeps each failing case, its severity, the fix and the test or run that covers
+it. Where a covering run has not been made yet, the entry says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A successive-approximation search truncates, so the calibrated error runs from one step low to zero.
+       At the fast corner a step is 1.85%, and with the comparator offset at its budget the output reaches 9.68 uA.
+     - serious
+     - A half-step cell of inom/124 joins the output when CAL falls. The step is inom/62, the search law is
+       0.75 + (code - 0.5)/62 and the output law is 0.75 + code/62.
+     - ``trim`` bench (step and span rows), the logic testbench sweep of the raw current over two steps in both
+       directions, and ``startup`` at every corner with 10 mismatch samples.
+   * - R2
+     - The model row compares two quantised results, which can differ by a whole code.
+     - serious
+     - The model is to be judged at the code that the transistor search found, through OVR_CODE, with a project
+       row holding its own search within one code.
+     - Not run yet: the model is not built and stands in ``signoff/pending``.
+   * - R3
+     - A Vint taken from an NMOS threshold tracks 2 abs(Vtp) only when both device types move together, and
+       drifts by several hundred ppm/K at the sf and fs corners.
+     - serious
+     - Vx is the abs(VGS) of an hv PMOS in its own well plus a resistor-defined term, and Vint = G Vx.
+     - ``vref`` in circuits/vref.spice. The sf and fs runs of ``tc`` and ``startup`` outside CI are listed in
+       doc/design_notes.rst once made.
+   * - R4
+     - Headroom in the Vint domain is set by X = Vint - 2 abs(Vtp), not by Vint. A plain four-transistor NMOS
+       cascode is 0.07 to 0.12 V short at every corner.
+     - serious
+     - Low-voltage NMOS cascodes with their own bias under Vint, and S5 near 4 S6 so M8 needs about X/3.
+     - ``branch`` bench rows ``headroom`` (at least 0.1 V at every corner) and ``core_i1_tracking`` and
+       ``core_i2_tracking`` (within 1%).
+   * - R5
+     - i2_gen on rsil runs in moderate inversion, so the ideal TC equation sets X about 190 ppm/K off.
+     - serious
+     - The Vint tap is set from the TC equation with the temperature exponents of I1 and I2 that the block
+       benches measure at -40, 27 and 125 C.
+     - benches/core_dc.sp prints the exponents; ``tc`` at every corner holds the result.
+   * - R6
+     - The drift budget had no room for core mismatch, whose 1.35 mV loop offset at 3 sigma gives about 55 ppm/K.
+     - serious
+     - Core devices of at least 400 um2 and a drift budget of 160 ppm/K that carries 50 ppm/K for mismatch.
+     - A ``tc`` row with 10 mismatch samples at tt is not run yet and stands in ``signoff/pending``.
+   * - R7
+     - A 1 ms supply ramp with the clock running costs about twelve start-up runs.
+     - serious
+     - ``slowramp`` holds POR_N low and the clock static, since reset already gives code 16.
+     - ``slowramp`` at every corner.
+   * - R8
+     - The trim reach of 8.05 to 13.5 uA and the spread before calibration were not budgeted.
+     - moderate
+     - A spread budget keeps the code-16 current plus 3 sigma inside the reach at every corner.
+     - ``startup`` with 10 mismatch samples at every corner (rows ``iout_mismatch`` and ``spread_stretch``).
+   * - R9
+     - The level shifters' worst case (ss, -40 C, VDD 3.6 V, VDDD 1.08 V) is not a sign-off corner.
+     - moderate
+     - level_up is sized at that point with twice the needed drive.
+     - Row ``level_up_slow`` at the slow corner with VDD at 3.6 V and 10 mismatch samples.

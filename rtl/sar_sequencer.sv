@@ -1,0 +1,139 @@
+`timescale 1ns/1ps
+
+module sar_sequencer (
+    input  logic       clk,
+    input  logic       por,
+    input  logic       ovr,
+    input  logic [4:0] ovr_code,
+    input  logic       cmp_out,
+    output logic [4:0] code,
+    output logic       done,
+    output logic       cmp_en,
+    output logic       cmp_clk,
+    output logic       cal
+);
+
+    localparam logic [1:0] WAIT = 2'd0, SEARCH = 2'd1, HOLD = 2'd2;
+    localparam logic [4:0] MID_CODE = 5'd16;
+
+    logic [1:0] reset_sync;
+    logic       rst_n;
+    logic [1:0] ovr_sync;
+    logic [4:0] ovr_code_meta, ovr_code_sync;
+    logic       ovr_seen;
+    logic [1:0] state;
+    logic [3:0] wait_count;
+    logic [2:0] slot;
+    logic [5:0] mask;
+    logic [4:0] result;
+    logic       searched;
+    logic [4:0] decided;
+
+    // reset synchroniser, asserted at once and released on the second clock
+    always_ff @(posedge clk or posedge por)
+        if (por) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n = reset_sync[1];
+
+    // override pins
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            ovr_sync      <= 2'b00;
+            ovr_code_meta <= MID_CODE;
+            ovr_code_sync <= MID_CODE;
+            ovr_seen      <= 1'b0;
+        end else begin
+            ovr_sync      <= {ovr_sync[0], ovr};
+            ovr_code_meta <= ovr_code;
+            ovr_code_sync <= ovr_code_meta;
+            ovr_seen      <= ovr_sync[1];
+        end
+
+    // bit under trial is mask[5:1], the bit strobed one slot earlier is mask[4:0]
+    assign decided = code & ~(mask[4:0] & {5{cmp_out}});
+
+    // sequence
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state      <= WAIT;
+            wait_count <= 4'd0;
+            slot       <= 3'd0;
+            mask       <= 6'b100000;
+            result     <= MID_CODE;
+            searched   <= 1'b0;
+            code       <= MID_CODE;
+            done       <= 1'b0;
+            cmp_en     <= 1'b1;
+            cmp_clk    <= 1'b0;
+            cal        <= 1'b1;
+        end else begin
+            cmp_clk <= 1'b0;
+            case (state)
+                WAIT: begin
+                    code       <= ovr_sync[1] ? ovr_code_sync : MID_CODE;
+                    wait_count <= wait_count + 4'd1;
+                    // a falling override starts the settling time again
+                    if (ovr_seen && !ovr_sync[1]) wait_count <= 4'd0;
+                    else if (wait_count == 4'd15) begin
+                        state <= ovr_sync[1] ? HOLD : SEARCH;
+                        slot  <= 3'd0;
+                        mask  <= 6'b100000;
+                        if (ovr_sync[1]) begin
+                            done   <= 1'b1;
+                            cmp_en <= 1'b0;
+                            cal    <= 1'b0;
+                        end
+                    end
+                end
+
+                SEARCH: begin
+                    if (ovr_sync[1]) begin
+                        // an override drops the partial code, searched stays clear
+                        state  <= HOLD;
+                        code   <= ovr_code_sync;
+                        done   <= 1'b1;
+                        cmp_en <= 1'b0;
+                        cal    <= 1'b0;
+                    end else if (slot == 3'd0) begin
+                        code <= decided | mask[5:1];
+                        slot <= 3'd1;
+                        if (mask[0]) begin
+                            state    <= HOLD;
+                            result   <= decided;
+                            searched <= 1'b1;
+                            code     <= decided;
+                            done     <= 1'b1;
+                            cmp_en   <= 1'b0;
+                            cal      <= 1'b0;
+                        end
+                    end else if (slot == 3'd5) begin
+                        cmp_clk <= 1'b1;
+                        slot    <= 3'd0;
+                        mask    <= mask >> 1;
+                    end else begin
+                        slot <= slot + 3'd1;
+                    end
+                end
+
+                HOLD: begin
+                    if (ovr_sync[1]) code <= ovr_code_sync;
+                    else             code <= result;
+                    done   <= 1'b1;
+                    cmp_en <= 1'b0;
+                    cal    <= 1'b0;
+                    if (!ovr_sync[1] && !searched) begin
+                        state      <= WAIT;
+                        wait_count <= 4'd0;
+                        code       <= MID_CODE;
+                        done       <= 1'b0;
+                        cmp_en     <= 1'b1;
+                        cal        <= 1'b1;
+                    end
+                end
+
+                default: state <= WAIT;
+            endcase
+        end
+
+endmodule

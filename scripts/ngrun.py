@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Run a bench deck by hand at any process, temperature and supply, outside signoff."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open input file|no such command", re.M)
+
+
+def header(args):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    end = "_mismatch" if args.seed else ""
+    sections = {"MOSlv": f"mos_{args.process}{end}", "MOShv": f"mos_{args.process}{end}", "RES": f"res_{args.res}{end}",
+                "CAP": f"cap_{args.res}{end}", "HBT": f"hbt_{args.res}{end}"}
+    lines = [f".lib {kit}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines.append(f".include {kit.parent.parent.parent}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    lines += [f".option seed={args.seed or 1} {args.options}", f".temp {args.temp}"]
+    return lines
+
+
+def parameters(args):
+    """Placed after the deck's own defaults, since the last .param wins."""
+    return [f".param vdd={args.vdd}", f".param vddd={args.vddd}", *(f".param {item}" for item in args.param)]
+
+
+def inline(lines, seen=()):
+    """The project's own .include files written out, with $ROOT set, as signoff reads a deck."""
+    for line in lines:
+        match = re.match(r"""\.include\s+["']?([^"'\s]+)["']?""", line.strip(), re.I)
+        path = match and (Path(match[1]) if match[1].startswith("/") else ROOT / match[1]).resolve()
+        if not path or not path.is_relative_to(ROOT) or path in seen:
+            yield line
+        else:
+            yield from inline(path.read_text().replace("$ROOT", str(ROOT)).split("\n"), (*seen, path))
+
+
+def spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--vdd", type=float, default=3.3)
+    parser.add_argument("--vddd", type=float, default=1.2)
+    parser.add_argument("--res", default="typ")
+    parser.add_argument("--seed", type=int, default=0)
+    parser.add_argument("--options", default="method=gear reltol=1e-4", help="the .option line, as in the sign-off configuration")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, one more .param")
+    parser.add_argument("--folder", help="run folder (default build/runs/DECK-PROCESS-TEMP)")
+    parser.add_argument("--quiet", action="store_true", help="print only the figures")
+    parser.add_argument("--stand-in", action="append", default=[], metavar="FILE",
+                        help="a netlist whose subcircuits replace the project's own of the same names (test cases)")
+    args = parser.parse_args()
+    if args.process not in PROCESSES:
+        sys.exit(f"ngrun: process {args.process!r} is not one of {' '.join(PROCESSES)}")
+    if args.res not in PASSIVES:
+        sys.exit(f"ngrun: passive corner {args.res!r} is not one of {' '.join(PASSIVES)}")
+    if not -40 <= args.temp <= 125:
+        sys.exit(f"ngrun: temperature {args.temp:g} C is outside -40 to 125 C")
+    deck = Path(args.deck)
+    if not deck.is_file():
+        sys.exit(f"ngrun: no deck {deck}")
+    tag = f"{deck.stem}-{args.process}-{args.temp:g}-{args.vdd:g}" + (f"-s{args.seed}" if args.seed else "")
+    folder = Path(args.folder or ROOT / "build" / "runs" / tag).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+
+    body = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
+    stand_ins = {name.lower(): Path(path).resolve() for path in args.stand_in
+                 for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
+    if "jointroot_bias" in stand_ins:
+        body = [re.sub(r"circuits/jointroot_bias\.spice", str(stand_ins["jointroot_bias"]), line) for line in body]
+    body = list(inline(body[1:]))
+    leaves = [f'.include "{path}"' for path in sorted((ROOT / "circuits").glob("*.spice"))
+              if path.name != "jointroot_bias.spice" and path.stem.lower() not in stand_ins]
+    leaves += [f'.include "{path}"' for path in dict.fromkeys(stand_ins.values()) if path != stand_ins.get("jointroot_bias")]
+    body = [line for line in body if line.strip().lower() != ".end"]
+    text = "\n".join([deck.read_text().split("\n")[0], *header(args), *leaves, *body, *parameters(args), ".end"])
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    figures = [line.strip() for line in log.split("\n") if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.]", line)]
+    print("\n".join(figures) if args.quiet else log)
+    if done.returncode or ERRORS.search(log):
+        sys.exit(f"ngrun: ngspice failed, see {folder}/run.log")
+
+
+if __name__ == "__main__":
+    main()

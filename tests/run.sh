@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# the project's test command: build, own tests, then signoff on every configuration
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+jobs=$(nproc)
+failed=0
+passed=0
+
+step() {
+    local name=$1
+    shift
+    echo "== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+    else
+        echo "== $name failed"
+        failed=$((failed + 1))
+    fi
+}
+
+step build make build
+step measurements python3 tests/test_measurements.py
+step logic bash tests/logic/run.sh
+
+for config in signoff/*.toml; do
+    case $config in *.limits.toml) continue ;; esac
+    step "signoff $config" signoff run "$config" -j "$jobs"
+done
+
+echo "== signoff/pending"
+cat signoff/pending
+echo "tests: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Runs the benches' own measurements on stand-in netlists whose answers are known."""
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# bench, stand-in, expected figures (value, tolerance); None expects the run to fail
+KNOWN = [
+    ("startup", "startup_known", {"iout_ua": (10.0, 0.02), "iout_raw_ua": (9.0, 0.02), "code": (21, 0),
+                                  "t_done_us": (50.0, 0.1), "t_ready_us": (57.0, 0.2), "idd_ua": (110.0, 0.5)}),
+    ("startup", "startup_never_done", None),
+    ("tc", "tc_known", {"code": (21, 0), "iout_room_ua": (10.5, 0.01), "drift_ppm": (100.0, 1.0)}),
+    ("tc", "tc_known_falling", {"code": (21, 0), "iout_room_ua": (10.5, 0.01), "drift_ppm": (100.0, 1.0)}),
+    ("tc", "tc_known_bowed", {"code": (8, 0), "drift_ppm": (116.4, 1.0)}),
+    ("tc", "tc_no_current", None),
+    ("line", "line_known", {"iout_3v0_ua": (9.9, 0.01), "iout_3v6_ua": (10.1, 0.01), "line_pct": (2.0, 0.01)}),
+    ("line", "line_known_falling", {"iout_3v0_ua": (10.1, 0.01), "iout_3v6_ua": (9.9, 0.01), "line_pct": (2.0, 0.01)}),
+    ("trim", "trim_known", {"step_pct": ([1.6129] * 31, 0.002), "span_low_pct": (-25.0, 0.01), "span_high_pct": (25.0, 0.01)}),
+    ("trim", "trim_swapped_bits", {"step_pct": (([3.2258, -1.6129, 3.2258, 1.6129] * 8)[:31], 0.002)}),
+]
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def command(bench, case, folder):
+    stand_in = ["--stand-in", str(CASES / f"{case}.spice")]
+    if (ROOT / "benches" / f"{bench}.py").exists():
+        return [sys.executable, str(ROOT / "benches" / f"{bench}.py"), "--folder", str(folder), "--", *stand_in]
+    return [sys.executable, str(ROOT / "scripts/ngrun.py"), str(ROOT / "benches" / f"{bench}.sp"), *stand_in,
+            "--folder", str(folder), "--quiet"]
+
+
+def check(bench, case, expected, folder):
+    run = subprocess.run(command(bench, case, folder), capture_output=True, text=True)
+    if expected is None:
+        return [] if run.returncode else ["the run passed, but it has no answer to give"]
+    if run.returncode:
+        return [f"the run failed: {run.stderr.strip()}"]
+    found, misses = figures(run.stdout), []
+    for name, (value, tolerance) in expected.items():
+        wanted = value if isinstance(value, list) else [value]
+        got = found.get(name)
+        if got is None or len(got) != len(wanted):
+            misses.append(f"{name}: expected {len(wanted)} values, got {got}")
+        elif any(abs(a - b) > tolerance for a, b in zip(got, wanted)):
+            misses.append(f"{name}: expected {wanted}, got {got}")
+    return misses
+
+
+def main():
+    passed = failed = 0
+    with tempfile.TemporaryDirectory() as scratch:
+        for number, (bench, case, expected) in enumerate(KNOWN):
+            misses = check(bench, case, expected, Path(scratch) / f"{number}-{case}")
+            print(f"{'ok  ' if not misses else 'MISS'} {bench} on {case}" + "".join(f"\n     {miss}" for miss in misses))
+            passed, failed = passed + (not misses), failed + bool(misses)
+    print(f"measurements: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
