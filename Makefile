@@ -56,7 +56,7 @@ startup: build check-args
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --quiet | grep -E "^(iout_ua|code|t_done_us|t_ready_us) "
 
 tc: build check-args
-	@$(NGRUN) benches/tc.sp $(POINT) --param vtrim=$(VTRIM) --quiet
+	@python3 benches/tc.py -- $(POINT) --param vtrim=$(VTRIM)
 
 mc: build check-args
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --seed $(SEED) --quiet | grep -E "^(iout_raw_ua|iout_ua|code) "

@@ -71,3 +71,37 @@ First review
      - moderate
      - level_up is sized at that point with twice the needed drive.
      - Row ``level_up_slow`` at the slow corner with VDD at 3.6 V and 10 mismatch samples.
+
+Second review
+-------------
+
+The plan was read once more against the specification. Both cases held and were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - POR_N releases with OVR high, DONE rises after the wait, and OVR is then lowered. A sequencer that stays in its
+       done state returns to code 16, never calibrated, with DONE still high. Raising OVR during the search and
+       lowering it later leaves a partial code in the same way.
+     - serious
+     - When OVR falls and no search has completed since reset, DONE falls and the full wait and search run again.
+       After a completed search the latched code is restored and DONE stays high. An override raised during the
+       wait or the search drops the partial code.
+     - The sequencer testbench (``logic`` bench, rows ``logic_bench`` and ``logic_reset``) runs the plain override,
+       both orders of the first case and the override raised at four points of the search.
+   * - S2
+     - Every bench tied VTRIM to one tap and the plan gave no nominal code, order or step, so a reversed decode or an
+       open tap passed. A low tap also moved the raw current towards the lower end of the trim reach.
+     - moderate
+     - Code 2 is nominal, code 0 lowest and code 3 highest, each step about 0.6% of Vint (14 mV). The nominal tap
+       was set from the drift runs, which also centred the raw current at tt near 10 uA, so the end taps keep the
+       raw current inside the reach at every corner.
+     - ``branch`` prints Vint at all four codes at every corner (row ``vint_trim_step``), and ``startup`` runs with
+       VTRIM at 0 and 3 at every corner (row ``iout_end_taps``).
