@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from ngrun import inline  # noqa: E402
 TEMPERATURES = (-40, -10, 27, 50, 75, 100, 125)
 CALIBRATION = """
 .control
@@ -66,17 +68,6 @@ def run(name, text, options):
     if failed:
         sys.exit(f"tc: the {name} run failed, see {folder}/run.log")
     return log
-
-
-def inline(lines, seen=()):
-    """The project's own .include files written out, with $ROOT set, as the sign-off tool reads a deck."""
-    for line in lines:
-        match = re.match(r"""\.include\s+["']?([^"'\s]+)["']?""", line.strip(), re.I)
-        path = match and (Path(match[1]) if match[1].startswith("/") else ROOT / match[1]).resolve()
-        if not path or not path.is_relative_to(ROOT) or path in seen:
-            yield line
-        else:
-            yield from inline(path.read_text().replace("$ROOT", str(ROOT)).split("\n"), (*seen, path))
 
 
 def box_drift(points):

@@ -89,6 +89,23 @@ Sequencer with no logic
    ``$ROOT`` in included files gave d_cosim no ports, which ngspice reports only as a warning, and every code read 0.
    The hand runner now reads included project files as the sign-off tool does.
 
+Sequencer reset at power-up
+   ``slowramp`` read no output current at every corner, because the sequencer never entered reset. POR_N was low from
+   time zero, and the d_cosim interface passes only changes of an input, so the asynchronous reset saw no edge and
+   every flop stayed unknown while the clock was static. POR_N now reaches the sequencer through a kit inverter as an
+   active-high reset, so the rise of VDDD at power-up is the reset event, and the benches ramp VDDD.
+
+One sequencer run a process
+   The first drift bench reran its transient at each temperature in one ngspice process. Icarus refuses to run a
+   compiled design twice, so every run after the first had a sequencer with no ports. The drift bench is now a
+   command that starts one ngspice process a temperature.
+
+Vint tap from the drift runs
+   With the nominal tap at 2.35 V, ``tc`` gave 124, 143 and 111 ppm/C at tt, slow and fast, with the output highest
+   at -40 C. The core's own measurement (``core_dc``) had put the flat point for a constant Vint at 2.25 V at tt, and
+   Vint rises by about 0.11 mV/K, which moves that point up. The divider now puts code 2 at 2.31 V, and ``tc`` gives
+   62, 70 and 59 ppm/C. The raw output at tt moved from 10.5 to about 10.1 uA, closer to the middle of the reach.
+
 Simulation cost
 ---------------
 
