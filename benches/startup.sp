@@ -13,8 +13,10 @@ rpor npor por_n 200
 
 .include benches/board.inc
 
-* the clock costs about 80 time points a period, so this long run takes a looser tolerance
-.option method=trap reltol=1e-3
+* the clock costs about 80 time points a period, so this long run takes a looser tolerance. gear rather than trap,
+* and a 1 Tohm shunt on every node (at most 3.6 pA a node), because the kit's osdi mos models stalled the time step
+* while vddd and vdd ramp up in some mismatch samples
+.option method=gear reltol=1e-3 rshunt=1e12
 
 .tran 10n 75u 0 200n
 

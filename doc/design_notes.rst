@@ -112,4 +112,16 @@ Simulation cost
 Start-up run time
    The first ``startup`` run took 103 s of CPU at tt, over the 90 s aim. Nearly all of it is device evaluation, and
    the clock costs about 80 time points a period. The trapezoidal method with reltol 1e-3, a 75 us window and a 200 ns
-   largest step give the same code and output (10.07 uA, code 13) in about 45 s at tt.
+   largest step give the same code and output (10.07 uA, code 13) in about 45 s at tt. The slow corner still took
+   about 100 s until the solver options of the next entry.
+
+Time step stalls at power-up
+   After the Vint tap moved, a whole ``signoff run`` lost three of the 30 ``startup`` mismatch runs (tt sample 10,
+   slow samples 1 and 9) and ``slowramp`` at slow, each with a time step too small while the supplies ramp: in
+   ``startup`` as VDDD crosses the level shifters' input threshold, in ``slowramp`` as the vref start-up pulls the
+   mirror gate down near VDD = 1.4 V. The step fell to 1e-18 s, so Newton failed at any step, and ngspice named no
+   node. A single option did not cure every case: gear at reltol 1e-3 alone failed ``slowramp`` at tt, a 1 Tohm
+   shunt alone failed two slow samples of ``startup`` under the trapezoidal method. ``startup`` now runs gear at
+   reltol 1e-3 with ``rshunt=1e12``, and ``slowramp`` keeps the global gear at 1e-4 with ``rshunt=1e12``. The six
+   failing and nominal decks, rerun with ngspice by hand, gave the same code with the output within 0.005 %, and
+   each slow ``startup`` run fell from about 100 s to about 45 s of CPU.

@@ -94,8 +94,9 @@ The plan was read once more against the specification. Both cases held and were 
      - When OVR falls and no search has completed since reset, DONE falls and the full wait and search run again.
        After a completed search the latched code is restored and DONE stays high. An override raised during the
        wait or the search drops the partial code.
-     - The sequencer testbench (``logic`` bench, rows ``logic_bench`` and ``logic_reset``) runs the plain override,
-       both orders of the first case and the override raised at four points of the search.
+     - The sequencer testbench (``logic`` bench) runs the plain override, both orders of the first case and the
+       override raised at four points of the search and just after the last decision; row ``override_release``
+       counts the failures met in those cases, and rows ``logic_bench`` and ``logic_reset`` hold the whole bench.
    * - S2
      - Every bench tied VTRIM to one tap and the plan gave no nominal code, order or step, so a reversed decode or an
        open tap passed. A low tap also moved the raw current towards the lower end of the trim reach.

@@ -38,6 +38,8 @@ module sar_sequencer_tb;
 
     integer failures = 0;
     integer unknown_outputs = 0;
+    integer override_failures = 0;  // failures met while the override cases run
+    bit     in_override_cases = 1'b0;
     integer edges = 0;
     integer done_edge = -1;
     integer done_falls = 0;
@@ -64,6 +66,7 @@ module sar_sequencer_tb;
 
     task automatic fail(input string what);
         failures++;
+        if (in_override_cases) override_failures++;
         $display("FAIL at %0t ns, edge %0d: %s (iraw %0.4f uA, code %0d, done %b)", $time, edges, what, iraw_ua, code, done);
     endtask
 
@@ -254,6 +257,7 @@ module sar_sequencer_tb;
         calibrate(14.5, 0);
         if (code !== 5'd0) fail("high raw current not at code 0");
 
+        in_override_cases = 1'b1;
         plain_override();
         override_then_search();
         override_after_search();
@@ -264,6 +268,7 @@ module sar_sequencer_tb;
 
         // synchronised override arrives just after the last decision
         override_during_search(47, 1, 1);
+        in_override_cases = 1'b0;
 
         ovr = 1'b0;
         if (failures) $fatal(0, "logic bench failed");
@@ -273,6 +278,7 @@ module sar_sequencer_tb;
     final begin
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("override_failures = %0d", override_failures);
     end
 
 endmodule
