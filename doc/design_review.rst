@@ -2,8 +2,9 @@ Design review
 =============
 
 Two readings of the plan found the cases below: the first, before design work, by reading and hand calculation, the
-second by reading the plan against the specification; neither simulated anything. The table keeps each failing case, its severity, the fix and the test or run that covers
-it. Where a covering run has not been made yet, the entry says so, and the item stands in ``signoff/pending``.
+second by reading the plan against the specification; neither simulated anything. The table keeps each failing case,
+its severity, the fix and the test or run that covers it. Where a covering run has not been made yet, the entry says
+so, and the item stands in ``signoff/pending``.
 
 First review
 ------------
