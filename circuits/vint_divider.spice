@@ -8,6 +8,7 @@ xrt4 r3 r4 vss rhigh w=1u l=40u
 xrt5 r4 r5 vss rhigh w=1u l=40u
 xrt6 r5 r6 vss rhigh w=1u l=40u
 xrt7 r6 r7 vss rhigh w=1u l=40u
+* the split of 67 um between xrfit and xrb6 puts code 2 at 0.445 of vint (2.31 v at tt), chosen from drift runs
 xrfit r7 tap0 vss rhigh w=1u l=22.9u
 xrs0 tap0 tap1 vss rhigh w=1u l=1.35u ; one step, about 0.6 % of vint
 xrs1 tap1 tap2 vss rhigh w=1u l=1.35u
@@ -17,7 +18,7 @@ xrb2 b1 b2 vss rhigh w=1u l=40u
 xrb3 b2 b3 vss rhigh w=1u l=40u
 xrb4 b3 b4 vss rhigh w=1u l=40u
 xrb5 b4 b5 vss rhigh w=1u l=40u
-xrb6 b5 vss vss rhigh w=1u l=44.1u
+xrb6 b5 vss vss rhigh w=1u l=44.1u ; the other part of the 67 um split, see xrfit
 
 * feed-forward cap, cancels the pole of the tap resistance with the amplifier input
 xcff vint tap2 cap_cmim w=12u l=12u

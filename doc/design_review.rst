@@ -102,8 +102,9 @@ The plan was read once more against the specification. Both cases held and were 
      - Every bench tied VTRIM to one tap and the plan gave no nominal code, order or step, so a reversed decode or an
        open tap passed. A low tap also moved the raw current towards the lower end of the trim reach.
      - moderate
-     - Code 2 is nominal, code 0 lowest and code 3 highest, each step about 0.6% of Vint (14 mV). The nominal tap
-       was set from the drift runs, which also centred the raw current at tt near 10 uA, so the end taps keep the
-       raw current inside the reach at every corner.
+     - Code 2 is nominal, code 0 lowest and code 3 highest, each step about 0.6% of Vint (13.3 to 13.7 mV on the
+       schematic at tt, slow and fast, row ``vint_trim_step`` of ``.ci/run`` on a clean clone of commit cf41841). The
+       nominal tap was set from the drift runs, which also centred the raw current at tt near 10 uA, so the end taps
+       keep the raw current inside the reach at every corner.
      - ``branch`` prints Vint at all four codes at every corner (row ``vint_trim_step``), and ``startup`` runs with
        VTRIM at 0 and 3 at every corner (row ``iout_end_taps``).

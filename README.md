@@ -28,7 +28,8 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 All figures are from the schematic (no block is drawn yet), at the sign-off corners tt (3.3 V, 27 C), slow (ss,
 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 125 C, passives bcs). The table below is copied from
 build/signoff/jointroot_bias/spec/table.md of one `.ci/run` on a clean clone of commit cf41841 (2026-12-25), which
-ran `signoff run signoff/jointroot_bias.toml`; a Status of "met on the schematic" means a schematic figure. The rows
+ran `signoff run signoff/jointroot_bias.toml`; a Status of "met on the schematic" means a schematic figure. That run
+ended with the line `SIGNOFF OPEN jointroot_bias (not signed off)`, so the design is not signed off; the rows
 not measured and the missed stretch goal are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
