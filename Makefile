@@ -8,6 +8,10 @@ CONFIG := signoff/jointroot_bias.toml
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
 
+# TEMP given on the command line would reach the tools' environment, where iverilog and python take it for the
+# folder of temporary files
+unexport TEMP
+
 # supply and passives that go with each process
 VDD_tt := 3.3
 VDD_ss := 3.0

@@ -123,5 +123,11 @@ Time step stalls at power-up
    node. A single option did not cure every case: gear at reltol 1e-3 alone failed ``slowramp`` at tt, a 1 Tohm
    shunt alone failed two slow samples of ``startup`` under the trapezoidal method. ``startup`` now runs gear at
    reltol 1e-3 with ``rshunt=1e12``, and ``slowramp`` keeps the global gear at 1e-4 with ``rshunt=1e12``. The six
-   failing and nominal decks, rerun with ngspice by hand, gave the same code with the output within 0.005 %, and
+   failing and nominal decks, rerun one at a time outside signoff, gave the same code with the output within 0.005 %, and
    each slow ``startup`` run fell from about 100 s to about 45 s of CPU.
+
+TEMP on the make command line
+   ``make sim CORNER=tt TEMP=27`` on a clone with no ``build`` folder stopped before any simulation, because make
+   passes a variable given on its command line into the environment of every recipe, and iverilog took TEMP for its
+   folder of temporary files. The Makefile now keeps TEMP out of the environment, and the temperature reaches the
+   benches only as an argument.
