@@ -8,6 +8,10 @@ CONFIG := signoff/jointroot_bias.toml
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
 
+# a recipe's pipeline fails with any of its commands, not only its last
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 # TEMP given on the command line would reach the tools' environment, where iverilog and python take it for the
 # folder of temporary files
 unexport TEMP
@@ -51,19 +55,19 @@ check-args:
 		|| { echo "error: VTRIM=$(VTRIM) is not 0, 1, 2 or 3" >&2; exit 2; }
 
 sim: build check-args
-	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --quiet | grep -E "^(iout_ua|iout_raw_ua|code) "
-	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) --quiet | grep -E "^(i1_ua|i2_ua|io_ua|vint_v) "
+	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --figures iout_ua,iout_raw_ua,code
+	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) --figures i1_ua,i2_ua,io_ua,vint_v
 
 startup: build check-args
 	@python3 -c "import re, sys; sys.exit(0 if re.fullmatch(r'[0-9.]+(e-?[0-9]+|[munp])?', '$(VDD_RAMP)') else 1)" \
 		|| { echo "error: VDD_RAMP=$(VDD_RAMP) is not a time such as 10u" >&2; exit 2; }
-	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --quiet | grep -E "^(iout_ua|code|t_done_us|t_ready_us) "
+	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --figures iout_ua,code,t_done_us,t_ready_us
 
 tc: build check-args
 	@python3 benches/tc.py -- $(POINT) --param vtrim=$(VTRIM)
 
 mc: build check-args
-	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --seed $(SEED) --quiet | grep -E "^(iout_raw_ua|iout_ua|code) "
+	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --seed $(SEED) --figures iout_raw_ua,iout_ua,code
 
 logic: build
 	bash tests/logic/run.sh

@@ -30,13 +30,17 @@ xvref vdd 0 vx vbn vref
 xreg vdd 0 vx vfb vbn vint vint_reg
 xdiv vint 0 vdd vtrim1 vtrim0 vfb vint_divider
 
-* square-root core
-xi1 vint 0 i1 i1_gen
-xi2 vdd 0 i2 i2_gen
+* square-root core, with current meters at its ports
+xi1 vint 0 i1g i1_gen
+xi2 vdd 0 i2g i2_gen
+vm1 i1g i1 0
+vm2 i2g i2 0
 xcore vint 0 i1 i2 io sqrt_core
+.include benches/core_probe.inc
 
 * output dac
-xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+vmo iod io 0
+xdac vdd 0 iod cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
 
 * wire loads
 xwvx vx 0 cparasitic c=20f
@@ -57,60 +61,61 @@ vsense iout nload 0
 xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
 .control
-save vdd vint vx vtrim1 vtrim0 vsup#branch
-save @n.xi1.xm8.nsg13_hv_pmos[ids] @n.xi2.xmco.nsg13_hv_pmos[ids] @n.xcore.xmco.nsg13_hv_nmos[ids]
-save @n.xcore.xm1.nsg13_hv_pmos[ids] @n.xcore.xm2.nsg13_hv_pmos[ids]
-save @n.xi1.xm8.nsg13_hv_pmos[vds] @n.xi1.xm8.nsg13_hv_pmos[vdss] @n.xcore.xms1i.nsg13_hv_nmos[vds] @n.xcore.xms1i.nsg13_hv_nmos[vdss] @n.xcore.xmc1i.nsg13_hv_nmos[vds] @n.xcore.xmc1i.nsg13_hv_nmos[vdss]
-save @n.xcore.xms1o.nsg13_hv_nmos[vds] @n.xcore.xms1o.nsg13_hv_nmos[vdss] @n.xcore.xmc1o.nsg13_hv_nmos[vds] @n.xcore.xmc1o.nsg13_hv_nmos[vdss] @n.xcore.xms2i.nsg13_hv_nmos[vds] @n.xcore.xms2i.nsg13_hv_nmos[vdss]
-save @n.xcore.xmc2i.nsg13_hv_nmos[vds] @n.xcore.xmc2i.nsg13_hv_nmos[vdss] @n.xcore.xms2o.nsg13_hv_nmos[vds] @n.xcore.xms2o.nsg13_hv_nmos[vdss] @n.xcore.xmc2o.nsg13_hv_nmos[vds] @n.xcore.xmc2o.nsg13_hv_nmos[vdss]
-save @n.xcore.xms3i.nsg13_hv_nmos[vds] @n.xcore.xms3i.nsg13_hv_nmos[vdss] @n.xcore.xmc3i.nsg13_hv_nmos[vds] @n.xcore.xmc3i.nsg13_hv_nmos[vdss] @n.xcore.xms4.nsg13_hv_nmos[vds] @n.xcore.xms4.nsg13_hv_nmos[vdss]
-save @n.xcore.xmc4.nsg13_hv_nmos[vds] @n.xcore.xmc4.nsg13_hv_nmos[vdss] @n.xcore.xmso.nsg13_hv_nmos[vds] @n.xcore.xmso.nsg13_hv_nmos[vdss] @n.xcore.xmco.nsg13_hv_nmos[vds] @n.xcore.xmco.nsg13_hv_nmos[vdss]
+save vdd vint vx vtrim1 vtrim0 vsup#branch vm1#branch vm2#branch vmo#branch
+save @n.xpm1.nsg13_hv_pmos[ids] @n.xi1.xm8.nsg13_hv_pmos[vds] @n.xi1.xm8.nsg13_hv_pmos[vdss]
+save @n.xpms1i.nsg13_hv_nmos[vds] @n.xpms1i.nsg13_hv_nmos[vdss] @n.xpmc1i.nsg13_hv_nmos[vds] @n.xpmc1i.nsg13_hv_nmos[vdss]
+save @n.xpms1o.nsg13_hv_nmos[vds] @n.xpms1o.nsg13_hv_nmos[vdss] @n.xpmc1o.nsg13_hv_nmos[vds] @n.xpmc1o.nsg13_hv_nmos[vdss]
+save @n.xpms2i.nsg13_hv_nmos[vds] @n.xpms2i.nsg13_hv_nmos[vdss] @n.xpmc2i.nsg13_hv_nmos[vds] @n.xpmc2i.nsg13_hv_nmos[vdss]
+save @n.xpms2o.nsg13_hv_nmos[vds] @n.xpms2o.nsg13_hv_nmos[vdss] @n.xpmc2o.nsg13_hv_nmos[vds] @n.xpmc2o.nsg13_hv_nmos[vdss]
+save @n.xpms3i.nsg13_hv_nmos[vds] @n.xpms3i.nsg13_hv_nmos[vdss] @n.xpmc3i.nsg13_hv_nmos[vds] @n.xpmc3i.nsg13_hv_nmos[vdss]
+save @n.xpms4.nsg13_hv_nmos[vds] @n.xpms4.nsg13_hv_nmos[vdss] @n.xpmc4.nsg13_hv_nmos[vds] @n.xpmc4.nsg13_hv_nmos[vdss]
+save @n.xpmso.nsg13_hv_nmos[vds] @n.xpmso.nsg13_hv_nmos[vdss] @n.xpmco.nsg13_hv_nmos[vds] @n.xpmco.nsg13_hv_nmos[vdss]
+save @n.xpm2.nsg13_hv_pmos[ids]
 
 * supply ramp, read once settled
-* the 0.1 us step is needed because xvref.w1 swings 2 to 4 V below ground during the ramp and 0.5 us steps aborted
 tran 0.1u 40u
 let n = length(time) - 1
-let i1_ua = @n.xi1.xm8.nsg13_hv_pmos[ids][n]*1e6
-let i2_ua = @n.xi2.xmco.nsg13_hv_pmos[ids][n]*1e6
-let io_ua = @n.xcore.xmco.nsg13_hv_nmos[ids][n]*1e6
+let i1_ua = vm1#branch[n]*1e6
+let i2_ua = vm2#branch[n]*1e6
+let io_ua = vmo#branch[n]*1e6
 let vint_v = v(vint)[n]
 let vx_v = v(vx)[n]
 let idd_ua = -vsup#branch[n]*1e6
-let i1_track_pct = 100*(@n.xcore.xm1.nsg13_hv_pmos[ids][n]*1e6/i1_ua - 1)
-let i2_track_pct = 100*(@n.xcore.xm2.nsg13_hv_pmos[ids][n]*1e6/i2_ua - 1)
+let i1_track_pct = 100*(@n.xpm1.nsg13_hv_pmos[ids][n]*1e6/i1_ua - 1)
+let i2_track_pct = 100*(@n.xpm2.nsg13_hv_pmos[ids][n]*1e6/i2_ua - 1)
 print i1_ua i2_ua io_ua vint_v vx_v i1_track_pct i2_track_pct idd_ua
 
 * saturation margins under vint
 let margin = vector(15)
 let m8_margin_v = abs(@n.xi1.xm8.nsg13_hv_pmos[vds][n]) - abs(@n.xi1.xm8.nsg13_hv_pmos[vdss][n])
 let margin[0] = m8_margin_v
-let sink_i1_in_margin_v = @n.xcore.xms1i.nsg13_hv_nmos[vds][n] - @n.xcore.xms1i.nsg13_hv_nmos[vdss][n]
+let sink_i1_in_margin_v = @n.xpms1i.nsg13_hv_nmos[vds][n] - @n.xpms1i.nsg13_hv_nmos[vdss][n]
 let margin[1] = sink_i1_in_margin_v
-let cas_i1_in_margin_v = @n.xcore.xmc1i.nsg13_hv_nmos[vds][n] - @n.xcore.xmc1i.nsg13_hv_nmos[vdss][n]
+let cas_i1_in_margin_v = @n.xpmc1i.nsg13_hv_nmos[vds][n] - @n.xpmc1i.nsg13_hv_nmos[vdss][n]
 let margin[2] = cas_i1_in_margin_v
-let sink_i1_margin_v = @n.xcore.xms1o.nsg13_hv_nmos[vds][n] - @n.xcore.xms1o.nsg13_hv_nmos[vdss][n]
+let sink_i1_margin_v = @n.xpms1o.nsg13_hv_nmos[vds][n] - @n.xpms1o.nsg13_hv_nmos[vdss][n]
 let margin[3] = sink_i1_margin_v
-let cas_i1_margin_v = @n.xcore.xmc1o.nsg13_hv_nmos[vds][n] - @n.xcore.xmc1o.nsg13_hv_nmos[vdss][n]
+let cas_i1_margin_v = @n.xpmc1o.nsg13_hv_nmos[vds][n] - @n.xpmc1o.nsg13_hv_nmos[vdss][n]
 let margin[4] = cas_i1_margin_v
-let sink_i2_in_margin_v = @n.xcore.xms2i.nsg13_hv_nmos[vds][n] - @n.xcore.xms2i.nsg13_hv_nmos[vdss][n]
+let sink_i2_in_margin_v = @n.xpms2i.nsg13_hv_nmos[vds][n] - @n.xpms2i.nsg13_hv_nmos[vdss][n]
 let margin[5] = sink_i2_in_margin_v
-let cas_i2_in_margin_v = @n.xcore.xmc2i.nsg13_hv_nmos[vds][n] - @n.xcore.xmc2i.nsg13_hv_nmos[vdss][n]
+let cas_i2_in_margin_v = @n.xpmc2i.nsg13_hv_nmos[vds][n] - @n.xpmc2i.nsg13_hv_nmos[vdss][n]
 let margin[6] = cas_i2_in_margin_v
-let sink_i2_margin_v = @n.xcore.xms2o.nsg13_hv_nmos[vds][n] - @n.xcore.xms2o.nsg13_hv_nmos[vdss][n]
+let sink_i2_margin_v = @n.xpms2o.nsg13_hv_nmos[vds][n] - @n.xpms2o.nsg13_hv_nmos[vdss][n]
 let margin[7] = sink_i2_margin_v
-let cas_i2_margin_v = @n.xcore.xmc2o.nsg13_hv_nmos[vds][n] - @n.xcore.xmc2o.nsg13_hv_nmos[vdss][n]
+let cas_i2_margin_v = @n.xpmc2o.nsg13_hv_nmos[vds][n] - @n.xpmc2o.nsg13_hv_nmos[vdss][n]
 let margin[8] = cas_i2_margin_v
-let sink_io_in_margin_v = @n.xcore.xms3i.nsg13_hv_nmos[vds][n] - @n.xcore.xms3i.nsg13_hv_nmos[vdss][n]
+let sink_io_in_margin_v = @n.xpms3i.nsg13_hv_nmos[vds][n] - @n.xpms3i.nsg13_hv_nmos[vdss][n]
 let margin[9] = sink_io_in_margin_v
-let cas_io_in_margin_v = @n.xcore.xmc3i.nsg13_hv_nmos[vds][n] - @n.xcore.xmc3i.nsg13_hv_nmos[vdss][n]
+let cas_io_in_margin_v = @n.xpmc3i.nsg13_hv_nmos[vds][n] - @n.xpmc3i.nsg13_hv_nmos[vdss][n]
 let margin[10] = cas_io_in_margin_v
-let sink_m4_margin_v = @n.xcore.xms4.nsg13_hv_nmos[vds][n] - @n.xcore.xms4.nsg13_hv_nmos[vdss][n]
+let sink_m4_margin_v = @n.xpms4.nsg13_hv_nmos[vds][n] - @n.xpms4.nsg13_hv_nmos[vdss][n]
 let margin[11] = sink_m4_margin_v
-let cas_m4_margin_v = @n.xcore.xmc4.nsg13_hv_nmos[vds][n] - @n.xcore.xmc4.nsg13_hv_nmos[vdss][n]
+let cas_m4_margin_v = @n.xpmc4.nsg13_hv_nmos[vds][n] - @n.xpmc4.nsg13_hv_nmos[vdss][n]
 let margin[12] = cas_m4_margin_v
-let sink_io_margin_v = @n.xcore.xmso.nsg13_hv_nmos[vds][n] - @n.xcore.xmso.nsg13_hv_nmos[vdss][n]
+let sink_io_margin_v = @n.xpmso.nsg13_hv_nmos[vds][n] - @n.xpmso.nsg13_hv_nmos[vdss][n]
 let margin[13] = sink_io_margin_v
-let cas_io_margin_v = @n.xcore.xmco.nsg13_hv_nmos[vds][n] - @n.xcore.xmco.nsg13_hv_nmos[vdss][n]
+let cas_io_margin_v = @n.xpmco.nsg13_hv_nmos[vds][n] - @n.xpmco.nsg13_hv_nmos[vdss][n]
 let margin[14] = cas_io_margin_v
 let margin_min_v = vecmin(margin)
 print m8_margin_v sink_i1_in_margin_v cas_i1_in_margin_v sink_i1_margin_v cas_i1_margin_v

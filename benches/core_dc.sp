@@ -12,6 +12,7 @@ rint vint_src vint 4
 xi1 vint 0 i1g i1_gen
 xi2 vdd 0 i2g i2_gen
 xcore vint 0 i1 i2 io sqrt_core
+.include benches/core_probe.inc
 
 * current meters between the blocks
 vm1 i1g i1 0
@@ -33,8 +34,8 @@ op
 
 let i1_ua = vm1#branch*1e6
 let i2_ua = vm2#branch*1e6
-let i1_core_ua = @n.xcore.xm1.nsg13_hv_pmos[ids]*1e6
-let i2_core_ua = @n.xcore.xm2.nsg13_hv_pmos[ids]*1e6
+let i1_core_ua = @n.xpm1.nsg13_hv_pmos[ids]*1e6
+let i2_core_ua = @n.xpm2.nsg13_hv_pmos[ids]*1e6
 let io_ua = vmo#branch*1e6
 let io_sqrt_ratio = io_ua/sqrt(i1_core_ua*i2_core_ua)
 let vint_v = v(vint)
@@ -55,25 +56,25 @@ end
 
 * saturation margins in the vint domain
 let m8_margin_v = @n.xi1.xm8.nsg13_hv_pmos[vds]-@n.xi1.xm8.nsg13_hv_pmos[vdss]
-let sink_i1_in_margin_v = @n.xcore.xms1i.nsg13_hv_nmos[vds]-@n.xcore.xms1i.nsg13_hv_nmos[vdss]
-let cas_i1_in_margin_v = @n.xcore.xmc1i.nsg13_hv_nmos[vds]-@n.xcore.xmc1i.nsg13_hv_nmos[vdss]
-let sink_i1_margin_v = @n.xcore.xms1o.nsg13_hv_nmos[vds]-@n.xcore.xms1o.nsg13_hv_nmos[vdss]
-let cas_i1_margin_v = @n.xcore.xmc1o.nsg13_hv_nmos[vds]-@n.xcore.xmc1o.nsg13_hv_nmos[vdss]
-let sink_i2_in_margin_v = @n.xcore.xms2i.nsg13_hv_nmos[vds]-@n.xcore.xms2i.nsg13_hv_nmos[vdss]
-let cas_i2_in_margin_v = @n.xcore.xmc2i.nsg13_hv_nmos[vds]-@n.xcore.xmc2i.nsg13_hv_nmos[vdss]
-let sink_i2_margin_v = @n.xcore.xms2o.nsg13_hv_nmos[vds]-@n.xcore.xms2o.nsg13_hv_nmos[vdss]
-let cas_i2_margin_v = @n.xcore.xmc2o.nsg13_hv_nmos[vds]-@n.xcore.xmc2o.nsg13_hv_nmos[vdss]
-let sink_io_in_margin_v = @n.xcore.xms3i.nsg13_hv_nmos[vds]-@n.xcore.xms3i.nsg13_hv_nmos[vdss]
-let cas_io_in_margin_v = @n.xcore.xmc3i.nsg13_hv_nmos[vds]-@n.xcore.xmc3i.nsg13_hv_nmos[vdss]
-let sink_m4_margin_v = @n.xcore.xms4.nsg13_hv_nmos[vds]-@n.xcore.xms4.nsg13_hv_nmos[vdss]
-let cas_m4_margin_v = @n.xcore.xmc4.nsg13_hv_nmos[vds]-@n.xcore.xmc4.nsg13_hv_nmos[vdss]
-let sink_io_margin_v = @n.xcore.xmso.nsg13_hv_nmos[vds]-@n.xcore.xmso.nsg13_hv_nmos[vdss]
-let cas_io_margin_v = @n.xcore.xmco.nsg13_hv_nmos[vds]-@n.xcore.xmco.nsg13_hv_nmos[vdss]
+let sink_i1_in_margin_v = @n.xpms1i.nsg13_hv_nmos[vds]-@n.xpms1i.nsg13_hv_nmos[vdss]
+let cas_i1_in_margin_v = @n.xpmc1i.nsg13_hv_nmos[vds]-@n.xpmc1i.nsg13_hv_nmos[vdss]
+let sink_i1_margin_v = @n.xpms1o.nsg13_hv_nmos[vds]-@n.xpms1o.nsg13_hv_nmos[vdss]
+let cas_i1_margin_v = @n.xpmc1o.nsg13_hv_nmos[vds]-@n.xpmc1o.nsg13_hv_nmos[vdss]
+let sink_i2_in_margin_v = @n.xpms2i.nsg13_hv_nmos[vds]-@n.xpms2i.nsg13_hv_nmos[vdss]
+let cas_i2_in_margin_v = @n.xpmc2i.nsg13_hv_nmos[vds]-@n.xpmc2i.nsg13_hv_nmos[vdss]
+let sink_i2_margin_v = @n.xpms2o.nsg13_hv_nmos[vds]-@n.xpms2o.nsg13_hv_nmos[vdss]
+let cas_i2_margin_v = @n.xpmc2o.nsg13_hv_nmos[vds]-@n.xpmc2o.nsg13_hv_nmos[vdss]
+let sink_io_in_margin_v = @n.xpms3i.nsg13_hv_nmos[vds]-@n.xpms3i.nsg13_hv_nmos[vdss]
+let cas_io_in_margin_v = @n.xpmc3i.nsg13_hv_nmos[vds]-@n.xpmc3i.nsg13_hv_nmos[vdss]
+let sink_m4_margin_v = @n.xpms4.nsg13_hv_nmos[vds]-@n.xpms4.nsg13_hv_nmos[vdss]
+let cas_m4_margin_v = @n.xpmc4.nsg13_hv_nmos[vds]-@n.xpmc4.nsg13_hv_nmos[vdss]
+let sink_io_margin_v = @n.xpmso.nsg13_hv_nmos[vds]-@n.xpmso.nsg13_hv_nmos[vdss]
+let cas_io_margin_v = @n.xpmco.nsg13_hv_nmos[vds]-@n.xpmco.nsg13_hv_nmos[vdss]
 print m8_margin_v sink_i1_in_margin_v cas_i1_in_margin_v sink_i1_margin_v cas_i1_margin_v
 print sink_i2_in_margin_v cas_i2_in_margin_v sink_i2_margin_v cas_i2_margin_v
 print sink_io_in_margin_v cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_io_margin_v
-let m1_gm_id_nut = @n.xcore.xm1.nsg13_hv_pmos[ids]/@n.xcore.xm1.nsg13_hv_pmos[gm]
-let m2_gm_id_nut = @n.xcore.xm2.nsg13_hv_pmos[ids]/@n.xcore.xm2.nsg13_hv_pmos[gm]
+let m1_gm_id_nut = @n.xpm1.nsg13_hv_pmos[ids]/@n.xpm1.nsg13_hv_pmos[gm]
+let m2_gm_id_nut = @n.xpm2.nsg13_hv_pmos[ids]/@n.xpm2.nsg13_hv_pmos[gm]
 print m1_gm_id_nut m2_gm_id_nut
 
 * i2_gen saturation margins on vdd
@@ -92,7 +93,7 @@ print i2gen_pmos_margin_v i2gen_pmos_b_margin_v i2gen_pcas_margin_v i2gen_pcas_b
 
 * io node and the lowest io voltage that keeps the output pair saturated
 let io_node_v = v(io)
-let io_compliance_v = v(io)-@n.xcore.xmco.nsg13_hv_nmos[vds]+@n.xcore.xmco.nsg13_hv_nmos[vdss]+0.1
+let io_compliance_v = v(io)-@n.xpmco.nsg13_hv_nmos[vds]+@n.xpmco.nsg13_hv_nmos[vdss]+0.1
 print io_node_v io_compliance_v
 
 * temperature sweep, vint swept at each temperature (plots dc1 to dc5)

@@ -27,6 +27,9 @@ let vh = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran tend when v(nsup)=vtop rise=1
 meas tran tdone when v(done)=vh rise=1
 meas tran vraw find v(rcal) when v(xdut.cmp_clk_lv)=vh rise=1
+meas tran tstrobe when v(xdut.cmp_clk_lv)=vh rise=1
+let tsettle = tstrobe - 1u
+meas tran vsettle find v(rcal) at=$&tsettle
 meas tran ifinal avg i(vsense) from=70u to=75u
 meas tran idd avg i(vsup) from=70u to=75u
 meas tran c4 find v(code4) at=75u
@@ -38,6 +41,7 @@ let code = 16*(c4 gt vh) + 8*(c3 gt vh) + 4*(c2 gt vh) + 2*(c1 gt vh) + (c0 gt v
 let iout_ua = ifinal * 1e6
 let iout_raw_ua = vraw / 100k * 1e6
 let idd_ua = -idd * 1e6
+let rcal_settle_pct = 100 * abs(vraw - vsettle) / vraw
 let off = abs(i(vsense) - ifinal) / ifinal
 let late = (off gt 0.01) * time
 let tready = vecmax(late)
@@ -52,5 +56,6 @@ echo "code = $&code"
 echo "t_done_us = $&t_done_us"
 echo "t_ready_us = $&t_ready_us"
 echo "idd_ua = $&idd_ua"
+echo "rcal_settle_pct = $&rcal_settle_pct"
 .endc
 .end

@@ -53,7 +53,7 @@ def run(name, text, options):
     if os.environ.get("SIGNOFF_HEADER"):
         lines = text.split("\n")
         top = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-        deck.write_text("\n".join([lines[0], *top, *inline(lines[1:])]))
+        deck.write_text("\n".join([lines[0], *top, *inline(lines[1:], folder)]))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         failed = done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|aborted", log)

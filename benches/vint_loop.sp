@@ -1,31 +1,73 @@
-vint_loop: vint regulator loop gain by voltage injection at the amplifier feedback input
+vint_loop: vint regulator loop gain by voltage injection at the amplifier feedback input, with its real load
 
-
-vddref vddref 0 {vdd}
-vddreg vddreg 0 {vdd}
-vdddiv vdddiv 0 {vdd}
+vdd vdd 0 {vdd}
 vtrim1 vtrim1 0 {vdd}
 vtrim0 vtrim0 0 0
 
 * vint generator, loop broken between the pass device and the divider
-xref vddref 0 vx vbn vref
-xreg vddreg 0 vx vfb vbn vint vint_reg
-xdiv vsense 0 vdddiv vtrim1 vtrim0 vfb vint_divider
+xref vdd 0 vx vbn vref
+xreg vdd 0 vx vfb vbn vint vint_reg
+xdiv vsense 0 vdd vtrim1 vtrim0 vfb vint_divider
 
 * injection source: the regulator output is a few kohm against the divider's 0.8 Mohm,
 * so the voltage probe alone is accurate up to well past the crossover
 vinj vsense vint dc 0 ac 1
 
-* load: about 10 uA in a diode-connected pmos, 2 pF
-xmload 0 0 vint vint sg13_hv_pmos w=1u l=3.6u ng=1
-xcload vint 0 cap_cmim w=36u l=36u
+* load on vint as in the circuit: i1_gen and the core, with i2_gen and out_dac behind them
+xi1 vint 0 i1g i1_gen
+xi2 vdd 0 i2g i2_gen
+vm1 i1g i1 0
+vm2 i2g i2 0
+xcore vint 0 i1 i2 io sqrt_core
+xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+rext rcal 0 100k
+cext rcal 0 10p
+xload iout iout 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
+* dac at code 16 with cal high, through 1 kohm
+ehigh high 0 vdd 0 1
+vlow low 0 0
+rcal1 high cal 1k
+rcal2 low calb 1k
+rc4 high c4 1k
+rc3 low c3 1k
+rc2 low c2 1k
+rc1 low c1 1k
+rc0 low c0 1k
+rc4b low c4b 1k
+rc3b high c3b 1k
+rc2b high c2b 1k
+rc1b high c1b 1k
+rc0b high c0b 1k
+
+* wire loads
+xwvx vx 0 cparasitic c=20f
+xwvfb vfb 0 cparasitic c=20f
+xwvint vint 0 cparasitic c=100f
+xwi1 i1 0 cparasitic c=30f
+xwi2 i2 0 cparasitic c=50f
+xwio io 0 cparasitic c=50f
+xwrcal rcal 0 cparasitic c=200f
+
+* second loop with the earlier stand-in load, about 10 uA in a pmos diode and 2 pf, heavier than the circuit's
+xsref vdd 0 svx svbn vref
+xsreg vdd 0 svx svfb svbn svint vint_reg
+xsdiv svsense 0 vdd vtrim1 vtrim0 svfb vint_divider
+vsinj svsense svint dc 0 ac 1
+xsload 0 0 svint svint sg13_hv_pmos w=1u l=3.6u ng=1
+xscload svint 0 cap_cmim w=36u l=36u
+
+* the operating point shows that both self-biased generators run
 .control
-save vsense vint
+save vsense vint svsense svint vm1#branch vm2#branch
 op
 let vint_v = v(vint)
-print vint_v
+let i1_ua = vm1#branch*1e6
+let i2_ua = vm2#branch*1e6
+print vint_v i1_ua i2_ua
 ac dec 40 10 1g
+
+* real load
 let loop = -v(vint)/v(vsense)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
@@ -33,8 +75,17 @@ meas ac dc_gain_db find loop_db at=10
 meas ac peak_db_above max loop_db from=10meg to=1g
 meas ac ugf_hz when loop_db=0
 meas ac phase_ugf find loop_deg when loop_db=0
-let pm_deg = 180 + phase_ugf
+let pm_real_deg = 180 + phase_ugf
 let ugf_khz = ugf_hz/1e3
-print pm_deg ugf_khz dc_gain_db
+
+* stand-in load
+let sloop = -v(svint)/v(svsense)
+let sloop_db = db(sloop)
+let sloop_deg = cph(sloop)*180/pi
+meas ac sugf_hz when sloop_db=0
+meas ac sphase_ugf find sloop_deg when sloop_db=0
+let pm_standin_deg = 180 + sphase_ugf
+let pm_deg = min(pm_real_deg, pm_standin_deg)
+print pm_deg pm_real_deg pm_standin_deg ugf_khz dc_gain_db
 .endc
 .end

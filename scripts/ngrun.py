@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,7 +30,21 @@ def parameters(args):
     return [f".param vdd={args.vdd}", f".param vddd={args.vddd}", *(f".param {item}" for item in args.param)]
 
 
-def inline(lines, seen=()):
+def expand(text, folder):
+    """$ROOT set in a deck's text. ngspice lowercases the deck, so a compiled design that d_cosim loads is copied
+    into the run folder and named by a lowercase path relative to it, as signoff does for its own decks."""
+    def local(match):
+        source = ROOT / match[1]
+        if not source.is_file():
+            sys.exit(f"ngrun: no compiled design {source} (run make build)")
+        name = re.sub(r"[^a-z0-9_.]", "_", source.name.lower())
+        shutil.copyfile(source, Path(folder) / name)
+        return f'"./{name}"'
+    text = re.sub(r'"\$ROOT/([^"]+)"', local, text)
+    return text.replace("$ROOT", str(ROOT))
+
+
+def inline(lines, folder, seen=()):
     """The project's own .include files written out, with $ROOT set, as signoff reads a deck."""
     for line in lines:
         match = re.match(r"""\.include\s+["']?([^"'\s]+)["']?""", line.strip(), re.I)
@@ -37,7 +52,7 @@ def inline(lines, seen=()):
         if not path or not path.is_relative_to(ROOT) or path in seen:
             yield line
         else:
-            yield from inline(path.read_text().replace("$ROOT", str(ROOT)).split("\n"), (*seen, path))
+            yield from inline(expand(path.read_text(), folder).split("\n"), folder, (*seen, path))
 
 
 def spiceinit(folder):
@@ -60,6 +75,7 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, one more .param")
     parser.add_argument("--folder", help="run folder (default build/runs/DECK-PROCESS-TEMP)")
     parser.add_argument("--quiet", action="store_true", help="print only the figures")
+    parser.add_argument("--figures", help="NAME,NAME,... print only these figures, in the deck's order")
     parser.add_argument("--stand-in", action="append", default=[], metavar="FILE",
                         help="a netlist whose subcircuits replace the project's own of the same names (test cases)")
     args = parser.parse_args()
@@ -77,12 +93,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
-    body = deck.read_text().replace("$ROOT", str(ROOT)).split("\n")
+    body = expand(deck.read_text(), folder).split("\n")
     stand_ins = {name.lower(): Path(path).resolve() for path in args.stand_in
                  for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
     if "jointroot_bias" in stand_ins:
         body = [re.sub(r"circuits/jointroot_bias\.spice", str(stand_ins["jointroot_bias"]), line) for line in body]
-    body = list(inline(body[1:]))
+    body = list(inline(body[1:], folder))
     leaves = [f'.include "{path}"' for path in sorted((ROOT / "circuits").glob("*.spice"))
               if path.name != "jointroot_bias.spice" and path.stem.lower() not in stand_ins]
     leaves += [f'.include "{path}"' for path in dict.fromkeys(stand_ins.values()) if path != stand_ins.get("jointroot_bias")]
@@ -93,10 +109,16 @@ def main():
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"})
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    figures = [line.strip() for line in log.split("\n") if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.]", line)]
-    print("\n".join(figures) if args.quiet else log)
     if done.returncode or ERRORS.search(log):
         sys.exit(f"ngrun: ngspice failed, see {folder}/run.log")
+    figures = [line.strip() for line in log.split("\n") if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.]", line)]
+    if args.figures:
+        wanted = args.figures.split(",")
+        figures = [line for line in figures if line.split("=")[0].strip() in wanted]
+        missing = set(wanted) - {line.split("=")[0].strip() for line in figures}
+        if missing:
+            sys.exit(f"ngrun: the run printed no {', '.join(sorted(missing))}, see {folder}/run.log")
+    print("\n".join(figures) if args.quiet or args.figures else log)
 
 
 if __name__ == "__main__":

@@ -11,8 +11,9 @@ CASES = ROOT / "tests" / "cases"
 
 # bench, stand-in, expected figures (value, tolerance); None expects the run to fail
 KNOWN = [
-    ("startup", "startup_known", {"iout_ua": (10.0, 0.02), "iout_raw_ua": (9.0, 0.02), "code": (21, 0),
-                                  "t_done_us": (50.0, 0.1), "t_ready_us": (57.0, 0.2), "idd_ua": (110.0, 0.5)}),
+    ("startup", "startup_known", {"iout_ua": (10.0, 0.02), "iout_raw_ua": (9.081, 0.002), "code": (21, 0),
+                                  "t_done_us": (50.0, 0.1), "t_ready_us": (57.0, 0.2), "idd_ua": (110.0, 0.5),
+                                  "rcal_settle_pct": (0.0991, 0.002)}),
     ("startup", "startup_never_done", None),
     ("tc", "tc_known", {"code": (21, 0), "iout_room_ua": (10.5, 0.01), "drift_ppm": (100.0, 1.0)}),
     ("tc", "tc_known_falling", {"code": (21, 0), "iout_room_ua": (10.5, 0.01), "drift_ppm": (100.0, 1.0)}),
