@@ -35,6 +35,8 @@ xdut vdd 0 vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr novr novr novr nov
 .control
 run
 meas tran vrcal avg v(rcal) from=1.05m to=1.1m
+meas tran vx_v avg v(xdut.vx) from=1.05m to=1.1m
+meas tran vint_v avg v(xdut.vint) from=1.05m to=1.1m
 let iout_ua = vrcal / 100k * 1e6
 echo "iout_ua = $&iout_ua"
 .endc
