@@ -5,6 +5,8 @@ VDD_RAMP ?= 10u
 VTRIM ?= 2
 JOBS ?= $(shell nproc)
 CONFIG := signoff/jointroot_bias.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
 
@@ -35,11 +37,27 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build sim startup tc mc logic test check-args layout extract model-check datasheet flow clean
+.PHONY: all build layout sim startup tc mc logic test check-args extract model-check datasheet flow clean
 
-all: build
+all: build layout
 
 build: build/sar_sequencer.vvp
+
+layout: build/gds/sqrt_core.gds
+
+build/gds/sqrt_core.gds: layout/sqrt_core.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -rd gds=$@ -rd png=doc/sqrt_core_layout.png -r layout/sqrt_core.py
+
+# drc, lvs and extraction of the drawn core, then its figures in the analog chain at the given corner
+extract: build layout check-args
+	signoff run signoff/sqrt_core.toml --only drc,lvs,pex
+	signoff extract signoff/sqrt_core.toml sqrt_core
+	@echo "extracted core at $(CORNER), $(TEMP) C, $(VDD) V"
+	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) --stand-in build/extracted/sqrt_core.spice \
+		--folder build/runs/extract-branch --figures i1_ua,i2_ua,io_ua,vint_v,i1_track_pct,i2_track_pct,margin_min_v
+	@$(NGRUN) benches/core.sp $(POINT) --stand-in build/extracted/sqrt_core.spice --folder build/runs/extract-core \
+		--figures core_gain
 
 build/sar_sequencer.vvp: rtl/sar_sequencer.sv
 	@mkdir -p build
@@ -72,11 +90,8 @@ mc: build check-args
 logic: build
 	bash tests/logic/run.sh
 
-test: build
+test: build layout
 	bash tests/run.sh
-
-layout extract:
-	@echo "error: the drawn square-root core is not built yet (signoff/pending lists it)" >&2; exit 1
 
 model-check:
 	@echo "error: the real-number model is not built yet (signoff/pending lists it)" >&2; exit 1
