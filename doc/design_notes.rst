@@ -1,7 +1,8 @@
 Design notes
 ============
 
-Each entry records a design failure met while building the first circuit: where it showed, why, and what changed.
+Each entry records a design failure met while building the circuit and its drawn core: where it showed, why, and
+what changed.
 Bench names refer to the decks in ``benches/``.
 
 Vint generator
@@ -59,6 +60,16 @@ Start-up edges stalling the time step
    those nodes had almost no capacitance. A MIM capacitor from each mirror gate to VDD and one on the start-up node of
    vref slow the step to a few hundred nanoseconds.
 
+Spread before calibration
+   The stretch row ``spread_stretch`` (8.5 to 11.5 uA at code 16) was missed in 8 of 30 mismatch runs, worst
+   12.30 uA at fast, with the nominal raw current at 9.10, 10.08 and 11.63 uA at slow, tt and fast. Most of the
+   spread is the absolute value of the rsil resistor, which the output follows as 1/R. As an attempt to centre it,
+   the out_dac input diode was widened from 12 to 12.5 units, which lowers the raw current by 4% at every corner.
+   ``signoff sim`` of ``startup`` with its 10 mismatch samples at fast and slow then gave 2 runs outside at fast
+   (worst 11.83 uA) and 1 at slow (8.46 uA), so the row is still missed. The change was not kept, because the trim
+   reaches 10 uA only from 8.05 uA of raw current, and the lowest slow sample would come within 5% of that instead
+   of 9%. A spread inside 15% needs a smaller spread of R or a second resistor type, not a shift.
+
 Comparator and logic interface
 ------------------------------
 
@@ -100,6 +111,16 @@ One sequencer run a process
    compiled design twice, so every run after the first had a sequencer with no ports. The drift bench is now a
    command that starts one ngspice process a temperature.
 
+Dead reference inside the start-up range
+   With the drain of the vref start-up injection device on a floating net (the planted fault
+   tests/faults/vref_startup_open.patch), ``slowramp`` at tt still read 11.99 uA, inside the 7.5 to 12.5 uA of
+   ``slow_ramp_start``, although Vx sat at 0.39 V. The regulator ran open from a dead reference and put Vint at
+   2.49 V. The bench now also prints Vx after the ramp, and the project row ``slow_ramp_reference`` holds it between
+   0.9 and 1.2 V (1.029, 1.064 and 0.994 V at tt, slow and fast without the fault). At slow the fault also fails
+   ``slow_ramp_start`` (6.40 uA). At fast the reference starts without its injection through leakage at 125 C and
+   reads 11.63 uA and 0.994 V, as with it, so no row can catch this fault there. Runs of ``signoff sim`` on a patched
+   copy whose circuits and benches are those of commit fa3f547.
+
 Vint tap from the drift runs
    With the nominal tap at 2.35 V, ``tc`` gave 124, 143 and 111 ppm/C at tt, slow and fast, with the output highest
    at -40 C. The core's own measurement (``core_dc``) had put the flat point for a constant Vint at 2.25 V at tt, and
@@ -126,8 +147,159 @@ Time step stalls at power-up
    failing and nominal decks, rerun one at a time outside signoff, gave the same code with the output within 0.005 %, and
    each slow ``startup`` run fell from about 100 s to about 45 s of CPU.
 
+Sequencer lost at a checkout path with capital letters
+   In a clone at such a path, ``make startup`` printed 7.56 uA at code 0 and every ``tc`` run under ``signoff run``
+   had no sequencer. ngspice lowercases the deck, and the project's own deck writers put the compiled sequencer's
+   full path into it. scripts/ngrun.py and benches/tc.py now share one inliner that copies the compiled design into
+   the run folder and names it there by a lowercase relative path. tests/test_checkout_path.py runs a deck with the
+   sequencer from such a path.
+
+Figures of a failed run
+   A make target piped the runner into ``grep``, so a run that failed printed its figures and the target exited 0
+   with grep's status. Recipes now run under ``bash -o pipefail``, and the runner prints the figures that a target
+   names only after the run has passed.
+
 TEMP on the make command line
    ``make sim CORNER=tt TEMP=27`` on a clone with no ``build`` folder stopped before any simulation, because make
    passes a variable given on its command line into the environment of every recipe, and iverilog took TEMP for its
    folder of temporary files. The Makefile now keeps TEMP out of the environment, and the temperature reaches the
    benches only as an argument.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI through ``scripts/ngrun.py`` (one ngspice thread a run) on the
+circuits of commit faecb3a with the schematic core, on 2026-12-25, at the crossings of process, supply,
+temperature and passives: sf and fs at 27 C and at the slow and fast supply and temperature, ss at 3.0 V and
+125 C with passives wcs, ff at 3.0 V and -40 C with bcs, and ss and ff against the opposite passive corner. VDDD
+was 1.2 V at 3.3 V, 1.08 V at 3.0 V and 1.32 V at 3.6 V. The columns are ``startup`` (calibrated Iout, code,
+time from the end of the ramp to ready), ``branch`` (smallest vds - vdsat and its device, smallest Vint step),
+``vint_loop`` (the smaller phase margin of its two loads, and that with the real load), ``trim`` (adjacent steps
+and the spans at codes 0 and 31), ``comparator`` (supply current after power-down), ``level_up`` (delay) and
+``core`` (gain of the core alone).
+
+   .. list-table::
+      :header-rows: 1
+   
+      * - Point
+        - Iout, code, ready
+        - Smallest margin
+        - Vint step
+        - Phase margin
+        - DAC step, spans
+        - Comparator off
+        - level_up
+        - Core gain
+      * - sf 3.3 V 27 C typ
+        - 9.939 uA, 15, 48.6 us
+        - 0.188 V (cas_i2_in)
+        - 13.1 mV
+        - 80.8 (85.5) deg
+        - 1.613 to 1.614 %, -25.0 and +25.0 %
+        - 0.0 nA
+        - 3.9 ns
+        - 1.0012
+      * - fs 3.3 V 27 C typ
+        - 10.056 uA, 15, 48.6 us
+        - 0.126 V (cas_i2_in)
+        - 13.8 mV
+        - 80.5 (85.2) deg
+        - 1.613 to 1.614 %, -25.0 and +25.0 %
+        - 0.0 nA
+        - 3.9 ns
+        - 1.0011
+      * - sf 3.0 V -40 C typ
+        - 10.017 uA, 15, 48.6 us
+        - 0.132 V (cas_i2_in)
+        - 13.0 mV
+        - 81.6 (85.2) deg
+        - 1.613 to 1.614 %, -25.0 and +25.0 %
+        - 0.0 nA
+        - 3.8 ns
+        - 1.0004
+      * - sf 3.6 V 125 C typ
+        - 10.048 uA, 15, 48.6 us
+        - 0.145 V (sink_i2_in)
+        - 13.1 mV
+        - 79.0 (85.3) deg
+        - 1.612 to 1.613 %, -25.0 and +25.0 %
+        - 1.6 nA
+        - 4.2 ns
+        - 1.0033
+      * - fs 3.0 V -40 C typ
+        - 10.004 uA, 14, 48.6 us
+        - 0.063 V (cas_i2_in)
+        - 13.7 mV
+        - 81.2 (84.9) deg
+        - 1.613 to 1.614 %, -25.0 and +25.0 %
+        - 0.0 nA
+        - 3.8 ns
+        - 1.0004
+      * - fs 3.6 V 125 C typ
+        - 9.963 uA, 14, 48.6 us
+        - 0.122 V (cas_i1_in)
+        - 13.8 mV
+        - 78.6 (85.0) deg
+        - 1.612 to 1.613 %, -25.0 and +25.0 %
+        - 1.1 nA
+        - 4.2 ns
+        - 1.0030
+      * - ss 3.0 V 125 C wcs
+        - 9.994 uA, 22, 48.6 us
+        - 0.137 V (cas_i1_in)
+        - 13.7 mV
+        - 81.2 (87.1) deg
+        - 1.612 to 1.613 %, -25.0 and +25.0 %
+        - 0.7 nA
+        - 6.1 ns
+        - 1.0014
+      * - ff 3.0 V -40 C bcs
+        - 10.018 uA, 7, 48.5 us
+        - 0.092 V (cas_i2_in)
+        - 13.1 mV
+        - 78.3 (82.5) deg
+        - 1.613 to 1.614 %, -25.0 and +25.0 %
+        - 0.0 nA
+        - 2.9 ns
+        - 1.0014
+      * - ss 3.0 V -40 C bcs
+        - 10.028 uA, 5, 48.6 us
+        - 0.159 V (cas_i2_in)
+        - 14.5 mV
+        - 78.8 (82.9) deg
+        - 1.613 to 1.614 %, -25.0 and +25.0 %
+        - 0.0 nA
+        - 4.3 ns
+        - 1.0005
+      * - ff 3.6 V 125 C wcs
+        - 10.066 uA, 24, 48.6 us
+        - 0.037 V (cas_i1_in)
+        - 12.3 mV
+        - 80.9 (87.0) deg
+        - 1.612 to 1.613 %, -25.0 and +25.0 %
+        - 2.9 nA
+        - 3.8 ns
+        - 1.0031
+
+``make tc`` at sf and fs (3.3 V, passives typ) found code 15 at 27 C and gave 55.4 and 73.8 ppm/C.
+
+Every point calibrates within 0.7 % of 10 uA with its code inside 5 to 24, reaches ready 48.6 us after the ramp,
+and keeps the DAC step, spans, phase margin, Vint step, power-down current and level shifter delay inside their
+rows. I1 and I2 at the core stay within 0.03 % of their generators everywhere, so the core keeps its square law.
+
+Input cascodes of the core at crossed corners
+   Three points miss the saturation margin of 0.1 V that the plan asks of every sink and cascode under Vint: the I2
+   input cascode at fs, 3.0 V, -40 C (0.063 V) and at ff, 3.0 V, -40 C, bcs (0.092 V), and the I1 and Io input
+   cascodes at ff, 3.6 V, 125 C, wcs (0.037 and 0.065 V). Each mirror biases its cascode from the drop of its input
+   current on an rhigh resistor, so the cascode keeps VGS minus that drop, and the sink the rest of the sink's VGS.
+   The rhigh sheet resistance lies from 1020 to 1700 ohm/sq across bcs and wcs, which moves about 0.2 V between
+   cascode and sink at ff and 125 C, while their two margins add up to only 0.26 V there. A shorter resistor for all
+   three mirrors (l of 27, 25.5 and 24 um instead of 30) lifted the point at ff, 125 C, wcs to at most 0.098 V but
+   took the I1 sink at the fast sign-off corner (bcs) below 0.1 V (0.079 V already at 27 um). A shorter resistor for
+   the I2 mirror alone (27, 26 and 25 um) cured the fs and ff points at -40 C only where it took the I2 sink at the
+   fast corner below 0.1 V (0.097, 0.089 and 0.080 V). Cascodes three and five times as wide, with resistors from 21
+   to 27 um, gave at best 0.107 V at that point with 0.093 V at the fast corner, and two of those runs did not
+   converge. None of these was kept. A cure needs a cascode bias that does not rest on the absolute value of a
+   resistor, such as a bias from a VGS replica, and a redrawn mirror block; the three points are listed in
+   ``signoff/pending``. Runs of ``branch`` with the changed core as a stand-in netlist, on the circuits of commit
+   faecb3a.

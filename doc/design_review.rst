@@ -108,3 +108,99 @@ The plan was read once more against the specification. Both cases held and were 
        keep the raw current inside the reach at every corner.
      - ``branch`` prints Vint at all four codes at every corner (row ``vint_trim_step``), and ``startup`` runs with
        VTRIM at 0 and 3 at every corner (row ``iout_end_taps``).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and start-up waveforms at tt and slow, and run from a clean clone at a
+checkout path with capital letters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - From a checkout at a path with capital letters, ``make startup`` printed an output of 7.56 uA at code 0 and
+       exited 0, and every ``tc`` run under ``signoff run`` lost the sequencer, because ngspice lowercases the deck
+       and the compiled design's path reached Icarus in lower case.
+     - serious
+     - The project's deck writers (scripts/ngrun.py and benches/tc.py, through one shared inliner) copy the compiled
+       design into the run folder and name it there by a lowercase relative path.
+     - tests/test_checkout_path.py copies the project to a path with capital letters, checks the inliner's output and
+       runs a whole-circuit deck with the override raised, which must read the override code. It fails on the code
+       before the fix.
+   * - F2
+     - A make target piped the runner into ``grep``, whose status make took, so a failed run printed its figures and
+       exited 0.
+     - serious
+     - Recipes run under ``bash -o pipefail``, and scripts/ngrun.py prints figures (``--figures``) only after the run
+       has passed.
+     - tests/test_checkout_path.py runs ``make startup`` on a stand-in whose run fails, which must exit non-zero and
+       print no figure.
+   * - F3
+     - Nothing showed how settled V(RCAL) is at the first decision, while it overshoots past 1.4 V after the ramp
+       and the drawn core adds capacitance to the core loop.
+     - moderate
+     - ``startup`` prints the change of V(RCAL) over the microsecond before the first strobe, against its value there.
+     - Project row ``rcal_settling`` (at most 0.2%, the settling budget) at every corner. The measurement has a known
+       answer in tests/test_measurements.py.
+   * - F4
+     - ``vint_loop`` loaded Vint with a diode-connected PMOS at about 10 uA and 2 pF, not with its next stages.
+     - moderate
+     - ``vint_loop`` loads Vint with i1_gen and the core, with i2_gen and out_dac behind them as in the circuit. A
+       second copy of the loop keeps the earlier, heavier stand-in load, and the bench prints the worse margin.
+     - Row ``vint_phase_margin`` at every corner.
+   * - F5
+     - The start-up rows did not show that a dead state is caught.
+     - moderate
+     - Planted fault tests/faults/vref_startup_open.patch, a misspelt net that leaves the vref start-up injection on
+       a floating node. The fault showed that a dead reference at tt still gave 11.99 uA, inside the range of
+       ``slow_ramp_start``, so ``slowramp`` now prints Vx after the ramp and a project row holds it.
+     - The fault fails ``slow_ramp_start`` at slow and the project row ``slow_ramp_reference`` at tt and slow. At fast
+       the reference starts through leakage at 125 C without its injection, with the same output and Vx as the
+       circuit without the fault, so it is caught at two corners of three (doc/design_notes.rst).
+   * - F6
+     - The comparator was judged at tt only, and its power-down had no figure.
+     - moderate
+     - Offset rows at the slow and fast corners, and a figure for the supply current with the enable low.
+     - Project rows ``comparator_offset_corners`` (30 samples each at slow and fast, sigma at most 3 mV) and
+       ``comparator_power_down`` (at most 0.1 uA at every corner).
+
+Review of the layout, model and logic plan
+------------------------------------------
+
+The plan's sections on layout, model, logic and the datasheet were read against the specification and the circuit as
+built. M4 and M5 concern the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The layout plan left out mf. Drawn with four PMOS, LVS reports a device mismatch, and without mf node c has
+       no current.
+     - serious
+     - layout/sqrt_core.py draws every device of the subcircuit, mf included.
+     - LVS of the drawn core in ``signoff run signoff/sqrt_core.toml``.
+   * - M2
+     - ``branch`` read the core's devices by name, which the extracted netlist renumbers, so the run would be void.
+     - serious
+     - Benches read the core's currents through 0 V sources at its ports, and its devices' operating points from
+       replicas biased by the node voltages of the nets that the layout labels (benches/core_probe.inc).
+     - ``branch`` on the extracted core at every corner (rows ``headroom``, ``core_i1_tracking``,
+       ``core_i2_tracking``).
+   * - M3
+     - The drawn core's configuration needed a locked limits file of its own name.
+     - moderate
+     - signoff/sqrt_core.limits.toml is copied unchanged from the locked set and included by signoff/sqrt_core.toml.
+     - ``signoff run signoff/sqrt_core.toml`` (its lock check).

@@ -80,7 +80,9 @@ The project needs:
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim and the Icarus shim | every bench |
 | Icarus Verilog (`iverilog -g2012`, `vvp`) | the sequencer, in ngspice and in its own testbench |
-| IHP SG13G2 under `$PDK_ROOT` | models and the kit's buffer cells |
+| IHP SG13G2 under `$PDK_ROOT` | models, the kit's buffer cells and its KLayout PCells (library SG13_dev) |
+| KLayout (`klayout -zz`) | draws the core in layout/sqrt_core.py |
+| Python 3 with the `klayout` package (PyPI) | scripts/kit_rules.py; `.ci/run` installs it where the interpreter lacks it |
 | Python 3, GNU make | the benches' command scripts and the targets below |
 
 `signoff run` ends with one line. SIGNOFF PASS is the only verdict that signs the design off. SIGNOFF OPEN means
@@ -93,9 +95,11 @@ Run the main job (supply ramp and calibration at tt), then the tests:
     make startup
     make test
 
-`make test` builds the sequencer, runs the measurement tests on known waveforms, the sequencer's testbench, and
-`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs what the
-project takes from Debian and calls `make test`.
+`make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms, the test of the
+deck writers and make targets from a checkout path with capital letters, the kit rules script on drawn test cases
+and on the core, the sequencer's testbench, and `signoff run` on every configuration in `signoff/`
+(jointroot_bias.toml and sqrt_core.toml), then prints `signoff/pending`. `.ci/run` installs what the project takes
+from Debian and PyPI and calls `make test`.
 
 ## Targets
 
@@ -106,10 +110,20 @@ project takes from Debian and calls `make test`.
 | `make tc` | the code found at 27 C, Iout at -40, 27 and 125 C with that code frozen, and the box-method drift |
 | `make mc SEED=7` | Iout before calibration (code 16) and after, for one mismatch sample |
 | `make logic` | the sequencer's self-checking testbench in Icarus |
+| `make layout` | writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png from layout/sqrt_core.py |
+| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the core through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted core at that corner |
 
 CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or more,
-and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. `make layout`, `make extract`,
-`make model-check`, `make flow` and `make datasheet` belong to parts that are not built yet and fail saying so.
+and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. A target prints the figures of a run
+only when the run has passed, and exits non-zero otherwise. `make model-check`, `make flow` and `make datasheet`
+belong to parts that are not built yet and fail saying so.
+
+The measurement of the kit rules runs on its own as
+
+    python3 scripts/kit_rules.py build/gds/sqrt_core.gds --cell sqrt_core --strict
+
+and prints the largest distance from an N+ area outside a well to a substrate tie (LU.b, at most 20 um) and the
+smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal2.
 
 ## Pins
 
@@ -129,5 +143,7 @@ and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. `
 ## Documents
 
 - doc/design_review.rst: the review of the plan, each case with its fix and the run that covers it.
-- doc/design_notes.rst: design failures met, with cause and fix.
+- doc/design_notes.rst: design failures met, with cause and fix, and the runs at the crossings of process, supply
+  and temperature.
+- doc/sqrt_core_layout.png: the drawn core, written by `make layout`.
 - signoff/pending: every row and part that is not met or not built yet, with its reason.
