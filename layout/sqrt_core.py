@@ -126,52 +126,43 @@ hline("m2", row_x, upper_end, upper_a_bus, 0.5)
 hline("m2", row_x, upper_end, upper_d_bus, 0.5)
 hline("m2", row_x, lower_end, lower_f_bus, 0.5)
 
-# vint well, m1 and m4
-for k, kind in enumerate("D" + upper_pattern + "D"):
-    finger = Mos("pmosHV", 20, 4, 1, row_x + k * upper_pitch, upper_y)
-    source, drain = finger.strips
-    vline("m1", source, finger.top, upper_rail + 0.5, 0.29)
-    if kind == "D":
-        vline("m1", drain, finger.top, upper_rail + 0.5, 0.29)
-        finger.tie_dummy("bottom", upper_gate_tie + 0.5)
-        continue
-    bar = finger.head("bottom")
-    gate = finger.gate_centre()
-    line, bus = (a_line + 0.4, upper_a_bus) if kind == "A" else (d_upper_line, upper_d_bus)
-    stack(gate, bar, 1, 2)
-    vline("m2", gate, bar, line, 0.3)
-    stack(gate, line, 2, 3)
-    stack(drain, bus, 1, 2)
 
-for y in (upper_rail, upper_gate_tie):
-    place("ntap1", row_x, y, w=um(upper_end - row_x), l=um(1))
-for name in ("nwell", "tgo"):
-    box(name, row_x - 1.0, upper_gate_tie - 0.7, upper_end + 1.0, upper_rail + 1.7)
-box("psd", row_x - 0.18, upper_y - 0.4, upper_end + 0.18, upper_y + 20.4)
+def pair_row(pattern, length, pitch, y, end, rail, gate_tie, lines, source_bus=None):
+    """One row of fingers in its own well: sources to the rail on one side, gates headed on the other, drains to the
+    bus of their device, and a dummy at each end tied off."""
+    rail_side, gate_side = ("top", "bottom") if rail > y else ("bottom", "top")
+    for k, kind in enumerate("D" + pattern + "D"):
+        finger = Mos("pmosHV", 20, length, 1, row_x + k * pitch, y)
+        source, drain = finger.strips
+        edge = finger.top if rail_side == "top" else finger.bottom
+        vline("m1", source, edge, rail + 0.5, 0.29)
+        if source_bus is not None:
+            stack(source, source_bus, 1, 2)
+        if kind == "D":
+            vline("m1", drain, edge, rail + 0.5, 0.29)
+            finger.tie_dummy(gate_side, gate_tie + 0.5)
+            continue
+        bar = finger.head(gate_side)
+        gate = finger.gate_centre()
+        line, bus = lines[kind]
+        stack(gate, bar, 1, 2)
+        vline("m2", gate, bar, line, 0.3)
+        stack(gate, line, 2, 3)
+        stack(drain, bus, 1, 2)
+    for tap_y in (rail, gate_tie):
+        place("ntap1", row_x, tap_y, w=um(end - row_x), l=um(1))
+    for name in ("nwell", "tgo"):
+        box(name, row_x - 1.0, min(rail, gate_tie) - 0.7, end + 1.0, max(rail, gate_tie) + 1.7)
+    box("psd", row_x - 0.18, y - 0.4, end + 0.18, y + 20.4)
+
+
+# vint well, m1 and m4
+pair_row(upper_pattern, 4, upper_pitch, upper_y, upper_end, upper_rail, upper_gate_tie,
+         {"A": (a_line + 0.4, upper_a_bus), "B": (d_upper_line, upper_d_bus)})
 
 # node c well, m2 and m3
-for k, kind in enumerate("D" + lower_pattern + "D"):
-    finger = Mos("pmosHV", 20, 2, 1, row_x + k * lower_pitch, lower_y)
-    source, drain = finger.strips
-    vline("m1", source, finger.bottom, lower_rail + 0.5, 0.29)
-    stack(source, lower_c_bus, 1, 2)
-    if kind == "D":
-        vline("m1", drain, finger.bottom, lower_rail + 0.5, 0.29)
-        finger.tie_dummy("top", lower_gate_tie + 0.5)
-        continue
-    bar = finger.head("top")
-    gate = finger.gate_centre()
-    line, bus = (a_line - 0.4, lower_f_bus) if kind == "A" else (d_lower_line, lower_e_bus)
-    stack(gate, bar, 1, 2)
-    vline("m2", gate, bar, line, 0.3)
-    stack(gate, line, 2, 3)
-    stack(drain, bus, 1, 2)
-
-for y in (lower_rail, lower_gate_tie):
-    place("ntap1", row_x, y, w=um(lower_end - row_x), l=um(1))
-for name in ("nwell", "tgo"):
-    box(name, row_x - 1.0, lower_rail - 0.7, lower_end + 1.0, lower_gate_tie + 1.7)
-box("psd", row_x - 0.18, lower_y - 0.4, lower_end + 0.18, lower_y + 20.4)
+pair_row(lower_pattern, 2, lower_pitch, lower_y, lower_end, lower_rail, lower_gate_tie,
+         {"A": (a_line - 0.4, lower_f_bus), "B": (d_lower_line, lower_e_bus)}, source_bus=lower_c_bus)
 
 # common source feed
 feed_x = lower_end + 4.0
