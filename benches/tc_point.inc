@@ -9,5 +9,7 @@ rpor npor por_n 200
 
 .include benches/board.inc
 
-* the clock costs about 80 time points a period, so this long run takes a looser tolerance
-.option method=trap reltol=1e-3
+* the clock costs about 80 time points a period, so these long runs take a looser tolerance. gear rather than
+* trap, and a 1 Tohm shunt on every node, as in startup.sp: with the extracted core, the calibration run of mismatch
+* sample 4 at tt stalled its time step under trap while the supplies ramp
+.option method=gear reltol=1e-3 rshunt=1e12

@@ -147,6 +147,14 @@ Time step stalls at power-up
    failing and nominal decks, rerun one at a time outside signoff, gave the same code with the output within 0.005 %, and
    each slow ``startup`` run fell from about 100 s to about 45 s of CPU.
 
+Time step stall in the drift runs on the extracted core
+   The first ``signoff run`` with the drawn core's extracted netlist lost one of the 10 ``tc`` mismatch runs at tt
+   (sample 4): its calibration run stopped at 1.94 us, while the supplies ramp, with a time step too small. The drift
+   decks still ran the trapezoidal method without the shunt that had cured the same stall in ``startup``. The
+   drift decks (benches/tc_point.inc) now take the options of ``startup``, gear at reltol 1e-3 with
+   ``rshunt=1e12``; the failing calibration deck from that run, rerun alone with these options, found code 14 and
+   raised DONE at 58.5 us, in 63 s of CPU.
+
 Sequencer lost at a checkout path with capital letters
    In a clone at such a path, ``make startup`` printed 7.56 uA at code 0 and every ``tc`` run under ``signoff run``
    had no sequencer. ngspice lowercases the deck, and the project's own deck writers put the compiled sequencer's
