@@ -10,6 +10,6 @@ rpor npor por_n 200
 .include benches/board.inc
 
 * the clock costs about 80 time points a period, so these long runs take a looser tolerance. gear rather than
-* trap, and a 1 Tohm shunt on every node, as in startup.sp: with the extracted core, the calibration run of mismatch
-* sample 4 at tt stalled its time step under trap while the supplies ramp
-.option method=gear reltol=1e-3 rshunt=1e12
+* trap, a 1 Tohm shunt and a 0.1 fF capacitor on every node: with the extracted core, mismatch runs at tt stalled
+* their time step while the supplies ramp, sample 4 under trap alone and sample 2 under gear with the shunt alone
+.option method=gear reltol=1e-3 rshunt=1e12 cshunt=1e-16

@@ -150,10 +150,14 @@ Time step stalls at power-up
 Time step stall in the drift runs on the extracted core
    The first ``signoff run`` with the drawn core's extracted netlist lost one of the 10 ``tc`` mismatch runs at tt
    (sample 4): its calibration run stopped at 1.94 us, while the supplies ramp, with a time step too small. The drift
-   decks still ran the trapezoidal method without the shunt that had cured the same stall in ``startup``. The
-   drift decks (benches/tc_point.inc) now take the options of ``startup``, gear at reltol 1e-3 with
-   ``rshunt=1e12``; the failing calibration deck from that run, rerun alone with these options, found code 14 and
-   raised DONE at 58.5 us, in 63 s of CPU.
+   decks still ran the trapezoidal method without the shunt that had cured the same stall in ``startup``. With the
+   options of ``startup`` (gear at reltol 1e-3, ``rshunt=1e12``) the next ``.ci/run`` lost sample 2 instead, in its
+   -10 C run at 0.91 us. Both failing decks, cut to 12 us and rerun alone, passed with a 0.1 fF capacitor on every
+   node added to those options (``cshunt=1e-16``, 285 capacitors), and also with the trapezoidal method and the
+   shunt, or with gear at reltol 1e-4; gear at reltol 1e-3 with ``gmin=1e-11`` or ``maxord=2`` still stalled at
+   0.91 us. The drift decks (benches/tc_point.inc) now take gear, the shunt and ``cshunt``. ``signoff sim`` of
+   ``tc`` on the extracted core then ran all 10 samples at tt (drift 64.8 to 131.0 ppm/C) and the slow and fast
+   corners (70.5 and 58.9 ppm/C).
 
 Sequencer lost at a checkout path with capital letters
    In a clone at such a path, ``make startup`` printed 7.56 uA at code 0 and every ``tc`` run under ``signoff run``
