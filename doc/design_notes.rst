@@ -61,14 +61,16 @@ Start-up edges stalling the time step
    vref slow the step to a few hundred nanoseconds.
 
 Spread before calibration
-   The stretch row ``spread_stretch`` (8.5 to 11.5 uA at code 16) was missed in 8 of 30 mismatch runs, worst
-   12.30 uA at fast, with the nominal raw current at 9.10, 10.08 and 11.63 uA at slow, tt and fast. Most of the
-   spread is the absolute value of the rsil resistor, which the output follows as 1/R. As an attempt to centre it,
-   the out_dac input diode was widened from 12 to 12.5 units, which lowers the raw current by 4% at every corner.
-   ``signoff sim`` of ``startup`` with its 10 mismatch samples at fast and slow then gave 2 runs outside at fast
-   (worst 11.83 uA) and 1 at slow (8.46 uA), so the row is still missed. The change was not kept, because the trim
-   reaches 10 uA only from 8.05 uA of raw current, and the lowest slow sample would come within 5% of that instead
-   of 9%. A spread inside 15% needs a smaller spread of R or a second resistor type, not a shift.
+   The stretch row ``spread_stretch`` (8.5 to 11.5 uA at code 16) was missed in 8 of 30 mismatch runs, worst 12.30
+   uA at fast, in the ``.ci/run`` of commit cf41841 on the schematic core, with the nominal raw current at 9.10,
+   10.08 and 11.63 uA at slow, tt and fast. On the extracted core (``.ci/run`` of commit 688ef10) it is still missed
+   in 8 of 30, worst 12.135 uA. Most of the spread is the absolute value of the rsil resistor, which the output
+   follows as 1/R. As an attempt to centre it, the out_dac input diode was widened from 12 to 12.5 units, which
+   lowers the raw current by 4% at every corner. ``signoff sim`` of ``startup`` with its 10 mismatch samples at fast
+   and slow then gave 2 runs outside at fast (worst 11.83 uA) and 1 at slow (8.46 uA), so the row is still missed.
+   The change was not kept, because the trim reaches 10 uA only from 8.05 uA of raw current, and the lowest slow
+   sample would come within 5% of that instead of 9%. A spread inside 15% needs a smaller spread of R or a second
+   resistor type, not a shift.
 
 Comparator and logic interface
 ------------------------------
