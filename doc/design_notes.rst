@@ -312,8 +312,10 @@ Input cascodes of the core at crossed corners
    took the I1 sink at the fast sign-off corner (bcs) below 0.1 V (0.079 V already at 27 um). A shorter resistor for
    the I2 mirror alone (27, 26 and 25 um) cured the fs and ff points at -40 C only where it took the I2 sink at the
    fast corner below 0.1 V (0.097, 0.089 and 0.080 V). Cascodes three and five times as wide, with resistors from 21
-   to 27 um, gave at best 0.107 V at that point with 0.093 V at the fast corner, and two of those runs did not
-   converge. None of these was kept. A cure needs a cascode bias that does not rest on the absolute value of a
-   resistor, such as a bias from a VGS replica, and a redrawn mirror block; the three points are listed in
-   ``signoff/pending``. Runs of ``branch`` with the changed core as a stand-in netlist, on the circuits of commit
-   faecb3a.
+   to 27 um, gave at best 0.107 V at that point with 0.093 V at the fast corner. Those runs first took the changed
+   core as a stand-in netlist while the replicas of benches/core_probe.inc kept the drawn widths, and two of them
+   did not converge; rerun on a copy of the project with the replicas widened too, all 104 converged and gave the
+   same margins to the millivolt. tests/test_core_probe.py now fails where a replica differs from its device. None
+   of these was kept. A cure needs a cascode bias that does not rest on the absolute value of a resistor, such as a
+   bias from a VGS replica, and a redrawn mirror block; the three points are listed in ``signoff/pending``. Runs of
+   ``branch`` with the changed core, on the circuits of commit faecb3a.

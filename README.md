@@ -127,11 +127,12 @@ Run the main job (supply ramp and calibration at tt), then the tests:
     make startup
     make test
 
-`make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms, the test of the
-deck writers and make targets from a checkout path with capital letters, the kit rules script on drawn test cases
-and on the core, the sequencer's testbench, and `signoff run` on every configuration in `signoff/`
-(jointroot_bias.toml and sqrt_core.toml), then prints `signoff/pending`. `.ci/run` installs what the project takes
-from Debian and PyPI and calls `make test`.
+`make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms, the check that
+the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets), the test of the deck writers
+and make targets from a checkout path with capital letters, the kit rules script on drawn test cases and on the
+core, the sequencer's testbench, and `signoff run` on every configuration in `signoff/` (jointroot_bias.toml and
+sqrt_core.toml), then prints `signoff/pending`. `.ci/run` installs what the project takes from Debian and PyPI and
+calls `make test`.
 
 ## Targets
 
