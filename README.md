@@ -25,16 +25,17 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit 688ef10 at the path
-/tmp/CI_Run/JointRoot-Bias, on 2026-12-25, which ran `signoff run signoff/jointroot_bias.toml` and
-`signoff run signoff/sqrt_core.toml`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and
-fast (ff, 3.6 V, 125 C, passives bcs). The table is build/signoff/jointroot_bias/spec/table.md of that run with one
-column added, Core, which names the square-root core's netlist in the row's bench: "extracted" is the netlist that
-signoff extracts from build/gds/sqrt_core.gds (capacitance only), "not in bench" a bench of another block, "Icarus" the
-sequencer's own testbench, and "not built" a part that does not exist yet. Every other block runs from its schematic,
-which is why signoff writes "on the schematic" in Status. That run ended with the line
-`SIGNOFF OPEN jointroot_bias (not signed off)`, so the design is not signed off; the rows not measured, the missed
-stretch goals and the parts not built are listed in `signoff/pending`.
+The figures below are from one `.ci/run` on a clean clone of commit 787d997 at the path /tmp/CI_Run/JointRoot-Bias,
+on 2026-12-25, with an empty HOME, which ran `signoff run signoff/jointroot_bias.toml` and `signoff run
+signoff/sqrt_core.toml`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6
+V, 125 C, passives bcs). The table is build/signoff/jointroot_bias/spec/table.md of that run with one column added,
+Core, which names the square-root core's netlist in the row's bench: "extracted" is the netlist that signoff
+extracts from build/gds/sqrt_core.gds (capacitance only), "not in bench" a bench of another block, "Icarus" the
+sequencer's own testbench, and "not built" a part that does not exist yet. Every other block runs from its
+schematic, which is why signoff writes "on the schematic" in Status. That run ended with the line `SIGNOFF OPEN
+jointroot_bias (not signed off)`, so the design is not signed off; the rows not measured, the missed stretch goals
+and the parts not built are listed in `signoff/pending`. The run before it, on commit 688ef10 (the same circuits and
+benches, without the replica check), gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -78,13 +79,14 @@ stretch goals and the parts not built are listed in `signoff/pending`.
 | level_up delay, both edges | at most 50 | 4.0136 | ns | slow vdd=3.6 sample 3 | 3.9139 | 4.0136 | met on the schematic | not in bench |
 
 The drawn core's own configuration ended with `SIGNOFF PASS sqrt_core` in the same run: DRC with no error, LVS
-matched, and its one row, Io over the geometric mean of I1 and I2 at 1 uA each on the extracted core alone, gave
-0.99932 to 1.0049 (at most 1.0049 at fast; limits 0.9 to 1.1).
+matched, and its one row passed: Io over the geometric mean of I1 and I2 at 1 uA each on the extracted core alone,
+with limits 0.9 to 1.1. Its figures, 0.99932 to 1.0049 (at most 1.0049 at fast), are from the table of the run on
+688ef10; that of the later run was overwritten by a `make extract` in the same clone.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 8729 s user and 66 s system CPU, 21 min 33 s wall. One
-`startup` run at tt with the extracted core (`python3 scripts/ngrun.py benches/startup.sp --stand-in
-build/extracted/sqrt_core.spice`, one ngspice thread, after that CI run, on an otherwise idle machine) took 71.0 s
-user and 0.5 s system CPU, 71.6 s wall.
+CPU time on this 8-core machine: that whole `.ci/run` took 7299 s user and 57 s system CPU, 18 min 8 s wall (the run
+on 688ef10 took 8729 s user, 21 min 33 s wall). One `startup` run at tt with the extracted core (`python3
+scripts/ngrun.py benches/startup.sp --stand-in build/extracted/sqrt_core.spice`, one ngspice thread, after the CI
+run on 688ef10, on an otherwise idle machine) took 71.0 s user and 0.5 s system CPU, 71.6 s wall.
 
 ## Layout
 
@@ -146,10 +148,12 @@ calls `make test`.
 | `make layout` | writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png from layout/sqrt_core.py |
 | `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the core through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted core at that corner |
 
-CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or more,
-and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. A target prints the figures of a run
-only when the run has passed, and exits non-zero otherwise. `make model-check`, `make flow` and `make datasheet`
-belong to parts that are not built yet and fail saying so.
+CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or
+more, and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. A target prints the figures of
+a run only when the run has passed, and exits non-zero otherwise. `make model-check`, `make flow` and `make
+datasheet` belong to parts that are not built yet and fail saying so. `make sim`, `startup`, `tc` and `mc` run the
+core from its schematic, circuits/sqrt_core.spice; `make extract` runs its extracted netlist, as `signoff run` does
+for every row whose bench holds the core.
 
 The measurement of the kit rules runs on its own as
 
