@@ -28,6 +28,7 @@ module sar_sequencer (
     logic [4:0] result;
     logic       searched;
     logic [4:0] decided;
+    logic       strobe;
 
     // reset synchroniser, asserted at once and released on the second clock
     always_ff @(posedge clk or posedge por)
@@ -65,10 +66,10 @@ module sar_sequencer (
             code       <= MID_CODE;
             done       <= 1'b0;
             cmp_en     <= 1'b1;
-            cmp_clk    <= 1'b0;
+            strobe     <= 1'b0;
             cal        <= 1'b1;
         end else begin
-            cmp_clk <= 1'b0;
+            strobe <= 1'b0;
             case (state)
                 WAIT: begin
                     code       <= ovr_sync[1] ? ovr_code_sync : MID_CODE;
@@ -108,7 +109,7 @@ module sar_sequencer (
                             cal      <= 1'b0;
                         end
                     end else if (slot == 3'd5) begin
-                        cmp_clk <= 1'b1;
+                        strobe  <= 1'b1;
                         slot    <= 3'd0;
                         mask    <= mask >> 1;
                     end else begin
@@ -135,5 +136,11 @@ module sar_sequencer (
                 default: state <= WAIT;
             endcase
         end
+
+    // the strobe leaves on the falling edge, half a clock late, so rcal settles for 5.5 us (5.4 time constants
+    // of 100 kohm and 10.2 pf) in place of 5 us. The decision is taken on the next rising edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) cmp_clk <= 1'b0;
+        else        cmp_clk <= strobe;
 
 endmodule

@@ -1,45 +1,50 @@
 `timescale 1ns/1ps
 
-// raw current, dac, rcal pin and comparator reduced to their laws
-module trim_model (
-    input  real        iraw_ua,
-    input  logic [4:0] code,
-    input  logic       cal,
-    input  logic       cmp_en,
-    input  logic       cmp_clk,
-    output logic       cmp_out
-);
-
-    real iout_ua;
-
-    always @*
-        if (cal) iout_ua = iraw_ua * (0.75 + (code - 0.5) / 62.0);
-        else     iout_ua = iraw_ua * (0.75 + code / 62.0);
-
-    // the output latch holds between strobes
-    initial cmp_out = 1'b0;
-    always @(posedge cmp_clk)
-        if (cmp_en) cmp_out <= #40 (iout_ua * 0.1 > 1.0);
-
-endmodule
-
 module sar_sequencer_tb;
 
     localparam real PERIOD = 1000.0;
+    localparam real R_RCAL = 100.0e3;
+    localparam real TARGET = 10.0e-6;
+    localparam int  DONE_EDGE = 49;
+    localparam int  FIRST_STROBE = 24;
+
+    // cases each group must run
+    localparam int SWEEP_POINTS = 20;
+    localparam int RESET_CASES = 1;
+    localparam int SWEEP_CASES = 10 * 2 * SWEEP_POINTS;
+    localparam int REACH_CASES = 4;
+    localparam int THRESHOLD_CASES = 11;
+    localparam int OVERRIDE_CASES = 8;
+    localparam int GLITCH_CASES = 7 * 3;
 
     logic       clk = 1'b0;
-    logic       por_n = 1'b0;
+    logic       por_n = 1'b1;
     logic       ovr = 1'b0;
     logic [4:0] ovr_code = 5'd0;
-    logic       cmp_out;
+    logic [1:0] vtrim = 2'd2;
+    real        temp_k = 300.15;
+    real        vdd = 3.3;
+    real        vrefcal = 1.0;
+    real        r_scale = 1.0;
+    real        vr_scale = 1.0;
+    real        core_offset_v = 0.0;
+    real        cmp_offset_v = 0.0;
     logic [4:0] code;
-    logic       done, cmp_en, cmp_clk, cal;
-    real        iraw_ua = 10.0;
+    logic       done;
+    real        iout, i_rcal, io;
+
+    // search law gain and the core offset per neper of io, read from the model
+    real cal_gain = 0.0;
+    real offset_per_neper = 0.0;
 
     integer failures = 0;
     integer unknown_outputs = 0;
     integer override_failures = 0;  // failures met while the override cases run
     bit     in_override_cases = 1'b0;
+    bit     watch_done = 1'b0;
+    bit     watch_reset = 1'b0;
+    bit     completed = 1'b0;
+    integer cases = 0;
     integer edges = 0;
     integer done_edge = -1;
     integer done_falls = 0;
@@ -47,27 +52,58 @@ module sar_sequencer_tb;
     integer ovr_low_edges = 0;
     logic   done_before = 1'b0;
 
-    sar_sequencer dut (
-        .clk(clk), .por(!por_n), .ovr(ovr), .ovr_code(ovr_code), .cmp_out(cmp_out),
-        .code(code), .done(done), .cmp_en(cmp_en), .cmp_clk(cmp_clk), .cal(cal)
-    );
-
-    trim_model analog (
-        .iraw_ua(iraw_ua), .code(code), .cal(cal), .cmp_en(cmp_en), .cmp_clk(cmp_clk), .cmp_out(cmp_out)
+    jointroot_system dut (
+        .clk(clk), .por_n(por_n), .ovr(ovr), .ovr_code(ovr_code), .vtrim(vtrim), .temp_k(temp_k), .vdd(vdd),
+        .vrefcal(vrefcal), .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v),
+        .cmp_offset_v(cmp_offset_v), .code(code), .done(done), .iout(iout), .i_rcal(i_rcal), .io(io)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    function automatic integer expected_code(input real iraw);
+    function automatic real magnitude(input real x);
+        return x < 0.0 ? -x : x;
+    endfunction
+
+    // search law current into rcal at a code, fractional codes allowed
+    function automatic real search_current(input real at_code);
+        return io * (92.0 + 2.0 * at_code) / 12.0 * cal_gain;
+    endfunction
+
+    // io that puts the search law at vrefcal through rcal at a fractional code
+    function automatic real io_at(input real position);
+        return (vrefcal + cmp_offset_v) / R_RCAL * 12.0 / ((92.0 + 2.0 * position) * cal_gain);
+    endfunction
+
+    function automatic real position();
+        return ((vrefcal + cmp_offset_v) / R_RCAL * 12.0 / (io * cal_gain) - 92.0) / 2.0;
+    endfunction
+
+    // truncating search
+    function automatic integer expected_code();
         expected_code = 0;
         for (int c = 0; c < 32; c++)
-            if (iraw * (0.75 + (c - 0.5) / 62.0) * 0.1 <= 1.0) expected_code = c;
+            if (search_current(c) * R_RCAL <= vrefcal + cmp_offset_v) expected_code = c;
+    endfunction
+
+    // one step of the dac, the raw current at code 16 over 62
+    function automatic real step();
+        return search_current(16) / 62.0;
+    endfunction
+
+    // any x or z bit makes the reduction x
+    function automatic bit unknown_logic();
+        return (^{code, done, dut.cmp_en, dut.cmp_clk, dut.cal}) === 1'bx;
+    endfunction
+
+    function automatic bit reset_values();
+        return code === 5'd16 && done === 1'b0 && dut.cal === 1'b1 && dut.cmp_en === 1'b1 && dut.cmp_clk === 1'b0;
     endfunction
 
     task automatic fail(input string what);
         failures++;
         if (in_override_cases) override_failures++;
-        $display("FAIL at %0t ns, edge %0d: %s (iraw %0.4f uA, code %0d, done %b)", $time, edges, what, iraw_ua, code, done);
+        $display("FAIL at %0t ns, edge %0d: %s (io %0.6f uA, position %0.3f, code %0d, done %b)",
+            $time, edges, what, io * 1.0e6, position(), code, done);
     endtask
 
     // clock count since reset release
@@ -76,29 +112,61 @@ module sar_sequencer_tb;
         ovr_low_edges = ovr ? 0 : ovr_low_edges + 1;
     end
 
+    // strobes by the rising clock edge that they follow
+    always @(posedge dut.cmp_clk) strobes.push_back(edges);
+
     // checks at every falling clock edge
     always @(negedge clk) begin
-        if ((^{code, done, cmp_en, cmp_clk, cal}) === 1'bx) begin
+        if (unknown_logic() || iout != iout || i_rcal != i_rcal || io != io) begin
             unknown_outputs++;
-            $display("UNKNOWN at %0t ns: code %b done %b cmp_en %b cmp_clk %b cal %b", $time, code, done, cmp_en, cmp_clk, cal);
+            $display("UNKNOWN at %0t ns: code %b done %b cmp_en %b cmp_clk %b cal %b iout %g i_rcal %g io %g",
+                $time, code, done, dut.cmp_en, dut.cmp_clk, dut.cal, iout, i_rcal, io);
         end
         if (done && !done_before) done_edge = edges;
         if (!done && done_before && por_n) done_falls++;
-        if (cmp_clk) strobes.push_back(edges);
         done_before = done;
 
+        if (watch_reset && !reset_values()) fail("outputs left their reset values while reset is asserted");
+
         // a done code without override must be the searched one
-        if (por_n && done && ovr_low_edges >= 3 && code !== expected_code(iraw_ua))
-            fail($sformatf("done with code %0d, expected %0d", code, expected_code(iraw_ua)));
+        if (watch_done && por_n && done && ovr_low_edges >= 3 && code !== expected_code())
+            fail($sformatf("done with code %0d, expected %0d", code, expected_code()));
     end
 
+    // core offset moves io exponentially
+    task automatic set_io(input real target);
+        for (int i = 0; i < 4; i++) begin
+            core_offset_v = core_offset_v + offset_per_neper * $ln(target / io);
+            #1;
+        end
+        if (magnitude(io / target - 1.0) > 1.0e-9)
+            fail($sformatf("io %0.9f uA not moved to %0.9f uA", io * 1.0e6, target * 1.0e6));
+    endtask
+
+    task automatic read_model();
+        real io_zero;
+        @(negedge clk);
+        if (!reset_values()) fail("reset values before the model is read");
+        cal_gain = i_rcal * 12.0 / (io * 124.0);
+        io_zero = io;
+        core_offset_v = 0.01;
+        #1;
+        offset_per_neper = 0.01 / $ln(io / io_zero);
+        core_offset_v = 0.0;
+        #1;
+        if (!(io > 0.0 && cal_gain > 0.0 && offset_per_neper > 0.0 && offset_per_neper < 1.0))
+            $fatal(1, "model unusable: io %g, search gain %g, core offset per neper %g", io, cal_gain, offset_per_neper);
+        $display("model: io %0.4f uA, raw current %0.4f uA at code 16, search gain %0.5f, core offset %0.3f mV a neper",
+            io * 1.0e6, search_current(16) * 1.0e6, cal_gain, offset_per_neper * 1.0e3);
+    endtask
+
     // release well away from the clock edges
-    task automatic reset_and_release();
+    task automatic reset_and_release(input real target_io);
         por_n = 1'b0;
+        set_io(target_io);
         repeat (3) @(posedge clk);
         #(PERIOD / 4);
-        if (code !== 5'd16 || done !== 1'b0 || cal !== 1'b1 || cmp_en !== 1'b1 || cmp_clk !== 1'b0)
-            fail("reset values");
+        if (!reset_values()) fail("reset values");
         por_n = 1'b1;
         edges = 0;
         done_edge = -1;
@@ -116,34 +184,45 @@ module sar_sequencer_tb;
         @(negedge clk);
     endtask
 
-    task automatic calibrate(input real iraw, input bit check_error);
-        real iout, step;
-        iraw_ua = iraw;
-        reset_and_release();
-        wait_done(80);
+    task automatic check_sequence();
+        bit strobes_ok;
         if (done !== 1'b1) fail("done never rose");
-        if (done_edge != 49) fail($sformatf("done at edge %0d, expected 49", done_edge));
-        if (strobes.size() != 5 || strobes[0] != 24 || strobes[4] != 48)
+        if (done_edge != DONE_EDGE) fail($sformatf("done at edge %0d, expected %0d", done_edge, DONE_EDGE));
+        strobes_ok = strobes.size() == 5;
+        foreach (strobes[i]) if (strobes[i] != FIRST_STROBE + 6 * i) strobes_ok = 1'b0;
+        if (!strobes_ok)
             fail($sformatf("%0d strobes, first at %0d", strobes.size(), strobes.size() ? strobes[0] : -1));
-        if (cal !== 1'b0 || cmp_en !== 1'b0) fail("cal or cmp_en still high after done");
-        if (code !== expected_code(iraw)) fail($sformatf("code %0d, expected %0d", code, expected_code(iraw)));
-        iout = iraw * (0.75 + code / 62.0);
-        step = iraw / 62.0;
-        if (check_error && (iout - 10.0 > step / 2 + 1e-9 || 10.0 - iout > step / 2 + 1e-9))
-            fail($sformatf("iout %0.4f uA off by more than half a step", iout));
+        if (dut.cal !== 1'b0 || dut.cmp_en !== 1'b0) fail("cal or cmp_en still high after done");
     endtask
 
-    // raw current over two steps around a code, both directions
+    task automatic check_code(input string label);
+        if (code !== expected_code())
+            fail($sformatf("%s: code %0d, expected %0d", label, code, expected_code()));
+    endtask
+
+    // iout within half a step of the target wherever the trim reaches it
+    task automatic check_iout();
+        if (position() >= 0.0 && position() < 32.0 && magnitude(iout - TARGET) > step() / 2.0)
+            fail($sformatf("iout %0.5f uA off by more than half a step of %0.5f uA", iout * 1.0e6, step() * 1.0e6));
+    endtask
+
+    task automatic calibrate(input real at_position);
+        reset_and_release(io_at(at_position));
+        wait_done(80);
+        check_sequence();
+        check_code("search");
+        check_iout();
+    endtask
+
+    // raw current over two steps around a code, falling then rising
     task automatic sweep_around(input integer centre);
         integer previous;
-        real iraw;
         for (int direction = 0; direction < 2; direction++) begin
             previous = -1;
-            for (int k = 0; k <= 20; k++) begin
-                real x;
-                x = direction ? 1.0 - 0.1 * k : -1.0 + 0.1 * k;
-                iraw = 10.0 / (0.75 + (centre - 0.5 + x) / 62.0);
-                calibrate(iraw, 1);
+            for (int k = 0; k < SWEEP_POINTS; k++) begin
+                // points sit half an increment away from the code thresholds
+                calibrate(direction ? centre + 0.95 - 0.1 * k : centre - 0.95 + 0.1 * k);
+                cases++;
                 if (previous >= 0 && (direction ? code > previous : code < previous))
                     fail("code not monotonic in the raw current");
                 previous = code;
@@ -151,16 +230,71 @@ module sar_sequencer_tb;
         end
     endtask
 
+    task automatic reach(input real at_position, input integer end_code);
+        calibrate(at_position);
+        cases++;
+        if (code !== end_code) fail($sformatf("raw current beyond the trim not at code %0d", end_code));
+    endtask
+
+    // code found by the model's own search at an io
+    task automatic search_at(input real target_io, output integer found);
+        reset_and_release(target_io);
+        wait_done(80);
+        if (done !== 1'b1) fail("done never rose");
+        found = code;
+    endtask
+
+    // threshold of the search between codes threshold - 1 and threshold, then 0.1 % of raw current either side
+    task automatic model_search(input integer threshold);
+        real ideal, low, high, middle, crossing;
+        integer found, below, above;
+        cases++;
+        ideal = io_at(threshold);
+        low = ideal * 0.99;
+        high = ideal * 1.01;
+        search_at(low, below);
+        search_at(high, above);
+        if (below != threshold || above != threshold - 1) begin
+            fail($sformatf("threshold %0d|%0d not within 1%%: codes %0d and %0d", threshold - 1, threshold, below, above));
+            return;
+        end
+        repeat (24) begin
+            middle = $sqrt(low * high);
+            search_at(middle, found);
+            if (found == threshold) low = middle;
+            else if (found == threshold - 1) high = middle;
+            else begin
+                fail($sformatf("threshold %0d|%0d: code %0d between its neighbours", threshold - 1, threshold, found));
+                return;
+            end
+        end
+        crossing = $sqrt(low * high);
+
+        reset_and_release(crossing * 0.999);
+        wait_done(80);
+        check_sequence();
+        check_code($sformatf("0.1%% below threshold %0d|%0d", threshold - 1, threshold));
+        below = code;
+        reset_and_release(crossing * 1.001);
+        wait_done(80);
+        check_sequence();
+        check_code($sformatf("0.1%% above threshold %0d|%0d", threshold - 1, threshold));
+        above = code;
+        if (below - above != 1) fail($sformatf("threshold %0d|%0d: codes %0d and %0d across it", threshold - 1, threshold, below, above));
+        $display("threshold %0d|%0d of the search: %0d ppm of raw current from the truncating search's",
+            threshold - 1, threshold, $rtoi((crossing / ideal - 1.0) * 1.0e6 + (crossing < ideal ? -0.5 : 0.5)));
+    endtask
+
     task automatic plain_override();
-        iraw_ua = 9.1;
+        cases++;
         ovr = 1'b1;
         ovr_code = 5'b10110;
-        reset_and_release();
+        reset_and_release(io_at(22.4));
         wait_done(40);
         if (done_edge != 18) fail($sformatf("override done at edge %0d, expected 18", done_edge));
         if (code !== 5'b10110) fail("override code not applied");
         if (strobes.size() != 0) fail("comparator strobed under override");
-        if (cal !== 1'b0 || cmp_en !== 1'b0) fail("cal or cmp_en high under override");
+        if (dut.cal !== 1'b0 || dut.cmp_en !== 1'b0) fail("cal or cmp_en high under override");
         ovr_code = 5'b00011;
         repeat (4) @(negedge clk);
         if (code !== 5'b00011 || done !== 1'b1) fail("override code change not followed");
@@ -174,16 +308,19 @@ module sar_sequencer_tb;
         ovr = 1'b0;
         fall_edge = edges;
         repeat (4) @(negedge clk);
-        if (done !== 1'b0 || cal !== 1'b1 || cmp_en !== 1'b1) fail("done kept after override fell without a search");
+        if (done !== 1'b0 || dut.cal !== 1'b1 || dut.cmp_en !== 1'b1) fail("done kept after override fell without a search");
         done_edge = -1;
         wait_done(80);
         if (done_edge - fall_edge != 50) fail($sformatf("search after override done %0d edges after the fall", done_edge - fall_edge));
-        if (code !== expected_code(iraw_ua)) fail("search after override gave a wrong code");
+        check_code("search after override");
     endtask
 
     // override after a completed search and back
     task automatic override_after_search();
-        calibrate(11.7, 1);
+        integer searched;
+        cases++;
+        calibrate(6.6);
+        searched = code;
         done_falls = 0;
         ovr_code = 5'b01001;
         ovr = 1'b1;
@@ -191,16 +328,16 @@ module sar_sequencer_tb;
         if (code !== 5'b01001) fail("override after search not applied");
         ovr = 1'b0;
         repeat (5) @(negedge clk);
-        if (code !== expected_code(11.7)) fail("latched code not restored");
+        if (code !== searched) fail("latched code not restored");
         if (done_falls != 0 || done !== 1'b1) fail("done fell around an override after a search");
     endtask
 
     // override raised inside the search and lowered later
     task automatic override_during_search(input integer raise_edge, input integer hold_edges, input bit completes);
-        iraw_ua = 8.6;
+        cases++;
         ovr = 1'b0;
         ovr_code = 5'b00111;
-        reset_and_release();
+        reset_and_release(io_at(26.4));
         while (edges < raise_edge) @(negedge clk);
         #(PERIOD / 4);
         ovr = 1'b1;
@@ -211,19 +348,53 @@ module sar_sequencer_tb;
         if (done !== completes) fail(completes ? "done fell after a completed search" : "done high after an interrupted search");
         done_edge = -1;
         wait_done(80);
-        if (done !== 1'b1 || code !== expected_code(iraw_ua)) fail("interrupted search not run again");
+        if (done !== 1'b1) fail("interrupted search not run again");
+        check_code("search after an interrupting override");
     endtask
 
-    // reset test: every output known at every clock
+    // low pulse on por_n, the raw current moved while it is low
+    task automatic por_glitch(input real width, input integer at_edge, input real first, input real second);
+        real fall;
+        cases++;
+        reset_and_release(io_at(first));
+        while (edges < at_edge) @(negedge clk);
+        #(PERIOD / 8);
+        fall = $realtime;
+        por_n = 1'b0;
+        #0.01;
+        if (!reset_values()) fail($sformatf("glitch at edge %0d: reset did not assert at once", at_edge));
+        watch_reset = 1'b1;
+        set_io(io_at(second));
+        #(fall + width * PERIOD - $realtime);
+        por_n = 1'b1;
+        edges = 0;
+        done_edge = -1;
+        done_falls = 0;
+        strobes.delete();
+
+        // reset holds through the synchroniser
+        @(posedge clk);
+        #0.01;
+        if (!reset_values()) fail($sformatf("glitch at edge %0d: outputs left their reset values in the synchroniser", at_edge));
+        @(posedge clk);
+        watch_reset = 1'b0;
+        wait_done(80);
+        check_sequence();
+        check_code($sformatf("search after a %0.1f clock glitch at edge %0d", width, at_edge));
+        check_iout();
+    endtask
+
+    // every output known at every clock after reset
     task automatic reset_test();
+        cases++;
         ovr = 1'b0;
         ovr_code = 5'b00000;
-        iraw_ua = 10.0;
-        reset_and_release();
+        reset_and_release(io_at(15.5));
         repeat (70) begin
             @(negedge clk);
-            if ((^{code, done, cmp_en, cmp_clk, cal}) === 1'bx) fail("unknown output after reset");
+            if (unknown_logic()) fail("unknown output after reset");
         end
+        check_code("reset test");
 
         // reset asserts without a clock
         #(PERIOD / 4);
@@ -233,30 +404,60 @@ module sar_sequencer_tb;
         #(PERIOD / 8);
         por_n = 1'b0;
         #1;
-        if (code !== 5'd16 || done !== 1'b0 || cal !== 1'b1 || cmp_en !== 1'b1 || cmp_clk !== 1'b0)
-            fail("reset did not assert asynchronously");
+        if (!reset_values()) fail("reset did not assert asynchronously");
         ovr = 1'b0;
     endtask
 
-    initial begin
-        reset_test();
+    task automatic group_ran(input string group, input integer expected);
+        if (cases != expected) fail($sformatf("%0d %s cases run, expected %0d", cases, group, expected));
+        $display("%s: %0d cases", group, cases);
+        cases = 0;
+    endtask
 
+    initial begin
+        // por asserted once every process waits on it, so no flop leaves x before reset
+        #10;
+        por_n = 1'b0;
+        read_model();
+        watch_done = 1'b1;
+        reset_test();
+        watch_done = 1'b0;
+        group_ran("reset", RESET_CASES);
+
+        sweep_around(0);
         sweep_around(1);
         sweep_around(5);
+        sweep_around(8);
         sweep_around(10);
         sweep_around(16);
         sweep_around(21);
+        sweep_around(24);
         sweep_around(26);
         sweep_around(31);
+        group_ran("sweep", SWEEP_CASES);
 
         // reach of the search and beyond it
-        calibrate(8.0, 1);
-        calibrate(13.4, 1);
-        calibrate(7.5, 0);
-        if (code !== 5'd31) fail("low raw current not at code 31");
-        calibrate(14.5, 0);
-        if (code !== 5'd0) fail("high raw current not at code 0");
+        reach(0.5, 0);
+        reach(31.5, 31);
+        reach(-3.0, 0);
+        reach(35.0, 31);
+        group_ran("reach", REACH_CASES);
 
+        // deciding bit 4, 3, 2, 1 and 0
+        model_search(16);
+        model_search(8);
+        model_search(24);
+        model_search(4);
+        model_search(28);
+        model_search(2);
+        model_search(30);
+        model_search(1);
+        model_search(15);
+        model_search(17);
+        model_search(31);
+        group_ran("model search", THRESHOLD_CASES);
+
+        watch_done = 1'b1;
         in_override_cases = 1'b1;
         plain_override();
         override_then_search();
@@ -269,13 +470,33 @@ module sar_sequencer_tb;
         // synchronised override arrives just after the last decision
         override_during_search(47, 1, 1);
         in_override_cases = 1'b0;
-
         ovr = 1'b0;
-        if (failures) $fatal(0, "logic bench failed");
+        group_ran("override", OVERRIDE_CASES);
+
+        // before the search, in the synchroniser and the wait, during it, and with done high
+        for (int i = 0; i < 7; i++)
+            for (int j = 0; j < 3; j++)
+                por_glitch(j == 0 ? 0.2 : j == 1 ? 1.0 : 3.5, i == 0 ? 1 : i == 1 ? 10 : i == 2 ? 24 : i == 3 ? 33 :
+                    i == 4 ? 47 : i == 5 ? 49 : 60, (i + j) % 2 ? 11.5 : 20.5, (i + j) % 2 ? 20.5 : 11.5);
+        group_ran("por glitch", GLITCH_CASES);
+
+        completed = 1'b1;
+        if (failures || unknown_outputs) $fatal(1, "logic bench failed");
         $finish;
     end
 
+    // watchdog
+    initial begin
+        #(500.0e6);
+        fail("timeout");
+        $fatal(1, "logic bench timed out");
+    end
+
     final begin
+        if (!completed) begin
+            failures++;
+            $display("FAIL: the cases did not all run");
+        end
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("override_failures = %0d", override_failures);
