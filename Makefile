@@ -37,7 +37,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build layout sim startup tc mc logic test check-args extract model-check datasheet flow clean
+.PHONY: all build layout sim startup tc mc logic test check-args extract model-check model-yield model-codes datasheet flow clean
 
 all: build layout
 
@@ -48,6 +48,11 @@ layout: build/gds/sqrt_core.gds
 build/gds/sqrt_core.gds: layout/sqrt_core.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd gds=$@ -rd png=doc/sqrt_core_layout.png -r layout/sqrt_core.py
+
+# extracted core for the targets that run it
+build/extracted/sqrt_core.spice: build/gds/sqrt_core.gds
+	signoff run signoff/sqrt_core.toml --only drc,lvs,pex
+	signoff extract signoff/sqrt_core.toml sqrt_core
 
 # drc, lvs and extraction of the drawn core, then its figures in the analog chain at the given corner
 extract: build layout check-args
@@ -93,14 +98,24 @@ logic: build
 test: build layout
 	bash tests/run.sh
 
-model-check:
-	@echo "error: the real-number model is not built yet (signoff/pending lists it)" >&2; exit 1
+# block fits, transistor start-up on the extracted core and the model at the code found, at the given corner
+model-check: build check-args build/extracted/sqrt_core.spice
+	@python3 benches/model.py --folder build/runs/model-$(CORNER)-$(TEMP) -- $(POINT) \
+		--stand-in build/extracted/sqrt_core.spice | grep -E '^(code|iout_ua|model_code|iout_model_ua|error_pct) ='
+
+# long records on the model at the three sign-off corners, written to doc/records
+model-yield: build/extracted/sqrt_core.spice
+	python3 scripts/model_records.py yield
+
+model-codes: build/extracted/sqrt_core.spice
+	python3 scripts/model_records.py codes
 
 flow:
-	@echo "error: the sequencer's OpenROAD flow script is not built yet (signoff/pending lists it)" >&2; exit 1
+	bash flow/run.sh
 
-datasheet:
-	@echo "error: the datasheet generator is not built yet (signoff/pending lists it)" >&2; exit 1
+# DATASHEET_FLAGS passes options such as --signoff DIR
+datasheet: build build/extracted/sqrt_core.spice
+	python3 scripts/datasheet.py $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -4,14 +4,13 @@ process a temperature, since a d_cosim sequencer runs once a process."""
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from ngrun import inline  # noqa: E402
+from ngrun import run_deck  # noqa: E402
 TEMPERATURES = (-40, -10, 27, 50, 75, 100, 125)
 CALIBRATION = """
 .control
@@ -47,27 +46,7 @@ def deck_text(body, params):
 
 
 def run(name, text, options):
-    folder = Path(options.folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    if os.environ.get("SIGNOFF_HEADER"):
-        lines = text.split("\n")
-        top = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-        deck.write_text("\n".join([lines[0], *top, *inline(lines[1:], folder)]))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        failed = done.returncode or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|aborted", log)
-    else:
-        deck.write_text(text)
-        command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--folder", str(folder / "run"),
-                   *options.ngrun]
-        done = subprocess.run(command, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        failed = done.returncode
-    (folder / "run.log").write_text(log)
-    if failed:
-        sys.exit(f"tc: the {name} run failed, see {folder}/run.log")
-    return log
+    return run_deck(name, text, options.folder, options.ngrun)
 
 
 def box_drift(points):

@@ -55,6 +55,39 @@ def inline(lines, folder, seen=()):
             yield from inline(expand(path.read_text(), folder).split("\n"), folder, (*seen, path))
 
 
+def run_deck(name, text, folder, ngrun_args=(), res=None):
+    """One deck of a command bench in its own folder: under signoff on its header and netlist, otherwise through
+    this script with the given options. res runs the deck at another passive corner. Exits when the simulation
+    fails, and returns the log."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    if os.environ.get("SIGNOFF_HEADER"):
+        lines = text.split("\n")
+        header = os.environ["SIGNOFF_HEADER"]
+        if res:
+            own = folder / "header.spice"
+            header_text, count = re.subn(r"(cornerRES\.lib\s+res_)(typ|wcs|bcs)", rf"\g<1>{res}", Path(header).read_text())
+            if count != 1:
+                sys.exit(f"{Path(sys.argv[0]).stem}: the sign-off header has {count} resistor corner lines, expected one")
+            own.write_text(header_text)
+            header = str(own)
+        top = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+        deck.write_text("\n".join([lines[0], *top, *inline(lines[1:], folder)]))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    else:
+        deck.write_text(text)
+        command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--folder", str(folder / "run"), *ngrun_args]
+        if res:
+            command += ["--res", res]
+        done = subprocess.run(command, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        sys.exit(f"{Path(sys.argv[0]).stem}: the {name} run failed, see {folder}/run.log")
+    return log
+
+
 def spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]

@@ -22,7 +22,7 @@ def copy_project(target):
 
 
 def deck_writer(copy):
-    """The inliner that tc.py and ngrun.py share must hand d_cosim a path that lowercasing leaves intact."""
+    """The inliner that tc.py, model.py and ngrun.py share must hand d_cosim a path that lowercasing leaves intact."""
     folder = copy / "build" / "Inline"
     folder.mkdir(parents=True)
     code = ("import sys; sys.path.insert(0, 'scripts'); from ngrun import inline; "
