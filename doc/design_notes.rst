@@ -129,6 +129,44 @@ Vint tap from the drift runs
    Vint rises by about 0.11 mV/K, which moves that point up. The divider now puts code 2 at 2.31 V, and ``tc`` gives
    62, 70 and 59 ppm/C. The raw output at tt moved from 10.5 to about 10.1 uA, closer to the middle of the reach.
 
+Model, logic and flow
+---------------------
+
+Settling of RCAL at the strobe
+   The logic testbench around the model found the search off by one code near the thresholds that bit 3 decides.
+   The comparator was strobed on the rising edge that starts the sixth clock of a bit, 5 us after the trial bit, which
+   is 4.9 time constants of 100 kOhm and 10.2 pF (the external 10 pF and the pin's wiring). The trial of bit 3 moves
+   V(RCAL) by about 148 mV, and the 0.74 % left of that step moved the 7|8 threshold of the search by 1100 ppm of the
+   raw current, so a raw current 0.05 step above the threshold calibrated to 9.898 uA, 0.56 step below 10 uA. The
+   strobe now leaves a register on the falling clock edge, half a clock later (5.5 us, 5.4 time constants), and the
+   decision is still taken on the next rising edge. The largest threshold shift fell to 674 ppm, below the 0.1 %
+   move of the model-search case, and the testbench passes. Runs of tests/logic/run.sh on the working tree of
+   2026-12-25.
+
+Temperature laws of I1 and I2 in the model
+   The first fit took one temperature exponent for I1 and for I2 and a straight line for Vtp. Against the chain deck
+   of the model bench at tt, the fitted laws missed I1 by up to 1.2 % (at -40 C) and the model's raw current at tt
+   came out 0.67 % above the transistors' (10.148 against 10.080 uA). Both exponents move with temperature because
+   the devices sit in moderate inversion, from -1.14 to -1.33 for the square-law coefficient of I1 and from -0.45 to
+   -0.30 for I2, and Vtp falls by 2.1 mV/K at -40 C and 2.9 mV/K at 125 C. The model now takes a term in
+   ln(T/T0) on each exponent and a square term on Vtp. The laws then follow the chain deck within 0.07 % at every
+   temperature, and the model's calibrated output at tt lies 0.018 % from the transistors'. Runs of benches/model.py
+   outside signoff and of ``signoff sim`` on the working tree of 2026-12-25.
+
+Hold at the fast corner of the flow
+   The sequencer's routed netlist met hold at the fast corner by 0.106 ns with the kit's minimum RC rules, but by
+   0.0945 ns with the flow's single set of rules, because more wire capacitance also delays the capture clock.
+   flow/run.sh times each corner with both sets and keeps the worse figure.
+
+Comparator budget after the strobe moved
+   After the strobe moved to the falling edge, the input delay of ``cmp_out`` still counted from the rising edge and
+   gave the comparator loop a whole period. It now counts from the falling edge and leaves the comparator, the latch
+   and the level shifter 250 ns of the 500 ns before the decision is taken.
+
+Stale logs of the flow
+   Timing logs of an earlier run stayed in build/flow beside those of a new run, and one run read as current.
+   flow/run.sh now removes its logs and reports before it starts.
+
 Simulation cost
 ---------------
 

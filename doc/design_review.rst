@@ -24,14 +24,19 @@ First review
      - serious
      - A half-step cell of inom/124 joins the output when CAL falls. The step is inom/62, the search law is
        0.75 + (code - 0.5)/62 and the output law is 0.75 + code/62.
-     - ``trim`` bench (step and span rows), the logic testbench sweep of the raw current over two steps in both
-       directions, and ``startup`` at every corner with 10 mismatch samples.
+     - ``trim`` bench (step and span rows), ``startup`` at every corner with 10 mismatch samples, and the logic
+       testbench around the model (tests/logic), which sweeps the raw current over two steps in 0.1-step increments
+       in both directions around ten codes and holds the calibrated output within half a step. That sweep found the
+       search a code off near the thresholds of bit 3 while RCAL settled for 4.9 time constants; the strobe now
+       leaves on the falling clock edge (doc/design_notes.rst, Settling of RCAL at the strobe).
    * - R2
      - The model row compares two quantised results, which can differ by a whole code.
      - serious
-     - The model is to be judged at the code that the transistor search found, through OVR_CODE, with a project
-       row holding its own search within one code.
-     - Not run yet: the model is not built and stands in ``signoff/pending``.
+     - The model is judged at the code that the transistor search found, through OVR_CODE, and the project row
+       ``model_search`` holds its own search within one code.
+     - The ``model`` bench at every corner (rows ``model_agreement`` and ``model_search``), and the logic
+       testbench's model-search case, which moves the model's raw current 0.1 % either side of eleven thresholds of
+       the search and checks that the code follows by exactly one.
    * - R3
      - A Vint taken from an NMOS threshold tracks 2 abs(Vtp) only when both device types move together, and
        drifts by several hundred ppm/K at the sf and fs corners.
@@ -175,7 +180,7 @@ Review of the layout, model and logic plan
 ------------------------------------------
 
 The plan's sections on layout, model, logic and the datasheet were read against the specification and the circuit as
-built. M4 and M5 concern the model, which is not built yet.
+built.
 
 .. list-table::
    :header-rows: 1
@@ -204,3 +209,19 @@ built. M4 and M5 concern the model, which is not built yet.
      - moderate
      - signoff/sqrt_core.limits.toml is copied unchanged from the locked set and included by signoff/sqrt_core.toml.
      - ``signoff run signoff/sqrt_core.toml`` (its lock check).
+   * - M4
+     - The model's equations mixed Celsius and kelvin, so a term (T/T0)^(-m1) at -40 C was a negative number to a
+       fractional power.
+     - moderate
+     - model/jointroot_model.sv takes its temperature in kelvin, and every temperature term runs against
+       T0 = 300.15 K.
+     - The ``model`` bench at slow (-40 C), and tests/test_model.py, which runs the model's equations in Icarus at
+       -40, 27, 60 and 125 C against values worked out in the test.
+   * - M5
+     - The model could not scale draws of R and Vr, and in moderate inversion I2 follows R^(-p) with p between 1
+       and 2.
+     - moderate
+     - The bench fits p from i2_gen at res wcs, typ and bcs against a copy of its resistor, and the model splits
+       Vint0 into the reference PMOS's VSG and the resistor term Vr, which a draw scales.
+     - The ``model`` bench (p of 1.62, 1.69 and 1.55 at tt, slow and fast), tests/test_model.py (draws of R, Vr and
+       the core offset against their laws), and ``make model-yield`` (1,000 draws at each corner).

@@ -1,0 +1,1154 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its plots from the last sign-off run, the model records and two short runs of
+its own (the start-up transient at tt and the Vint loop at the three corners)."""
+import argparse
+import csv
+import datetime
+import hashlib
+import io
+import json
+import math
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "fast")
+COLORS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+YIELD_COLUMNS = ["corner", "draw", "r_scale", "vr_scale", "core_offset_mv", "cmp_offset_mv", "iout_raw_ua", "code",
+                 "iout_ua", "pass"]
+CODES_COLUMNS = ["corner", "temp_c", "code", "iout_ua"]
+MODEL_FIGURES = ("cmp_offset_mv", "code", "iout_ua", "iout_raw_ua", "iout_model_ua", "iout_raw_model_ua", "model_code",
+                 "code_diff", "error_pct")
+MODEL_REQUIRED = ("code", "iout_ua", "iout_model_ua", "model_code", "error_pct")
+BENCH_VIEWS = {"logic": "Icarus", "flow": "OpenROAD flow"}
+VIEW_NOTES = {
+    "extracted core": "transistors, with the square-root core from its extracted layout and every other block from its "
+                      "schematic",
+    "schematic": "transistors, with every block of the bench from its schematic",
+    "model against extracted core": "the real-number model against the transistors with the extracted core",
+    "model against schematic": "the real-number model against the transistors with every block from its schematic",
+    "Icarus": "the sequencer's SystemVerilog in Icarus",
+    "OpenROAD flow": "the sequencer through the kit's OpenROAD flow",
+    "not run": "no run of the bench was found in the sign-off folder",
+}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+PLOT_SIZE = (8, 5)
+PLOT_DPI = 100
+
+
+class InputError(Exception):
+    pass
+
+
+# reading
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read {path} ({getattr(error, 'strerror', None) or error})") from None
+
+
+def number(text, path, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise InputError(f"{path}: {what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{path}: {what} is {text!r}, not a finite number")
+    return value
+
+
+def whole(text, path, what):
+    value = number(text, path, what)
+    if value != int(value):
+        raise InputError(f"{path}: {what} is {text!r}, not a whole number")
+    return int(value)
+
+
+def spice_number(text, path, what):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise InputError(f"{path}: {what} is {text!r}, not a SPICE number")
+    return number(match[1], path, what) * SUFFIXES.get(match[2], 1.0)
+
+
+def figure_values(text, path, name):
+    """Every `name = number` line of a log, in order. Lines with more after the number (meas output) are not
+    figures."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    return [number(value, path, name) for value in found]
+
+
+def figure(text, path, name):
+    values = figure_values(text, path, name)
+    if len(values) != 1:
+        raise InputError(f"{path}: {len(values)} lines of {name} = NUMBER, expected one")
+    return values[0]
+
+
+def log_figures(text, path):
+    """Every `name = number` line, by name, in the order printed; a name printed twice is garbled."""
+    found = {}
+    for name, value in re.findall(r"(?m)^([a-z_][a-z0-9_]*) = (\S+)\s*$", text):
+        if name in found:
+            raise InputError(f"{path}: {name} printed twice")
+        found[name] = number(value, path, name)
+    return found
+
+
+def markdown_table(text, path, columns):
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise InputError(f"{path}: no table")
+    cells = [[cell.strip() for cell in (line[1:-1] if line.endswith("|") else line[1:]).split("|")] for line in lines]
+    if cells[0] != columns:
+        raise InputError(f"{path}: table header {cells[0]}, expected {columns}")
+    if not all(re.fullmatch(r":?-+:?", cell) for cell in cells[1]):
+        raise InputError(f"{path}: second table line is not a rule")
+    rows = []
+    for index, row in enumerate(cells[2:], 3):
+        if len(row) != len(columns):
+            raise InputError(f"{path}: table line {index} has {len(row)} cells, expected {len(columns)}")
+        rows.append(dict(zip(columns, row)))
+    return rows
+
+
+def csv_rows(text, path, columns):
+    """Rows of a CSV whose first lines may be '#' comments; returns the comments and the rows."""
+    lines = text.splitlines()
+    comments = []
+    while lines and lines[0].startswith("#"):
+        comments.append(lines.pop(0).lstrip("#").strip())
+    reader = csv.reader(io.StringIO("\n".join(lines)))
+    header = next(reader, None)
+    if header != columns:
+        raise InputError(f"{path}: header {header}, expected {columns}")
+    rows = []
+    for index, row in enumerate(reader, len(comments) + 2):
+        if not row:
+            continue
+        if len(row) != len(columns):
+            raise InputError(f"{path}: line {index} has {len(row)} fields, expected {len(columns)}")
+        rows.append(dict(zip(columns, row)))
+    if not rows:
+        raise InputError(f"{path}: no rows")
+    return comments, rows
+
+
+# sign-off run
+
+def tc_run(folder):
+    """The code frozen from 27 C and the points (temperature in C, Iout in uA) of one corner's tc run."""
+    folder = Path(folder)
+    log = folder / "command.log"
+    code = whole(str(figure(read_text(log), log, "code")), log, "code")
+    points = []
+    runs = sorted(path for path in folder.glob("t*") if re.fullmatch(r"t-?\d+", path.name)) if folder.is_dir() else []
+    for run in runs:
+        path = run / "run.log"
+        found = re.findall(r"(?m)^point = (\S+) (\S+)\s*$", read_text(path))
+        if len(found) != 1:
+            raise InputError(f"{path}: {len(found)} lines of point = TEMP IOUT, expected one")
+        temp = number(found[0][0], path, "point temperature")
+        if temp != float(run.name[1:]):
+            raise InputError(f"{path}: point at {temp:g} C in the folder of {run.name[1:]} C")
+        iout = number(found[0][1], path, "point current")
+        if iout <= 0:
+            raise InputError(f"{path}: point current {iout:g} A is not positive")
+        points.append((temp, iout * 1e6))
+    if len(points) < 2:
+        raise InputError(f"{folder}: {len(points)} temperature runs (t*/run.log), expected at least two")
+    return code, sorted(points)
+
+
+def line_run(path):
+    """Iout in uA by supply in V, and the line regulation in %, of one corner's line run."""
+    text = read_text(path)
+    found = re.findall(r"(?m)^iout_(\d)v(\d)_ua = (\S+)\s*$", text)
+    points = {}
+    for volts, tenths, value in found:
+        supply = int(volts) + int(tenths) / 10
+        if supply in points:
+            raise InputError(f"{path}: iout at {supply:g} V printed twice")
+        points[supply] = number(value, path, f"iout_{volts}v{tenths}_ua")
+    if len(points) < 2:
+        raise InputError(f"{path}: {len(points)} lines of iout_XvY_ua, expected at least two")
+    return dict(sorted(points.items())), figure(text, path, "line_pct")
+
+
+def comparator_offsets(spec, corner):
+    """The offsets in mV of one corner's mismatch samples, in sample order."""
+    folder = Path(spec) / "comparator"
+    samples = {}
+    for run in folder.glob(f"{corner}_sample_*") if folder.is_dir() else []:
+        match = re.fullmatch(rf"{corner}_sample_(\d+)", run.name)
+        if match:
+            samples[int(match[1])] = figure(read_text(run / "run.log"), run / "run.log", "offset_mv")
+    if len(samples) < 2:
+        raise InputError(f"{folder}: {len(samples)} runs {corner}_sample_N, expected at least two")
+    if sorted(samples) != list(range(1, len(samples) + 1)):
+        raise InputError(f"{folder}: the samples of {corner} are not numbered 1 to {len(samples)}")
+    return [samples[index] for index in sorted(samples)]
+
+
+def sigma(values):
+    if len(values) < 2:
+        raise ValueError("sigma needs at least two values")
+    return statistics.stdev(values)
+
+
+def trim_run(path):
+    """The DAC's steps and end points against inom, in %, with inom in uA. The steps must add up from the low end
+    to the high end, which catches a lost or garbled line."""
+    text = read_text(path)
+    steps = figure_values(text, path, "step_pct")
+    if not steps:
+        raise InputError(f"{path}: no step_pct lines")
+    low, high = figure(text, path, "span_low_pct"), figure(text, path, "span_high_pct")
+    inom = figure(text, path, "inom_ua")
+    if abs(low + sum(steps) - high) > 0.01:
+        raise InputError(f"{path}: span_low_pct {low:g} and {len(steps)} steps reach {low + sum(steps):.4f}, "
+                         f"not span_high_pct {high:g}")
+    return {"steps": steps, "low": low, "high": high, "inom": inom}
+
+
+def model_run(path):
+    figures = log_figures(read_text(path), path)
+    missing = [name for name in MODEL_REQUIRED if name not in figures]
+    if missing:
+        raise InputError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def bench_view(spec, bench):
+    """The view that a bench's runs simulated, from the netlists that signoff wrote beside them."""
+    if bench in BENCH_VIEWS:
+        return BENCH_VIEWS[bench]
+    netlists = sorted((Path(spec) / bench).glob("*/cells.spice"))
+    if not netlists:
+        return "not run"
+    views = set()
+    for path in netlists:
+        lines = read_text(path).splitlines()
+        core = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+sqrt_core\b", line, re.I)]
+        if len(core) > 1:
+            raise InputError(f"{path}: sqrt_core defined {len(core)} times")
+        if not core:
+            views.add("schematic")
+        else:
+            above = lines[max(0, core[0] - 3):core[0]]
+            views.add("extracted core" if any("extracted" in line.lower() for line in above) else "schematic")
+    if len(views) > 1:
+        raise InputError(f"{Path(spec) / bench}: the runs of {bench} hold both the schematic and the extracted core")
+    view = views.pop()
+    return f"model against {view}" if bench == "model" else view
+
+
+def where_parts(where):
+    match = re.fullmatch(r"(\w+)(?:,?\s+(.*))?", where.strip())
+    if not match:
+        return None
+    rest = match[2] or ""
+    sample = re.search(r"\bsample (\d+)\b", rest)
+    spread = re.search(r"\bsigma of (\d+) samples\b", rest)
+    return {"corner": match[1], "sample": int(sample[1]) if sample else None, "at": re.findall(r"(\w+)=(\S+)", rest),
+            "sigma": int(spread[1]) if spread else None}
+
+
+def natural(text):
+    return (0, float(text), "") if re.fullmatch(r"-?\d+(\.\d*)?", text) else (1, 0.0, text)
+
+
+def conditions(wheres):
+    """A row's conditions from the places of its values: corners in order, then what else varied."""
+    parts = [where_parts(where) for where in wheres]
+    if any(part is None for part in parts):
+        raise ValueError(f"unreadable place among {wheres}")
+    corners = list(dict.fromkeys(part["corner"] for part in parts))
+    extra = []
+    at = {}
+    for part in parts:
+        for key, value in part["at"]:
+            at.setdefault(key, [])
+            if value not in at[key]:
+                at[key].append(value)
+    for key, values in at.items():
+        extra.append(f"{key} {' and '.join(sorted(values, key=natural))}")
+    counts = {}
+    for part in parts:
+        if part["sample"] is not None:
+            counts[part["corner"]] = counts.get(part["corner"], 0) + 1
+    if counts:
+        most = max(counts.values())
+        extra.append(f"{most} mismatch samples" + (" each" if len(counts) > 1 else ""))
+    spreads = {part["sigma"] for part in parts if part["sigma"]}
+    if spreads:
+        counts = " or ".join(str(count) for count in sorted(spreads))
+        extra.append(f"sigma of {counts} samples" + (" each" if len(corners) > 1 else ""))
+    return ", ".join(corners + extra)
+
+
+def typical(entries):
+    """The value at the plain tt corner, if the row has exactly one."""
+    plain = [value for where, value in entries
+             if (part := where_parts(where)) and part["corner"] == "tt" and part["sample"] is None and not part["at"]]
+    return plain[0] if len(plain) == 1 else None
+
+
+def limit_text(text, path):
+    low = re.search(r"at least (\S+?)(?:,|$)", text)
+    high = re.search(r"at most (\S+?)(?:,|$)", text)
+    if not low and not high:
+        raise InputError(f"{path}: limit {text!r} has neither 'at least' nor 'at most'")
+    if low and high:
+        return f"{low[1]} to {high[1]}"
+    return f"at least {low[1]}" if low else f"at most {high[1]}"
+
+
+def result_text(status):
+    match = re.fullmatch(r"(met|missed)(?: on the [a-z ]+?)?( \(stretch\))?", status)
+    if match:
+        return match[1] + (", stretch goal" if match[2] else "")
+    return status or "no status"
+
+
+def signoff_rows(spec, rows_config, path_table, path_values):
+    """The electrical characteristics: one entry a row of table.md, with its values from values.csv."""
+    table = markdown_table(read_text(path_table), path_table, TABLE_COLUMNS)
+    _, values = csv_rows(read_text(path_values), path_values, VALUES_COLUMNS)
+    by_about = {row["about"]: name for name, row in rows_config.items()}
+    entries = {}
+    for line in values:
+        if line["row"] not in rows_config:
+            raise InputError(f"{path_values}: row {line['row']!r} is not a row of the sign-off configuration")
+        if where_parts(line["where"]) is None:
+            raise InputError(f"{path_values}: place {line['where']!r} of {line['row']} is unreadable")
+        entries.setdefault(line["row"], []).append((line["where"], number(line["value"], path_values, line["row"])))
+    views = {}
+    result = []
+    for row in table:
+        name = by_about.get(row["Row"])
+        if not name:
+            raise InputError(f"{path_table}: row {row['Row']!r} is not a row of the sign-off configuration")
+        bench = rows_config[name]["bench"]
+        if bench not in views:
+            views[bench] = bench_view(spec, bench)
+        measured = row["Status"] != "not measured"
+        found = entries.get(name, [])
+        if measured and not found:
+            raise InputError(f"{path_values}: no values of {name}, which {path_table} gives as {row['Status']}")
+        least = number(row["Least"], path_table, f"least of {name}") if measured else None
+        greatest = number(row["Greatest"], path_table, f"greatest of {name}") if measured else None
+        if measured:
+            number(row["Worst"], path_table, f"worst of {name}")
+        result.append({"name": name, "about": row["Row"], "conditions": conditions([where for where, _ in found]),
+                       "least": least, "typical": typical(found), "greatest": greatest,
+                       "worst": row["Worst"], "where": row["Where"], "limit": limit_text(row["Limit"], path_table),
+                       "unit": row["Unit"], "result": result_text(row["Status"]),
+                       "view": views[bench]})
+    return result
+
+
+def configuration(path):
+    """Rows and corners of a sign-off configuration and the file that it includes."""
+    try:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    rows, corners = {}, {}
+    sources = [(path, config)]
+    if "include" in config:
+        included = ROOT / config["include"]
+        try:
+            sources.append((included, tomllib.loads(read_text(included))))
+        except tomllib.TOMLDecodeError as error:
+            raise InputError(f"{included}: {error}") from None
+    for source, data in sources:
+        for row in data.get("spec", []):
+            if "name" not in row or "figure" not in row or "." not in row["figure"]:
+                raise InputError(f"{source}: a [[spec]] without name or bench.figure")
+            rows[row["name"]] = {"about": row.get("about", row["name"]), "bench": row["figure"].split(".")[0],
+                                 "min": row.get("min"), "max": row.get("max")}
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise InputError(f"{path}: no [[corner]] {', '.join(missing)}")
+    return rows, corners
+
+
+def core_run(folder):
+    """Area, wiring and check results of the drawn core's own sign-off run, or None where there is none."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        return None
+    path = folder / "report.json"
+    try:
+        report = json.loads(read_text(path))
+        figures = report["figures"]
+        checks = {name: (check["status"], "; ".join(item["text"] for item in check.get("items", [])))
+                  for name, check in report["checks"].items()}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a sign-off report ({error})") from None
+    area = figures.get("sqrt_core.area_um2")
+    row = None
+    if (folder / "spec/table.md").exists():
+        rows = markdown_table(read_text(folder / "spec/table.md"), folder / "spec/table.md", TABLE_COLUMNS)
+        row = rows[0] if rows else None
+    return {"area": None if area is None else number(str(area), path, "sqrt_core.area_um2"),
+            "wiring": figures.get("sqrt_core.wiring_fF"), "verdict": report.get("verdict", ""),
+            "not_run": report.get("not_run", []), "checks": checks, "row": row, "date": stamp_date(path)}
+
+
+def signoff_report(path):
+    try:
+        report = json.loads(read_text(path))
+        verdict = report["verdict"]
+        inputs = report.get("inputs", {})
+        name = report["name"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path}: not a sign-off report ({error})") from None
+    if name != "jointroot_bias":
+        raise InputError(f"{path}: a report of {name}, not of jointroot_bias")
+    return {"verdict": verdict, "inputs": inputs, "not_run": report.get("not_run", []), "date": stamp_date(path)}
+
+
+def stamp_date(path):
+    return datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
+
+
+# records
+
+def yield_summary(rows, limits, path="model_yield.csv"):
+    """Per corner: draws, passes, yield and the ranges of calibrated Iout, raw Iout and code. A pass flag that
+    disagrees with the limits marks a record made against other limits."""
+    summary = {}
+    for row in rows:
+        corner = row["corner"]
+        iout = number(row["iout_ua"], path, "iout_ua")
+        raw = number(row["iout_raw_ua"], path, "iout_raw_ua")
+        code = whole(row["code"], path, "code")
+        passed = row["pass"].strip()
+        if passed not in ("0", "1"):
+            raise InputError(f"{path}: pass is {passed!r}, not 0 or 1")
+        if (passed == "1") != (limits[0] <= iout <= limits[1]):
+            raise InputError(f"{path}: draw {row['draw']} at {corner} has pass {passed} with {iout:g} uA against "
+                             f"{limits[0]:g} to {limits[1]:g} uA")
+        entry = summary.setdefault(corner, {"draws": 0, "passes": 0, "iout": [], "raw": [], "code": []})
+        entry["draws"] += 1
+        entry["passes"] += passed == "1"
+        entry["iout"].append(iout)
+        entry["raw"].append(raw)
+        entry["code"].append(code)
+    for entry in summary.values():
+        entry["yield_pct"] = 100 * entry["passes"] / entry["draws"]
+        for key in ("iout", "raw", "code"):
+            entry[f"{key}_min"], entry[f"{key}_max"] = min(entry[key]), max(entry[key])
+    return summary
+
+
+def codes_table(rows, path="model_codes.csv"):
+    """Iout in uA by corner, temperature and code."""
+    table = {}
+    for row in rows:
+        temp = number(row["temp_c"], path, "temp_c")
+        code = whole(row["code"], path, "code")
+        corner = table.setdefault(row["corner"], {}).setdefault(temp, {})
+        if code in corner:
+            raise InputError(f"{path}: {row['corner']} at {temp:g} C, code {code} given twice")
+        corner[code] = number(row["iout_ua"], path, "iout_ua")
+    return table
+
+
+def at_temperature(curves, temp, path):
+    """Iout by code at one temperature, interpolated linearly between the two nearest temperatures of the record
+    where it lacks that one; returns the curve and the temperatures used."""
+    if temp in curves:
+        return curves[temp], (temp,)
+    below = [t for t in curves if t < temp]
+    above = [t for t in curves if t > temp]
+    if not below or not above:
+        raise InputError(f"{path}: no temperatures on both sides of {temp:g} C")
+    low, high = max(below), min(above)
+    if set(curves[low]) != set(curves[high]):
+        raise InputError(f"{path}: the codes at {low:g} and {high:g} C differ")
+    share = (temp - low) / (high - low)
+    return {code: curves[low][code] + share * (curves[high][code] - curves[low][code]) for code in curves[low]}, (low, high)
+
+
+def pending_items(text, path):
+    items = []
+    for index, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.strip().split(None, 1)
+        if len(parts) != 2:
+            raise InputError(f"{path}: line {index} has a key and no reason")
+        items.append((parts[0], parts[1].strip()))
+    return items
+
+
+# project files
+
+def board(path):
+    text = read_text(path)
+    found = {}
+    for key, pattern in (("vrefcal", r"(?m)^vref\s+\S+\s+0\s+(\S+)\s*$"), ("rcal", r"(?m)^rext\s+rcal\s+0\s+(\S+)\s*$"),
+                         ("ccal", r"(?m)^cext\s+rcal\s+0\s+(\S+)\s*$"),
+                         ("period", r"(?m)^vclk\s+\S+\s+0\s+pulse\((?:\S+\s+){6}(\S+)\)\s*$")):
+        match = re.search(pattern, text)
+        if not match:
+            raise InputError(f"{path}: no {key} line")
+        found[key] = spice_number(match[1], path, key)
+    return found
+
+
+def sequencer(path):
+    text = read_text(path)
+    found = {}
+    for key, pattern in (("bits", r"output\s+logic\s+\[(\d+):0\]\s+code\b"), ("mid_code", r"MID_CODE\s*=\s*\d+'d(\d+)"),
+                         ("wait", r"wait_count\s*==\s*\d+'d(\d+)")):
+        match = re.search(pattern, text)
+        if not match:
+            raise InputError(f"{path}: no {key}")
+        found[key] = int(match[1]) + (1 if key in ("bits", "wait") else 0)
+    slots = [int(value) for value in re.findall(r"slot\s*==\s*\d+'d(\d+)", text)]
+    if not slots:
+        raise InputError(f"{path}: no slot count")
+    found["clocks_per_bit"] = max(slots) + 1
+    return found
+
+
+def readme_parts(path):
+    text = read_text(path)
+    intro = re.search(r"\A#[ \t]+([^\n]+)\n\n(.+?)\n\n", text, re.S)
+    diagram = re.search(r"\n```\n(.+?)\n```\n", text, re.S)
+    pins = re.search(r"(?m)^## Pins\n\n((?:\|.*\n)+)", text)
+    if not intro or not diagram or not pins:
+        raise InputError(f"{path}: no title and first paragraph, block diagram or pin table")
+    return {"title": intro[1].strip(), "intro": " ".join(intro[2].split()), "diagram": diagram[1],
+            "pins": pins[1].rstrip("\n")}
+
+
+def checkout_of(folder):
+    for parent in [Path(folder).resolve(), *Path(folder).resolve().parents]:
+        if (parent / ".git").exists():
+            return parent
+    return None
+
+
+def git(root, *arguments, binary=False):
+    done = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=not binary)
+    if done.returncode:
+        raise InputError(f"{root}: git {' '.join(arguments)} failed")
+    return done.stdout
+
+
+def own_commit():
+    commit = git(ROOT, "rev-parse", "--short", "HEAD").strip()
+    dirty = git(ROOT, "status", "--porcelain", "--untracked-files=no").strip()
+    return commit + (" with uncommitted changes" if dirty else "")
+
+
+def run_commit(checkout, inputs):
+    """The commit of the checkout that made a sign-off run, with the committed inputs whose hash in the report
+    differs from that commit, since the run may be older than the commit."""
+    commit = git(checkout, "rev-parse", "--short", "HEAD").strip()
+    tracked = set(git(checkout, "ls-files").split("\n"))
+    changed = []
+    for name, digest in sorted(inputs.items()):
+        if name in tracked:
+            content = git(checkout, "show", f"HEAD:{name}", binary=True)
+            if hashlib.sha256(content).hexdigest() != digest:
+                changed.append(name)
+    return commit, changed
+
+
+# own runs
+
+def run_deck(name, deck, folder, corner, point, stand_in):
+    command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--process", point["process"],
+               "--temp", str(point["temp"]), "--vdd", str(point["vdd"]), "--vddd", str(point["vddd"]),
+               "--res", point["res"], "--stand-in", str(stand_in), "--folder", str(folder), "--quiet"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if done.returncode:
+        raise InputError(f"the {name} run at {corner} failed, see {folder}/run.log")
+    return done.stdout
+
+
+def variant(deck, lines, target):
+    """A copy of a bench deck with lines added before its .endc."""
+    text = read_text(deck)
+    if text.count("\n.endc") != 1:
+        raise InputError(f"{deck}: expected one .endc")
+    target.write_text(text.replace("\n.endc", "\n" + "\n".join(lines) + "\n.endc"))
+    return target
+
+
+def wrdata_table(path, columns):
+    """A wrdata file with vector names and one scale column."""
+    lines = read_text(path).splitlines()
+    if not lines or lines[0].split() != columns:
+        raise InputError(f"{path}: header {lines[0].split() if lines else None}, expected {columns}")
+    rows = []
+    for index, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise InputError(f"{path}: line {index} has {len(fields)} fields, expected {len(columns)}")
+        rows.append([number(field, path, columns[position]) for position, field in enumerate(fields)])
+    if len(rows) < 2:
+        raise InputError(f"{path}: fewer than two points")
+    return [list(column) for column in zip(*rows)]
+
+
+def rise_time(time, signal, supply, path):
+    """First time that a logic signal crosses half its supply, interpolated."""
+    for index in range(1, len(time)):
+        before = signal[index - 1] - supply[index - 1] / 2
+        after = signal[index] - supply[index] / 2
+        if before < 0 <= after:
+            return time[index - 1] + (time[index] - time[index - 1]) * -before / (after - before)
+    raise InputError(f"{path}: DONE never rises")
+
+
+STARTUP_VECTORS = ["v(vdd)", "v(rcal)", "i(vsense)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+                   "v(vddd)"]
+LOOP_VECTORS = ["loop_db", "loop_deg"]
+
+
+def own_runs(points, stand_in, folder, reuse):
+    folder.mkdir(parents=True, exist_ok=True)
+    stamp = folder / "commit.txt"
+    if reuse:
+        if not stamp.exists():
+            raise InputError(f"{stamp}: no earlier runs to reuse")
+        commit = read_text(stamp).strip()
+    else:
+        commit = own_commit()
+        stamp.unlink(missing_ok=True)
+        startup = variant(ROOT / "benches/startup.sp", ["set wr_singlescale", "set wr_vecnames",
+                                                        f"wrdata startup.txt {' '.join(STARTUP_VECTORS)}"],
+                          folder / "startup.sp")
+        loop = variant(ROOT / "benches/vint_loop.sp", ["set wr_singlescale", "set wr_vecnames",
+                                                       f"wrdata loop.txt {' '.join(LOOP_VECTORS)}"], folder / "vint_loop.sp")
+        jobs = [("startup", startup, folder / "startup-tt", "tt")]
+        jobs += [("vint_loop", loop, folder / f"vint_loop-{corner}", corner) for corner in CORNERS]
+        for job in jobs:
+            shutil.rmtree(job[2], ignore_errors=True)
+        with ThreadPoolExecutor(4) as pool:
+            outputs = list(pool.map(lambda job: run_deck(*job, points[job[3]], stand_in), jobs))
+        for job, output in zip(jobs, outputs):
+            (job[2] / "figures.txt").write_text(output)
+        stamp.write_text(commit + "\n")
+
+    start = folder / "startup-tt"
+    text = read_text(start / "figures.txt")
+    columns = ["time", *STARTUP_VECTORS]
+    startup = {"figures": {name: figure(text, start / "figures.txt", name) for name in ("iout_ua", "code", "t_done_us")},
+               "waves": dict(zip(columns, wrdata_table(start / "startup.txt", columns)))}
+    startup["done_us"] = rise_time(startup["waves"]["time"], startup["waves"]["v(done)"], startup["waves"]["v(vddd)"],
+                                   start / "startup.txt") * 1e6
+    loops = {}
+    for corner in CORNERS:
+        run = folder / f"vint_loop-{corner}"
+        text = read_text(run / "figures.txt")
+        frequency, gain, phase = wrdata_table(run / "loop.txt", ["frequency", *LOOP_VECTORS])
+        loops[corner] = {"frequency": frequency, "gain": gain, "phase": phase,
+                         **{name: figure(text, run / "figures.txt", name) for name in ("pm_real_deg", "pm_deg", "ugf_khz")}}
+    return commit, startup, loops
+
+
+# plots
+
+def plot_setup():
+    try:
+        import matplotlib
+    except ImportError:
+        raise InputError("matplotlib is not installed (python3 -m pip install matplotlib)") from None
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    pyplot.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3, "legend.fontsize": 8})
+    return pyplot
+
+
+def save(pyplot, figure_, path):
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=PLOT_DPI)
+    pyplot.close(figure_)
+
+
+def plot_temperature(pyplot, tc, path):
+    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    for corner, (code, points, drift) in tc.items():
+        axes.plot(*zip(*points), "o-", color=COLORS[corner], label=f"{corner}, code {code}, {drift:.4g} ppm/C")
+    axes.set(title="Calibrated output current against temperature, code frozen from 27 C",
+             xlabel="temperature (C)", ylabel="Iout (uA)")
+    axes.legend()
+    save(pyplot, figure_, path)
+
+
+def plot_supply(pyplot, lines, path):
+    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    for corner, (points, regulation) in lines.items():
+        axes.plot(list(points), list(points.values()), "o-", color=COLORS[corner],
+                  label=f"{corner}, {regulation:.3g}% over the range")
+    axes.set(title="Calibrated output current against supply", xlabel="VDD (V)", ylabel="Iout (uA)")
+    axes.legend()
+    save(pyplot, figure_, path)
+
+
+def plot_code(pyplot, curves, trims, step_limits, iout_limits, path):
+    figure_, (left, right) = pyplot.subplots(1, 2, figsize=PLOT_SIZE)
+    for corner, (curve, temp) in curves.items():
+        codes = sorted(curve)
+        left.plot(codes, [curve[code] for code in codes], ".-", color=COLORS[corner], label=f"{corner}, {temp:g} C")
+    left.axhspan(*iout_limits, color="0.85", label=f"{iout_limits[0]:g} to {iout_limits[1]:g} uA")
+    left.set(title="Iout against trim code (model)", xlabel="code", ylabel="Iout (uA)")
+    left.legend()
+    for corner, trim in trims.items():
+        right.plot([code + 0.5 for code in range(len(trim["steps"]))], trim["steps"], ".-", color=COLORS[corner], label=corner)
+    for index, value in enumerate(value for value in step_limits if value is not None):
+        right.axhline(value, color="0.4", linestyle="--", linewidth=1, label="limits" if index == 0 else None)
+    right.set(title="DAC step, code to code + 1 (transistors)", xlabel="code", ylabel="step against inom (%)")
+    right.legend(loc="center right")
+    save(pyplot, figure_, path)
+
+
+def plot_startup(pyplot, startup, vrefcal, path):
+    waves = startup["waves"]
+    time = [value * 1e6 for value in waves["time"]]
+    figure_, (top, middle, bottom) = pyplot.subplots(3, 1, figsize=PLOT_SIZE, sharex=True,
+                                                     gridspec_kw={"height_ratios": [3, 2, 2]})
+    top.plot(time, waves["v(vdd)"], color="0.3", label="VDD")
+    top.plot(time, waves["v(rcal)"], color="tab:blue", label="V(RCAL)")
+    top.axhline(vrefcal, color="tab:orange", linestyle="--", linewidth=1, label="VREFCAL")
+    top.set(ylabel="voltage (V)", title="Start-up and calibration at tt")
+    top.legend(loc="center right")
+    middle.plot(time, [value * 1e6 for value in waves["i(vsense)"]], color="tab:green")
+    middle.set(ylabel="Iout (uA)")
+    code = [sum(16 >> bit for bit, name in enumerate(("v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"))
+                if waves[name][index] > waves["v(vddd)"][index] / 2) for index in range(len(time))]
+    bottom.step(time, code, where="post", color="tab:purple", label="CODE")
+    bottom.set(ylabel="code", xlabel="time (us)", ylim=(-1, 33))
+    done = bottom.twinx()
+    done.plot(time, waves["v(done)"], color="tab:red", label="DONE")
+    done.set(ylabel="DONE (V)")
+    done.grid(False)
+    bottom.legend(handles=bottom.get_lines() + done.get_lines(), loc="upper left")
+    for axes in (top, middle, bottom):
+        axes.axvline(startup["done_us"], color="0.5", linestyle=":", linewidth=1)
+    save(pyplot, figure_, path)
+
+
+def plot_loop(pyplot, loops, path):
+    figure_, (gain, phase) = pyplot.subplots(2, 1, figsize=PLOT_SIZE, sharex=True)
+    for corner, loop in loops.items():
+        gain.semilogx(loop["frequency"], loop["gain"], color=COLORS[corner], label=corner)
+        phase.semilogx(loop["frequency"], loop["phase"], color=COLORS[corner],
+                       label=f"{corner}, {loop['pm_real_deg']:.3g} deg at {loop['ugf_khz']:.0f} kHz")
+        crossing = loop["ugf_khz"] * 1e3
+        phase.plot([crossing], [loop["pm_real_deg"] - 180], "o", color=COLORS[corner])
+        phase.annotate("", xy=(crossing, loop["pm_real_deg"] - 180), xytext=(crossing, -180),
+                       arrowprops={"arrowstyle": "<->", "color": COLORS[corner], "linewidth": 0.8})
+        gain.axvline(crossing, color=COLORS[corner], linestyle=":", linewidth=0.8)
+    gain.axhline(0, color="0.4", linewidth=0.8)
+    phase.axhline(-180, color="0.4", linewidth=0.8)
+    gain.set(title="Vint loop gain and phase, real load", ylabel="gain (dB)")
+    gain.legend(loc="upper right")
+    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
+    phase.legend(loc="lower left", title="phase margin")
+    save(pyplot, figure_, path)
+
+
+def plot_offsets(pyplot, offsets, path):
+    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    names = list(offsets)
+    axes.hist([offsets[name] for name in names], bins=15, stacked=True, color=[COLORS[name] for name in names],
+              label=[f"{name}, sigma {sigma(offsets[name]):.3g} mV ({len(offsets[name])} samples)" for name in names])
+    axes.set(title="Comparator input offset, mismatch samples", xlabel="offset (mV)", ylabel="samples")
+    axes.legend()
+    save(pyplot, figure_, path)
+
+
+def plot_model(pyplot, model_curves, tc, path):
+    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    for corner, curve in model_curves.items():
+        code, points, _ = tc[corner]
+        axes.plot(list(curve), list(curve.values()), "-", color=COLORS[corner], label=f"{corner} model, code {code}")
+        axes.plot(*zip(*points), "o", color=COLORS[corner], label=f"{corner} transistors")
+    axes.set(title="Model against transistors, code frozen from 27 C", xlabel="temperature (C)", ylabel="Iout (uA)")
+    axes.margins(y=0.2)
+    axes.legend(ncol=3, loc="upper center")
+    save(pyplot, figure_, path)
+
+
+def plot_yield(pyplot, iouts, limits, path):
+    figure_, rows = pyplot.subplots(len(iouts), 1, figsize=PLOT_SIZE, sharex=True)
+    low = min(limits[0], *(min(values) for values in iouts.values()))
+    high = max(limits[1], *(max(values) for values in iouts.values()))
+    margin = 0.05 * (high - low)
+    for axes, (corner, values) in zip(rows, iouts.items()):
+        axes.hist(values, bins=60, range=(low - margin, high + margin), color=COLORS[corner],
+                  label=f"{corner}, {len(values)} draws")
+        for limit in limits:
+            axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
+        axes.set(ylabel="draws")
+        axes.legend(loc="upper right")
+    rows[0].set_title(f"Calibrated output current over the model's draws, limits {limits[0]:g} and {limits[1]:g} uA")
+    rows[-1].set(xlabel="Iout (uA)")
+    save(pyplot, figure_, path)
+
+
+# datasheet text
+
+def value_text(value):
+    return "" if value is None else f"{value:.5g}"
+
+
+def volts(value):
+    if value is None:
+        return ""
+    text = f"{value:g}"
+    return text if "." in text or "e" in text else text + ".0"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def gather(options):
+    spec = Path(options.signoff) / "spec"
+    data = {}
+    data["readme"] = readme_parts(ROOT / "README.md")
+    data["rows_config"], data["corners"] = configuration(ROOT / "signoff/jointroot_bias.toml")
+    for name in ("iout", "dac_step"):
+        if name not in data["rows_config"]:
+            raise InputError(f"{ROOT / 'signoff/jointroot_bias.toml'}: no row {name}")
+    data["board"] = board(ROOT / "benches/board.inc")
+    data["sequencer"] = sequencer(ROOT / "rtl/sar_sequencer.sv")
+    match = re.search(r"CALIBRATION = \"\"\"\n\.control\nset temp = (\S+)\n", read_text(ROOT / "benches/tc.py"))
+    if not match:
+        raise InputError(f"{ROOT / 'benches/tc.py'}: no calibration temperature")
+    data["calibration_temp"] = number(match[1], ROOT / "benches/tc.py", "calibration temperature")
+    data["pending"] = pending_items(read_text(ROOT / "signoff/pending"), ROOT / "signoff/pending")
+    data["layout_png"] = ROOT / "doc/sqrt_core_layout.png"
+    if not data["layout_png"].is_file():
+        raise InputError(f"no {data['layout_png']} (run make layout)")
+
+    data["report"] = signoff_report(Path(options.signoff) / "report.json")
+    data["rows"] = signoff_rows(spec, data["rows_config"], spec / "table.md", spec / "values.csv")
+    data["tc"] = {}
+    for corner in CORNERS:
+        code, points = tc_run(spec / "tc" / corner)
+        data["tc"][corner] = (code, points, figure(read_text(spec / "tc" / corner / "command.log"),
+                                                    spec / "tc" / corner / "command.log", "drift_ppm"))
+    data["line"] = {corner: line_run(spec / "line" / corner / "run.log") for corner in CORNERS}
+    data["offsets"] = {corner: comparator_offsets(spec, corner) for corner in CORNERS}
+    data["trim"] = {corner: trim_run(spec / "trim" / corner / "run.log") for corner in CORNERS}
+    data["model"] = {corner: model_run(spec / "model" / corner / "command.log") for corner in CORNERS}
+    data["views"] = {bench: bench_view(spec, bench) for bench in ("tc", "line", "comparator", "trim", "model")}
+    data["core"] = core_run(options.core_signoff or Path(options.signoff).parent / "sqrt_core")
+
+    checkout = Path(options.checkout) if options.checkout else checkout_of(options.signoff)
+    if checkout is None:
+        raise InputError(f"{options.signoff} lies in no git checkout; give the checkout that made it with --checkout")
+    data["run_commit"], data["run_changed"] = run_commit(checkout, data["report"]["inputs"])
+
+    records = Path(options.records)
+    comments, rows = csv_rows(read_text(records / "model_yield.csv"), records / "model_yield.csv", YIELD_COLUMNS)
+    data["yield_source"] = comments
+    limits = (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"])
+    data["yield"] = yield_summary(rows, limits, records / "model_yield.csv")
+    data["yield_iout"] = {corner: data["yield"][corner]["iout"] for corner in CORNERS if corner in data["yield"]}
+    missing = [corner for corner in CORNERS if corner not in data["yield"]]
+    if missing:
+        raise InputError(f"{records / 'model_yield.csv'}: no draws at {', '.join(missing)}")
+    comments, rows = csv_rows(read_text(records / "model_codes.csv"), records / "model_codes.csv", CODES_COLUMNS)
+    data["codes_source"] = comments
+    codes = codes_table(rows, records / "model_codes.csv")
+    data["code_curves"], data["model_curves"] = {}, {}
+    for corner in CORNERS:
+        if corner not in codes:
+            raise InputError(f"{records / 'model_codes.csv'}: no rows at {corner}")
+        temp = float(data["corners"][corner]["temp"])
+        curve, used = at_temperature(codes[corner], temp, records / "model_codes.csv")
+        data["code_curves"][corner] = (curve, temp, used)
+        frozen = data["tc"][corner][0]
+        missing = [t for t in codes[corner] if frozen not in codes[corner][t]]
+        if missing:
+            raise InputError(f"{records / 'model_codes.csv'}: no code {frozen} at {corner}")
+        data["model_curves"][corner] = {t: codes[corner][t][frozen] for t in sorted(codes[corner])}
+
+    return data
+
+
+def points_of(corners):
+    return {name: {"process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"],
+                   "vddd": corner.get("params", {}).get("vddd", 1.2), "res": corner.get("res", "typ")}
+            for name, corner in corners.items() if name in CORNERS}
+
+
+def write(data, options):
+    corners = data["corners"]
+    rows_config = data["rows_config"]
+    report = data["report"]
+    changed = data["run_changed"]
+    signoff_name = (f"`signoff run signoff/jointroot_bias.toml` on commit {data['run_commit']}"
+                    + (f" (its {', '.join(changed)} differ from that commit)" if changed else "")
+                    + f", {report['date']}")
+    own = f"`make datasheet` on commit {data['own_commit']}"
+    limits_iout = (rows_config["iout"]["min"], rows_config["iout"]["max"])
+    views = data["views"]
+
+    def records_name(comments):
+        return ". ".join(comments) if comments else "no source line"
+
+    out = ["<!-- generated by `make datasheet` (scripts/datasheet.py) from the last sign-off run and the model records; "
+           "do not edit by hand -->", "", f"# {data['readme']['title']} datasheet", "", data["readme"]["intro"], ""]
+
+    out += ["## Block diagram", "", "```", data["readme"]["diagram"], "```", ""]
+    out += ["## Pins", "", data["readme"]["pins"], ""]
+
+    vdds = [corner["vdd"] for corner in corners.values()]
+    temps = [corner["temp"] for corner in corners.values()]
+    vddds = [corner.get("params", {}).get("vddd") for corner in corners.values()]
+    vddds = [value for value in vddds if value is not None]
+    typical_corner = corners["tt"]
+    b = data["board"]
+    out += ["## Operating conditions", "",
+            "The limits below are those of the sign-off corners and of the board that every testbench places around "
+            "the IP.", "",
+            table(["Parameter", "Min", "Typ", "Max", "Unit"], [
+                ["Analog supply VDD", volts(min(vdds)), volts(typical_corner["vdd"]), volts(max(vdds)), "V"],
+                ["Logic supply VDDD", volts(min(vddds)), volts(typical_corner["params"]["vddd"]), volts(max(vddds)), "V"],
+                ["Temperature", f"{min(temps):g}", f"{typical_corner['temp']:g}", f"{max(temps):g}", "C"],
+                ["External resistor on RCAL", "", f"{b['rcal'] / 1e3:g}", "", "kOhm"],
+                ["Capacitance on RCAL", "", f"{b['ccal'] * 1e12:g}", "", "pF"],
+                ["VREFCAL", "", volts(b["vrefcal"]), "", "V"],
+                ["CLK frequency", "", f"{1 / b['period'] / 1e6:g}", "", "MHz"]]), "",
+            "The sign-off corners are:", "",
+            table(["Corner", "Process", "VDD (V)", "VDDD (V)", "Temperature (C)", "Passives"],
+                  [[name, corner["process"], volts(corner["vdd"]), volts(corner.get("params", {}).get("vddd")),
+                    f"{corner['temp']:g}", corner.get("res", "typ")] for name, corner in corners.items()]), ""]
+
+    s = data["sequencer"]
+    out += ["## Calibration", "",
+            f"The sequencer starts when POR_N is released and holds the {s['bits']}-bit code at {s['mid_code']} for "
+            f"{s['wait']} clocks while the bias settles. It then decides one bit every {s['clocks_per_bit']} clocks, from the "
+            f"most significant down. During the search the output current flows into RCAL and the comparator compares "
+            f"V(RCAL) with VREFCAL, so the code found is the one that gives {volts(b['vrefcal'])} V across "
+            f"{b['rcal'] / 1e3:g} kOhm. The code is then latched, DONE is raised, the comparator is powered down and the "
+            "output moves to IOUT. With OVR high the sequencer takes OVR_CODE in place of a search and raises DONE "
+            "after the settling wait.", ""]
+
+    out += ["## Electrical characteristics", "",
+            f"From {signoff_name}, which ended {report['verdict']}"
+            + ("." if report["verdict"] == "PASS" else ", so the design is not signed off.")
+            + (f" Checks not run: {', '.join(report['not_run'])}." if report["not_run"] else "")
+            + " Min and max are the least and greatest values over the conditions, and typ is the value at the tt "
+            "corner where the row has one. Worst is the value that sign-off holds to the limit, with the place where it "
+            "was taken. A stretch goal is printed but gates nothing.", ""]
+    rows = []
+    for row in data["rows"]:
+        rows.append([row["about"], row["conditions"], value_text(row["least"]), value_text(row["typical"]),
+                     value_text(row["greatest"]), f"{row['worst']} ({row['where']})" if row["worst"] else "",
+                     row["limit"], row["unit"], row["result"], row["view"]])
+    out += [table(["Parameter", "Conditions", "Min", "Typ", "Max", "Worst", "Limit", "Unit", "Result", "View"], rows), ""]
+    used = list(dict.fromkeys(row["view"] for row in data["rows"]))
+    out += ["The View column names what was simulated:", ""]
+    out += [f"- *{view}* means {VIEW_NOTES.get(view, view)}." for view in used] + [""]
+
+    figures = []
+
+    def add(name, title, caption):
+        figures.append((name, title, caption))
+
+    def seen(view):
+        return VIEW_NOTES.get(view, view)[0].upper() + VIEW_NOTES.get(view, view)[1:]
+
+    temps = [temp for temp, _ in data["tc"]["tt"][1]]
+    add("iout_temperature.png", "Output current against temperature",
+        f"Iout at each corner's process and supply from {min(temps):g} to {max(temps):g} C, with the code calibrated at "
+        f"{data['calibration_temp']:g} C and frozen through the override pins. The legend gives the code and the "
+        f"box-method drift. {seen(views['tc'])}, tc bench of {signoff_name}.")
+    add("iout_supply.png", "Output current against supply",
+        f"Calibrated Iout with VDD stepped across its range at each corner's process and temperature. "
+        f"{seen(views['line'])}, line bench of {signoff_name}.")
+    used_text = "; ".join(f"{corner} at {temp:g} C" + (f", interpolated between the record's {used[0]:g} and {used[1]:g} C"
+                                                        if len(used) == 2 else "")
+                          for corner, (_, temp, used) in data["code_curves"].items())
+    add("iout_code.png", "Output current against trim code",
+        f"Left, Iout from the real-number model at every code at each corner's own temperature ({used_text}). Model, "
+        f"from the record doc/records/model_codes.csv ({records_name(data['codes_source'])}). Right, the step of the "
+        f"DAC between adjacent codes against inom, with the limits of the step row. {seen(views['trim'])} (out_dac "
+        f"alone), trim bench of {signoff_name}.")
+    start = data["startup"]
+    add("startup.png", "Start-up and calibration",
+        f"The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and "
+        f"the output moves to IOUT when DONE rises (dotted line at {start['done_us']:.4g} us, "
+        f"{start['figures']['t_done_us']:.4g} us after the end of the ramp). The final Iout is "
+        f"{start['figures']['iout_ua']:.5g} uA at code {start['figures']['code']:.0f}. {seen('extracted core')}, "
+        f"startup bench at tt, {own}.")
+    add("vint_loop.png", "Vint loop gain and phase",
+        "Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the "
+        "DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes "
+        "the lower of this margin and that of a heavier stand-in load in the same bench ("
+        + ", ".join(f"{corner} {loop['pm_deg']:.3g} deg" for corner, loop in data["loops"].items())
+        + f"). {seen('extracted core')}, vint_loop bench, {own}.")
+    add("comparator_offset.png", "Comparator offset",
+        f"Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. "
+        f"{seen(views['comparator'])} (comparator and level_down), comparator bench of {signoff_name}.")
+    add("calibration_yield.png", "Calibration yield",
+        f"Calibrated Iout over the model's draws at each corner, with the limits of {limits_iout[0]:g} and "
+        f"{limits_iout[1]:g} uA (dashed). Model, from the same record as the table above.")
+    add("model_temperature.png", "Model against transistors over temperature",
+        f"Lines are Iout from the model at the code that the tc bench froze at each corner, from the record "
+        f"doc/records/model_codes.csv ({records_name(data['codes_source'])}). Points are the "
+        f"{VIEW_NOTES[views['tc']]}, tc bench of {signoff_name}.")
+
+    def place(name):
+        index, (_, title, caption) = next((index, entry) for index, entry in enumerate(figures, 1) if entry[0] == name)
+        return [f"![{title}](plots/{name})", "", f"Figure {index}. {caption}", ""]
+
+    out += ["## Typical curves", ""]
+    for name, title, _ in figures:
+        if name not in ("model_temperature.png", "calibration_yield.png"):
+            out += [f"### {title}", "", *place(name)]
+
+    out += ["## Calibration yield", "",
+            f"The model calibrates each draw as the sequencer does and counts it as passing when the calibrated output "
+            f"lies from {limits_iout[0]:g} to {limits_iout[1]:g} uA. Model, from the record doc/records/model_yield.csv "
+            f"({records_name(data['yield_source'])}).", ""]
+    rows = []
+    for corner in CORNERS:
+        entry = data["yield"][corner]
+        rows.append([corner, entry["draws"], entry["passes"], f"{entry['yield_pct']:.4g}",
+                     f"{entry['iout_min']:.5g} to {entry['iout_max']:.5g}", f"{entry['raw_min']:.5g} to {entry['raw_max']:.5g}",
+                     f"{entry['code_min']} to {entry['code_max']}"])
+    out += [table(["Corner", "Draws", "Pass", "Yield (%)", "Calibrated Iout (uA)", "Iout before calibration (uA)",
+                   "Code"], rows), ""]
+    out += place("calibration_yield.png")
+
+    model = data["model"]
+    out += ["## Model against transistors", "",
+            f"The model bench fits the real-number model's parameters to block runs at each corner, calibrates the "
+            f"transistors in the start-up bench and runs the model at the code found. This is "
+            f"{VIEW_NOTES.get(views['model'], views['model'])}, model bench of {signoff_name}.", ""]
+    rows = []
+    for corner in CORNERS:
+        figures_ = model[corner]
+        rows.append([corner, f"{figures_['code']:.0f}", f"{figures_['model_code']:.0f}", value_text(figures_["iout_ua"]),
+                     value_text(figures_["iout_model_ua"]), value_text(figures_["error_pct"]),
+                     value_text(figures_.get("iout_raw_ua")), value_text(figures_.get("iout_raw_model_ua"))])
+    out += [table(["Corner", "Code, transistors", "Code, model", "Iout, transistors (uA)", "Iout, model (uA)",
+                   "Difference (%)", "Raw Iout, transistors (uA)", "Raw Iout, model (uA)"], rows), ""]
+    out += place("model_temperature.png")
+    names = [name for name in model["tt"] if name not in MODEL_FIGURES]
+    if names:
+        out += ["The fitted parameters at each corner are:", ""]
+        out += [table(["Parameter", *CORNERS], [[name, *(value_text(model[corner].get(name)) for corner in CORNERS)]
+                                                 for name in names]), ""]
+
+    core = data["core"]
+    out += ["## Layout", "",
+            "The square-root core is drawn by layout/sqrt_core.py (`make layout`). Every other block is simulated from "
+            "its schematic.", "", "![drawn square-root core](sqrt_core_layout.png)", ""]
+    if core is None:
+        out += ["No sign-off run of the drawn core was found, so its area and its DRC and LVS results are not given.", ""]
+    else:
+        folder = options.core_signoff or Path(options.signoff).parent / "sqrt_core"
+        checkout = Path(options.checkout) if options.checkout else checkout_of(folder)
+        where = f"on commit {git(checkout, 'rev-parse', '--short', 'HEAD').strip()}, " if checkout else ""
+        lines = [f"From `signoff run signoff/sqrt_core.toml` {where}{core['date']}, which ended {core['verdict']}"
+                 + (f" with {', '.join(core['not_run'])} not run." if core["not_run"] else ".")]
+        if core["area"] is not None:
+            lines.append(f"The cell covers {core['area']:.5g} um2.")
+        else:
+            lines.append("The run gives no area.")
+        if core["wiring"] is not None:
+            lines.append(f"Extraction gives {core['wiring']:.4g} fF of wiring capacitance.")
+        out += [" ".join(lines), ""]
+        checks = [[name.upper(), status, text] for name, (status, text) in core["checks"].items()
+                  if name in ("drc", "lvs", "pex")]
+        if checks:
+            out += [table(["Check", "Status", "Result"], checks), ""]
+        if core["row"]:
+            row = core["row"]
+            out += [table(["Parameter", "Min", "Max", "Limit", "Result", "View"],
+                          [[row["Row"], row["Least"], row["Greatest"], limit_text(row["Limit"], "sqrt_core table.md"),
+                            result_text(row["Status"]), "extracted core alone"]]), ""]
+        else:
+            out += ["The core's own row (Io against the geometric mean of I1 and I2) was not measured in this run.", ""]
+
+    out += ["## Not met", "",
+            "These rows and parts are not met or not built yet (signoff/pending):", ""]
+    out += [f"- `{key}`: {reason}" for key, reason in data["pending"]] if data["pending"] else ["- none"]
+    out += [""]
+    return "\n".join(out), figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", default=str(ROOT / "build/signoff/jointroot_bias"), help="the sign-off run folder")
+    parser.add_argument("--core-signoff", help="the drawn core's sign-off folder (default: sqrt_core beside --signoff)")
+    parser.add_argument("--checkout", help="the checkout that made the sign-off run, where the folder lies outside it")
+    parser.add_argument("--records", default=str(ROOT / "doc/records"))
+    parser.add_argument("--stand-in", default=str(ROOT / "build/extracted/sqrt_core.spice"))
+    parser.add_argument("--runs", default=str(ROOT / "build/datasheet"), help="folder of the generator's own runs")
+    parser.add_argument("--reuse-runs", action="store_true", help="take the start-up and loop data of the last runs")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    options = parser.parse_args()
+
+    try:
+        if not Path(options.signoff).is_dir():
+            raise InputError(f"no sign-off folder {options.signoff}")
+        if not Path(options.stand_in).is_file() and not options.reuse_runs:
+            raise InputError(f"no {options.stand_in} (run make extract)")
+        data = gather(options)
+        pyplot = plot_setup()
+        data["own_commit"], data["startup"], data["loops"] = own_runs(points_of(data["corners"]), Path(options.stand_in),
+                                                                      Path(options.runs), options.reuse_runs)
+        text, figures = write(data, options)
+
+        out = Path(options.out)
+        with tempfile.TemporaryDirectory() as scratch:
+            scratch = Path(scratch)
+            plot_temperature(pyplot, data["tc"], scratch / "iout_temperature.png")
+            plot_supply(pyplot, data["line"], scratch / "iout_supply.png")
+            plot_code(pyplot, {corner: (curve, temp) for corner, (curve, temp, _) in data["code_curves"].items()},
+                      data["trim"], (data["rows_config"]["dac_step"]["min"], data["rows_config"]["dac_step"]["max"]),
+                      (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"]), scratch / "iout_code.png")
+            plot_startup(pyplot, data["startup"], data["board"]["vrefcal"], scratch / "startup.png")
+            plot_loop(pyplot, data["loops"], scratch / "vint_loop.png")
+            plot_offsets(pyplot, data["offsets"], scratch / "comparator_offset.png")
+            plot_model(pyplot, data["model_curves"], data["tc"], scratch / "model_temperature.png")
+            plot_yield(pyplot, data["yield_iout"], (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"]),
+                       scratch / "calibration_yield.png")
+            missing = [name for name, _, _ in figures if not (scratch / name).is_file()]
+            if missing:
+                raise InputError(f"plots not written: {', '.join(missing)}")
+            (out / "plots").mkdir(parents=True, exist_ok=True)
+            for name, _, _ in figures:
+                shutil.copyfile(scratch / name, out / "plots" / name)
+        (out / "datasheet.md.new").write_text(text)
+        os.replace(out / "datasheet.md.new", out / "datasheet.md")
+    except InputError as error:
+        sys.exit(f"datasheet: {error}")
+    print(f"datasheet: wrote {Path(options.out) / 'datasheet.md'} and {len(figures)} plots")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""The datasheet generator's parsing and arithmetic on small made-up run folders and records, and its failure on a
+missing or garbled input."""
+import json
+import math
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet  # noqa: E402
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def fails(call, *arguments):
+    """None when the call raises the generator's input error, else a note."""
+    try:
+        result = call(*arguments)
+    except datasheet.InputError:
+        return None
+    return f"{call.__name__} accepted a bad input and returned {result!r}"
+
+
+def close(got, wanted, what, tolerance=1e-9):
+    return [] if abs(got - wanted) <= tolerance * max(1.0, abs(wanted)) else [f"{what}: {got!r}, expected {wanted!r}"]
+
+
+def tc_folder(base, points, code="code = 15\ndrift_ppm = 61.9\n"):
+    folder = base / "tc" / "tt"
+    write(folder / "command.log", code)
+    for temp, text in points.items():
+        write(folder / f"t{temp}" / "run.log", f"tdone = 2.7e-05\n{text}\nNote: done\n")
+    return folder
+
+
+def test_tc_points():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = tc_folder(Path(scratch), {125: "point = 125 1.0073E-05", -40: "point = -40 1.0101e-05",
+                                           27: "point = 27 9.999E-06"})
+        code, points = datasheet.tc_run(folder)
+        if code != 15:
+            misses.append(f"code {code}, expected 15")
+        wanted = [(-40.0, 10.101), (27.0, 9.999), (125.0, 10.073)]
+        if [temp for temp, _ in points] != [temp for temp, _ in wanted]:
+            misses.append(f"temperatures {[temp for temp, _ in points]}, expected -40, 27, 125 in order")
+        for (_, got), (temp, iout) in zip(points, wanted):
+            misses += close(got, iout, f"Iout at {temp:g} C in uA")
+    return misses
+
+
+def test_tc_garbled():
+    misses = []
+    cases = {"no point line": {27: "iavg = 1e-05", -40: "point = -40 1e-05"},
+             "two point lines": {27: "point = 27 1e-05\npoint = 27 1e-05", -40: "point = -40 1e-05"},
+             "current not a number": {27: "point = 27 failed", -40: "point = -40 1e-05"},
+             "temperature of another folder": {27: "point = 50 1e-05", -40: "point = -40 1e-05"},
+             "negative current": {27: "point = 27 -1e-05", -40: "point = -40 1e-05"},
+             "one temperature": {27: "point = 27 1e-05"}}
+    for name, points in cases.items():
+        with tempfile.TemporaryDirectory() as scratch:
+            note = fails(datasheet.tc_run, tc_folder(Path(scratch), points))
+            if note:
+                misses.append(f"{name}: {note}")
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = tc_folder(Path(scratch), {27: "point = 27 1e-05", -40: "point = -40 1e-05"}, code="drift_ppm = 5\n")
+        if fails(datasheet.tc_run, folder):
+            misses.append("a tc run without its code was accepted")
+        (folder / "command.log").unlink()
+        if fails(datasheet.tc_run, folder):
+            misses.append("a tc run without command.log was accepted")
+    return misses
+
+
+def test_comparator_sigma():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        spec = Path(scratch)
+        # sample sigma of 0 and 2 is sqrt(2); the population sigma would be 1
+        write(spec / "comparator/tt_sample_2/run.log", "offset_mv = 2.0\niq_on_ua = 21\n")
+        write(spec / "comparator/tt_sample_1/run.log", "offset_mv = 0.0\n")
+        write(spec / "comparator/tt/run.log", "offset_mv = 50\n")
+        write(spec / "comparator/fast_sample_1/run.log", "offset_mv = 9\n")
+        offsets = datasheet.comparator_offsets(spec, "tt")
+        if offsets != [0.0, 2.0]:
+            misses.append(f"offsets {offsets}, expected [0.0, 2.0] in sample order")
+        misses += close(datasheet.sigma(offsets), math.sqrt(2), "sigma of 0 and 2 mV")
+        misses += close(datasheet.sigma([1.0, 2.0, 3.0, 4.0, 5.0]), math.sqrt(2.5), "sigma of 1 to 5 mV")
+        if fails(datasheet.comparator_offsets, spec, "fast") is not None:
+            misses.append("one sample was accepted")
+        write(spec / "comparator/tt_sample_4/run.log", "offset_mv = 1.0\n")
+        if fails(datasheet.comparator_offsets, spec, "tt"):
+            misses.append("samples numbered 1, 2 and 4 were accepted")
+        write(spec / "comparator/tt_sample_3/run.log", "offset_mv = \n")
+        if fails(datasheet.comparator_offsets, spec, "tt"):
+            misses.append("a sample without its offset was accepted")
+        if fails(datasheet.comparator_offsets, spec, "slow"):
+            misses.append("a corner without samples was accepted")
+    return misses
+
+
+def test_line_and_trim():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        path = write(Path(scratch) / "line.log", "imid = 1e-05 from= 1 to= 2\niout_3v6_ua = 10.04\niout_3v0_ua = 10.01\n"
+                                                 "iout_3v3_ua = 10.03\nline_pct = 0.3\n")
+        points, regulation = datasheet.line_run(path)
+        if list(points) != [3.0, 3.3, 3.6] or list(points.values()) != [10.01, 10.03, 10.04]:
+            misses.append(f"line points {points}, expected 3.0, 3.3, 3.6 V in order")
+        misses += close(regulation, 0.3, "line_pct")
+        write(path, "iout_3v0_ua = 10.01\niout_3v0_ua = 10.02\niout_3v6_ua = 10.04\nline_pct = 0.3\n")
+        if fails(datasheet.line_run, path):
+            misses.append("a supply printed twice was accepted")
+
+        path = write(Path(scratch) / "trim.log", "step_pct = 1.6\nstep_pct = 1.7\nspan_low_pct = -25\n"
+                                                 "span_high_pct = -21.7\ninom_ua = 10.0\n")
+        trim = datasheet.trim_run(path)
+        if trim["steps"] != [1.6, 1.7] or trim["low"] != -25 or trim["inom"] != 10.0:
+            misses.append(f"trim {trim}")
+        write(path, "step_pct = 1.6\nspan_low_pct = -25\nspan_high_pct = -21.7\ninom_ua = 10.0\n")
+        if fails(datasheet.trim_run, path):
+            misses.append("steps that do not reach the high end were accepted")
+    return misses
+
+
+YIELD_HEADER = ("# made by hand for this test\n"
+                "corner,draw,r_scale,vr_scale,core_offset_mv,cmp_offset_mv,iout_raw_ua,code,iout_ua,pass\n")
+YIELD_ROWS = ["tt,1,1,1,0,0,10.2,15,9.95,1", "tt,2,1,1,0,0,9.1,22,10.31,0", "tt,3,1,1,0,0,11.0,9,10.02,1",
+              "fast,1,1,1,0,0,11.6,7,10.05,1"]
+
+
+def test_yield_summary():
+    misses = []
+    for order in (YIELD_ROWS, YIELD_ROWS[::-1]):
+        comments, rows = datasheet.csv_rows(YIELD_HEADER + "\n".join(order) + "\n", "yield.csv", datasheet.YIELD_COLUMNS)
+        if comments != ["made by hand for this test"]:
+            misses.append(f"comments {comments}")
+        summary = datasheet.yield_summary(rows, (9.7, 10.3))
+        tt = summary["tt"]
+        checks = [("draws", tt["draws"], 3), ("passes", tt["passes"], 2), ("yield", tt["yield_pct"], 200 / 3),
+                  ("least Iout", tt["iout_min"], 9.95), ("greatest Iout", tt["iout_max"], 10.31),
+                  ("least raw Iout", tt["raw_min"], 9.1), ("greatest raw Iout", tt["raw_max"], 11.0),
+                  ("least code", tt["code_min"], 9), ("greatest code", tt["code_max"], 22),
+                  ("fast draws", summary["fast"]["draws"], 1)]
+        misses += [f"{'reversed, ' if order is not YIELD_ROWS else ''}{name} {got}, expected {wanted}"
+                   for name, got, wanted in checks if abs(got - wanted) > 1e-9]
+    for name, text in (("pass of 2", YIELD_HEADER + "tt,1,1,1,0,0,10.2,15,9.95,2\n"),
+                       ("code of 15.5", YIELD_HEADER + "tt,1,1,1,0,0,10.2,15.5,9.95,1\n"),
+                       ("Iout of nan", YIELD_HEADER + "tt,1,1,1,0,0,10.2,15,nan,1\n"),
+                       ("a pass above the limit", YIELD_HEADER + "tt,1,1,1,0,0,10.2,15,10.4,1\n"),
+                       ("a fail inside the limits", YIELD_HEADER + "tt,1,1,1,0,0,10.2,15,10.0,0\n")):
+        _, rows = datasheet.csv_rows(text, "yield.csv", datasheet.YIELD_COLUMNS)
+        if fails(datasheet.yield_summary, rows, (9.7, 10.3)):
+            misses.append(f"a draw with {name} was accepted")
+    for name, text in (("a short line", YIELD_HEADER + "tt,1,1,1,0,0,10.2,15,9.95\n"),
+                       ("another header", "corner,draw,iout_ua\ntt,1,9.95\n"), ("no rows", YIELD_HEADER)):
+        if fails(datasheet.csv_rows, text, "yield.csv", datasheet.YIELD_COLUMNS):
+            misses.append(f"a record with {name} was accepted")
+    return misses
+
+
+def test_codes_at_temperature():
+    misses = []
+    text = "# hand\ncorner,temp_c,code,iout_ua\n" + "".join(
+        f"tt,{temp},{code},{value}\n" for temp, code, value in
+        ((20, 0, 7.5), (20, 1, 7.7), (35, 0, 7.8), (35, 1, 8.0), (50, 0, 9.0), (50, 1, 9.2)))
+    _, rows = datasheet.csv_rows(text, "codes.csv", datasheet.CODES_COLUMNS)
+    curves = datasheet.codes_table(rows)["tt"]
+    curve, used = datasheet.at_temperature(curves, 27.0, "codes.csv")
+    if used != (20.0, 35.0):
+        misses.append(f"27 C taken between {used}, expected 20 and 35 C")
+    misses += close(curve[0], 7.5 + 7 / 15 * 0.3, "code 0 at 27 C")
+    misses += close(curve[1], 7.7 + 7 / 15 * 0.3, "code 1 at 27 C")
+    curve, used = datasheet.at_temperature(curves, 50.0, "codes.csv")
+    if used != (50.0,) or curve != {0: 9.0, 1: 9.2}:
+        misses.append(f"50 C gave {curve} from {used}")
+    if fails(datasheet.at_temperature, curves, 60.0, "codes.csv"):
+        misses.append("a temperature outside the record was accepted")
+    _, rows = datasheet.csv_rows(text + "tt,20,1,7.7\n", "codes.csv", datasheet.CODES_COLUMNS)
+    if fails(datasheet.codes_table, rows):
+        misses.append("a code given twice was accepted")
+    return misses
+
+
+def test_conditions_and_limits():
+    misses = []
+    cases = [(["tt", "slow", "fast"], "tt, slow, fast"),
+             (["tt sample 1", "tt sample 2", "slow sample 1", "slow sample 2"], "tt, slow, 2 mismatch samples each"),
+             (["slow vtrim=3", "slow vtrim=0", "fast vtrim=0"], "slow, fast, vtrim 0 and 3"),
+             (["slow vdd=3.6 sample 1", "slow vdd=3.6 sample 2"], "slow, vdd 3.6, 2 mismatch samples"),
+             (["slow, sigma of 30 samples", "fast, sigma of 30 samples"], "slow, fast, sigma of 30 samples each"),
+             ([], "")]
+    for wheres, wanted in cases:
+        got = datasheet.conditions(wheres)
+        if got != wanted:
+            misses.append(f"conditions of {wheres}: {got!r}, expected {wanted!r}")
+    for entries, wanted in (([("slow", 1.0), ("tt", 2.0), ("fast", 3.0)], 2.0),
+                            ([("tt sample 1", 1.0), ("tt sample 2", 2.0)], None),
+                            ([("tt, sigma of 30 samples", 0.9)], 0.9), ([("tt vtrim=0", 1.0), ("tt vtrim=3", 2.0)], None)):
+        got = datasheet.typical(entries)
+        if got != wanted:
+            misses.append(f"typical of {entries}: {got}, expected {wanted}")
+    for text, wanted in (("at least 9.7, at most 10.3", "9.7 to 10.3"), ("at most 200", "at most 200"),
+                         ("at least 55", "at least 55")):
+        got = datasheet.limit_text(text, "table.md")
+        if got != wanted:
+            misses.append(f"limit {text!r}: {got!r}, expected {wanted!r}")
+    if fails(datasheet.limit_text, "between 1 and 2", "table.md"):
+        misses.append("an unreadable limit was accepted")
+    for status, wanted in (("met on the schematic", "met"), ("missed on the schematic (stretch)", "missed, stretch goal"),
+                           ("met on the schematic (stretch)", "met, stretch goal"), ("not measured", "not measured"),
+                           ("met", "met"), ("missed on the extracted layout", "missed")):
+        got = datasheet.result_text(status)
+        if got != wanted:
+            misses.append(f"status {status!r}: {got!r}, expected {wanted!r}")
+    for text, wanted in (("100k", 1e5), ("10p", 1e-11), ("1u", 1e-6), ("1.0", 1.0), ("2meg", 2e6), ("3e-3", 3e-3)):
+        misses += close(datasheet.spice_number(text, "board.inc", "value"), wanted, f"SPICE number {text}")
+    if fails(datasheet.spice_number, "10x", "board.inc", "value"):
+        misses.append("10x was read as a SPICE number")
+    return misses
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output current | at least 9.7, at most 10.3 | 10.2 | uA | slow | 9.9 | 10.2 | met on the schematic |
+| offset | at most 3 | 1.2 | mV | fast, sigma of 2 samples | 0.9 | 1.2 | met on the schematic |
+| slack | at least 0 |  | ns |  |  |  | not measured |
+"""
+VALUES = """row,where,value,unit,netlist
+iout,tt,9.95,uA,schematic
+iout,slow,10.2,uA,schematic
+iout,fast,9.9,uA,schematic
+offset,"tt, sigma of 2 samples",0.9,mV,schematic
+offset,"fast, sigma of 2 samples",1.2,mV,schematic
+"""
+CONFIG = {"iout": {"about": "output current", "bench": "startup", "min": 9.7, "max": 10.3},
+          "offset": {"about": "offset", "bench": "comparator", "min": None, "max": 3},
+          "slack": {"about": "slack", "bench": "flow", "min": 0, "max": None}}
+EXTRACTED = "* the cells\n* sqrt_core, extracted by Magic\n.subckt sqrt_core vint vss i1 i2 io\n.ends sqrt_core\n"
+SCHEMATIC = "* the cells\n.subckt sqrt_core vint vss i1 i2 io\nxm1 a b c d sg13_hv_pmos\n.ends\n"
+
+
+def test_signoff_rows():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        spec = Path(scratch)
+        write(spec / "startup/tt/cells.spice", EXTRACTED)
+        write(spec / "comparator/tt_sample_1/cells.spice", "* the cells\n.subckt comparator a b\n.ends\n")
+        rows = datasheet.signoff_rows(spec, CONFIG, write(spec / "table.md", TABLE), write(spec / "values.csv", VALUES))
+        wanted = [("output current", "tt, slow, fast", 9.9, 9.95, 10.2, "9.7 to 10.3", "met", "extracted core"),
+                  ("offset", "tt, fast, sigma of 2 samples each", 0.9, 0.9, 1.2, "at most 3", "met", "schematic"),
+                  ("slack", "", None, None, None, "at least 0", "not measured", "OpenROAD flow")]
+        got = [(row["about"], row["conditions"], row["least"], row["typical"], row["greatest"], row["limit"],
+                row["result"], row["view"]) for row in rows]
+        misses += [f"row {a}, expected {b}" for a, b in zip(got, wanted) if a != b]
+        if len(got) != len(wanted):
+            misses.append(f"{len(got)} rows, expected {len(wanted)}")
+
+        for name, table, values in (("a row unknown to the configuration", TABLE.replace("| offset |", "| offsets |"), VALUES),
+                                    ("a garbled header", TABLE.replace("| Worst |", "| Worse |"), VALUES),
+                                    ("a short table line",
+                                     TABLE.replace(" | met on the schematic |\n| offset", " |\n| offset"), VALUES),
+                                    ("a value that is not a number", TABLE, VALUES.replace("10.2,uA", "high,uA")),
+                                    ("a measured row without values", TABLE,
+                                     "".join(line + "\n" for line in VALUES.splitlines() if not line.startswith("iout"))),
+                                    ("no values file", TABLE, None)):
+            write(spec / "table.md", table)
+            (spec / "values.csv").unlink(missing_ok=True)
+            if values is not None:
+                write(spec / "values.csv", values)
+            if fails(datasheet.signoff_rows, spec, CONFIG, spec / "table.md", spec / "values.csv"):
+                misses.append(f"a sign-off table with {name} was accepted")
+    return misses
+
+
+def test_views():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        spec = Path(scratch)
+        write(spec / "tc/tt/cells.spice", EXTRACTED)
+        write(spec / "branch/tt/cells.spice", SCHEMATIC)
+        write(spec / "trim/tt/cells.spice", "* the cells\n.subckt out_dac a b\n.ends\n")
+        write(spec / "model/tt/cells.spice", EXTRACTED)
+        for bench, wanted in (("tc", "extracted core"), ("branch", "schematic"), ("trim", "schematic"),
+                              ("model", "model against extracted core"), ("logic", "Icarus"), ("flow", "OpenROAD flow"),
+                              ("line", "not run")):
+            got = datasheet.bench_view(spec, bench)
+            if got != wanted:
+                misses.append(f"view of {bench}: {got!r}, expected {wanted!r}")
+        write(spec / "tc/slow/cells.spice", SCHEMATIC)
+        if fails(datasheet.bench_view, spec, "tc"):
+            misses.append("a bench with both cores was accepted")
+    return misses
+
+
+def test_small_parsers():
+    misses = []
+    items = datasheet.pending_items("# rows not met\n\nmodel  the model is not built\nflow\tno flow yet\n", "pending")
+    if items != [("model", "the model is not built"), ("flow", "no flow yet")]:
+        misses.append(f"pending {items}")
+    if fails(datasheet.pending_items, "model\n", "pending"):
+        misses.append("a pending line without reason was accepted")
+
+    board = ("vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)\nvref nref 0 1.0\nrext rcal 0 100k\ncext rcal 0 10p\n")
+    with tempfile.TemporaryDirectory() as scratch:
+        found = datasheet.board(write(Path(scratch) / "board.inc", board))
+        for key, wanted in (("period", 1e-6), ("vrefcal", 1.0), ("rcal", 1e5), ("ccal", 1e-11)):
+            misses += close(found[key], wanted, f"board {key}")
+        if fails(datasheet.board, write(Path(scratch) / "board.inc", board.replace("rext", "rx"))):
+            misses.append("a board without its resistor was accepted")
+        found = datasheet.model_run(write(Path(scratch) / "command.log", "vgs0 = 0.81\ncode = 15\niout_ua = 10\n"
+                                          "iout_model_ua = 9.9\nmodel_code = 15\nerror_pct = 1.0\n"))
+        if found.get("vgs0") != 0.81 or found.get("code") != 15:
+            misses.append(f"model figures {found}")
+        if fails(datasheet.model_run, write(Path(scratch) / "command.log", "code = 15\niout_ua = 10\n")):
+            misses.append("a model run without the model's figures was accepted")
+        if fails(datasheet.model_run, write(Path(scratch) / "command.log", "code = 15\ncode = 16\niout_ua = 10\n"
+                                            "iout_model_ua = 9.9\nmodel_code = 15\nerror_pct = 1.0\n")):
+            misses.append("a model run with its code printed twice was accepted")
+        wave = write(Path(scratch) / "wave.txt", " time v(done) v(vddd)\n0 0 1.2\n1e-6 0.2 1.2\n2e-6 1.0 1.2\n")
+        time, done, supply = datasheet.wrdata_table(wave, ["time", "v(done)", "v(vddd)"])
+        misses += close(datasheet.rise_time(time, done, supply, wave), 1.5e-6, "DONE crossing 0.6 V")
+        if fails(datasheet.rise_time, time, [0.0, 0.1, 0.2], supply, wave):
+            misses.append("a DONE that never rises was accepted")
+        write(wave, " time v(done)\n0 0\n1e-6 x\n")
+        if fails(datasheet.wrdata_table, wave, ["time", "v(done)"]):
+            misses.append("a garbled waveform was accepted")
+    return misses
+
+
+def test_readme_parts():
+    misses = []
+    text = ("# part\n\nThe part is a reference.\nIt runs from 3.0 V.\n\n```\n+---+\n| a |\n+---+\n```\n\n## Results\n\n"
+            "```\nlater block\n```\n\n## Pins\n\n| Pin | Use |\n|---|---|\n| VDD | supply |\n\n## Documents\n")
+    with tempfile.TemporaryDirectory() as scratch:
+        parts = datasheet.readme_parts(write(Path(scratch) / "README.md", text))
+        wanted = {"title": "part", "intro": "The part is a reference. It runs from 3.0 V.", "diagram": "+---+\n| a |\n+---+",
+                  "pins": "| Pin | Use |\n|---|---|\n| VDD | supply |"}
+        misses += [f"{key}: {parts[key]!r}, expected {value!r}" for key, value in wanted.items() if parts[key] != value]
+        if fails(datasheet.readme_parts, write(Path(scratch) / "README.md", text.replace("## Pins", "## Ports"))):
+            misses.append("a README without its pin table was accepted")
+    return misses
+
+
+def test_generator_fails():
+    """The script itself stops with one line naming the file, and writes no datasheet."""
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        run = scratch / "jointroot_bias"
+        out = scratch / "doc"
+        out.mkdir()
+        write(run / "report.json", json.dumps({"name": "jointroot_bias", "verdict": "OPEN", "inputs": {}}))
+        cases = (("no table.md", run / "spec/table.md", None),
+                 ("a garbled table.md", run / "spec/table.md", "| Row | Limit |\n|---|---|\n| x | y |\n"))
+        for name, path, text in cases:
+            if text is not None:
+                write(path, text)
+            done = subprocess.run([sys.executable, str(ROOT / "scripts/datasheet.py"), "--signoff", str(run), "--out",
+                                   str(out), "--stand-in", str(run / "report.json"), "--runs", str(scratch / "runs")],
+                                  capture_output=True, text=True)
+            lines = done.stderr.strip().splitlines()
+            if done.returncode == 0:
+                misses.append(f"{name}: the generator exited 0")
+            elif len(lines) != 1 or "table.md" not in lines[0]:
+                misses.append(f"{name}: message {done.stderr.strip()!r} is not one line naming table.md")
+            if (out / "datasheet.md").exists() or (scratch / "runs").exists():
+                misses.append(f"{name}: a datasheet or a run was written")
+    return misses
+
+
+TESTS = (test_tc_points, test_tc_garbled, test_comparator_sigma, test_line_and_trim, test_yield_summary,
+         test_codes_at_temperature, test_conditions_and_limits, test_signoff_rows, test_views, test_small_parsers,
+         test_readme_parts, test_generator_fails)
+
+
+def main():
+    failed = 0
+    for test in TESTS:
+        try:
+            misses = test()
+        except Exception as error:  # a crash is a miss, not a pass
+            misses = [f"{type(error).__name__}: {error}"]
+        print(f"{'ok  ' if not misses else 'MISS'} {test.__name__}" + "".join(f"\n     {miss}" for miss in misses))
+        failed += bool(misses)
+    print(f"datasheet: {len(TESTS) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -105,6 +105,35 @@ between two substrate tie strips, then the three rhigh resistors that bias the i
 s2i, s2o, s3i, s4 and so are labelled on metal in the top cell, so that benches read the core's operating point from
 node voltages. signoff's extraction of that run gave 511.4 fF of wiring capacitance.
 
+## Model
+
+model/jointroot_model.sv is a real-number SystemVerilog model of the analog chain at one corner, with temperatures
+in kelvin against T0 = 300.15 K:
+
+    Vint = G(VTRIM) (VGS0 + VR0 vr) (1 + A1 dT + A2 dT^2) (1 + S (VDD - 3.3))
+    I1   = B1 (T/T0)^-(M1 + M1B ln(T/T0)) (Vint - 2 Vtp)^2,   Vtp = VTP0 - KT dT - KT2 dT^2
+    I2   = I20 (T/T0)^(M2 + M2B ln(T/T0)) r^-P (1 + S2 (VDD - 3.3))
+    Io   = K (T/T0)^MK sqrt(I1 I2) (I1/I2)^Q exp(Voffset / (2 N kT/q))
+    Iout = Io (92 + 2 CODE + half) / 12 GAIN (1 + SD (VDD - 3.3)),   half = 1 once CAL has fallen
+
+r and vr are draws of the i2_gen resistor and of the vref resistor term against their corner values, and Voffset
+is the core's loop offset. model/jointroot_system.sv puts the sequencer's RTL around it, with the RCAL pin as
+100 kOhm and 10.2 pF and the comparator against VREFCAL plus its offset. The model bench (benches/model.py, bench
+`model`) runs the block decks at the corner through signoff's header and netlist (Vint with its load against
+temperature, supply and tap; I1, I2 and Io on a set Vint; a replica of a core device for N; i2_gen at the three
+resistor corners for P; the DAC at every code; the comparator), fits the parameters (model/fit.py), runs the
+whole-circuit start-up on the transistors with the extracted core, and runs the model at that code through
+OVR_CODE. It prints `error_pct` for `model_agreement` and `code_diff`, the distance of the model's own search from
+the transistors' code, for the project row `model_search`.
+
+## Sequencer and flow
+
+rtl/sar_sequencer.sv is the calibration sequencer. Its testbench in tests/logic runs it around the model over ten
+codes, eleven search thresholds, every override case and POR_N glitches, and checks every output for unknown values
+at each clock. flow/run.sh takes it through the kit's stock OpenROAD flow (flow/config.mk, constraints in
+flow/sar_sequencer.sdc) with the slow and fast Liberty corners, then times the routed block with one corner loaded
+at a time and a 5% derate (flow/sta.tcl), and reads the detailed router's violations.
+
 ## Tools
 
 The project needs:
@@ -116,7 +145,10 @@ The project needs:
 | Icarus Verilog (`iverilog -g2012`, `vvp`) | the sequencer, in ngspice and in its own testbench |
 | IHP SG13G2 under `$PDK_ROOT` | models, the kit's buffer cells and its KLayout PCells (library SG13_dev) |
 | KLayout (`klayout -zz`) | draws the core in layout/sqrt_core.py |
+| OpenROAD-flow-scripts under `$FLOW_HOME` (OpenROAD, Yosys with read_slang) | the sequencer's place and route in flow/run.sh |
 | Python 3 with the `klayout` package (PyPI) | scripts/kit_rules.py; `.ci/run` installs it where the interpreter lacks it |
+| Python 3 with NumPy | the model's fit (model/fit.py) and the records (scripts/model_records.py) |
+| Python 3 with the `matplotlib` package (PyPI) | the datasheet's plots (scripts/datasheet.py); `.ci/run` installs it where the interpreter lacks it |
 | Python 3, GNU make | the benches' command scripts and the targets below |
 
 `signoff run` ends with one line. SIGNOFF PASS is the only verdict that signs the design off. SIGNOFF OPEN means
@@ -130,10 +162,12 @@ Run the main job (supply ramp and calibration at tt), then the tests:
     make test
 
 `make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms, the check that
-the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets), the test of the deck writers
-and make targets from a checkout path with capital letters, the kit rules script on drawn test cases and on the
-core, the sequencer's testbench, and `signoff run` on every configuration in `signoff/` (jointroot_bias.toml and
-sqrt_core.toml), then prints `signoff/pending`. `.ci/run` installs what the project takes from Debian and PyPI and
+the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets), the model's fit on block
+figures with known parameters and its equations in Icarus (tests/test_model.py), the datasheet generator's parsers
+(tests/test_datasheet.py), the test of the deck writers and make targets from a checkout path with capital letters,
+the kit rules script on drawn test cases and on the core, the sequencer's testbench around the model, and `signoff
+run` on every configuration in `signoff/` (jointroot_bias.toml and sqrt_core.toml), which also runs the model
+bench, the logic bench and the OpenROAD flow as benches of jointroot_bias.toml, then prints `signoff/pending`. `.ci/run` installs what the project takes from Debian and PyPI and
 calls `make test`.
 
 ## Targets
@@ -144,16 +178,21 @@ calls `make test`.
 | `make startup VDD_RAMP=10u` | settled Iout, the code, the time to DONE and to Iout within 1% after the ramp |
 | `make tc` | the code found at 27 C, Iout at -40, 27 and 125 C with that code frozen, and the box-method drift |
 | `make mc SEED=7` | Iout before calibration (code 16) and after, for one mismatch sample |
-| `make logic` | the sequencer's self-checking testbench in Icarus |
+| `make logic` | the sequencer's self-checking testbench around the real-number model in Icarus, with its reset test |
+| `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (extracted core), the model's Iout at that code, the model's own code and the difference in percent |
+| `make model-yield` | calibration yield over 1,000 fixed-seed draws of R, Vr, core offset and comparator offset at tt, slow and fast, on the model; writes doc/records/model_yield.csv |
+| `make model-codes` | Iout at every code from -40 to 125 C at tt, slow and fast, on the model; writes doc/records/model_codes.csv |
+| `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
+| `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
 | `make layout` | writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png from layout/sqrt_core.py |
 | `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the core through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted core at that corner |
 
 CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or
 more, and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. A target prints the figures of
-a run only when the run has passed, and exits non-zero otherwise. `make model-check`, `make flow` and `make
-datasheet` belong to parts that are not built yet and fail saying so. `make sim`, `startup`, `tc` and `mc` run the
-core from its schematic, circuits/sqrt_core.spice; `make extract` runs its extracted netlist, as `signoff run` does
-for every row whose bench holds the core.
+a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `tc` and `mc` run the
+core from its schematic, circuits/sqrt_core.spice; `make extract`, `model-check`, `model-yield` and `model-codes`
+run its extracted netlist, as `signoff run` does for every row whose bench holds the core, and extract it first
+where build/extracted/sqrt_core.spice is missing.
 
 The measurement of the kit rules runs on its own as
 
@@ -182,5 +221,8 @@ smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal
 - doc/design_review.rst: the review of the plan, each case with its fix and the run that covers it.
 - doc/design_notes.rst: design failures met, with cause and fix, and the runs at the crossings of process, supply
   and temperature.
+- doc/datasheet.md: the reference manual, with its plots in doc/plots/, written by `make datasheet`
+  (scripts/datasheet.py).
+- doc/records/: the model's long records, written by `make model-yield` and `make model-codes`.
 - doc/sqrt_core_layout.png: the drawn core, written by `make layout`.
 - signoff/pending: every row and part that is not met or not built yet, with its reason.
