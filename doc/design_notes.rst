@@ -153,6 +153,14 @@ Temperature laws of I1 and I2 in the model
    temperature, and the model's calibrated output at tt lies 0.018 % from the transistors'. Runs of benches/model.py
    outside signoff and of ``signoff sim`` on the working tree of 2026-12-25.
 
+Logic fault taken for a crash
+   The first ``.ci/run`` with the planted strobe slip (tests/faults/sar_strobe_early.patch) failed its fault check.
+   The logic testbench stopped with ``$fatal`` when it counted failures, so the command exited non-zero and sign-off
+   took the run for one that gave no value, which is no catch. The testbench now ends normally once every case has
+   run, the bench's command (``tests/logic/run.sh --figures``) leaves the verdict to its printed figures, and
+   ``make logic`` still fails on any failure or unknown output. A timeout, an unusable model or a case count short
+   of its group still stops the run. ``.ci/run`` on a clean clone of commit a137518.
+
 Hold at the fast corner of the flow
    The sequencer's routed netlist met hold at the fast corner by 0.106 ns with the kit's minimum RC rules, but by
    0.0945 ns with the flow's single set of rules, because more wire capacitance also delays the capture clock.
