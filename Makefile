@@ -49,10 +49,9 @@ build/gds/sqrt_core.gds: layout/sqrt_core.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd gds=$@ -rd png=doc/sqrt_core_layout.png -r layout/sqrt_core.py
 
-# extracted core for the targets that run it
+# extracted core for the targets that run it, with its logs beside the drawn core's own sign-off folder
 build/extracted/sqrt_core.spice: build/gds/sqrt_core.gds
-	signoff run signoff/sqrt_core.toml --only drc,lvs,pex
-	signoff extract signoff/sqrt_core.toml sqrt_core
+	signoff extract signoff/sqrt_core.toml sqrt_core --out build/signoff/sqrt_core.extract
 
 # drc, lvs and extraction of the drawn core, then its figures in the analog chain at the given corner
 extract: build layout check-args

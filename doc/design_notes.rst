@@ -150,8 +150,9 @@ Temperature laws of I1 and I2 in the model
    the devices sit in moderate inversion, from -1.14 to -1.33 for the square-law coefficient of I1 and from -0.45 to
    -0.30 for I2, and Vtp falls by 2.1 mV/K at -40 C and 2.9 mV/K at 125 C. The model now takes a term in
    ln(T/T0) on each exponent and a square term on Vtp. The laws then follow the chain deck within 0.07 % at every
-   temperature, and the model's calibrated output at tt lies 0.018 % from the transistors'. Runs of benches/model.py
-   outside signoff and of ``signoff sim`` on the working tree of 2026-12-25.
+   temperature, and the model's calibrated output lies 0.018 %, 0.0002 % and 0.23 % from the transistors' at tt,
+   slow and fast, with the same code at each (``.ci/run`` on a clean clone of commit c16882f). The first figures
+   came from runs of benches/model.py outside signoff and of ``signoff sim`` on the working tree of 2026-12-25.
 
 Logic fault taken for a crash
    The first ``.ci/run`` with the planted strobe slip (tests/faults/sar_strobe_early.patch) failed its fault check.
@@ -206,6 +207,16 @@ Time step stall in the drift runs on the extracted core
    0.91 us. The drift decks (benches/tc_point.inc) now take gear, the shunt and ``cshunt``. ``signoff sim`` of
    ``tc`` on the extracted core then ran all 10 samples at tt (drift 64.8 to 131.0 ppm/C) and the slow and fast
    corners (70.5 and 58.9 ppm/C).
+
+Corner supply lost in the command benches
+   ``make model-check CORNER=ss TEMP=-40`` gave 10.0539 uA from the transistors, where the model bench at slow under
+   ``signoff run`` had given 10.0597 uA at the same code. The shared deck writer of benches/tc.py and
+   benches/model.py put signoff's header first and the deck's own defaults (``.param vdd=3.3 vddd=1.2``) after it,
+   and the last .param wins, so under sign-off every drift run and the model bench's start-up ran at 3.3 V and
+   1.2 V at the slow and fast corners as well. Runs through scripts/ngrun.py were right, because it places the
+   corner's parameters last. The deck writer now repeats the header's .param lines after the deck's own, and
+   tests/test_checkout_path.py checks that a deck under sign-off sees the corner's supplies. The drift figures at
+   slow and fast in these notes before this entry (70.5 and 58.9 ppm/C among them) were taken at 3.3 V and 1.2 V.
 
 Sequencer lost at a checkout path with capital letters
    In a clone at such a path, ``make startup`` printed 7.56 uA at code 0 and every ``tc`` run under ``signoff run``

@@ -73,7 +73,13 @@ def run_deck(name, text, folder, ngrun_args=(), res=None):
             own.write_text(header_text)
             header = str(own)
         top = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-        deck.write_text("\n".join([lines[0], *top, *inline(lines[1:], folder)]))
+        body = list(inline(lines[1:], folder))
+
+        # the corner's parameters again after the deck's own defaults, since the last .param wins
+        corner = [line for line in Path(header).read_text().split("\n") if line.strip().lower().startswith(".param")]
+        starts = [number for number, line in enumerate(body) if line.strip().lower().startswith((".control", ".end"))]
+        at = starts[0] if starts else len(body)
+        deck.write_text("\n".join([lines[0], *top, *body[:at], *corner, *body[at:]]))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     else:
         deck.write_text(text)

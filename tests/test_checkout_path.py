@@ -52,6 +52,25 @@ def sequencer_run(copy):
     return [] if found == {"code": "21", "done": "1"} else [f"expected code = 21 and done = 1, got {found}"]
 
 
+def corner_parameters(copy):
+    """Under sign-off, a command bench's deck keeps the corner's supply although the deck sets its own default."""
+    folder = copy / "build" / "Corner"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(".param vdd=3.0\n.param vddd=1.08\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    deck = ("* corner parameters\n.param vdd=3.3 vddd=1.2\nvs supply 0 {vdd}\nrs supply 0 1k\nvl logic 0 {vddd}\nrl logic 0 1k\n"
+            ".control\nop\nlet vdd_seen = v(supply)\nlet vddd_seen = v(logic)\necho \"vdd_seen = $&vdd_seen\"\n"
+            "echo \"vddd_seen = $&vddd_seen\"\n.endc\n.end\n")
+    code = ("import sys; sys.path.insert(0, 'scripts'); from ngrun import run_deck; "
+            f"print(run_deck('point', {deck!r}, {str(folder)!r}))")
+    environment = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice")}
+    run = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True, env=environment)
+    if run.returncode:
+        return [f"the deck failed: {run.stderr.strip()[-300:]}"]
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(vddd?_seen) = (\S+)$", run.stdout)}
+    return [] if found == {"vdd_seen": 3.0, "vddd_seen": 1.08} else [f"expected vdd 3.0 and vddd 1.08, got {found}"]
+
+
 def failed_target(copy):
     """make startup on a run that fails must exit non-zero and print none of its figures."""
     stand_in = "tests/cases/startup_never_done.spice"
@@ -73,7 +92,8 @@ def main():
             print(f"MISS build in {copy}\n     {build.stderr.strip()}")
             print("checkout_path: 0 passed, 1 failed")
             return 1
-        for name, case in (("deck writer", deck_writer), ("sequencer run", sequencer_run), ("failed target", failed_target)):
+        for name, case in (("deck writer", deck_writer), ("corner parameters", corner_parameters),
+                           ("sequencer run", sequencer_run), ("failed target", failed_target)):
             misses = case(copy)
             print(f"{'ok  ' if not misses else 'MISS'} {name} at a path with capital letters"
                   + "".join(f"\n     {miss}" for miss in misses))
