@@ -215,8 +215,11 @@ Corner supply lost in the command benches
    and the last .param wins, so under sign-off every drift run and the model bench's start-up ran at 3.3 V and
    1.2 V at the slow and fast corners as well. Runs through scripts/ngrun.py were right, because it places the
    corner's parameters last. The deck writer now repeats the header's .param lines after the deck's own, and
-   tests/test_checkout_path.py checks that a deck under sign-off sees the corner's supplies. The drift figures at
-   slow and fast in these notes before this entry (70.5 and 58.9 ppm/C among them) were taken at 3.3 V and 1.2 V.
+   tests/test_checkout_path.py checks that a deck under sign-off sees the corner's supplies. The first version put
+   them before the first line that began with .end, which was the .ends of the top netlist, so the ``.ci/run`` on
+   commit b19a22b still ran those decks at 3.3 V; the test's deck now holds a subcircuit ahead of its defaults.
+   The drift figures at slow and fast in these notes before this entry (70.5 and 58.9 ppm/C among them) were taken
+   at 3.3 V and 1.2 V.
 
 Sequencer lost at a checkout path with capital letters
    In a clone at such a path, ``make startup`` printed 7.56 uA at code 0 and every ``tc`` run under ``signoff run``

@@ -77,7 +77,8 @@ def run_deck(name, text, folder, ngrun_args=(), res=None):
 
         # the corner's parameters again after the deck's own defaults, since the last .param wins
         corner = [line for line in Path(header).read_text().split("\n") if line.strip().lower().startswith(".param")]
-        starts = [number for number, line in enumerate(body) if line.strip().lower().startswith((".control", ".end"))]
+        starts = [number for number, line in enumerate(body)
+                  if line.strip().lower().startswith(".control") or line.strip().lower() == ".end"]
         at = starts[0] if starts else len(body)
         deck.write_text("\n".join([lines[0], *top, *body[:at], *corner, *body[at:]]))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -58,7 +58,8 @@ def corner_parameters(copy):
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(".param vdd=3.0\n.param vddd=1.08\n")
     (folder / "cells.spice").write_text("* no cells\n")
-    deck = ("* corner parameters\n.param vdd=3.3 vddd=1.2\nvs supply 0 {vdd}\nrs supply 0 1k\nvl logic 0 {vddd}\nrl logic 0 1k\n"
+    deck = ("* corner parameters\n.subckt load a\nr1 a 0 1k\n.ends\n.param vdd=3.3 vddd=1.2\nvs supply 0 {vdd}\n"
+            "xs supply load\nvl logic 0 {vddd}\nxl logic load\n"
             ".control\nop\nlet vdd_seen = v(supply)\nlet vddd_seen = v(logic)\necho \"vdd_seen = $&vdd_seen\"\n"
             "echo \"vddd_seen = $&vddd_seen\"\n.endc\n.end\n")
     code = ("import sys; sys.path.insert(0, 'scripts'); from ngrun import run_deck; "
