@@ -150,8 +150,8 @@ Temperature laws of I1 and I2 in the model
    the devices sit in moderate inversion, from -1.14 to -1.33 for the square-law coefficient of I1 and from -0.45 to
    -0.30 for I2, and Vtp falls by 2.1 mV/K at -40 C and 2.9 mV/K at 125 C. The model now takes a term in
    ln(T/T0) on each exponent and a square term on Vtp. The laws then follow the chain deck within 0.07 % at every
-   temperature, and the model's calibrated output lies 0.018 %, 0.0002 % and 0.23 % from the transistors' at tt,
-   slow and fast, with the same code at each (``.ci/run`` on a clean clone of commit c16882f). The first figures
+   temperature, and the model's calibrated output lies 0.018 %, 0.058 % and 0.049 % from the transistors' at tt,
+   slow and fast, with the same code at each (``.ci/run`` on a clean clone of commit 215ba8b). The first figures
    came from runs of benches/model.py outside signoff and of ``signoff sim`` on the working tree of 2026-12-25.
 
 Logic fault taken for a crash

@@ -223,5 +223,6 @@ built.
      - moderate
      - The bench fits p from i2_gen at res wcs, typ and bcs against a copy of its resistor, and the model splits
        Vint0 into the reference PMOS's VSG and the resistor term Vr, which a draw scales.
-     - The ``model`` bench (p of 1.62, 1.69 and 1.55 at tt, slow and fast), tests/test_model.py (draws of R, Vr and
-       the core offset against their laws), and ``make model-yield`` (1,000 draws at each corner).
+     - The ``model`` bench (p of 1.62, 1.69 and 1.55 at tt, slow and fast in ``.ci/run`` on commit 215ba8b),
+       tests/test_model.py (draws of R, Vr and the core offset against their laws), and ``make model-yield`` (1,000
+       draws at each corner, every one calibrated within 9.7 to 10.3 uA, on commit b57d341).

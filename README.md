@@ -25,68 +25,43 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit 787d997 at the path /tmp/CI_Run/JointRoot-Bias,
-on 2026-12-25, with an empty HOME, which ran `signoff run signoff/jointroot_bias.toml` and `signoff run
-signoff/sqrt_core.toml`. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6
-V, 125 C, passives bcs). The table is build/signoff/jointroot_bias/spec/table.md of that run with one column added,
-Core, which names the square-root core's netlist in the row's bench: "extracted" is the netlist that signoff
-extracts from build/gds/sqrt_core.gds (capacitance only), "not in bench" a bench of another block, "Icarus" the
-sequencer's own testbench, and "not built" a part that does not exist yet. Every other block runs from its
-schematic, which is why signoff writes "on the schematic" in Status. That run ended with the line `SIGNOFF OPEN
-jointroot_bias (not signed off)`, so the design is not signed off; the rows not measured, the missed stretch goals
-and the parts not built are listed in `signoff/pending`. The run before it, on commit 688ef10 (the same circuits and
-benches, without the replica check), gave the same table.
+The figures below are from one `.ci/run` on a clean clone of commit 215ba8b at the path
+/tmp/CI_Run4/JointRoot-Bias, on 2026-12-25, with an empty HOME. It ran `signoff run signoff/jointroot_bias.toml`,
+which ended with `SIGNOFF PASS jointroot_bias`, and `signoff run signoff/sqrt_core.toml`, which ended with `SIGNOFF
+PASS sqrt_core`. Every binding row is met at every corner. Two stretch goals are missed and three crossings outside
+the sign-off corners miss the headroom row, and `signoff/pending` lists them. The datasheet, doc/datasheet.md,
+holds the whole table of that run with the view of each row, the curves, the model's records and the layout.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
-|---|---|---|---|---|---|---|---|---|
-| calibrated output current at typical | at least 9.7, at most 10.3 | 9.999 | uA | tt | 9.999 | 9.999 | met on the schematic | extracted |
-| calibrated output current, within 3% of 10 uA at every corner | at least 9.7, at most 10.3 | 10.054 | uA | slow | 9.999 | 10.054 | met on the schematic | extracted |
-| calibrated output current with mismatch at every corner | at least 9.7, at most 10.3 | 10.099 | uA | fast sample 5 | 9.9123 | 10.099 | met on the schematic | extracted |
-| box-method drift from -40 to 125 C, code calibrated at 27 C and frozen | at most 200 | 70.515 | ppm/C | slow | 58.855 | 70.515 | met on the schematic | extracted |
-| box-method drift, stretch goal | at most 80 | 70.515 | ppm/C | slow | 58.855 | 70.515 | met on the schematic (stretch) | extracted |
-| calibrated output current change over a 3.0 to 3.6 V supply | at most 2 | 0.24753 | % | fast | 0.15694 | 0.24753 | met on the schematic | extracted |
-| 3.3 V supply current after calibration, comparator off, one 10 uA output | at most 130 | 31.797 | uA | tt | 31.797 | 31.797 | met on the schematic | extracted |
-| from the end of a 10 us supply ramp with a 1 MHz clock to done raised and Iout within 1% of final | at most 80 | 48.559 | us | slow | 48.551 | 48.559 | met on the schematic | extracted |
-| self-biased blocks start on a slow supply ramp: output at the mid trim code lies inside the 25% trim range | at least 7.5, at most 12.5 | 11.634 | uA | fast | 9.0998 | 11.634 | met on the schematic | extracted |
-| Vint loop phase margin with its real load | at least 55 | 76.359 | deg | fast | 76.359 | 84.394 | met on the schematic | extracted |
-| input-referred offset sigma of the preamplifier and latch | at most 3 | 0.95521 | mV | tt, sigma of 30 samples | 0.95521 | 0.95521 | met on the schematic | not in bench |
-| output current before calibration, at mid code, within 15% | at least 8.5, at most 11.5 | 12.135 | uA | fast sample 6 | 8.8153 | 12.135 | missed on the schematic (stretch) | extracted |
-| real-number model against transistors on calibrated Iout, magnitude of the difference | at most 1.5 |  | % |  |  |  | not measured | not built |
-| self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met | Icarus |
-| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | Icarus |
-| worst setup or hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| worst setup or hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| routing violations of the placed and routed sequencer | at most 0 |  |  |  |  |  | not measured | not built |
-| trim DAC step, inom/62 (1.61%), worst adjacent pair | at least 1.45, at most 1.77 | 1.6136 | % | tt | 1.6124 | 1.6136 | met on the schematic | not in bench |
-| output at code 0 after calibration against inom, the output that code 16 gives during the search | at least -26, at most -24 | -25 | % | fast | -25 | -25 | met on the schematic | not in bench |
-| output at code 31 after calibration against inom | at least 24, at most 26 | 25 | % | tt | 25 | 25 | met on the schematic | not in bench |
-| I1 from i1_gen | at least 0.8, at most 1.2 | 0.92087 | uA | tt | 0.92087 | 0.92087 | met on the schematic | extracted |
-| I2 from i2_gen | at least 0.8, at most 1.2 | 1.0415 | uA | tt | 1.0415 | 1.0415 | met on the schematic | extracted |
-| Io from the square-root core | at least 0.85, at most 1.1 | 0.97548 | uA | tt | 0.97548 | 0.97548 | met on the schematic | extracted |
-| regulated Vint at the nominal tap | at least 2, at most 2.8 | 2.3105 | V | tt | 2.3105 | 2.3105 | met on the schematic | extracted |
-| smallest vds - vdsat of M8 and of every sink and cascode under Vint | at least 0.1 | 0.10321 | V | fast | 0.10321 | 0.15798 | met on the schematic | extracted |
-| I1 at the core against its generator | at least -1, at most 1 | 0.01044 | % | tt | 0.0081233 | 0.01044 | met on the schematic | extracted |
-| I2 at the core against its generator | at least -1, at most 1 | -0.013048 | % | fast | -0.013048 | 0.008645 | met on the schematic | extracted |
-| smallest Vint step between adjacent VTRIM codes, which must rise from code 0 to code 3 | at least 5 | 13.296 | mV | fast | 13.296 | 13.703 | met on the schematic | extracted |
-| calibrated output current with VTRIM at its end codes | at least 9.7, at most 10.3 | 9.9337 | uA | slow vtrim=3 | 9.9337 | 10.033 | met on the schematic | extracted |
-| failures while the override is raised and lowered before, during and after a search (DONE never high on an uncalibrated code) | at most 0 | 0 |  | tt | 0 | 0 | met | Icarus |
-| Vx of the reference after the slow supply ramp, which shows that vref itself started | at least 0.9, at most 1.2 | 0.99436 | V | fast | 0.99436 | 1.0637 | met on the schematic | extracted |
-| change of V(RCAL) over the microsecond before the first comparator strobe, against its value there | at most 0.2 | 3.2968e-05 | % | slow | 0 | 3.2968e-05 | met on the schematic | extracted |
-| input-referred offset sigma of the preamplifier and latch at the slow and fast corners | at most 3 | 1.1994 | mV | fast, sigma of 30 samples | 0.89218 | 1.1994 | met on the schematic | not in bench |
-| comparator supply current with its enable low | at most 0.1 | 0.0029117 | uA | fast | 2.2401e-05 | 0.0029117 | met on the schematic | not in bench |
-| box-method drift with mismatch, code calibrated at 27 C and frozen | at most 200 | 130.97 | ppm/C | tt sample 6 | 64.806 | 130.97 | met on the schematic | extracted |
-| box-method drift with mismatch, stretch goal | at most 80 | 130.97 | ppm/C | tt sample 6 | 64.806 | 130.97 | missed on the schematic (stretch) | extracted |
-| level_up delay, both edges | at most 50 | 4.0136 | ns | slow vdd=3.6 sample 3 | 3.9139 | 4.0136 | met on the schematic | not in bench |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| calibrated Iout, every corner | 9.7 to 10.3 uA | 10.054 uA | slow | extracted core |
+| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 10.096 uA (least 9.912 uA) | tt sample 8 | extracted core |
+| drift, box method, -40 to 125 C | at most 200 ppm/C | 70.6 ppm/C | slow | extracted core |
+| drift with mismatch, 10 samples at tt | at most 200 ppm/C | 131.0 ppm/C | tt sample 6 | extracted core |
+| line regulation, 3.0 to 3.6 V | at most 2 % | 0.248 % | fast | extracted core |
+| supply current, tt | at most 130 uA | 31.8 uA | tt | extracted core |
+| start-up to ready after the ramp | at most 80 us | 48.6 us | slow | extracted core |
+| Vint loop phase margin | at least 55 deg | 76.4 deg | fast | extracted core |
+| comparator offset sigma, 30 samples | at most 3 mV | 0.955 mV (1.199 mV at fast) | tt | schematic |
+| model against transistors, calibrated Iout | at most 1.5 % | 0.058 % | slow | model against extracted core |
+| model's own search against the transistors' code | at most 1 code | 0 | every corner | model against extracted core |
+| logic testbench failures, unknown outputs | 0 | 0 and 0 | Icarus | RTL around the model |
+| flow slack with a 5 % derate, slow and fast | at least 0 ns | 0.374 and 0.0945 ns | hold at fast | OpenROAD flow |
+| routing violations | 0 | 0 | | OpenROAD flow |
+| spread before calibration (stretch) | 8.5 to 11.5 uA | 12.135 uA, 8 of 30 outside | fast sample 6 | extracted core |
+| drift with mismatch (stretch) | at most 80 ppm/C | 131.0 ppm/C, 4 of 10 above | tt sample 6 | extracted core |
 
-The drawn core's own configuration ended with `SIGNOFF PASS sqrt_core` in the same run: DRC with no error, LVS
-matched, and its one row passed: Io over the geometric mean of I1 and I2 at 1 uA each on the extracted core alone,
-with limits 0.9 to 1.1. Its figures, 0.99932 to 1.0049 (at most 1.0049 at fast), are from the table of the run on
-688ef10; that of the later run was overwritten by a `make extract` in the same clone.
+Extracted core means transistors, with the square-root core from the netlist that signoff extracts from
+build/gds/sqrt_core.gds (capacitance only) and every other block from its schematic; signoff writes "on the
+schematic" in its own Status column for these rows because the other blocks are schematics. The five planted faults
+of jointroot_bias.toml were each caught. The crossed DAC bits move `model_agreement` to 13.1 % at slow and past its
+limit at tt as well, while at fast the code found (7) has bits 4 and 3 equal, so the model and the transistors still
+agree there. The sequencer's strobe slip fails `logic_bench` with 908 failures. The drawn core's own rows passed
+in the same run (Io over the geometric mean of I1 and I2 from 0.99932 to 1.0049, limits 0.9 to 1.1), with DRC and
+LVS clean and its layout fault caught by LVS.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 7299 s user and 57 s system CPU, 18 min 8 s wall (the run
-on 688ef10 took 8729 s user, 21 min 33 s wall). One `startup` run at tt with the extracted core (`python3
-scripts/ngrun.py benches/startup.sp --stand-in build/extracted/sqrt_core.spice`, one ngspice thread, after the CI
-run on 688ef10, on an otherwise idle machine) took 71.0 s user and 0.5 s system CPU, 71.6 s wall.
+CPU time on this 8-core machine: that whole `.ci/run` took 7868 s user and 67 s system CPU, 21 min 30 s wall. The
+model bench takes about 100 s of CPU at a corner, most of it the transistor start-up, and the flow about 70 s.
 
 ## Layout
 
