@@ -161,6 +161,9 @@ calls `make test`.
 | `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
 | `make layout` | writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png from layout/sqrt_core.py |
 | `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the core through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted core at that corner |
+| `make build` (and `make all`, which adds `layout`) | compiles the sequencer for d_cosim into build/sar_sequencer.vvp |
+| `make test` | the project's tests and `signoff run` on every configuration, as `.ci/run` calls it |
+| `make clean` | removes build/ |
 
 CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or
 more, and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. A target prints the figures of
