@@ -266,20 +266,33 @@ def blocks(options, temp, vdd):
     return vint | currents, offset_mv
 
 
-def model(parameters, folder, temp, vdd, code, offset_mv):
-    """The model at the transistors' code and its own search, in Icarus."""
-    folder = Path(folder) / "model"
+def compile_model(parameters, folder):
+    """benches/model_run.sv with the fitted parameters, compiled in folder."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.svh").write_text(fit.corner_svh(parameters))
     compiled = folder / "model_run.vvp"
     subprocess.run(["iverilog", "-g2012", "-DJOINTROOT_CORNER", "-I", str(folder), "-o", str(compiled),
                     *(str(ROOT / source) for source in MODEL_SOURCES)], check=True)
-    done = subprocess.run(["vvp", "-n", str(compiled), f"+temp_c={temp}", f"+vdd={vdd}", f"+code={code}",
-                           f"+cmp_offset_mv={offset_mv}"], capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
-        sys.exit(f"model: the model run failed, see {folder}/run.log")
-    return {name: figure(done.stdout, name) for name in ("iout_model_ua", "io_model_ua", "model_code", "iout_raw_model_ua")}
+    return compiled
+
+
+def run_model(compiled, *arguments):
+    """One run of the compiled model, its log beside it; exits when the run fails."""
+    done = subprocess.run(["vvp", "-n", str(compiled), *arguments], capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    log_path = Path(compiled).parent / "run.log"
+    log_path.write_text(log)
+    if done.returncode or "FATAL" in log or re.search(r"(?m)^ERROR", log):
+        sys.exit(f"{Path(sys.argv[0]).stem}: the model run failed, see {log_path}")
+    return done.stdout
+
+
+def model(parameters, folder, temp, vdd, code, offset_mv):
+    """The model at the transistors' code and its own search, in Icarus."""
+    compiled = compile_model(parameters, Path(folder) / "model")
+    output = run_model(compiled, f"+temp_c={temp}", f"+vdd={vdd}", f"+code={code}", f"+cmp_offset_mv={offset_mv}")
+    return {name: figure(output, name) for name in ("iout_model_ua", "io_model_ua", "model_code", "iout_raw_model_ua")}
 
 
 def main():

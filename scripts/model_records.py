@@ -4,7 +4,6 @@ yield over fixed-seed draws of R, Vr, core offset and comparator offset, and Iou
 temperature. Results go to doc/records/, failures too."""
 import argparse
 import datetime
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,9 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 import model as bench  # noqa: E402
-import fit  # noqa: E402
 
 # sign-off corners: process, supply, temperature, passives, logic supply
 CORNERS = {"tt": ("tt", 3.3, 27.0, "typ", 1.2), "slow": ("ss", 3.0, -40.0, "wcs", 1.08), "fast": ("ff", 3.6, 125.0, "bcs", 1.32)}
@@ -36,23 +33,6 @@ def fitted(name, folder, stand_in):
     return parameters, offset_mv
 
 
-def compiled(name, parameters, folder):
-    folder = folder / name / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.svh").write_text(fit.corner_svh(parameters))
-    target = folder / "model_run.vvp"
-    subprocess.run(["iverilog", "-g2012", "-DJOINTROOT_CORNER", "-I", str(folder), "-o", str(target),
-                    *(str(ROOT / source) for source in bench.MODEL_SOURCES)], check=True)
-    return target
-
-
-def simulate(target, *arguments):
-    done = subprocess.run(["vvp", "-n", str(target), *arguments], capture_output=True, text=True)
-    if done.returncode or "FATAL" in done.stdout:
-        sys.exit(f"model_records: the model run failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
-
-
 def yield_record(name, target, draws, seed, folder):
     _, vdd, temp, _, _ = CORNERS[name]
     generator = np.random.default_rng(seed)
@@ -62,7 +42,7 @@ def yield_record(name, target, draws, seed, folder):
                               SIGMA["cmp_mv"] * generator.standard_normal(draws)])
     path = folder / name / "draws.txt"
     np.savetxt(path, values, fmt="%.9f")
-    output = simulate(target, f"+temp_c={temp}", f"+vdd={vdd}", f"+draws={path}")
+    output = bench.run_model(target, f"+temp_c={temp}", f"+vdd={vdd}", f"+draws={path}")
     rows = [line.split()[2:] for line in output.splitlines() if line.startswith("draw = ")]
     if len(rows) != draws:
         sys.exit(f"model_records: {len(rows)} draws printed at {name}, {draws} expected")
@@ -72,7 +52,7 @@ def yield_record(name, target, draws, seed, folder):
 
 def code_record(name, target):
     _, vdd, temp, _, _ = CORNERS[name]
-    output = simulate(target, f"+temp_c={temp}", f"+vdd={vdd}", "+sweep")
+    output = bench.run_model(target, f"+temp_c={temp}", f"+vdd={vdd}", "+sweep")
     rows = [line.split()[2:] for line in output.splitlines() if line.startswith("point = ")]
     if len(rows) != 32 * 15:
         sys.exit(f"model_records: {len(rows)} points printed at {name}, {32 * 15} expected")
@@ -117,7 +97,7 @@ def main():
                   f"within {LIMITS_UA[0]} to {LIMITS_UA[1]} uA\n")
         lines.append("corner,draw,r_scale,vr_scale,core_offset_mv,cmp_offset_mv,iout_raw_ua,code,iout_ua,pass")
         for name, (parameters, _) in fits.items():
-            target = compiled(name, parameters, folder)
+            target = bench.compile_model(parameters, folder / name / "model")
             rows = yield_record(name, target, options.draws, options.seed, folder)
             passed = 0
             for row in rows:
@@ -132,7 +112,7 @@ def main():
     else:
         lines.append("corner,temp_c,code,iout_ua")
         for name, (parameters, _) in fits.items():
-            rows = code_record(name, compiled(name, parameters, folder))
+            rows = code_record(name, bench.compile_model(parameters, folder / name / "model"))
             lines += [f"{row[0]},{row[1]},{row[2]},{row[3]:.6g}" for row in rows]
             print(f"{name}: {len(rows)} points, Iout {min(row[3] for row in rows):.4f} to {max(row[3] for row in rows):.4f} uA")
         path = out / "model_codes.csv"
