@@ -165,16 +165,19 @@ Logic fault taken for a crash
 Hold at the fast corner of the flow
    The sequencer's routed netlist met hold at the fast corner by 0.106 ns with the kit's minimum RC rules, but by
    0.0945 ns with the flow's single set of rules, because more wire capacitance also delays the capture clock.
-   flow/run.sh times each corner with both sets and keeps the worse figure.
+   flow/run.sh times each corner with both sets and keeps the worse figure. Runs of flow/run.sh on the working
+   tree of 2026-12-25.
 
 Comparator budget after the strobe moved
    After the strobe moved to the falling edge, the input delay of ``cmp_out`` still counted from the rising edge and
    gave the comparator loop a whole period. It now counts from the falling edge and leaves the comparator, the latch
-   and the level shifter 250 ns of the 500 ns before the decision is taken.
+   and the level shifter 250 ns of the 500 ns before the decision is taken. Runs of flow/run.sh on the working
+   tree of 2026-12-25.
 
 Stale logs of the flow
    Timing logs of an earlier run stayed in build/flow beside those of a new run, and one run read as current.
-   flow/run.sh now removes its logs and reports before it starts.
+   flow/run.sh now removes its logs and reports before it starts. Runs of flow/run.sh on the working tree of
+   2026-12-25.
 
 Simulation cost
 ---------------
