@@ -61,7 +61,10 @@ in the same run (Io over the geometric mean of I1 and I2 from 0.99932 to 1.0049,
 LVS clean and its layout fault caught by LVS.
 
 CPU time on this 8-core machine: that whole `.ci/run` took 7868 s user and 67 s system CPU, 21 min 30 s wall. The
-model bench takes about 100 s of CPU at a corner, most of it the transistor start-up, and the flow about 70 s.
+model bench takes about 100 s of CPU at a corner, most of it the transistor start-up, and the flow about 70 s. A
+second `.ci/run` on a clean clone of commit 862233e at /tmp/CI_Run5/JointRoot-Bias, where the model bench and the
+records share one compile of the model, again ended with `SIGNOFF PASS jointroot_bias` and `SIGNOFF PASS sqrt_core`,
+with a values.csv equal to that of the run above, in 22 min 12 s wall and 8105 s user CPU.
 
 ## Layout
 
