@@ -2,7 +2,7 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 7
 VDD_RAMP ?= 10u
-VTRIM ?= 2
+VTRIM ?= 8
 JOBS ?= $(shell nproc)
 CONFIG := signoff/jointroot_bias.toml
 PDK_ROOT ?= /opt/pdk
@@ -73,8 +73,8 @@ check-args:
 		|| { echo "error: TEMP=$(TEMP) is not a number from -40 to 125" >&2; exit 2; }
 	@python3 -c "import sys; s = int('$(SEED)'); sys.exit(0 if s >= 1 else 1)" 2>/dev/null \
 		|| { echo "error: SEED=$(SEED) is not a whole number of 1 or more" >&2; exit 2; }
-	@python3 -c "import sys; v = int('$(VTRIM)'); sys.exit(0 if 0 <= v <= 3 else 1)" 2>/dev/null \
-		|| { echo "error: VTRIM=$(VTRIM) is not 0, 1, 2 or 3" >&2; exit 2; }
+	@python3 -c "import sys; v = int('$(VTRIM)'); sys.exit(0 if 0 <= v <= 15 else 1)" 2>/dev/null \
+		|| { echo "error: VTRIM=$(VTRIM) is not a whole number from 0 to 15" >&2; exit 2; }
 
 sim: build check-args
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --figures iout_ua,iout_raw_ua,code

@@ -1,10 +1,13 @@
 * board around the ip: logic supply, clock, pins and external loads
 
-vdig ndig 0 pwl(0 0 2u {vddd})
+.param tvddd=2u
+
+vdig ndig 0 pwl(0 0 {tvddd} {vddd})
 rdig ndig vddd 2
 
-* 1 mhz clock with 5 ns edges
-vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+* 1 mhz clock with 5 ns edges, stopped after clocks periods where a bench has nothing left to clock
+.param clocks=1e6
+vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u {clocks})
 rclk nclk clk 200
 
 * override and trim pins
@@ -20,8 +23,12 @@ rovc3 novc3 ovc3 200
 rovc2 novc2 ovc2 200
 rovc1 novc1 ovc1 200
 rovc0 novc0 ovc0 200
-vtr1 ntr1 0 {vdd*floor(vtrim/2)}
+vtr3 ntr3 0 {vdd*(floor(vtrim/8)-2*floor(vtrim/16))}
+vtr2 ntr2 0 {vdd*(floor(vtrim/4)-2*floor(vtrim/8))}
+vtr1 ntr1 0 {vdd*(floor(vtrim/2)-2*floor(vtrim/4))}
 vtr0 ntr0 0 {vdd*(vtrim-2*floor(vtrim/2))}
+rtr3 ntr3 vtrim3 1k
+rtr2 ntr2 vtrim2 1k
 rtr1 ntr1 vtrim1 1k
 rtr0 ntr0 vtrim0 1k
 
@@ -35,4 +42,4 @@ cext rcal 0 10p
 vsense iout nload 0
 xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
-xdut vdd 0 vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr ovc4 ovc3 ovc2 ovc1 ovc0 code4 code3 code2 code1 code0 done jointroot_bias
+xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr ovc4 ovc3 ovc2 ovc1 ovc0 code4 code3 code2 code1 code0 done jointroot_bias

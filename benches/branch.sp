@@ -1,6 +1,6 @@
 branch: operating point of the analog chain after a supply ramp, vref through out_dac at code 16 with cal high
 
-.param vdd=3.3 vddd=1.2 vtrim=2
+.param vdd=3.3 vddd=1.2 vtrim=8
 
 * supply ramp, the dc value serves the trim operating points
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -8,8 +8,12 @@ vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * static pins, vdd level through 1 kohm
 ehigh high 0 vdd 0 1
 vlow low 0 0
-et1 nt1 0 vdd 0 {floor(vtrim/2)}
+et3 nt3 0 vdd 0 {floor(vtrim/8)-2*floor(vtrim/16)}
+et2 nt2 0 vdd 0 {floor(vtrim/4)-2*floor(vtrim/8)}
+et1 nt1 0 vdd 0 {floor(vtrim/2)-2*floor(vtrim/4)}
 et0 nt0 0 vdd 0 {vtrim-2*floor(vtrim/2)}
+rt3 nt3 vtrim3 1k
+rt2 nt2 vtrim2 1k
 rt1 nt1 vtrim1 1k
 rt0 nt0 vtrim0 1k
 rcal1 high cal 1k
@@ -28,7 +32,7 @@ rc0b high c0b 1k
 * vint generator
 xvref vdd 0 vx vbn vref
 xreg vdd 0 vx vfb vbn vint vint_reg
-xdiv vint 0 vdd vtrim1 vtrim0 vfb vint_divider
+xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * square-root core, with current meters at its ports
 xi1 vint 0 i1g i1_gen
@@ -51,6 +55,8 @@ xwi2 i2 0 cparasitic c=50f
 xwio io 0 cparasitic c=50f
 xwrcal rcal 0 cparasitic c=200f
 xwiout iout 0 cparasitic c=200f
+xwvtrim3 vtrim3 0 cparasitic c=50f
+xwvtrim2 vtrim2 0 cparasitic c=50f
 xwvtrim1 vtrim1 0 cparasitic c=50f
 xwvtrim0 vtrim0 0 cparasitic c=50f
 
@@ -61,7 +67,7 @@ vsense iout nload 0
 xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
 .control
-save vdd vint vx vtrim1 vtrim0 vsup#branch vm1#branch vm2#branch vmo#branch
+save vdd vint vx vtrim3 vtrim2 vtrim1 vtrim0 vsup#branch vm1#branch vm2#branch vmo#branch
 save @n.xpm1.nsg13_hv_pmos[ids] @n.xi1.xm8.nsg13_hv_pmos[vds] @n.xi1.xm8.nsg13_hv_pmos[vdss]
 save @n.xpms1i.nsg13_hv_nmos[vds] @n.xpms1i.nsg13_hv_nmos[vdss] @n.xpmc1i.nsg13_hv_nmos[vds] @n.xpmc1i.nsg13_hv_nmos[vdss]
 save @n.xpms1o.nsg13_hv_nmos[vds] @n.xpms1o.nsg13_hv_nmos[vdss] @n.xpmc1o.nsg13_hv_nmos[vds] @n.xpmc1o.nsg13_hv_nmos[vdss]
@@ -125,14 +131,18 @@ print cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_i
 * trim codes from operating points on the full supply, the run code checks them against the ramp
 * a shell variable keeps six digits, so vint is carried as whole millivolts plus the fraction
 let vtop = v(vdd)[n]
-let code_run = 2*(v(vtrim1)[n] gt vtop/2) + (v(vtrim0)[n] gt vtop/2)
+let code_run = 8*(v(vtrim3)[n] gt vtop/2) + 4*(v(vtrim2)[n] gt vtop/2) + 2*(v(vtrim1)[n] gt vtop/2) + (v(vtrim0)[n] gt vtop/2)
 set code_run = $&code_run
 set vint_run = $&vint_v
 set wholes = ( )
 set parts = ( )
-foreach code 0 1 2 3
-  let bit1 = floor($code/2)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
   let bit0 = $code - 2*floor($code/2)
+  alter et3 gain = $&bit3
+  alter et2 gain = $&bit2
   alter et1 gain = $&bit1
   alter et0 gain = $&bit0
   op
@@ -150,14 +160,11 @@ compose whole values $wholes
 compose part values $parts
 let vint_code = (whole + part)/1e3
 let vint_code0_v = vint_code[0]
-let vint_code1_v = vint_code[1]
-let vint_code2_v = vint_code[2]
-let vint_code3_v = vint_code[3]
-let step = vector(3)
-let step[0] = vint_code[1] - vint_code[0]
-let step[1] = vint_code[2] - vint_code[1]
-let step[2] = vint_code[3] - vint_code[2]
+let vint_code8_v = vint_code[8]
+let vint_code15_v = vint_code[15]
+let step = vint_code[1,15] - vint_code[0,14]
 let vint_step_min_mv = vecmin(step)*1e3
-print vint_code0_v vint_code1_v vint_code2_v vint_code3_v vint_step_min_mv
+let vint_step_max_mv = vecmax(step)*1e3
+print vint_code0_v vint_code8_v vint_code15_v vint_step_min_mv vint_step_max_mv
 .endc
 .end

@@ -1,6 +1,6 @@
 * line: calibrate at the corner supply, then hold 3.0, 3.6 and 3.3 v with the code latched
 .include circuits/jointroot_bias.spice
-.param vdd=3.3 vddd=1.2 vtrim=2 ovr=0 ovcode=0
+.param vdd=3.3 vddd=1.2 vtrim=8 ovr=0 ovcode=0
 
 vsup nsup 0 pwl(0 0 10u {vdd} 75u {vdd} 80u 3.0 90u 3.0 95u 3.6 105u 3.6 108u 3.3 115u 3.3)
 rsup nsup vdd 2

@@ -1,6 +1,6 @@
 * slowramp: 1 ms supply ramp with power-on reset held low and the clock static, so the code stays 16
 .include circuits/jointroot_bias.spice
-.param vdd=3.3 vddd=1.2 vtrim=2
+.param vdd=3.3 vddd=1.2 vtrim=8
 
 vsup nsup 0 pwl(0 0 1m {vdd})
 rsup nsup vdd 2
@@ -13,8 +13,12 @@ vclk nclk 0 0
 rclk nclk clk 200
 vovr novr 0 0
 rovr novr ovr 200
-vtr1 ntr1 0 {vdd*floor(vtrim/2)}
+vtr3 ntr3 0 {vdd*(floor(vtrim/8)-2*floor(vtrim/16))}
+vtr2 ntr2 0 {vdd*(floor(vtrim/4)-2*floor(vtrim/8))}
+vtr1 ntr1 0 {vdd*(floor(vtrim/2)-2*floor(vtrim/4))}
 vtr0 ntr0 0 {vdd*(vtrim-2*floor(vtrim/2))}
+rtr3 ntr3 vtrim3 1k
+rtr2 ntr2 vtrim2 1k
 rtr1 ntr1 vtrim1 1k
 rtr0 ntr0 vtrim0 1k
 vref nref 0 1.0
@@ -24,7 +28,7 @@ cext rcal 0 10p
 vsense iout nload 0
 xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
-xdut vdd 0 vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr novr novr novr novr novr code4 code3 code2 code1 code0 done jointroot_bias
+xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr novr novr novr novr novr code4 code3 code2 code1 code0 done jointroot_bias
 
 * a 1 Tohm shunt on every node (at most 3.6 pA a node), because the kit's osdi mos models stalled the time step
 * while the vref start-up pulls its mirror gate down

@@ -1,6 +1,6 @@
 * startup: 10 us supply ramp, calibration against 100 kohm, settled output
 .include circuits/jointroot_bias.spice
-.param vdd=3.3 vddd=1.2 vramp=10u vtrim=2 ovr=0 ovcode=0
+.param vdd=3.3 vddd=1.2 vramp=10u vtrim=8 ovr=0 ovcode=0
 .param tpor={ceil(vramp/1u - 1e-3)*1u + 0.25u}
 
 * analog supply through its board impedance

@@ -5,14 +5,16 @@ vddref vddref 0 {vdd}
 vddreg vddreg 0 {vdd}
 vdddiv vdddiv 0 {vdd}
 
-* trim code 2 (vtrim = 10)
-vtrim1 vtrim1 0 {vdd}
+* trim code 8
+vtrim3 vtrim3 0 {vdd}
+vtrim2 vtrim2 0 0
+vtrim1 vtrim1 0 0
 vtrim0 vtrim0 0 0
 
 * vint generator
 xref vddref 0 vx vbn vref
 xreg vddreg 0 vx vfb vbn vint vint_reg
-xdiv vint 0 vdddiv vtrim1 vtrim0 vfb vint_divider
+xdiv vint 0 vdddiv vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * load: about 10 uA in a diode-connected pmos, 2 pF
 vload vint vl 0
@@ -43,50 +45,46 @@ print vint_v vx_v offset_mv idd_ua iblocks_ua iload_ua ivref_ua ireg_ua iref_ua 
 print tail_margin_v pass_margin_v mn2_margin_v dropout_v
 set vnom = "$&v(vddref)"
 
-* trim codes
-alter vtrim1 dc = 0
-alter vtrim0 dc = 0
+* trim codes 0 and 15 around code 8
+set code8 = "$&v(vint)"
+alter vtrim3 dc = 0
 op
 let vint_code0_v = v(vint)
 print vint_code0_v
 set code0 = "$&v(vint)"
+alter vtrim3 dc = $vnom
+alter vtrim2 dc = $vnom
+alter vtrim1 dc = $vnom
 alter vtrim0 dc = $vnom
 op
-let vint_code1_v = v(vint)
-print vint_code1_v
-set code1 = "$&v(vint)"
-alter vtrim1 dc = $vnom
-op
-let vint_code3_v = v(vint)
-print vint_code3_v
-set code3 = "$&v(vint)"
+let vint_code15_v = v(vint)
+print vint_code15_v
+set code15 = "$&v(vint)"
+alter vtrim2 dc = 0
+alter vtrim1 dc = 0
 alter vtrim0 dc = 0
-op
-let vint_code2_v = v(vint)
-print vint_code2_v
-set code2 = "$&v(vint)"
-let step_mv = ($code3 - $code0)/3*1e3
-let step_pct = step_mv/($code2*10)
+let step_mv = ($code15 - $code0)/15*1e3
+let step_pct = step_mv/($code8*10)
 print step_mv step_pct
 
 * line, 3.0 to 3.6 v
 alter vddref dc = 3.0
 alter vddreg dc = 3.0
 alter vdddiv dc = 3.0
-alter vtrim1 dc = 3.0
+alter vtrim3 dc = 3.0
 op
 set vlow = "$&v(vint)"
 alter vddref dc = 3.6
 alter vddreg dc = 3.6
 alter vdddiv dc = 3.6
-alter vtrim1 dc = 3.6
+alter vtrim3 dc = 3.6
 op
 let vint_line_mv = (v(vint) - $vlow)*1e3
 print vint_line_mv
 alter vddref dc = $vnom
 alter vddreg dc = $vnom
 alter vdddiv dc = $vnom
-alter vtrim1 dc = $vnom
+alter vtrim3 dc = $vnom
 
 * temperature sweep
 set temp = -40

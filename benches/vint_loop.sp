@@ -1,13 +1,15 @@
 vint_loop: vint regulator loop gain by voltage injection at the amplifier feedback input, with its real load
 
 vdd vdd 0 {vdd}
-vtrim1 vtrim1 0 {vdd}
-vtrim0 vtrim0 0 0
+et3 vtrim3 0 vdd 0 1
+et2 vtrim2 0 vdd 0 0
+et1 vtrim1 0 vdd 0 0
+et0 vtrim0 0 vdd 0 0
 
 * vint generator, loop broken between the pass device and the divider
 xref vdd 0 vx vbn vref
 xreg vdd 0 vx vfb vbn vint vint_reg
-xdiv vsense 0 vdd vtrim1 vtrim0 vfb vint_divider
+xdiv vsense 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * injection source: the regulator output is a few kohm against the divider's 0.8 Mohm,
 * so the voltage probe alone is accurate up to well past the crossover
@@ -52,40 +54,55 @@ xwrcal rcal 0 cparasitic c=200f
 * second loop with the earlier stand-in load, about 10 uA in a pmos diode and 2 pf, heavier than the circuit's
 xsref vdd 0 svx svbn vref
 xsreg vdd 0 svx svfb svbn svint vint_reg
-xsdiv svsense 0 vdd vtrim1 vtrim0 svfb vint_divider
+xsdiv svsense 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 svfb vint_divider
 vsinj svsense svint dc 0 ac 1
 xsload 0 0 svint svint sg13_hv_pmos w=1u l=3.6u ng=1
 xscload svint 0 cap_cmim w=36u l=36u
 
-* the operating point shows that both self-biased generators run
+* the operating point shows that both self-biased generators run. The feed-forward capacitor sits on the middle
+* tap, so the loop is measured at both end codes and at code 8
 .control
 save vsense vint svsense svint vm1#branch vm2#branch
-op
-let vint_v = v(vint)
-let i1_ua = vm1#branch*1e6
-let i2_ua = vm2#branch*1e6
-print vint_v i1_ua i2_ua
-ac dec 40 10 1g
+set margins = ( )
+foreach code 8 0 15
+  let bit = floor($code/8)
+  alter et3 gain = $&bit
+  let bit = floor($code/4) - 2*floor($code/8)
+  alter et2 gain = $&bit
+  let bit = floor($code/2) - 2*floor($code/4)
+  alter et1 gain = $&bit
+  let bit = $code - 2*floor($code/2)
+  alter et0 gain = $&bit
+  op
+  let vint_v = v(vint)
+  let i1_ua = vm1#branch*1e6
+  let i2_ua = vm2#branch*1e6
+  print vint_v i1_ua i2_ua
+  ac dec 40 10 1g
 
-* real load
-let loop = -v(vint)/v(vsense)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac dc_gain_db find loop_db at=10
-meas ac peak_db_above max loop_db from=10meg to=1g
-meas ac ugf_hz when loop_db=0
-meas ac phase_ugf find loop_deg when loop_db=0
-let pm_real_deg = 180 + phase_ugf
-let ugf_khz = ugf_hz/1e3
+  * real load
+  let loop = -v(vint)/v(vsense)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop)*180/pi
+  meas ac dc_gain_db find loop_db at=10
+  meas ac peak_db_above max loop_db from=10meg to=1g
+  meas ac ugf_hz when loop_db=0
+  meas ac phase_ugf find loop_deg when loop_db=0
+  let pm_real_deg = 180 + phase_ugf
+  let ugf_khz = ugf_hz/1e3
 
-* stand-in load
-let sloop = -v(svint)/v(svsense)
-let sloop_db = db(sloop)
-let sloop_deg = cph(sloop)*180/pi
-meas ac sugf_hz when sloop_db=0
-meas ac sphase_ugf find sloop_deg when sloop_db=0
-let pm_standin_deg = 180 + sphase_ugf
-let pm_deg = min(pm_real_deg, pm_standin_deg)
-print pm_deg pm_real_deg pm_standin_deg ugf_khz dc_gain_db
+  * stand-in load
+  let sloop = -v(svint)/v(svsense)
+  let sloop_db = db(sloop)
+  let sloop_deg = cph(sloop)*180/pi
+  meas ac sphase_ugf find sloop_deg when sloop_db=0
+  let pm_standin_deg = 180 + sphase_ugf
+  let pm_code = min(pm_real_deg, pm_standin_deg)
+  echo "code $code: pm_real_deg $&pm_real_deg pm_standin_deg $&pm_standin_deg ugf_khz $&ugf_khz dc_gain_db $&dc_gain_db"
+  set margins = ( $margins $&pm_code )
+end
+compose pm values $margins
+let pm_deg = vecmin(pm)
+print pm_deg
 .endc
 .end

@@ -1,9 +1,9 @@
-.subckt jointroot_bias vdd vss vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr ovr_code4 ovr_code3 ovr_code2 ovr_code1 ovr_code0 code4 code3 code2 code1 code0 done
+.subckt jointroot_bias vdd vss vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr ovr_code4 ovr_code3 ovr_code2 ovr_code1 ovr_code0 code4 code3 code2 code1 code0 done
 
 * vint generator
 xvref vdd vss vx vbn vref
 xreg vdd vss vx vfb vbn vint vint_reg
-xdiv vint vss vdd vtrim1 vtrim0 vfb vint_divider
+xdiv vint vss vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * square-root core
 xi1 vint vss i1 i1_gen
@@ -71,6 +71,8 @@ xwrcal rcal vss cparasitic c=200f
 xwiout iout vss cparasitic c=200f
 xwref vrefcal vss cparasitic c=50f
 * pin wiring
+xwvtrim3 vtrim3 vss cparasitic c=50f
+xwvtrim2 vtrim2 vss cparasitic c=50f
 xwvtrim1 vtrim1 vss cparasitic c=50f
 xwvtrim0 vtrim0 vss cparasitic c=50f
 xwclk clk vss cparasitic c=50f

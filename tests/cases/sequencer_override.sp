@@ -1,6 +1,6 @@
 * sequencer_override: supply ramp with the override raised, so the code pins must follow the override code
 .include circuits/jointroot_bias.spice
-.param vdd=3.3 vddd=1.2 vtrim=2 ovr=1 ovcode=21
+.param vdd=3.3 vddd=1.2 vtrim=8 ovr=1 ovcode=21
 
 vsup nsup 0 pwl(0 0 10u {vdd})
 rsup nsup vdd 2

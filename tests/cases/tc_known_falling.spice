@@ -1,7 +1,7 @@
 * stand-in for the drift measurement, not a circuit of the ip: code 21 at done, then with the override pin high
 * iout = 0.5 uA times the override code times (1 - 100e-6 (T - 27)), so a frozen code of 21 reads 10.5 uA at 27 C
 * and the box method gives exactly 100 ppm/C over -40 to 125 C
-.subckt jointroot_bias vdd vss vddd iout rcal vrefcal vtrim1 vtrim0 clk por_n ovr ovr_code4 ovr_code3 ovr_code2 ovr_code1 ovr_code0 code4 code3 code2 code1 code0 done
+.subckt jointroot_bias vdd vss vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr ovr_code4 ovr_code3 ovr_code2 ovr_code1 ovr_code0 code4 code3 code2 code1 code0 done
 vdone done vss pwl(0 0 30u 0 30.01u 1.2)
 vc4 code4 vss 1.2
 vc3 code3 vss 0
