@@ -25,6 +25,7 @@ step measurements python3 tests/test_measurements.py
 step "core probe replicas" python3 tests/test_core_probe.py
 step "model fit and equations" python3 tests/test_model.py
 step "datasheet generator" python3 tests/test_datasheet.py
+step "trim table" python3 tests/test_trim_table.py
 step "checkout path" python3 tests/test_checkout_path.py
 step "kit rules tests" python3 tests/test_kit_rules.py
 step "kit rules on the drawn core" python3 scripts/kit_rules.py build/gds/sqrt_core.gds --cell sqrt_core --strict
