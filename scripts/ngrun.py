@@ -134,6 +134,9 @@ def main():
     spiceinit(folder)
 
     body = expand(deck.read_text(), folder).split("\n")
+    for path in args.stand_in:
+        if not Path(path).is_file():
+            sys.exit(f"ngrun: no stand-in netlist {path}")
     stand_ins = {name.lower(): Path(path).resolve() for path in args.stand_in
                  for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
     if "jointroot_bias" in stand_ins:
