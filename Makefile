@@ -3,6 +3,7 @@ TEMP ?= 27
 SEED ?= 7
 VDD_RAMP ?= 10u
 VTRIM ?= 8
+CODE ?= 16
 JOBS ?= $(shell nproc)
 CONFIG := signoff/jointroot_bias.toml
 PDK_ROOT ?= /opt/pdk
@@ -37,7 +38,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build layout sim startup tc mc logic test check-args extract model-check model-yield model-codes datasheet flow clean
+.PHONY: all build layout sim startup noise psrr tc mc logic test check-args extract model-check model-yield model-codes datasheet flow clean
 
 all: build layout
 
@@ -75,15 +76,26 @@ check-args:
 		|| { echo "error: SEED=$(SEED) is not a whole number of 1 or more" >&2; exit 2; }
 	@python3 -c "import sys; v = int('$(VTRIM)'); sys.exit(0 if 0 <= v <= 15 else 1)" 2>/dev/null \
 		|| { echo "error: VTRIM=$(VTRIM) is not a whole number from 0 to 15" >&2; exit 2; }
+	@python3 -c "import sys; c = int('$(CODE)'); sys.exit(0 if 0 <= c <= 31 else 1)" 2>/dev/null \
+		|| { echo "error: CODE=$(CODE) is not a whole number from 0 to 31" >&2; exit 2; }
 
 sim: build check-args
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --figures iout_ua,iout_raw_ua,code
 	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) --figures i1_ua,i2_ua,io_ua,vint_v
 
 startup: build check-args
-	@python3 -c "import re, sys; sys.exit(0 if re.fullmatch(r'[0-9.]+(e-?[0-9]+|[munp])?', '$(VDD_RAMP)') else 1)" \
-		|| { echo "error: VDD_RAMP=$(VDD_RAMP) is not a time such as 10u" >&2; exit 2; }
+	@python3 -c "import re, sys; m = re.fullmatch(r'([0-9]*\.?[0-9]+(e-?[0-9]+)?)[munp]?', '$(VDD_RAMP)'); sys.exit(0 if m and float(m[1]) > 0 else 1)" \
+		|| { echo "error: VDD_RAMP=$(VDD_RAMP) is not a positive time such as 10u" >&2; exit 2; }
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --figures iout_ua,code,t_done_us,t_ready_us
+
+# output current noise and supply rejection of the chain after calibration, DAC code held at CODE
+noise: build check-args
+	@$(NGRUN) benches/noise.sp $(POINT) --param vtrim=$(VTRIM) --param code=$(CODE) \
+		--figures iout_ua,noise_density_10hz_pa,noise_density_1khz_pa,noise_density_100khz_pa,noise_int_na,noise_int_ppm
+
+psrr: build check-args
+	@$(NGRUN) benches/psrr.sp $(POINT) --param vtrim=$(VTRIM) --param code=$(CODE) \
+		--figures iout_ua,psrr_dc_db,psrr_1khz_db,psrr_100khz_db
 
 tc: build check-args
 	@python3 benches/tc.py -- $(POINT) --param vtrim=$(VTRIM)

@@ -26,8 +26,8 @@ let vtop = 0.999 * v(nsup)[length(v(nsup)) - 1]
 let vh = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran tend when v(nsup)=vtop rise=1
 meas tran tdone when v(done)=vh rise=1
-meas tran vraw find v(rcal) when v(xdut.cmp_clk_lv)=vh rise=1
 meas tran tstrobe when v(xdut.cmp_clk_lv)=vh rise=1
+meas tran vraw find v(rcal) at=$&tstrobe
 let tsettle = tstrobe - 1u
 meas tran vsettle find v(rcal) at=$&tsettle
 meas tran ifinal avg i(vsense) from=70u to=75u

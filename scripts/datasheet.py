@@ -27,6 +27,28 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 YIELD_COLUMNS = ["corner", "draw", "r_scale", "vr_scale", "core_offset_mv", "cmp_offset_mv", "iout_raw_ua", "code",
                  "iout_ua", "pass"]
 CODES_COLUMNS = ["corner", "temp_c", "code", "iout_ua"]
+TRIM_COLUMNS = ["corner", "draw", "slope_ppm", "vtrim_table", "vtrim", "clamped", "code", "code_trimmed", "iout_ua",
+                "iout_trimmed_ua", "drift_ppm", "drift_trimmed_ppm"]
+TRIM_FIGURES = {"before": "tc.drift_ppm", "after": "tc.drift_trimmed_ppm", "iout": "tc.iout_trimmed_ua"}
+TRIM_STEPS = [
+    ("1", "27 C", "Power up with VTRIM at its nominal code. The sequencer calibrates, and CODE is read."),
+    ("2", "27 C", "Raise OVR with OVR_CODE equal to CODE, and measure Iout."),
+    ("3", "125 C", "Measure Iout again with the same override."),
+    ("4", "", "Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's "
+              "table doc/records/trim_table.csv. A slope that is too high goes to a code above nominal."),
+    ("5", "", "Move the code towards nominal until the search code expected after the trim lies from 1 to 30, so "
+              "that the calibration still reaches 10 uA, and program VTRIM."),
+    ("6", "27 C", "Pulse POR_N. The part calibrates again with the new VTRIM, as at every later power-up."),
+]
+NOISE_LEAVES_OUT = [
+    "the sequencer, its clock and the switching of the comparator and the level shifters, since ngspice has no "
+    "periodic noise analysis and the chain is held static",
+    "the comparator's own noise, since it is powered down after calibration",
+    "noise on VDD, VDDD, VREFCAL and the trim pins, which are ideal sources",
+    "the code found by calibration, since the DAC code is held at 16 at every corner (the calibrated code is lower "
+    "at fast, where Iout at code 16 is above 10 uA)",
+    "mismatch, and the extracted wiring of every block but the square-root core",
+]
 MODEL_FIGURES = ("cmp_offset_mv", "code", "iout_ua", "iout_raw_ua", "iout_model_ua", "iout_raw_model_ua", "model_code",
                  "code_diff", "error_pct")
 MODEL_REQUIRED = ("code", "iout_ua", "iout_model_ua", "model_code", "error_pct")
@@ -231,6 +253,149 @@ def model_run(path):
     return figures
 
 
+def curve_points(text, path, name):
+    """The lines `name = FREQUENCY VALUE` of a log, with the frequency rising."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", text)
+    points = []
+    for index, fields in enumerate(found, 1):
+        parts = fields.split()
+        if len(parts) != 2:
+            raise InputError(f"{path}: {name} line {index} is {fields!r}, not FREQUENCY VALUE")
+        points.append((number(parts[0], path, f"{name} frequency"), number(parts[1], path, f"{name} value")))
+    if len(points) < 2:
+        raise InputError(f"{path}: {len(points)} lines of {name} = FREQUENCY VALUE, expected at least two")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])) or points[0][0] <= 0:
+        raise InputError(f"{path}: the frequencies of {name} are not positive and rising")
+    return points
+
+
+def noise_run(path):
+    """The output noise density in pA/rtHz against frequency, and the figures of one corner's noise run."""
+    text = read_text(path)
+    points = curve_points(text, path, "noise_point")
+    if any(density <= 0 for _, density in points):
+        raise InputError(f"{path}: a noise density that is not positive")
+    figures = {name: figure(text, path, name) for name in ("noise_density_1khz_pa", "noise_int_na", "noise_int_ppm",
+                                                          "iout_ua")}
+    if figures["noise_int_na"] <= 0:
+        raise InputError(f"{path}: integrated noise {figures['noise_int_na']:g} nA is not positive")
+    return {"points": points, **figures}
+
+
+def psrr_run(path):
+    """The supply rejection in dB against frequency, and the figures of one corner's psrr run."""
+    text = read_text(path)
+    points = curve_points(text, path, "psrr_point")
+    figures = {name: figure(text, path, name) for name in ("psrr_dc_db", "psrr_1khz_db", "psrr_100khz_db", "iout_ua")}
+    return {"points": points, **figures}
+
+
+def trim_figures(rows_config, path_values):
+    """The tc bench's drift before and after the second-temperature trim and Iout after it: per corner, and over
+    the mismatch samples by corner, from every row that judges those figures."""
+    _, values = csv_rows(read_text(path_values), path_values, VALUES_COLUMNS)
+    found = {key: {} for key in TRIM_FIGURES}
+    for key, name in TRIM_FIGURES.items():
+        rows = {row for row, config in rows_config.items() if config.get("figure") == name}
+        if not rows:
+            raise InputError(f"no row of the sign-off configuration judges {name}")
+        for line in values:
+            if line["row"] not in rows:
+                continue
+            part = where_parts(line["where"])
+            if part is None or part["at"] or part["sigma"]:
+                continue
+            value = number(line["value"], path_values, line["row"])
+            place = (part["corner"], part["sample"])
+            if place in found[key] and found[key][place] != value:
+                raise InputError(f"{path_values}: {name} at {line['where']} given as {found[key][place]:g} and {value:g}")
+            found[key][place] = value
+    result = {"corners": {}, "samples": {}}
+    for corner in CORNERS:
+        missing = [TRIM_FIGURES[key] for key in TRIM_FIGURES if (corner, None) not in found[key]]
+        if missing:
+            raise InputError(f"{path_values}: no {', '.join(missing)} at {corner}")
+        result["corners"][corner] = {key: found[key][(corner, None)] for key in TRIM_FIGURES}
+    for corner in CORNERS:
+        samples = sorted(sample for place_corner, sample in found["before"] if place_corner == corner and sample)
+        if not samples:
+            continue
+        pairs = [(found["before"][(corner, sample)], found["after"].get((corner, sample))) for sample in samples]
+        if any(after is None for _, after in pairs):
+            raise InputError(f"{path_values}: mismatch samples at {corner} with {TRIM_FIGURES['before']} and without "
+                             f"{TRIM_FIGURES['after']}")
+        result["samples"][corner] = pairs
+    return result
+
+
+def trim_record(rows, path="model_trim.csv"):
+    """Per corner: the drift before and after the trim over the model's draws, and the draws that the clamp moved.
+    A clamp flag that disagrees with the codes, or a code out of range, marks a garbled record."""
+    summary = {}
+    for row in rows:
+        corner = row["corner"]
+        if corner not in CORNERS:
+            raise InputError(f"{path}: corner {corner!r} is not one of {', '.join(CORNERS)}")
+        draw = whole(row["draw"], path, "draw")
+        table_code, code = whole(row["vtrim_table"], path, "vtrim_table"), whole(row["vtrim"], path, "vtrim")
+        for name, value, high in (("vtrim_table", table_code, 15), ("vtrim", code, 15),
+                                  ("code", whole(row["code"], path, "code"), 31),
+                                  ("code_trimmed", whole(row["code_trimmed"], path, "code_trimmed"), 31)):
+            if not 0 <= value <= high:
+                raise InputError(f"{path}: draw {draw} at {corner} has {name} {value}, outside 0 to {high}")
+        clamped = row["clamped"].strip()
+        if clamped not in ("0", "1"):
+            raise InputError(f"{path}: clamped is {clamped!r}, not 0 or 1")
+        if (clamped == "1") != (code != table_code):
+            raise InputError(f"{path}: draw {draw} at {corner} has clamped {clamped} with table code {table_code} "
+                             f"and code {code}")
+        number(row["slope_ppm"], path, "slope_ppm")
+        for name in ("iout_ua", "iout_trimmed_ua"):
+            if number(row[name], path, name) <= 0:
+                raise InputError(f"{path}: draw {draw} at {corner} has {name} {row[name]}, not positive")
+        entry = summary.setdefault(corner, {"draws": set(), "before": [], "after": [], "clamped": 0})
+        if draw in entry["draws"]:
+            raise InputError(f"{path}: draw {draw} at {corner} given twice")
+        entry["draws"].add(draw)
+        entry["before"].append(number(row["drift_ppm"], path, "drift_ppm"))
+        entry["after"].append(number(row["drift_trimmed_ppm"], path, "drift_trimmed_ppm"))
+        entry["clamped"] += clamped == "1"
+    missing = [corner for corner in CORNERS if corner not in summary]
+    if missing:
+        raise InputError(f"{path}: no draws at {', '.join(missing)}")
+    for entry in summary.values():
+        entry["draws"] = len(entry["draws"])
+        for key in ("before", "after"):
+            values = sorted(entry[key])
+            entry[f"{key}_median"] = statistics.median(values)
+            entry[f"{key}_p99"] = values[min(len(values) - 1, math.ceil(0.99 * len(values)) - 1)]
+            entry[f"{key}_max"] = values[-1]
+    return summary
+
+
+def pin_table(pins, top_netlist, bench_deck):
+    """The README's pin table with its VTRIM row written from the top netlist's trim pins and the benches' default
+    code."""
+    ports = re.search(r"(?im)^\.subckt\s+jointroot_bias\s+(.*)$", read_text(top_netlist))
+    if not ports:
+        raise InputError(f"{top_netlist}: no .subckt jointroot_bias")
+    bits = sorted((int(bit) for bit in re.findall(r"\bvtrim(\d+)\b", ports[1])), reverse=True)
+    if not bits or bits != list(range(len(bits) - 1, -1, -1)):
+        raise InputError(f"{top_netlist}: trim pins {bits} are not vtrim{len(bits) - 1} to vtrim0")
+    nominal = re.search(r"(?m)^\.param\s.*\bvtrim=(\d+)\b", read_text(bench_deck))
+    if not nominal:
+        raise InputError(f"{bench_deck}: no .param vtrim")
+    taps = 2 ** len(bits)
+    row = (f"| VTRIM[{len(bits) - 1}:0] | static input | VDD | Vint tap, one of {taps}, code {nominal[1]} nominal, "
+           f"code 0 lowest Vint and code {taps - 1} highest |")
+    lines = pins.split("\n")
+    found = [index for index, line in enumerate(lines) if re.match(r"\|\s*VTRIM(\[\d+:0\])?\s*\|", line)]
+    if len(found) != 1:
+        raise InputError(f"the README's pin table has {len(found)} VTRIM rows, expected one")
+    lines[found[0]] = row
+    return "\n".join(lines)
+
+
 def bench_view(spec, bench):
     """The view that a bench's runs simulated, from the netlists that signoff wrote beside them."""
     if bench in BENCH_VIEWS:
@@ -379,7 +544,7 @@ def configuration(path):
             if "name" not in row or "figure" not in row or "." not in row["figure"]:
                 raise InputError(f"{source}: a [[spec]] without name or bench.figure")
             rows[row["name"]] = {"about": row.get("about", row["name"]), "bench": row["figure"].split(".")[0],
-                                 "min": row.get("min"), "max": row.get("max")}
+                                 "figure": row["figure"], "min": row.get("min"), "max": row.get("max")}
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
     missing = [name for name in CORNERS if name not in corners]
@@ -506,7 +671,7 @@ def board(path):
     found = {}
     for key, pattern in (("vrefcal", r"(?m)^vref\s+\S+\s+0\s+(\S+)\s*$"), ("rcal", r"(?m)^rext\s+rcal\s+0\s+(\S+)\s*$"),
                          ("ccal", r"(?m)^cext\s+rcal\s+0\s+(\S+)\s*$"),
-                         ("period", r"(?m)^vclk\s+\S+\s+0\s+pulse\((?:\S+\s+){6}(\S+)\)\s*$")):
+                         ("period", r"(?m)^vclk\s+\S+\s+0\s+pulse\((?:\S+\s+){6}(\S+)(?:\s+\S+)?\)\s*$")):
         match = re.search(pattern, text)
         if not match:
             raise InputError(f"{path}: no {key} line")
@@ -810,6 +975,59 @@ def plot_yield(pyplot, iouts, limits, path):
     save(pyplot, figure_, path)
 
 
+def plot_noise(pyplot, noise, source, path):
+    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    for corner, run in noise.items():
+        axes.loglog(*zip(*run["points"]), color=COLORS[corner],
+                    label=f"{corner}, {run['noise_int_na']:.3g} nA rms from 0.1 Hz to 100 kHz ({run['iout_ua']:.4g} uA)")
+    axes.set(title="Output current noise density, DAC code 16", xlabel="frequency (Hz)",
+             ylabel="noise density (pA/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure_.text(0.01, 0.01, source, fontsize=7, color="0.4")
+    save(pyplot, figure_, path)
+
+
+def plot_psrr(pyplot, psrr, source, path):
+    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
+    for corner, run in psrr.items():
+        axes.semilogx(*zip(*run["points"]), color=COLORS[corner],
+                      label=f"{corner}, {run['psrr_dc_db']:.3g} dB at 0.1 Hz, {run['psrr_1khz_db']:.3g} dB at 1 kHz")
+    axes.set(title="Rejection of VDD ripple on Iout, DAC code 16", xlabel="frequency (Hz)",
+             ylabel="Iout per volt over the change of Iout per volt of ripple (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="lower left")
+    figure_.text(0.01, 0.01, source, fontsize=7, color="0.4")
+    save(pyplot, figure_, path)
+
+
+def plot_trim(pyplot, record, path):
+    figure_, rows = pyplot.subplots(len(record), 1, figsize=PLOT_SIZE, sharex=True)
+    high = max(max(entry["before"] + entry["after"]) for entry in record.values())
+    for axes, (corner, entry) in zip(rows, record.items()):
+        axes.hist(entry["before"], bins=60, range=(0, high * 1.02), color="0.7",
+                  label=f"before, median {entry['before_median']:.3g} ppm/C")
+        axes.hist(entry["after"], bins=60, range=(0, high * 1.02), color=COLORS[corner], alpha=0.8,
+                  label=f"after, median {entry['after_median']:.3g} ppm/C, {entry['clamped']} clamped")
+        axes.set(ylabel=f"draws at {corner}")
+        axes.legend(loc="upper right")
+    rows[0].set_title("Box-method drift before and after the second-temperature trim, model draws")
+    rows[-1].set(xlabel="drift (ppm/C)")
+    save(pyplot, figure_, path)
+
+
+def curve_plots(spec, source, pyplot, out):
+    """The noise and supply rejection plots alone from a folder of sign-off runs, named by source and each view."""
+    spec = Path(spec)
+    noise = {corner: noise_run(spec / "noise" / corner / "run.log") for corner in CORNERS}
+    psrr = {corner: psrr_run(spec / "psrr" / corner / "run.log") for corner in CORNERS}
+    views = {bench: bench_view(spec, bench) for bench in ("noise", "psrr")}
+    out.mkdir(parents=True, exist_ok=True)
+    plot_noise(pyplot, noise, f"{views['noise']}, noise bench of {source}", out / "output_noise.png")
+    plot_psrr(pyplot, psrr, f"{views['psrr']}, psrr bench of {source}", out / "supply_rejection.png")
+    return views
+
+
 # datasheet text
 
 def value_text(value):
@@ -829,10 +1047,59 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def noise_section(noise, psrr):
+    out = ["## Noise and supply rejection", "",
+           "The noise and psrr benches hold the analog chain as it stands after calibration: VTRIM at 8, the DAC code "
+           "at 16 on static pins, CAL low so that the half-step cell is on and the output flows into the bias "
+           "distribution's diode load on IOUT, and the comparator powered down on RCAL and VREFCAL. The noise is "
+           "the .noise analysis of ngspice on Iout, in which the kit's poly resistors (rhigh, rsil and rppd) and the "
+           "sg13_hv MOS give their thermal and flicker noise.", ""]
+    rows = [[corner, value_text(noise[corner]["iout_ua"]), value_text(noise[corner]["noise_density_1khz_pa"]),
+             value_text(noise[corner]["noise_int_na"]), value_text(noise[corner]["noise_int_ppm"]),
+             value_text(psrr[corner]["psrr_dc_db"]), value_text(psrr[corner]["psrr_1khz_db"]),
+             value_text(psrr[corner]["psrr_100khz_db"])] for corner in CORNERS]
+    out += [table(["Corner", "Iout (uA)", "Noise at 1 kHz (pA/rtHz)", "Noise, 0.1 Hz to 100 kHz (nA rms)",
+                   "Noise against 10 uA (ppm)", "Rejection at 0.1 Hz (dB)", "At 1 kHz (dB)", "At 100 kHz (dB)"], rows), ""]
+    out += ["The noise estimate leaves out:", ""] + [f"- {item}." for item in NOISE_LEAVES_OUT] + [""]
+    return out
+
+
+def trim_section(trim, record, record_source, tc_view, signoff_name):
+    out = ["## Second-temperature trim", "",
+           "A calibration at one temperature leaves the slope of Iout against temperature that mismatch and the "
+           "spread of Vint give each part. The tester measures that slope once between 27 and 125 C and moves Vint "
+           "by VTRIM, since a higher Vint lowers the slope. The part calibrates again afterwards, so Iout at 27 C "
+           "stays at 10 uA.", "",
+           table(["Step", "Temperature", "Action"], [list(step) for step in TRIM_STEPS]), "",
+           f"The drift before and after the trim, and the calibrated Iout after it, are figures of the tc bench of "
+           f"{signoff_name} ({tc_view}).", ""]
+    rows = [[corner, value_text(trim["corners"][corner]["before"]), value_text(trim["corners"][corner]["after"]),
+             value_text(trim["corners"][corner]["iout"])] for corner in CORNERS]
+    out += [table(["Corner", "Drift before (ppm/C)", "Drift after (ppm/C)", "Iout after the trim (uA)"], rows), ""]
+    if trim["samples"]:
+        rows = []
+        for corner, pairs in trim["samples"].items():
+            before, after = [pair[0] for pair in pairs], [pair[1] for pair in pairs]
+            rows.append([corner, len(pairs), value_text(statistics.mean(before)), value_text(max(before)),
+                         value_text(statistics.mean(after)), value_text(max(after))])
+        out += ["With mismatch samples:", "",
+                table(["Corner", "Samples", "Mean before (ppm/C)", "Greatest before", "Mean after (ppm/C)",
+                       "Greatest after"], rows), ""]
+    out += [f"Over the model's draws (doc/records/model_trim.csv, {record_source}), the procedure above gives:", ""]
+    rows = [[corner, record[corner]["draws"], value_text(record[corner]["before_median"]),
+             value_text(record[corner]["before_p99"]), value_text(record[corner]["after_median"]),
+             value_text(record[corner]["after_p99"]), value_text(record[corner]["after_max"]), record[corner]["clamped"]]
+            for corner in CORNERS]
+    out += [table(["Corner", "Draws", "Median before (ppm/C)", "99th percentile before", "Median after (ppm/C)",
+                   "99th percentile after", "Greatest after", "Clamped"], rows), ""]
+    return out
+
+
 def gather(options):
     spec = Path(options.signoff) / "spec"
     data = {}
     data["readme"] = readme_parts(ROOT / "README.md")
+    data["pins"] = pin_table(data["readme"]["pins"], ROOT / "circuits/jointroot_bias.spice", ROOT / "benches/startup.sp")
     data["rows_config"], data["corners"] = configuration(ROOT / "signoff/jointroot_bias.toml")
     for name in ("iout", "dac_step"):
         if name not in data["rows_config"]:
@@ -859,7 +1126,11 @@ def gather(options):
     data["offsets"] = {corner: comparator_offsets(spec, corner) for corner in CORNERS}
     data["trim"] = {corner: trim_run(spec / "trim" / corner / "run.log") for corner in CORNERS}
     data["model"] = {corner: model_run(spec / "model" / corner / "command.log") for corner in CORNERS}
-    data["views"] = {bench: bench_view(spec, bench) for bench in ("tc", "line", "comparator", "trim", "model")}
+    data["noise"] = {corner: noise_run(spec / "noise" / corner / "run.log") for corner in CORNERS}
+    data["psrr"] = {corner: psrr_run(spec / "psrr" / corner / "run.log") for corner in CORNERS}
+    data["trim_drift"] = trim_figures(data["rows_config"], spec / "values.csv")
+    data["views"] = {bench: bench_view(spec, bench)
+                     for bench in ("tc", "line", "comparator", "trim", "model", "noise", "psrr")}
     data["core"] = core_run(options.core_signoff or Path(options.signoff).parent / "sqrt_core")
 
     checkout = Path(options.checkout) if options.checkout else checkout_of(options.signoff)
@@ -876,6 +1147,9 @@ def gather(options):
     missing = [corner for corner in CORNERS if corner not in data["yield"]]
     if missing:
         raise InputError(f"{records / 'model_yield.csv'}: no draws at {', '.join(missing)}")
+    comments, rows = csv_rows(read_text(records / "model_trim.csv"), records / "model_trim.csv", TRIM_COLUMNS)
+    data["trim_source"] = comments
+    data["trim_record"] = trim_record(rows, records / "model_trim.csv")
     comments, rows = csv_rows(read_text(records / "model_codes.csv"), records / "model_codes.csv", CODES_COLUMNS)
     data["codes_source"] = comments
     codes = codes_table(rows, records / "model_codes.csv")
@@ -909,6 +1183,7 @@ def write(data, options):
     signoff_name = (f"`signoff run signoff/jointroot_bias.toml` on commit {data['run_commit']}"
                     + (f" (its {', '.join(changed)} differ from that commit)" if changed else "")
                     + f", {report['date']}")
+    data["run_name"] = signoff_name.replace("`", "")
     own = f"`make datasheet` on commit {data['own_commit']}"
     limits_iout = (rows_config["iout"]["min"], rows_config["iout"]["max"])
     views = data["views"]
@@ -920,7 +1195,7 @@ def write(data, options):
            "do not edit by hand -->", "", f"# {data['readme']['title']} datasheet", "", data["readme"]["intro"], ""]
 
     out += ["## Block diagram", "", "```", data["readme"]["diagram"], "```", ""]
-    out += ["## Pins", "", data["readme"]["pins"], ""]
+    out += ["## Pins", "", data["pins"], ""]
 
     vdds = [corner["vdd"] for corner in corners.values()]
     temps = [corner["temp"] for corner in corners.values()]
@@ -1019,13 +1294,29 @@ def write(data, options):
         f"doc/records/model_codes.csv ({records_name(data['codes_source'])}). Points are the "
         f"{VIEW_NOTES[views['tc']]}, tc bench of {signoff_name}.")
 
+    noise_corners = "; ".join(f"{corner} {run['noise_int_na']:.3g} nA ({run['noise_int_ppm']:.3g} ppm of 10 uA)"
+                              for corner, run in data["noise"].items())
+    add("output_noise.png", "Output current noise",
+        f"Noise density of Iout into the bias distribution's diode load, with the chain held at DAC code 16 and VTRIM 8 "
+        f"after calibration, at each corner. The integral from 0.1 Hz to 100 kHz is {noise_corners}. "
+        f"{seen(views['noise'])}, noise bench of {signoff_name}.")
+    add("supply_rejection.png", "Supply rejection",
+        f"Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, "
+        f"so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. "
+        f"{seen(views['psrr'])}, psrr bench of {signoff_name}.")
+    add("trim_drift.png", "Drift before and after the second-temperature trim",
+        f"Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the "
+        f"draws whose code the clamp moved. Model, from the record doc/records/model_trim.csv "
+        f"({records_name(data['trim_source'])}).")
+
     def place(name):
         index, (_, title, caption) = next((index, entry) for index, entry in enumerate(figures, 1) if entry[0] == name)
         return [f"![{title}](plots/{name})", "", f"Figure {index}. {caption}", ""]
 
     out += ["## Typical curves", ""]
     for name, title, _ in figures:
-        if name not in ("model_temperature.png", "calibration_yield.png"):
+        if name not in ("model_temperature.png", "calibration_yield.png", "output_noise.png", "supply_rejection.png",
+                        "trim_drift.png"):
             out += [f"### {title}", "", *place(name)]
 
     out += ["## Calibration yield", "",
@@ -1041,6 +1332,13 @@ def write(data, options):
     out += [table(["Corner", "Draws", "Pass", "Yield (%)", "Calibrated Iout (uA)", "Iout before calibration (uA)",
                    "Code"], rows), ""]
     out += place("calibration_yield.png")
+
+    out += noise_section(data["noise"], data["psrr"])
+    out += ["### Output current noise", "", *place("output_noise.png")]
+    out += ["### Supply rejection", "", *place("supply_rejection.png")]
+    out += trim_section(data["trim_drift"], data["trim_record"], records_name(data["trim_source"]),
+                        VIEW_NOTES.get(views["tc"], views["tc"]), signoff_name)
+    out += place("trim_drift.png")
 
     model = data["model"]
     out += ["## Model against transistors", "",
@@ -1110,7 +1408,22 @@ def main():
     parser.add_argument("--runs", default=str(ROOT / "build/datasheet"), help="folder of the generator's own runs")
     parser.add_argument("--reuse-runs", action="store_true", help="take the start-up and loop data of the last runs")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--curves-only", metavar="SOURCE",
+                        help="write only the noise and supply rejection plots from --signoff, which may be a signoff "
+                             "sim, with SOURCE naming the command that made it")
     options = parser.parse_args()
+
+    if options.curves_only:
+        try:
+            if not Path(options.signoff).is_dir():
+                raise InputError(f"no sign-off folder {options.signoff}")
+            views = curve_plots(Path(options.signoff) / "spec", options.curves_only, plot_setup(),
+                                Path(options.out) / "plots")
+        except InputError as error:
+            sys.exit(f"datasheet: {error}")
+        print(f"datasheet: wrote {Path(options.out) / 'plots'}/output_noise.png and supply_rejection.png "
+              f"({views['noise']}, {views['psrr']})")
+        return
 
     try:
         if not Path(options.signoff).is_dir():
@@ -1137,6 +1450,12 @@ def main():
             plot_model(pyplot, data["model_curves"], data["tc"], scratch / "model_temperature.png")
             plot_yield(pyplot, data["yield_iout"], (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"]),
                        scratch / "calibration_yield.png")
+            source = f"{data['run_name']}"
+            plot_noise(pyplot, data["noise"], f"{data['views']['noise']}, noise bench of {source}",
+                       scratch / "output_noise.png")
+            plot_psrr(pyplot, data["psrr"], f"{data['views']['psrr']}, psrr bench of {source}",
+                      scratch / "supply_rejection.png")
+            plot_trim(pyplot, data["trim_record"], scratch / "trim_drift.png")
             missing = [name for name, _, _ in figures if not (scratch / name).is_file()]
             if missing:
                 raise InputError(f"plots not written: {', '.join(missing)}")

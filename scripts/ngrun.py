@@ -95,6 +95,15 @@ def run_deck(name, text, folder, ngrun_args=(), res=None):
     return log
 
 
+def six_digits(line):
+    """A figure with six significant digits, whether ngspice printed it by print (numdgt) or by echo."""
+    match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
+    try:
+        return f"{match[1]} = {float(match[2]):.6g}" if match else line
+    except ValueError:
+        return line
+
+
 def spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -158,6 +167,7 @@ def main():
         missing = set(wanted) - {line.split("=")[0].strip() for line in figures}
         if missing:
             sys.exit(f"ngrun: the run printed no {', '.join(sorted(missing))}, see {folder}/run.log")
+        figures = [six_digits(line) for line in figures]
     print("\n".join(figures) if args.quiet or args.figures else log)
 
 

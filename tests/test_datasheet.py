@@ -313,6 +313,8 @@ def test_small_parsers():
         found = datasheet.board(write(Path(scratch) / "board.inc", board))
         for key, wanted in (("period", 1e-6), ("vrefcal", 1.0), ("rcal", 1e5), ("ccal", 1e-11)):
             misses += close(found[key], wanted, f"board {key}")
+        found = datasheet.board(write(Path(scratch) / "board.inc", board.replace("1u)", "1u {clocks})")))
+        misses += close(found["period"], 1e-6, "board period before a pulse count")
         if fails(datasheet.board, write(Path(scratch) / "board.inc", board.replace("rext", "rx"))):
             misses.append("a board without its resistor was accepted")
         found = datasheet.model_run(write(Path(scratch) / "command.log", "vgs0 = 0.81\ncode = 15\niout_ua = 10\n"
@@ -349,6 +351,177 @@ def test_readme_parts():
     return misses
 
 
+NOISE_LOG = ("iout_ua = 10.1\nnoise_density_1khz_pa = 27.4\nnoise_int_na = 5.2\nnoise_int_ppm = 520\n"
+             "noise_point = 0.1 3200\nnoise_point = 1 918\nnoise_point = 1000 27.4\nNote: done\n")
+PSRR_LOG = ("iout_ua = 10.1\npsrr_dc_db = 51.6\npsrr_1khz_db = 50.0\npsrr_100khz_db = 14.1\n"
+            "psrr_point = 0.1 51.6\npsrr_point = 1E+06 15.0\n")
+
+
+def test_noise_and_psrr():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        path = write(Path(scratch) / "noise.log", NOISE_LOG)
+        run = datasheet.noise_run(path)
+        if run["points"] != [(0.1, 3200.0), (1.0, 918.0), (1000.0, 27.4)]:
+            misses.append(f"noise points {run['points']}")
+        misses += close(run["noise_int_na"], 5.2, "integrated noise in nA")
+        misses += close(run["noise_density_1khz_pa"], 27.4, "density at 1 kHz")
+        run = datasheet.psrr_run(write(Path(scratch) / "psrr.log", PSRR_LOG))
+        if run["points"] != [(0.1, 51.6), (1e6, 15.0)]:
+            misses.append(f"psrr points {run['points']}")
+        misses += close(run["psrr_dc_db"], 51.6, "rejection at 0.1 Hz")
+        for name, text in (("a point without its value", NOISE_LOG.replace("= 1 918", "= 1")),
+                           ("falling frequencies", NOISE_LOG.replace("= 1 918", "= 10000 918")),
+                           ("a density of zero", NOISE_LOG.replace("= 1 918", "= 1 0")),
+                           ("a density that is not a number", NOISE_LOG.replace("= 1 918", "= 1 nan")),
+                           ("no integrated noise", NOISE_LOG.replace("noise_int_na = 5.2\n", "")),
+                           ("the integral printed twice", NOISE_LOG + "noise_int_na = 5.2\n"),
+                           ("one point", "".join(line + "\n" for line in NOISE_LOG.splitlines()
+                                                 if not line.startswith("noise_point = 0.1")
+                                                 and not line.startswith("noise_point = 1 ")))):
+            if fails(datasheet.noise_run, write(Path(scratch) / "noise.log", text)):
+                misses.append(f"a noise run with {name} was accepted")
+        if fails(datasheet.psrr_run, write(Path(scratch) / "psrr.log", PSRR_LOG.replace("psrr_dc_db = 51.6\n", ""))):
+            misses.append("a psrr run without its rejection at 0.1 Hz was accepted")
+        if fails(datasheet.psrr_run, Path(scratch) / "missing.log"):
+            misses.append("a missing psrr run was accepted")
+    return misses
+
+
+TRIM_RECORD = ROOT / "tests/cases/model_trim.csv"
+
+
+def test_trim_record():
+    misses = []
+    comments, rows = datasheet.csv_rows(TRIM_RECORD.read_text(), TRIM_RECORD, datasheet.TRIM_COLUMNS)
+    if not comments:
+        misses.append("the record's comment line was not kept")
+    for order in (rows, rows[::-1]):
+        summary = datasheet.trim_record(order)
+        checks = [("tt draws", summary["tt"]["draws"], 3), ("tt median before", summary["tt"]["before_median"], 120),
+                  ("tt median after", summary["tt"]["after_median"], 30), ("tt greatest after", summary["tt"]["after_max"], 60),
+                  ("tt clamped", summary["tt"]["clamped"], 1), ("slow clamped", summary["slow"]["clamped"], 1),
+                  ("fast clamped", summary["fast"]["clamped"], 0), ("slow median before", summary["slow"]["before_median"], 100),
+                  ("fast 99th percentile after", summary["fast"]["after_p99"], 40)]
+        misses += [f"{'reversed, ' if order is not rows else ''}{name} {got}, expected {wanted}"
+                   for name, got, wanted in checks if abs(got - wanted) > 1e-9]
+    text = TRIM_RECORD.read_text()
+    for name, garbled in (("a clamp flag without a moved code", text.replace("tt,3,40.0,14,13,1", "tt,3,40.0,14,13,0")),
+                          ("a moved code without its clamp flag", text.replace("tt,1,12.5,9,9,0", "tt,1,12.5,9,10,0")),
+                          ("VTRIM 16", text.replace("tt,1,12.5,9,9,0", "tt,1,12.5,16,16,0")),
+                          ("a draw given twice", text.replace("tt,2,-30.0", "tt,1,-30.0")),
+                          ("a drift that is not a number", text.replace(",120.0,30.0", ",high,30.0")),
+                          ("an unknown corner", text.replace("fast,2,", "nokit,2,")),
+                          ("no draws at fast", "".join(line + "\n" for line in text.splitlines()
+                                                       if not line.startswith("fast")))):
+        _, rows = datasheet.csv_rows(garbled, TRIM_RECORD, datasheet.TRIM_COLUMNS)
+        if fails(datasheet.trim_record, rows):
+            misses.append(f"a trim record with {name} was accepted")
+    if fails(datasheet.csv_rows, text.replace("drift_trimmed_ppm", "drift_after_ppm"), TRIM_RECORD, datasheet.TRIM_COLUMNS):
+        misses.append("a trim record with another header was accepted")
+    if fails(datasheet.read_text, TRIM_RECORD.with_name("no_model_trim.csv")):
+        misses.append("a missing trim record was read")
+    return misses
+
+
+TRIM_CONFIG = {"drift": {"figure": "tc.drift_ppm"}, "drift_mismatch": {"figure": "tc.drift_ppm"},
+               "drift_trimmed": {"figure": "tc.drift_trimmed_ppm"}, "drift_trimmed_mismatch": {"figure": "tc.drift_trimmed_ppm"},
+               "iout_trimmed": {"figure": "tc.iout_trimmed_ua"}, "iout": {"figure": "startup.iout_ua"}}
+TRIM_VALUES = """row,where,value,unit,netlist
+drift,tt,62,ppm/C,schematic
+drift,slow,90,ppm/C,schematic
+drift,fast,70,ppm/C,schematic
+drift_trimmed,tt,30,ppm/C,schematic
+drift_trimmed,slow,45,ppm/C,schematic
+drift_trimmed,fast,35,ppm/C,schematic
+iout_trimmed,tt,10.01,uA,schematic
+iout_trimmed,slow,9.95,uA,schematic
+iout_trimmed,fast,10.04,uA,schematic
+drift_mismatch,tt sample 2,131,ppm/C,schematic
+drift_mismatch,tt sample 1,81,ppm/C,schematic
+drift_trimmed_mismatch,tt sample 1,25,ppm/C,schematic
+drift_trimmed_mismatch,tt sample 2,40,ppm/C,schematic
+iout,tt,10.0,uA,schematic
+"""
+
+
+def test_trim_figures():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        path = write(Path(scratch) / "values.csv", TRIM_VALUES)
+        found = datasheet.trim_figures(TRIM_CONFIG, path)
+        wanted = {"tt": {"before": 62, "after": 30, "iout": 10.01}, "slow": {"before": 90, "after": 45, "iout": 9.95},
+                  "fast": {"before": 70, "after": 35, "iout": 10.04}}
+        if found["corners"] != wanted:
+            misses.append(f"corners {found['corners']}, expected {wanted}")
+        if found["samples"] != {"tt": [(81, 25), (131, 40)]}:
+            misses.append(f"samples {found['samples']}, expected tt (81, 25) and (131, 40) in sample order")
+        for name, text in (("no trimmed drift at slow", TRIM_VALUES.replace("drift_trimmed,slow,45,ppm/C,schematic\n", "")),
+                           ("a sample without its trimmed drift",
+                            TRIM_VALUES.replace("drift_trimmed_mismatch,tt sample 2,40,ppm/C,schematic\n", "")),
+                           ("a drift that is not a number", TRIM_VALUES.replace("drift,fast,70", "drift,fast,x")),
+                           ("two values at one place", TRIM_VALUES + "drift_trimmed_mismatch,tt,31,ppm/C,schematic\n")):
+            if fails(datasheet.trim_figures, TRIM_CONFIG, write(path, text)):
+                misses.append(f"tc figures with {name} were accepted")
+        config = {name: row for name, row in TRIM_CONFIG.items() if not name.startswith("iout_trimmed")}
+        if fails(datasheet.trim_figures, config, write(path, TRIM_VALUES)):
+            misses.append("a configuration without a row on iout_trimmed_ua was accepted")
+    return misses
+
+
+def test_new_sections():
+    """The text of the noise and trim sections, and their plots, from the fixtures above."""
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        noise = {corner: datasheet.noise_run(write(scratch / f"noise_{corner}.log", NOISE_LOG)) for corner in datasheet.CORNERS}
+        psrr = {corner: datasheet.psrr_run(write(scratch / f"psrr_{corner}.log", PSRR_LOG)) for corner in datasheet.CORNERS}
+        text = "\n".join(datasheet.noise_section(noise, psrr))
+        if "| tt | 10.1 | 27.4 | 5.2 | 520 | 51.6 | 50 | 14.1 |" not in text or "leaves out" not in text:
+            misses.append(f"noise section {text!r}")
+        trim = datasheet.trim_figures(TRIM_CONFIG, write(scratch / "values.csv", TRIM_VALUES))
+        _, rows = datasheet.csv_rows(TRIM_RECORD.read_text(), TRIM_RECORD, datasheet.TRIM_COLUMNS)
+        record = datasheet.trim_record(rows)
+        text = "\n".join(datasheet.trim_section(trim, record, "by hand", "schematic", "a run"))
+        for wanted in ("| slow | 90 | 45 | 9.95 |", "| tt | 2 | 106 | 131 | 32.5 | 40 |", "| tt | 3 | 120 | 150 | 30 | 60 | 60 | 1 |",
+                       "| 6 | 27 C |"):
+            if wanted not in text:
+                misses.append(f"trim section lacks {wanted!r}")
+        try:
+            pyplot = datasheet.plot_setup()
+        except datasheet.InputError as error:
+            return misses + [str(error)]
+        datasheet.plot_noise(pyplot, noise, "a run", scratch / "noise.png")
+        datasheet.plot_psrr(pyplot, psrr, "a run", scratch / "psrr.png")
+        datasheet.plot_trim(pyplot, record, scratch / "trim.png")
+        misses += [f"no plot {name}" for name in ("noise.png", "psrr.png", "trim.png") if not (scratch / name).stat().st_size]
+    return misses
+
+
+PINS = "| Pin | Direction | Domain | Use |\n|---|---|---|---|\n| VDD | supply | 3.3 V | supply |\n" \
+       "| VTRIM[1:0] | static input | VDD | Vint tap, 2 is nominal |\n| CLK | input | VDDD | clock |"
+
+
+def test_pin_table():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        top = write(Path(scratch) / "top.spice", ".subckt jointroot_bias vdd vss vtrim3 vtrim2 vtrim1 vtrim0 clk\n.ends\n")
+        deck = write(Path(scratch) / "startup.sp", "* startup\n.param vdd=3.3 vramp=10u vtrim=8 ovr=0\n")
+        lines = datasheet.pin_table(PINS, top, deck).split("\n")
+        wanted = "| VTRIM[3:0] | static input | VDD | Vint tap, one of 16, code 8 nominal, code 0 lowest Vint and code 15 highest |"
+        if lines[3] != wanted or len(lines) != 5 or lines[4] != "| CLK | input | VDDD | clock |":
+            misses.append(f"pin table {lines}")
+        write(top, ".subckt jointroot_bias vdd vss vtrim3 vtrim1 vtrim0 clk\n.ends\n")
+        if fails(datasheet.pin_table, PINS, top, deck):
+            misses.append("trim pins vtrim3, vtrim1 and vtrim0 were accepted")
+        write(top, ".subckt jointroot_bias vdd vss vtrim3 vtrim2 vtrim1 vtrim0 clk\n.ends\n")
+        if fails(datasheet.pin_table, PINS.replace("VTRIM[1:0]", "TRIM"), top, deck):
+            misses.append("a pin table without VTRIM was accepted")
+        if fails(datasheet.pin_table, PINS, top, write(deck, "* startup\n.param vdd=3.3\n")):
+            misses.append("a bench without its vtrim parameter was accepted")
+    return misses
+
+
 def test_generator_fails():
     """The script itself stops with one line naming the file, and writes no datasheet."""
     misses = []
@@ -378,7 +551,8 @@ def test_generator_fails():
 
 TESTS = (test_tc_points, test_tc_garbled, test_comparator_sigma, test_line_and_trim, test_yield_summary,
          test_codes_at_temperature, test_conditions_and_limits, test_signoff_rows, test_views, test_small_parsers,
-         test_readme_parts, test_generator_fails)
+         test_readme_parts, test_noise_and_psrr, test_trim_record, test_trim_figures, test_pin_table, test_new_sections,
+         test_generator_fails)
 
 
 def main():

@@ -23,6 +23,16 @@ KNOWN = [
     ("line", "line_known_falling", {"iout_3v0_ua": (10.1, 0.01), "iout_3v6_ua": (9.9, 0.01), "line_pct": (2.0, 0.01)}),
     ("trim", "trim_known", {"step_pct": ([1.6129] * 31, 0.002), "span_low_pct": (-25.0, 0.01), "span_high_pct": (25.0, 0.01)}),
     ("trim", "trim_swapped_bits", {"step_pct": (([3.2258, -1.6129, 3.2258, 1.6129] * 8)[:31], 0.002)}),
+    ("noise", "noise_known", {"noise_density_1khz_pa": (0.01287, 0.0003), "noise_int_na": (0.00407, 0.0001),
+                              "noise_int_ppm": (0.407, 0.01)}),
+    ("noise", "no_output", None),
+    ("psrr", "psrr_known", {"iout_ua": (10.0, 0.01), "psrr_dc_db": (20.0, 0.05), "psrr_1khz_db": (20.0, 0.05),
+                            "psrr_100khz_db": (20.0, 0.05)}),
+    ("psrr", "no_output", None),
+    # kit devices alone, thermal noise density against 4kT/R and 4kT gm
+    ("noise_devices", None, {"rhigh_noise_ratio": (1.0, 0.05), "rsil_noise_ratio": (1.0, 0.05),
+                             "rppd_noise_ratio": (1.0, 0.05), "nmos_noise_ratio": (1.0, 0.35),
+                             "pmos_noise_ratio": (1.0, 0.35), "switch_noise_ratio": (1.0, 0.1)}),
 ]
 
 
@@ -34,6 +44,8 @@ def figures(text):
 
 
 def command(bench, case, folder):
+    if case is None:
+        return [sys.executable, str(ROOT / "scripts/ngrun.py"), str(CASES / f"{bench}.sp"), "--folder", str(folder), "--quiet"]
     stand_in = ["--stand-in", str(CASES / f"{case}.spice")]
     if (ROOT / "benches" / f"{bench}.py").exists():
         return [sys.executable, str(ROOT / "benches" / f"{bench}.py"), "--folder", str(folder), "--", *stand_in]
@@ -63,7 +75,7 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         for number, (bench, case, expected) in enumerate(KNOWN):
             misses = check(bench, case, expected, Path(scratch) / f"{number}-{case}")
-            print(f"{'ok  ' if not misses else 'MISS'} {bench} on {case}" + "".join(f"\n     {miss}" for miss in misses))
+            print(f"{'ok  ' if not misses else 'MISS'} {bench} on {case or 'the kit'}" + "".join(f"\n     {miss}" for miss in misses))
             passed, failed = passed + (not misses), failed + bool(misses)
     print(f"measurements: {passed} passed, {failed} failed")
     return 1 if failed else 0
