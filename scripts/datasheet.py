@@ -31,12 +31,12 @@ TRIM_COLUMNS = ["corner", "draw", "slope_ppm", "vtrim_table", "vtrim", "clamped"
                 "iout_trimmed_ua", "drift_ppm", "drift_trimmed_ppm"]
 TRIM_FIGURES = {"before": "tc.drift_ppm", "after": "tc.drift_trimmed_ppm", "iout": "tc.iout_trimmed_ua"}
 TRIM_STEPS = [
-    ("1", "27 C", "Power up with VTRIM at its nominal code. The sequencer calibrates, and CODE is read."),
+    ("1", "27 C", "Power up with VTRIM = 8. The sequencer calibrates, and CODE is read."),
     ("2", "27 C", "Raise OVR with OVR_CODE equal to CODE, and measure Iout."),
     ("3", "125 C", "Measure Iout again with the same override."),
     ("4", "", "Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's "
-              "table doc/records/trim_table.csv. A slope that is too high goes to a code above nominal."),
-    ("5", "", "Move the code towards nominal until the search code expected after the trim lies from 1 to 30, so "
+              "table doc/records/trim_table.csv. A slope that is too high goes to a code above 8."),
+    ("5", "", "Move the code towards 8 until the search code expected after the trim lies from 1 to 30, so "
               "that the calibration still reaches 10 uA, and program VTRIM."),
     ("6", "27 C", "Pulse POR_N. The part calibrates again with the new VTRIM, as at every later power-up."),
 ]
@@ -357,8 +357,12 @@ def trim_record(rows, path="model_trim.csv"):
         if draw in entry["draws"]:
             raise InputError(f"{path}: draw {draw} at {corner} given twice")
         entry["draws"].add(draw)
-        entry["before"].append(number(row["drift_ppm"], path, "drift_ppm"))
-        entry["after"].append(number(row["drift_trimmed_ppm"], path, "drift_trimmed_ppm"))
+        for key, name in (("before", "drift_ppm"), ("after", "drift_trimmed_ppm")):
+            value = number(row[name], path, name)
+            if value < 0:
+                raise InputError(f"{path}: draw {draw} at {corner} has {name} {value:g}, and a box-method drift is "
+                                 "never negative")
+            entry[key].append(value)
         entry["clamped"] += clamped == "1"
     missing = [corner for corner in CORNERS if corner not in summary]
     if missing:
@@ -1289,11 +1293,6 @@ def write(data, options):
     add("calibration_yield.png", "Calibration yield",
         f"Calibrated Iout over the model's draws at each corner, with the limits of {limits_iout[0]:g} and "
         f"{limits_iout[1]:g} uA (dashed). Model, from the same record as the table above.")
-    add("model_temperature.png", "Model against transistors over temperature",
-        f"Lines are Iout from the model at the code that the tc bench froze at each corner, from the record "
-        f"doc/records/model_codes.csv ({records_name(data['codes_source'])}). Points are the "
-        f"{VIEW_NOTES[views['tc']]}, tc bench of {signoff_name}.")
-
     noise_corners = "; ".join(f"{corner} {run['noise_int_na']:.3g} nA ({run['noise_int_ppm']:.3g} ppm of 10 uA)"
                               for corner, run in data["noise"].items())
     add("output_noise.png", "Output current noise",
@@ -1308,6 +1307,10 @@ def write(data, options):
         f"Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the "
         f"draws whose code the clamp moved. Model, from the record doc/records/model_trim.csv "
         f"({records_name(data['trim_source'])}).")
+    add("model_temperature.png", "Model against transistors over temperature",
+        f"Lines are Iout from the model at the code that the tc bench froze at each corner, from the record "
+        f"doc/records/model_codes.csv ({records_name(data['codes_source'])}). Points are the "
+        f"{VIEW_NOTES[views['tc']]}, tc bench of {signoff_name}.")
 
     def place(name):
         index, (_, title, caption) = next((index, entry) for index, entry in enumerate(figures, 1) if entry[0] == name)

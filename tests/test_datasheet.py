@@ -411,6 +411,7 @@ def test_trim_record():
                           ("VTRIM 16", text.replace("tt,1,12.5,9,9,0", "tt,1,12.5,16,16,0")),
                           ("a draw given twice", text.replace("tt,2,-30.0", "tt,1,-30.0")),
                           ("a drift that is not a number", text.replace(",120.0,30.0", ",high,30.0")),
+                          ("a negative drift", text.replace(",120.0,30.0", ",120.0,-30.0")),
                           ("an unknown corner", text.replace("fast,2,", "nokit,2,")),
                           ("no draws at fast", "".join(line + "\n" for line in text.splitlines()
                                                        if not line.startswith("fast")))):
