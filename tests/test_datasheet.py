@@ -130,7 +130,7 @@ def test_line_and_trim():
     return misses
 
 
-YIELD_HEADER = ("# made by hand for this test\n"
+YIELD_HEADER = ("# written out for this test\n"
                 "corner,draw,r_scale,vr_scale,core_offset_mv,cmp_offset_mv,iout_raw_ua,code,iout_ua,pass\n")
 YIELD_ROWS = ["tt,1,1,1,0,0,10.2,15,9.95,1", "tt,2,1,1,0,0,9.1,22,10.31,0", "tt,3,1,1,0,0,11.0,9,10.02,1",
               "fast,1,1,1,0,0,11.6,7,10.05,1"]
@@ -140,7 +140,7 @@ def test_yield_summary():
     misses = []
     for order in (YIELD_ROWS, YIELD_ROWS[::-1]):
         comments, rows = datasheet.csv_rows(YIELD_HEADER + "\n".join(order) + "\n", "yield.csv", datasheet.YIELD_COLUMNS)
-        if comments != ["made by hand for this test"]:
+        if comments != ["written out for this test"]:
             misses.append(f"comments {comments}")
         summary = datasheet.yield_summary(rows, (9.7, 10.3))
         tt = summary["tt"]
