@@ -226,3 +226,68 @@ built.
      - The ``model`` bench (p of 1.62, 1.69 and 1.55 at tt, slow and fast in ``.ci/run`` on commit 215ba8b),
        tests/test_model.py (draws of R, Vr and the core offset against their laws), and ``make model-yield`` (1,000
        draws at each corner, every one calibrated within 9.7 to 10.3 uA, on commit b57d341).
+
+Review of the trim and cascode plan
+-----------------------------------
+
+The plan's later work (second-temperature trim of Vint, cascode bias that follows the devices, more drawn blocks
+and the CPU time after the trim) was read against the specification, the circuits as built and the measured
+results, by hand calculation from the model's fits at tt and slow. No simulation was run in the reading. The
+cascode bias and the new drawn blocks are not built yet, so T2 and T3 are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A linear trim rule moved VTRIM the wrong way. X rises with temperature, so a step up in Vint lowers the
+       27 to 125 C slope, and a part 47 ppm/K high went to code 5 instead of 11.
+     - serious
+     - The code comes from the tester's table (doc/records/trim_table.csv), generated from the model at tt by
+       ``make trim-table``, which sends high slopes above code 8 and low slopes below it.
+     - tests/test_trim_table.py (a slope too high goes above code 8 and one too low below it, and garbled or
+       missing tables are refused), the trim stage of ``tc`` on a stand-in with a known answer in
+       tests/test_measurements.py, and the trimmed drift rows.
+   * - T2
+     - A replica cascode bias fed by Io has a dead state, since the core has no start-up leg.
+     - serious
+     - Each replica is to be fed from a copy of I1 or I2.
+     - Not built yet. The cascode bias stands in ``signoff/pending`` (``crossing_headroom``).
+   * - T3
+     - In an input mirror the sink's and the cascode's margins add up to about 0.26 V at ff and 125 C, whatever
+       the gate bias, so a 0.15 V target can't be met.
+     - serious
+     - The target is at least 0.1 V at every corner and crossing, with the replica sized for an even split at fast.
+     - Not built yet. ``crossing_headroom`` in ``signoff/pending``.
+   * - T4
+     - The trim stage would have taken CI past 30 minutes.
+     - serious
+     - The trim is a second stage of ``tc`` that reuses its calibration and its 27 and 125 C points, and the drift
+       points got cheaper: VDDD up before a 1 us supply ramp and a bench clock that stops after DONE.
+     - @@T4
+   * - T5
+     - The residual after trim was up to two steps, because code 8 sat one step from the nominal part's box optimum
+       and the 27 to 125 C slope weights an offset error and a trim step differently.
+     - moderate
+     - Code 8 is placed at the box optimum of the typical part, and the table gives the code of least box drift on
+       the model for the measured slope.
+     - @@T5
+   * - T6
+     - Eight steps down at slow left a -3 sigma part below the calibration's reach.
+     - moderate
+     - scripts/trim_table.py clamps the table's code so that the search code expected after the trim stays within
+       1 to 30.
+     - tests/test_trim_table.py (clamped cases at both ends), and ``make model-trim``, which counts the parts that
+       the clamp limits at each corner (@@T6).
+   * - T7
+     - Lowering OVR after a search restored the code latched before VTRIM moved, about 5% off at the end codes.
+     - moderate
+     - The procedure pulses POR_N after programming VTRIM, and the part searches again.
+     - The logic testbench's two cases (the latched code returns when the override falls, and a POR_N pulse
+       after a change runs a new search), and the trim stage of ``tc``, whose second calibration pulses POR_N with
+       the override raised and lets the search run.

@@ -156,6 +156,8 @@ calls `make test`.
 | `make startup VDD_RAMP=10u` | settled Iout, the code, the time to DONE and to Iout within 1% after the ramp |
 | `make tc` | the code found at 27 C, Iout at -40, 27 and 125 C with that code frozen, and the box-method drift |
 | `make mc SEED=7` | Iout before calibration (code 16) and after, for one mismatch sample |
+| `make noise CORNER=ff TEMP=125` | output current noise density at 10 Hz, 1 kHz and 100 kHz and its integral from 0.1 Hz to 100 kHz, on the chain after calibration with the code on static pins and the comparator off |
+| `make psrr` | rejection of supply ripple on Iout at 0.1 Hz, 1 kHz and 100 kHz, on the same chain |
 | `make logic` | the sequencer's self-checking testbench around the real-number model in Icarus, with its reset test |
 | `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (extracted core), the model's Iout at that code, the model's own code and the difference in percent |
 | `make model-yield` | calibration yield over 1,000 fixed-seed draws of R, Vr, core offset and comparator offset at tt, slow and fast, on the model; writes doc/records/model_yield.csv |
@@ -169,7 +171,8 @@ calls `make test`.
 | `make clean` | removes build/ |
 
 CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or
-more, and VTRIM (default 2) selects the Vint tap. Anything else stops with an error. A target prints the figures of
+more, VTRIM (default 8) selects the Vint tap from 0 to 15, and CODE (default 16) is the DAC code that `noise` and
+`psrr` hold on static pins. Anything else stops with an error. A target prints the figures of
 a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `tc` and `mc` run the
 core from its schematic, circuits/sqrt_core.spice; `make extract`, `model-check`, `model-yield` and `model-codes`
 run its extracted netlist, as `signoff run` does for every row whose bench holds the core, and extract it first
@@ -191,7 +194,7 @@ smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal
 | IOUT | output | VDD | 10 uA sourced into the bias distribution once DONE is high |
 | RCAL | analog | VDD | external 100 kOhm to VSS with 10 pF, carries the output during calibration |
 | VREFCAL | input | VDD | 1.0 V calibration reference |
-| VTRIM[1:0] | static input | VDD | Vint tap, 2 is nominal, 0 lowest and 3 highest |
+| VTRIM[3:0] | static input | VDD | Vint tap, 16 codes about 0.29 % of Vint apart, 8 is nominal, 0 lowest and 15 highest |
 | CLK | input | VDDD | 1 MHz clock |
 | POR_N | input | VDDD | power-on reset, active low, asynchronous |
 | OVR, OVR_CODE[4:0] | input | VDDD | override enable and code |
