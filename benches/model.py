@@ -21,11 +21,13 @@ MODEL_SOURCES = ("rtl/sar_sequencer.sv", "model/jointroot_model.sv", "model/join
 
 VINT = """* model: vint generator with its next stages
 vsup vdd 0 {{vdd}}
-vt1 vtrim1 0 {{vdd}}
+vt3 vtrim3 0 {{vdd}}
+vt2 vtrim2 0 0
+vt1 vtrim1 0 0
 vt0 vtrim0 0 0
 xref vdd 0 vx vbn vref
 xreg vdd 0 vx vfb vbn vint vint_reg
-xdiv vint 0 vdd vtrim1 vtrim0 vfb vint_divider
+xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 xi1 vint 0 i1 i1_gen
 xi2 vdd 0 i2 i2_gen
 xcore vint 0 i1 i2 io sqrt_core
@@ -47,9 +49,13 @@ foreach s {supplies}
   echo "vint_supply = $s $&vint_v"
 end
 alter vsup dc = {vdd}
-foreach k 0 1 2 3
-  let level1 = floor($k / 2) * {vdd}
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level3 = floor($k / 8) * {vdd}
+  let level2 = (floor($k / 4) - 2 * floor($k / 8)) * {vdd}
+  let level1 = (floor($k / 2) - 2 * floor($k / 4)) * {vdd}
   let level0 = ($k - 2 * floor($k / 2)) * {vdd}
+  alter vt3 dc = $&level3
+  alter vt2 dc = $&level2
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
   op
@@ -239,8 +245,9 @@ def blocks(options, temp, vdd):
     try:
         log = run_deck("vint", VINT.format(temps=" ".join(map(str, TEMPERATURES)), temp=temp,
                                             supplies=" ".join(map(str, SUPPLIES)), vdd=vdd), options.folder, options.ngrun)
-        vint = fit.fit_vint(fit.read_points(log, "vint_point", 4), fit.read_points(log, "vint_supply", 2),
-                            fit.read_points(log, "vint_tap", 2), vdd)
+        taps = fit.read_points(log, "vint_tap", 2)
+        vint = fit.fit_vint(fit.read_points(log, "vint_point", 4), fit.read_points(log, "vint_supply", 2), taps, vdd)
+        vint["TAP_ERROR_PCT"] = fit.tap_error(vint, taps)
 
         def vint_of(t):
             return fit.vint_at(vint, t, vdd)

@@ -12,7 +12,7 @@ module model_run;
     logic       por_n = 1'b0;
     logic       ovr = 1'b0;
     logic [4:0] ovr_code = 5'd0;
-    logic [1:0] vtrim = 2'd2;
+    logic [3:0] vtrim = 4'd8;
     real        temp_k = 300.15;
     real        vdd = 3.3;
     real        vrefcal = 1.0;
@@ -60,7 +60,7 @@ module model_run;
     initial begin
         if (!$value$plusargs("temp_c=%f", temp_c)) $fatal(1, "model_run: no +temp_c");
         if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "model_run: no +vdd");
-        if ($value$plusargs("vtrim=%d", trim)) vtrim = trim[1:0];
+        if ($value$plusargs("vtrim=%d", trim)) vtrim = trim[3:0];
         if ($value$plusargs("cmp_offset_mv=%f", cmp_offset_mv)) cmp_offset_v = cmp_offset_mv * 1.0e-3;
         temp_k = temp_c + 273.15;
 

@@ -8,6 +8,10 @@ T0 = 300.15
 KELVIN = 273.15
 BOLTZMANN_OVER_Q = 8.617333e-5
 
+# divider codes, code 8 nominal
+TAPS = 16
+NOMINAL_TAP = 8
+
 # half-width of the vint window around each temperature's own vint, for the local square-law and core fits
 WINDOW_V = 0.061
 
@@ -53,8 +57,8 @@ def line(x, y):
 
 
 def fit_vint(points, supply, taps, vdd):
-    """points: (temp_c, vint, vx, vgs) at the corner's supply, tap 2. supply: (vdd, vint) at the corner's
-    temperature. taps: (vtrim, vint) at the corner."""
+    """points: (temp_c, vint, vx, vgs) at the corner's supply, code 8. supply: (vdd, vint) at the corner's
+    temperature. taps: (vtrim, vint) at the corner, every code 0 to 15."""
     need(points, 3, "vint against temperature")
     need(supply, 2, "vint against supply")
     temps = [point[0] for point in points]
@@ -62,9 +66,10 @@ def fit_vint(points, supply, taps, vdd):
         raise FitError("vint against temperature: no point at 27 C")
     positive([value for point in points for value in point[1:]], "vint against temperature")
     positive([point[1] for point in supply], "vint against supply")
+    codes = [int(code) for code, _ in taps]
+    if sorted(codes) != list(range(TAPS)) or any(code != int(code) for code, _ in taps):
+        raise FitError(f"vint taps: codes {codes}, expected 0 to {TAPS - 1} once each")
     tap = {int(code): vint for code, vint in taps}
-    if sorted(tap) != [0, 1, 2, 3]:
-        raise FitError(f"vint taps: codes {sorted(tap)}, expected 0 to 3")
     positive(tap.values(), "vint taps")
 
     dt = np.array(temps) + KELVIN - T0
@@ -73,17 +78,33 @@ def fit_vint(points, supply, taps, vdd):
     s = slope / (intercept + 3.3 * slope)
     vint0 = c0 / (1 + s * (vdd - 3.3))
 
+    # divider law: vint(8) / vint(code) = 1 - STEP (code - 8), least squares through code 8
+    offsets = np.array([code - NOMINAL_TAP for code in range(TAPS)], float)
+    ratios = np.array([tap[NOMINAL_TAP] / tap[code] - 1 for code in range(TAPS)])
+    step = -float(offsets @ ratios / (offsets @ offsets))
+    if not 0 < step * (TAPS - 1 - NOMINAL_TAP) < 1:
+        raise FitError(f"vint taps: step {step:.3g} does not rise with the code")
+
     room = next(point for point in points if point[0] == 27.0)
     vgs0, vr0 = room[3], room[2] - room[3]
-    gain2 = vint0 / (vgs0 + vr0)
-    return {"VGS0": vgs0, "VR0": vr0, "A1": c1 / c0, "A2": c2 / c0, "S": s,
-            **{f"GAIN_TAP{code}": gain2 * tap[code] / tap[2] for code in range(4)}}
+    return {"VGS0": vgs0, "VR0": vr0, "GAIN8": vint0 / (vgs0 + vr0), "STEP": step, "A1": c1 / c0, "A2": c2 / c0, "S": s}
 
 
-def vint_at(vint, temp_c, vdd, vr_scale=1.0, vtrim=2):
+def tap_gain(vint, vtrim):
+    """Gain of the divider at a code: the resistance below the tap falls by one step resistor a code."""
+    return vint["GAIN8"] / (1 - vint["STEP"] * (vtrim - NOMINAL_TAP))
+
+
+def tap_error(vint, taps):
+    """Largest distance of the tap law from the taps, in percent, with the law scaled to code 8."""
+    tap = {int(code): value for code, value in taps}
+    return max(abs(tap[NOMINAL_TAP] * tap_gain(vint, code) / vint["GAIN8"] / tap[code] - 1) for code in tap) * 100
+
+
+def vint_at(vint, temp_c, vdd, vr_scale=1.0, vtrim=NOMINAL_TAP):
     """The model's vint law, as model/jointroot_model.sv writes it."""
     dt = temp_c + KELVIN - T0
-    return (vint[f"GAIN_TAP{vtrim}"] * (vint["VGS0"] + vr_scale * vint["VR0"]) * (1 + vint["A1"] * dt + vint["A2"] * dt * dt)
+    return (tap_gain(vint, vtrim) * (vint["VGS0"] + vr_scale * vint["VR0"]) * (1 + vint["A1"] * dt + vint["A2"] * dt * dt)
             * (1 + vint["S"] * (vdd - 3.3)))
 
 
@@ -182,7 +203,7 @@ def fit_dac(points, vdd):
     return {"GAIN_CAL": gain(cal[0]) / scale, "GAIN_OUT": float(np.mean([gain(point) for point in out])) / scale, "SD": sd}
 
 
-ORDER = ("VGS0", "VR0", "GAIN_TAP0", "GAIN_TAP1", "GAIN_TAP2", "GAIN_TAP3", "A1", "A2", "S", "B1", "M1", "M1B", "VTP0",
+ORDER = ("VGS0", "VR0", "GAIN8", "STEP", "A1", "A2", "S", "B1", "M1", "M1B", "VTP0",
          "KT", "KT2", "I20", "M2", "M2B", "P", "S2", "K", "Q", "MK", "N", "GAIN_CAL", "GAIN_OUT", "SD")
 
 

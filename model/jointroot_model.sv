@@ -4,13 +4,12 @@
 // trim dac. Currents in A, voltages in V, temperature in kelvin. The defaults are the model bench's fit at tt on the
 // extracted core, rounded to six digits, and a bench passes the parameters that it fits at its own corner.
 module jointroot_model #(
-    // vint generator: vint = gain(vtrim) * (vgs + vr), with vr scaled by a draw of the vref resistor ratio
+    // vint generator: vint = gain(vtrim) * (vgs + vr), with vr scaled by a draw of the vref resistor ratio, and
+    // gain(vtrim) = GAIN8 / (1 - STEP (vtrim - 8)) as the resistance below the tap falls by one step resistor a code
     parameter real VGS0 = 0.81219,
     parameter real VR0 = 0.21653,
-    parameter real GAIN_TAP0 = 2.2198,
-    parameter real GAIN_TAP1 = 2.23287,
-    parameter real GAIN_TAP2 = 2.24609,
-    parameter real GAIN_TAP3 = 2.25947,
+    parameter real GAIN8 = 2.24609,
+    parameter real STEP = 0.0029,
     parameter real A1 = 7.27526e-05,
     parameter real A2 = -7.85797e-07,
     parameter real S = 0.000983865,
@@ -43,7 +42,7 @@ module jointroot_model #(
 ) (
     input  real        temp_k,
     input  real        vdd,
-    input  logic [1:0] vtrim,
+    input  logic [3:0] vtrim,
     input  logic [4:0] code,
     input  logic       cal,
 
@@ -67,7 +66,7 @@ module jointroot_model #(
     // temperature exponents move with temperature in moderate inversion, hence m1b and m2b on ln(T/T0)
     assign dt = temp_k - T0;
     assign lt = $ln(temp_k / T0);
-    assign gain = vtrim == 2'd0 ? GAIN_TAP0 : vtrim == 2'd1 ? GAIN_TAP1 : vtrim == 2'd2 ? GAIN_TAP2 : GAIN_TAP3;
+    assign gain = GAIN8 / (1.0 - STEP * (vtrim - 8.0));
 
     // vint
     assign vint = gain * (VGS0 + vr_scale * VR0) * (1.0 + A1 * dt + A2 * dt * dt) * (1.0 + S * (vdd - 3.3));

@@ -8,7 +8,7 @@ module jointroot_system (
     input  logic       por_n,
     input  logic       ovr,
     input  logic [4:0] ovr_code,
-    input  logic [1:0] vtrim,
+    input  logic [3:0] vtrim,
     input  real        temp_k,
     input  real        vdd,
     input  real        vrefcal,

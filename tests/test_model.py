@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
-KNOWN = {"VGS0": 0.80, "VR0": 0.22, "GAIN_TAP0": 2.20, "GAIN_TAP1": 2.215, "GAIN_TAP2": 2.23, "GAIN_TAP3": 2.245,
+KNOWN = {"VGS0": 0.80, "VR0": 0.22, "GAIN8": 2.24, "STEP": 0.0029,
          "A1": 6.0e-5, "A2": -8.0e-7, "S": 1.0e-3, "B1": 9.0e-7, "M1": 1.25, "M1B": 0.36, "VTP0": 0.64,
          "KT": 1.3e-3, "KT2": 1.4e-6, "I20": 1.05e-6, "M2": -0.37, "M2B": 0.28, "P": 1.6, "S2": 3.0e-4, "K": 1.01, "Q": 0.04, "MK": 0.01, "N": 1.8,
          "GAIN_CAL": 0.998, "GAIN_OUT": 1.002, "SD": 2.0e-4}
@@ -20,12 +20,13 @@ TEMP, VDD = -40.0, 3.0
 T0 = 300.15
 
 
-def law(p, temp_c, vdd, vint=None, code=16, cal=False, vtrim=2):
+def law(p, temp_c, vdd, vint=None, code=16, cal=False, vtrim=8):
     """The plan's equations, written out again here, so that the test does not reuse the code under test."""
     t = temp_c + 273.15
     dt = t - T0
     if vint is None:
-        vint = p[f"GAIN_TAP{vtrim}"] * (p["VGS0"] + p["VR0"]) * (1 + p["A1"] * dt + p["A2"] * dt ** 2) * (1 + p["S"] * (vdd - 3.3))
+        gain = p["GAIN8"] / (1 - p["STEP"] * (vtrim - 8))
+        vint = gain * (p["VGS0"] + p["VR0"]) * (1 + p["A1"] * dt + p["A2"] * dt ** 2) * (1 + p["S"] * (vdd - 3.3))
     lt = math.log(t / T0)
     vtp = p["VTP0"] - p["KT"] * dt - p["KT2"] * dt ** 2
     i1 = p["B1"] * math.exp(-(p["M1"] + p["M1B"] * lt) * lt) * (vint - 2 * vtp) ** 2
@@ -47,7 +48,7 @@ def block_logs(p):
         lines.append(f"vint_point = {temp} {vint:.12g} {vx:.12g} {vgs:.12g}")
     for supply in (3.0, 3.15, 3.3, 3.45, 3.6):
         lines.append(f"vint_supply = {supply} {law(p, TEMP, supply)[0]:.12g}")
-    for tap in range(4):
+    for tap in range(16):
         lines.append(f"vint_tap = {tap} {law(p, TEMP, VDD, vtrim=tap)[0]:.12g}")
     vint_log = "\n".join(lines)
 
@@ -101,9 +102,10 @@ def test_known_parameters():
 
 def test_parameters_doubled():
     """A factor of 2 in a parameter must come back as such, not be absorbed by another one."""
-    doubled = KNOWN | {"I20": 2 * KNOWN["I20"], "P": 1.2, "GAIN_OUT": 0.9}
+    doubled = KNOWN | {"I20": 2 * KNOWN["I20"], "P": 1.2, "GAIN_OUT": 0.9, "STEP": 2 * KNOWN["STEP"]}
     found = fitted(*block_logs(doubled))
-    return [f"{name}: expected {doubled[name]:.6g}, fitted {found[name]:.6g}" for name in ("I20", "P", "GAIN_OUT", "B1")
+    return [f"{name}: expected {doubled[name]:.6g}, fitted {found[name]:.6g}" for name in ("I20", "P", "GAIN_OUT", "B1", "STEP",
+                                                                                            "GAIN8")
             if abs(found[name] - doubled[name]) > 1e-4 * abs(doubled[name])]
 
 
@@ -119,6 +121,16 @@ def test_missing_and_garbled():
     vint_log, chain_log, res_log = block_logs(KNOWN)
     misses = []
     misses += expect_failure((re.sub(r"(?m)^vint_tap = 3 .*$", "", vint_log), chain_log, res_log), "tap 3 missing")
+    misses += expect_failure((re.sub(r"(?m)^vint_tap = 15 .*$", "", vint_log), chain_log, res_log), "tap 15 missing")
+    misses += expect_failure((re.sub(r"(?m)^vint_tap = 9 ", "vint_tap = 7 ", vint_log), chain_log, res_log), "tap 7 twice")
+    misses += expect_failure((re.sub(r"(?m)^vint_tap = 4 ", "vint_tap = 4.5 ", vint_log), chain_log, res_log),
+                             "tap code not whole")
+    misses += expect_failure((re.sub(r"(?m)^(vint_tap = 12) \S+$", r"\1 2.3o5", vint_log), chain_log, res_log),
+                             "tap voltage garbled")
+    falling = "\n".join(line if not line.startswith("vint_tap") else
+                        f"vint_tap = {line.split()[2]} {law(KNOWN, TEMP, VDD, vtrim=15 - int(line.split()[2]))[0]:.12g}"
+                        for line in vint_log.splitlines())
+    misses += expect_failure((falling, chain_log, res_log), "taps falling with the code")
     misses += expect_failure((re.sub(r"(?m)^vint_point = 27 .*$", "", vint_log), chain_log, res_log), "27 C missing")
     misses += expect_failure((vint_log, re.sub(r"(?m)^dac = 7 0 .*$", "", chain_log), res_log), "dac code 7 missing")
     misses += expect_failure((vint_log, chain_log, ""), "no resistor corners")
@@ -154,13 +166,14 @@ def icarus(bench):
 
 def test_equations():
     """jointroot_model in Icarus at known points, against the equations worked out above."""
-    points = [(27.0, 3.3, 16, 0, 2), (-40.0, 3.0, 31, 0, 0), (125.0, 3.6, 0, 1, 3), (60.0, 3.45, 9, 1, 1)]
+    points = [(27.0, 3.3, 16, 0, 8), (-40.0, 3.0, 31, 0, 0), (125.0, 3.6, 0, 1, 15), (60.0, 3.45, 9, 1, 3),
+              (0.0, 3.3, 20, 0, 11)]
     parameters = ", ".join(f".{name}({value!r})" for name, value in KNOWN.items())
     calls = "\n".join(f"        check({t}, {v}, {c}, {cal}, {tap});" for t, v, c, cal, tap in points)
     bench = f"""`timescale 1ns/1ps
 module equations;
     real temp_k, vdd, vint, i1, i2, io, iout;
-    logic [1:0] vtrim;
+    logic [3:0] vtrim;
     logic [4:0] code;
     logic cal;
     jointroot_model #({parameters}) dut (.temp_k(temp_k), .vdd(vdd), .vtrim(vtrim), .code(code), .cal(cal),
@@ -192,7 +205,7 @@ def test_draws():
     bench = f"""`timescale 1ns/1ps
 module draws;
     real r, vr, offset, vint, i1, i2, io, iout;
-    jointroot_model #({parameters}) dut (.temp_k(300.15), .vdd(3.3), .vtrim(2'd2), .code(5'd16), .cal(1'b0),
+    jointroot_model #({parameters}) dut (.temp_k(300.15), .vdd(3.3), .vtrim(4'd8), .code(5'd16), .cal(1'b0),
         .r_scale(r), .vr_scale(vr), .core_offset_v(offset), .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(iout));
     initial begin
         r = 1.0; vr = 1.0; offset = 0.0;

@@ -16,12 +16,13 @@ module sar_sequencer_tb;
     localparam int THRESHOLD_CASES = 11;
     localparam int OVERRIDE_CASES = 8;
     localparam int GLITCH_CASES = 7 * 3;
+    localparam int VTRIM_CASES = 2 * 2;
 
     logic       clk = 1'b0;
     logic       por_n = 1'b1;
     logic       ovr = 1'b0;
     logic [4:0] ovr_code = 5'd0;
-    logic [1:0] vtrim = 2'd2;
+    logic [3:0] vtrim = 4'd8;
     real        temp_k = 300.15;
     real        vdd = 3.3;
     real        vrefcal = 1.0;
@@ -352,6 +353,47 @@ module sar_sequencer_tb;
         check_code("search after an interrupting override");
     endtask
 
+    // vtrim moved under an override after a search: lowering the override brings back the stale latched code
+    task automatic stale_code_after_vtrim(input integer new_vtrim, output integer searched);
+        cases++;
+        vtrim = 4'd8;
+        calibrate(12.4);
+        searched = code;
+        watch_done = 1'b0;
+        done_falls = 0;
+        strobes.delete();
+        ovr_code = searched[4:0] ^ 5'b00101;
+        ovr = 1'b1;
+        repeat (5) @(negedge clk);
+        if (code !== ovr_code) fail("override code not applied after a search");
+        vtrim = new_vtrim[3:0];
+        #1;
+        if (expected_code() == searched)
+            fail($sformatf("vtrim %0d leaves the search at code %0d, the case shows nothing", new_vtrim, searched));
+        repeat (2) @(negedge clk);
+        ovr = 1'b0;
+        repeat (10) @(negedge clk);
+        if (code !== searched) fail($sformatf("code %0d after the override fell, latched %0d", code, searched));
+        if (done_falls != 0 || done !== 1'b1) fail("done fell when the override fell");
+        if (strobes.size() != 0) fail("a search ran when the override fell");
+        $display("vtrim 8 to %0d under override: latched code %0d returned, the raw current now needs code %0d",
+            new_vtrim, code, expected_code());
+    endtask
+
+    // a por_n pulse after the vtrim change searches again and finds the new code
+    task automatic search_after_vtrim(input integer stale);
+        cases++;
+        reset_and_release(io);
+        watch_done = 1'b1;
+        wait_done(80);
+        check_sequence();
+        check_code("search after vtrim moved and por_n pulsed");
+        check_iout();
+        if (code === stale[4:0]) fail($sformatf("por_n pulse after the vtrim change kept code %0d", stale));
+        $display("por_n pulsed after vtrim moved: code %0d in place of %0d", code, stale);
+        vtrim = 4'd8;
+    endtask
+
     // low pulse on por_n, the raw current moved while it is low
     task automatic por_glitch(input real width, input integer at_edge, input real first, input real second);
         real fall;
@@ -414,6 +456,9 @@ module sar_sequencer_tb;
         cases = 0;
     endtask
 
+    int     trim_ends[2] = '{0, 15};
+    integer stale;
+
     initial begin
         // por asserted once every process waits on it, so no flop leaves x before reset
         #10;
@@ -472,6 +517,15 @@ module sar_sequencer_tb;
         in_override_cases = 1'b0;
         ovr = 1'b0;
         group_ran("override", OVERRIDE_CASES);
+
+        // vtrim moved after a search, as the tester's trim does, down and up
+        foreach (trim_ends[i]) begin
+            in_override_cases = 1'b1;
+            stale_code_after_vtrim(trim_ends[i], stale);
+            in_override_cases = 1'b0;
+            search_after_vtrim(stale);
+        end
+        group_ran("vtrim change", VTRIM_CASES);
 
         // before the search, in the synchroniser and the wait, during it, and with done high
         for (int i = 0; i < 7; i++)
