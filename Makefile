@@ -37,7 +37,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build layout sim startup tc mc logic test check-args extract model-check model-yield model-codes datasheet flow clean
+.PHONY: all build layout sim startup tc mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
 
 all: build layout
 
@@ -108,6 +108,13 @@ model-yield: build/extracted/sqrt_core.spice
 
 model-codes: build/extracted/sqrt_core.spice
 	python3 scripts/model_records.py codes
+
+# the tester's table of the second-temperature trim from the model at tt, then the trim over 1,000 draws a corner
+trim-table: build build/extracted/sqrt_core.spice
+	python3 scripts/model_records.py table
+
+model-trim: build build/extracted/sqrt_core.spice
+	python3 scripts/model_records.py trim
 
 flow:
 	bash flow/run.sh

@@ -8,19 +8,19 @@ module jointroot_model #(
     // gain(vtrim) = GAIN8 / (1 - STEP (vtrim - 8)) as the resistance below the tap falls by one step resistor a code
     parameter real VGS0 = 0.81219,
     parameter real VR0 = 0.21653,
-    parameter real GAIN8 = 2.24609,
-    parameter real STEP = 0.0029,
-    parameter real A1 = 7.27526e-05,
-    parameter real A2 = -7.85797e-07,
-    parameter real S = 0.000983865,
+    parameter real GAIN8 = 2.23932,
+    parameter real STEP = 0.00291527,
+    parameter real A1 = 7.27494e-05,
+    parameter real A2 = -7.8553e-07,
+    parameter real S = 0.000986837,
 
     // i1_gen
-    parameter real B1 = 8.71488e-07,
-    parameter real M1 = 1.229,
-    parameter real M1B = 0.362737,
-    parameter real VTP0 = 0.641254,
-    parameter real KT = 0.00121764,
-    parameter real KT2 = 1.4466e-06,
+    parameter real B1 = 8.71252e-07,
+    parameter real M1 = 1.22924,
+    parameter real M1B = 0.363976,
+    parameter real VTP0 = 0.641184,
+    parameter real KT = 0.00121801,
+    parameter real KT2 = 1.45018e-06,
 
     // i2_gen, against the corner's own R
     parameter real I20 = 1.04149e-06,
@@ -30,15 +30,19 @@ module jointroot_model #(
     parameter real S2 = 0.000281635,
 
     // core: k with its departures from the square root, loop offset over 2 n kT/q
-    parameter real K = 1.00046,
-    parameter real Q = 0.0381439,
-    parameter real MK = 0.00820171,
+    parameter real K = 1.00035,
+    parameter real Q = 0.0373154,
+    parameter real MK = 0.00873224,
     parameter real N = 1.96953,
 
     // out_dac: one unit is io/12, gains into rcal (calibration) and iout, supply sensitivity
-    parameter real GAIN_CAL = 1.0,
+    parameter real GAIN_CAL = 1.00001,
     parameter real GAIN_OUT = 1.00001,
-    parameter real SD = 6.35476e-05
+    parameter real SD = -4.54388e-05,
+
+    // mismatch errors of i2_gen and of the core's mirrors scale as 1 + TC (T - T0), from the attribution bench at tt
+    parameter real I2_TC = -1.62e-3,
+    parameter real MIRROR_TC = -1.71e-3
 ) (
     input  real        temp_k,
     input  real        vdd,
@@ -46,10 +50,16 @@ module jointroot_model #(
     input  logic [4:0] code,
     input  logic       cal,
 
-    // draws
+    // draws: i2_gen's resistor and vref's resistor term against their corner values, offsets of the core's loop,
+    // of vint_reg's input (with the divider's ratio error referred to it) and of X in i1_gen's pair, and the relative
+    // errors at T0 of i2_gen and of the core's mirrors, (e1 + e2 - e4) / 2 + eo
     input  real        r_scale,
     input  real        vr_scale,
     input  real        core_offset_v,
+    input  real        reg_offset_v,
+    input  real        x_offset_v,
+    input  real        i2_error,
+    input  real        mirror_error,
 
     output real        vint,
     output real        i1,
@@ -61,7 +71,7 @@ module jointroot_model #(
     localparam real T0 = 300.15;
     localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
 
-    real dt, lt, gain, vtp, units, ut, dac_gain;
+    real dt, lt, gain, vtp, x, units, ut, dac_gain;
 
     // temperature exponents move with temperature in moderate inversion, hence m1b and m2b on ln(T/T0)
     assign dt = temp_k - T0;
@@ -69,18 +79,21 @@ module jointroot_model #(
     assign gain = GAIN8 / (1.0 - STEP * (vtrim - 8.0));
 
     // vint
-    assign vint = gain * (VGS0 + vr_scale * VR0) * (1.0 + A1 * dt + A2 * dt * dt) * (1.0 + S * (vdd - 3.3));
+    assign vint = gain * (VGS0 + vr_scale * VR0 + reg_offset_v) * (1.0 + A1 * dt + A2 * dt * dt) * (1.0 + S * (vdd - 3.3));
 
     // i1 from the saturated pair
     assign vtp = VTP0 - KT * dt - KT2 * dt * dt;
-    assign i1 = vint > 2.0 * vtp ? B1 * $pow(temp_k / T0, -(M1 + M1B * lt)) * (vint - 2.0 * vtp) ** 2 : 0.0;
+    assign x = vint - 2.0 * vtp + x_offset_v;
+    assign i1 = x > 0.0 ? B1 * $pow(temp_k / T0, -(M1 + M1B * lt)) * x ** 2 : 0.0;
 
     // i2 from the beta multiplier
-    assign i2 = I20 * $pow(temp_k / T0, M2 + M2B * lt) * $pow(r_scale, -P) * (1.0 + S2 * (vdd - 3.3));
+    assign i2 = I20 * $pow(temp_k / T0, M2 + M2B * lt) * $pow(r_scale, -P) * (1.0 + S2 * (vdd - 3.3))
+                * (1.0 + i2_error * (1.0 + I2_TC * dt));
 
     // core
     assign ut = BOLTZMANN_OVER_Q * temp_k;
     assign io = i1 > 0.0 ? K * $pow(temp_k / T0, MK) * $sqrt(i1 * i2) * $pow(i1 / i2, Q) * $exp(core_offset_v / (2.0 * N * ut))
+                           * (1.0 + mirror_error * (1.0 + MIRROR_TC * dt))
                          : 0.0;
 
     // dac: search law while cal is high, half-step cell added after it

@@ -17,6 +17,10 @@ module jointroot_system (
     input  real        r_scale,
     input  real        vr_scale,
     input  real        core_offset_v,
+    input  real        reg_offset_v,
+    input  real        x_offset_v,
+    input  real        i2_error,
+    input  real        mirror_error,
     input  real        cmp_offset_v,
 
     output logic [4:0] code,
@@ -40,7 +44,8 @@ module jointroot_system (
 `endif
     ) analog (
         .temp_k(temp_k), .vdd(vdd), .vtrim(vtrim), .code(code), .cal(cal),
-        .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v),
+        .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v), .reg_offset_v(reg_offset_v),
+        .x_offset_v(x_offset_v), .i2_error(i2_error), .mirror_error(mirror_error),
         .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(i_dac)
     );
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Records too long for the transistors, on the real-number model fitted at each sign-off corner: calibration
-yield over fixed-seed draws of R, Vr, core offset and comparator offset, and Iout at every code against
-temperature. Results go to doc/records/, failures too."""
+yield over fixed-seed draws of the mismatch terms, Iout at every code against temperature, the tester's table of
+the second-temperature trim (at tt) and the drift before and after that trim. Results go to doc/records/, failures
+too."""
 import argparse
 import datetime
+import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,15 +15,40 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 import model as bench  # noqa: E402
+import trim_table  # noqa: E402
 
 # sign-off corners: process, supply, temperature, passives, logic supply
 CORNERS = {"tt": ("tt", 3.3, 27.0, "typ", 1.2), "slow": ("ss", 3.0, -40.0, "wcs", 1.08), "fast": ("ff", 3.6, 125.0, "bcs", 1.32)}
 
-# one sigma of each draw: R and Vr from the spread budget (14% and 6% taken as three sigma), the core's loop offset
-# from 400 um2 devices (1.35 mV at three sigma), the comparator at the specification's 3 mV
-SIGMA = {"r": 0.14 / 3, "vr": 0.06 / 3, "core_mv": 0.45, "cmp_mv": 3.0}
+# one sigma of each draw, and where it came from. The mismatch terms are measured on the transistors by the
+# attribution bench (signoff sim signoff/jointroot_bias.toml attribution --corner tt --samples 30 --at
+# temp=-40,27,125, read by scripts/attribution.py); R is a global term that no mismatch bench measures
+SIGMA = {"r": 0.14 / 3, "vr": 0.0183, "core_mv": 0.465, "cmp_mv": 0.955, "reg_mv": 3.06, "x_mv": 3.22, "i2": 0.0336,
+         "mirror": 0.01445}
+SIGMA_SOURCES = ("R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop "
+                 "offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator "
+                 "row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's "
+                 "ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread "
+                 "of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, "
+                 "30 samples of the attribution bench")
+
+# columns of a draw, as benches/model_run.sv reads them, and the sigma of each
+DRAW_COLUMNS = ("r_scale", "vr_scale", "core_offset_mv", "cmp_offset_mv", "reg_offset_mv", "x_offset_mv", "i2_error",
+                "mirror_error")
+DRAW_SIGMAS = ("r", "vr", "core_mv", "cmp_mv", "reg_mv", "x_mv", "i2", "mirror")
 LIMITS_UA = (9.7, 10.3)
+
+# box-method drift points of the tc bench, the slope points of the trim, and the nominal tap
+DRIFT_TEMPERATURES = (-40, -10, 27, 50, 75, 100, 125)
+NOMINAL = 8
+TAPS = 16
+
+# table: draws at twice the measured sigmas, so that the slopes reach every code
+TABLE_PARTS = 3000
+TABLE_SCALE = 2.0
+TABLE_SEED = 2027
 
 
 def fitted(name, folder, stand_in):
@@ -33,20 +60,123 @@ def fitted(name, folder, stand_in):
     return parameters, offset_mv
 
 
+def neutral_draws(count):
+    """Draws that leave the model at its corner: scales of 1, offsets and errors of 0."""
+    rows = np.zeros((count, len(DRAW_COLUMNS)))
+    rows[:, :2] = 1.0
+    return rows
+
+
+def random_draws(generator, count, scale=1.0, keep=DRAW_SIGMAS):
+    """count draws with the sigmas above times scale, for the terms in keep; the others stay neutral."""
+    rows = neutral_draws(count)
+    for column, name in enumerate(DRAW_SIGMAS):
+        values = scale * SIGMA[name] * generator.standard_normal(count)
+        if name in keep:
+            rows[:, column] += values
+    return rows
+
+
+def box_drift(curve):
+    """Box method over DRIFT_TEMPERATURES: the spread against the 27 C value, over the span, in ppm/K."""
+    curve = np.asarray(curve, float)
+    if curve.shape != (len(DRIFT_TEMPERATURES),) or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+        raise ValueError(f"drift needs {len(DRIFT_TEMPERATURES)} positive values, got {curve}")
+    room = curve[DRIFT_TEMPERATURES.index(27)]
+    return float((curve.max() - curve.min()) / room / (DRIFT_TEMPERATURES[-1] - DRIFT_TEMPERATURES[0]) * 1e6)
+
+
+def slope_ppm(curve):
+    """The tester's slope from 27 to 125 C, in ppm/K."""
+    room, hot = curve[DRIFT_TEMPERATURES.index(27)], curve[DRIFT_TEMPERATURES.index(125)]
+    if not room > 0 or not hot > 0:
+        raise ValueError(f"slope needs positive values at 27 and 125 C, got {room} and {hot}")
+    return float((hot / room - 1) / 98 * 1e6)
+
+
+def write_draws(path, rows, vtrims=None):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" ".join(f"{value:.9g}" for value in row) + ("" if vtrims is None else f" {int(vtrims[k])}")
+             for k, row in enumerate(rows)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def printed(output, name, count, width):
+    """The count lines 'name = ...' of a model run, width fields each after the '='."""
+    rows = [line.split()[2:] for line in output.splitlines() if line.startswith(f"{name} = ")]
+    if len(rows) != count or any(len(row) != width for row in rows):
+        sys.exit(f"model_records: {len(rows)} lines of {name} printed, {count} of {width} fields expected")
+    return rows
+
+
+def curves(target, rows, vtrims, folder, name, temp=27.0, vdd=3.3):
+    """The model's io at DRIFT_TEMPERATURES for each draw at its vtrim, no search: an array [draw, temperature]."""
+    path = write_draws(Path(folder) / f"{name}_curves.txt", rows, vtrims)
+    output = bench.run_model(target, f"+temp_c={temp}", f"+vdd={vdd}", f"+curves={path}")
+    found = printed(output, "curve", len(rows), 2 + len(DRIFT_TEMPERATURES))
+    return np.array([[float(value) for value in row[2:]] for row in found])
+
+
+def trims(target, rows, vtrims, folder, name, vdd):
+    """A search at 27 C for each draw at its vtrim, then Iout at DRIFT_TEMPERATURES with the code found:
+    [(code, raw current, curve)]."""
+    path = write_draws(Path(folder) / f"{name}_trim.txt", rows, vtrims)
+    output = bench.run_model(target, "+temp_c=27", f"+vdd={vdd}", f"+trim={path}")
+    found = printed(output, "trim", len(rows), 4 + len(DRIFT_TEMPERATURES))
+    for k, row in enumerate(found):
+        if int(row[1]) != int(vtrims[k]):
+            sys.exit(f"model_records: draw {k + 1} ran at vtrim {row[1]}, {vtrims[k]} expected")
+    return [(int(row[2]), float(row[3]), np.array([float(value) for value in row[4:]])) for row in found]
+
+
+def monotone_codes(slopes, drifts):
+    """Codes that do not fall as the slope rises and give the least summed drift: drifts[part, code]. Returns the
+    parts' order by slope and the code of each part in that order."""
+    order = np.argsort(slopes, kind="stable")
+    cost = np.asarray(drifts, float)[order]
+    best = np.zeros_like(cost)
+    choice = np.zeros(cost.shape, int)
+    best[0] = cost[0]
+    for part in range(1, len(cost)):
+        running, where = np.inf, 0
+        for code in range(cost.shape[1]):
+            if best[part - 1, code] < running:
+                running, where = best[part - 1, code], code
+            best[part, code] = cost[part, code] + running
+            choice[part, code] = where
+    codes = np.zeros(len(cost), int)
+    codes[-1] = int(np.argmin(best[-1]))
+    for part in range(len(cost) - 1, 0, -1):
+        codes[part - 1] = choice[part, codes[part]]
+    return order, codes
+
+
+def table_bounds(slopes, drifts, digits=1):
+    """slope_min and slope_max of each code from the monotone codes, boundaries halfway between neighbouring parts."""
+    order, codes = monotone_codes(slopes, drifts)
+    sorted_slopes = np.asarray(slopes, float)[order]
+    bounds = [-math.inf]
+    for code in range(1, np.shape(drifts)[1]):
+        below = np.nonzero(codes < code)[0]
+        if not len(below):
+            bounds.append(-math.inf)
+        elif below[-1] == len(codes) - 1:
+            bounds.append(math.inf)
+        else:
+            bounds.append(round((sorted_slopes[below[-1]] + sorted_slopes[below[-1] + 1]) / 2, digits))
+    bounds.append(math.inf)
+    return bounds[:-1], bounds[1:]
+
+
 def yield_record(name, target, draws, seed, folder):
+    """One search for each draw at the corner; the record keeps the columns of R, Vr, core and comparator offsets."""
     _, vdd, temp, _, _ = CORNERS[name]
-    generator = np.random.default_rng(seed)
-    values = np.column_stack([1 + SIGMA["r"] * generator.standard_normal(draws),
-                              1 + SIGMA["vr"] * generator.standard_normal(draws),
-                              SIGMA["core_mv"] * generator.standard_normal(draws),
-                              SIGMA["cmp_mv"] * generator.standard_normal(draws)])
-    path = folder / name / "draws.txt"
-    np.savetxt(path, values, fmt="%.9f")
+    values = random_draws(np.random.default_rng(seed), draws)
+    path = write_draws(folder / name / "draws.txt", values)
     output = bench.run_model(target, f"+temp_c={temp}", f"+vdd={vdd}", f"+draws={path}")
-    rows = [line.split()[2:] for line in output.splitlines() if line.startswith("draw = ")]
-    if len(rows) != draws:
-        sys.exit(f"model_records: {len(rows)} draws printed at {name}, {draws} expected")
-    return [(name, index + 1, *values[index], float(iraw), int(code), float(iout))
+    rows = printed(output, "draw", draws, 4)
+    return [(name, index + 1, *values[index][:4], float(iraw), int(code), float(iout))
             for index, (_, iraw, code, iout) in enumerate(rows)]
 
 
@@ -59,6 +189,40 @@ def code_record(name, target):
     return [(name, int(temp_c), int(code), float(iout)) for temp_c, code, iout in rows]
 
 
+def table_record(target, folder):
+    """Rows of the tester's table from the model at tt, the nominal part's drift at each code, and the parts."""
+    _, vdd, _, _, _ = CORNERS["tt"]
+    parts = random_draws(np.random.default_rng(TABLE_SEED), TABLE_PARTS, TABLE_SCALE)
+    rows = np.vstack([neutral_draws(1), parts])
+    found = curves(target, np.repeat(rows, TAPS, axis=0), np.tile(np.arange(TAPS), len(rows)), folder, "table", vdd=vdd)
+    found = found.reshape(len(rows), TAPS, len(DRIFT_TEMPERATURES))
+    drifts = np.array([[box_drift(curve) for curve in part] for part in found])
+    slopes = np.array([slope_ppm(part[NOMINAL]) for part in found])
+    low, high = table_bounds(slopes[1:], drifts[1:])
+    room = DRIFT_TEMPERATURES.index(27)
+    scale = found[0, :, room] / found[0, NOMINAL, room]
+    return [(code, low[code], high[code], float(scale[code])) for code in range(TAPS)], drifts[0], slopes[0]
+
+
+def table_lines(rows):
+    """The header and one line a code of doc/records/trim_table.csv."""
+    return [",".join(trim_table.HEADER), *(f"{code},{low:.1f},{high:.1f},{scale:.5f}" for code, low, high, scale in rows)]
+
+
+def trim_record(name, target, table, draws, seed, folder):
+    """The production trim on the model: calibration at VTRIM 8 and 27 C, the slope from 27 to 125 C, the table's
+    code and the clamp, a new calibration at 27 C, and the drift with the code frozen before and after."""
+    _, vdd, _, _, _ = CORNERS[name]
+    values = random_draws(np.random.default_rng(seed), draws)
+    first = trims(target, values, [NOMINAL] * draws, folder / name, "first", vdd)
+    chosen = [trim_table.choose(table, slope_ppm(curve), code) for code, _, curve in first]
+    second = trims(target, values, [vtrim for vtrim, _, _ in chosen], folder / name, "second", vdd)
+    room = DRIFT_TEMPERATURES.index(27)
+    return [(name, index + 1, slope_ppm(before[2]), wanted, vtrim, int(clamped), before[0], after[0], before[2][room],
+             after[2][room], box_drift(before[2]), box_drift(after[2]))
+            for index, (before, (vtrim, wanted, clamped), after) in enumerate(zip(first, chosen, second))]
+
+
 def commit():
     found = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"], capture_output=True,
@@ -68,7 +232,7 @@ def commit():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("yield", "codes"))
+    parser.add_argument("record", choices=("yield", "codes", "table", "trim"))
     parser.add_argument("--draws", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=2026)
     parser.add_argument("--stand-in", default=str(ROOT / "build/extracted/sqrt_core.spice"),
@@ -83,22 +247,32 @@ def main():
         sys.exit(f"model_records: no {stand_in} (run make extract first, or give --stand-in '')")
     folder, out = Path(options.folder), Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
+    table = None
+    if options.record == "trim":
+        try:
+            table = trim_table.load(out / "trim_table.csv")
+        except trim_table.TrimTableError as error:
+            sys.exit(f"model_records: {error} (make trim-table writes it)")
 
+    names = ["tt"] if options.record == "table" else list(CORNERS)
     with ThreadPoolExecutor(3) as pool:
-        fits = dict(zip(CORNERS, pool.map(lambda name: fitted(name, folder, stand_in), CORNERS)))
+        fits = dict(zip(names, pool.map(lambda name: fitted(name, folder, stand_in), names)))
     view = "extracted core" if stand_in else "schematic core"
-    stamp = (f"# generated by `make model-{options.record}` (scripts/model_records.py) on {datetime.date.today()}, commit "
-             f"{commit()}; model parameters fitted from block decks at each corner on the {view}\n")
+    target = f"model-{options.record}" if options.record != "table" else "trim-table"
+    stamp = (f"# generated by `make {target}` (scripts/model_records.py {options.record}) on {datetime.date.today()}, "
+             f"commit {commit()}; model parameters fitted from block decks at {'tt' if options.record == 'table' else 'each corner'} "
+             f"on the {view}\n")
+    sigmas = ", ".join(f"{name} {SIGMA[name]:.4g}" for name in DRAW_SIGMAS)
 
     lines = []
     if options.record == "yield":
-        stamp += (f"# {options.draws} draws a corner, seed {options.seed}, sigma: R {SIGMA['r']:.4f}, Vr {SIGMA['vr']:.4f}, "
-                  f"core offset {SIGMA['core_mv']} mV, comparator offset {SIGMA['cmp_mv']} mV; pass = calibrated Iout "
-                  f"within {LIMITS_UA[0]} to {LIMITS_UA[1]} uA\n")
+        stamp += (f"# {options.draws} draws a corner, seed {options.seed}, sigma: {sigmas} (mV for offsets, fractions "
+                  f"otherwise); the terms past the comparator offset are drawn but not listed; pass = calibrated Iout "
+                  f"within {LIMITS_UA[0]} to {LIMITS_UA[1]} uA\n# sigmas: {SIGMA_SOURCES}\n")
         lines.append("corner,draw,r_scale,vr_scale,core_offset_mv,cmp_offset_mv,iout_raw_ua,code,iout_ua,pass")
         for name, (parameters, _) in fits.items():
-            target = bench.compile_model(parameters, folder / name / "model")
-            rows = yield_record(name, target, options.draws, options.seed, folder)
+            model = bench.compile_model(parameters, folder / name / "model")
+            rows = yield_record(name, model, options.draws, options.seed, folder)
             passed = 0
             for row in rows:
                 ok = LIMITS_UA[0] <= row[-1] <= LIMITS_UA[1]
@@ -109,15 +283,56 @@ def main():
             print(f"{name}: yield {100 * passed / len(rows):.2f}% of {len(rows)}, calibrated Iout {min(iouts):.4f} to "
                   f"{max(iouts):.4f} uA, codes {min(row[7] for row in rows)} to {max(row[7] for row in rows)}")
         path = out / "model_yield.csv"
-    else:
+    elif options.record == "codes":
         lines.append("corner,temp_c,code,iout_ua")
         for name, (parameters, _) in fits.items():
             rows = code_record(name, bench.compile_model(parameters, folder / name / "model"))
             lines += [f"{row[0]},{row[1]},{row[2]},{row[3]:.6g}" for row in rows]
             print(f"{name}: {len(rows)} points, Iout {min(row[3] for row in rows):.4f} to {max(row[3] for row in rows):.4f} uA")
         path = out / "model_codes.csv"
+    elif options.record == "table":
+        model = bench.compile_model(fits["tt"][0], folder / "tt" / "model")
+        rows, nominal, slope = table_record(model, folder / "tt")
+        stamp += (f"# {TABLE_PARTS} parts drawn at {TABLE_SCALE:g} times the model's sigmas (seed {TABLE_SEED}; {sigmas}), "
+                  f"each at every VTRIM code after a calibration at 27 C; the slope is that of VTRIM 8 from 27 to 125 C, "
+                  f"and each slope takes the code of least box-method drift (-40 to 125 C) with codes rising with the "
+                  f"slope; raw_scale is io at 27 C at each code over code 8\n")
+        lines += table_lines(rows)
+        best = int(np.argmin(nominal))
+        print(f"nominal part at tt: slope {slope:+.1f} ppm/K at VTRIM 8, box drift by code "
+              + " ".join(f"{code}:{value:.1f}" for code, value in enumerate(nominal)) + f"; least at code {best}")
+        for code, low, high, scale in rows:
+            print(f"  {code:2d}: {low:8.1f} to {high:8.1f} ppm/K, raw_scale {scale:.5f}")
+        path = out / "trim_table.csv"
+    else:
+        stamp += (f"# {options.draws} draws a corner, seed {options.seed}, sigma: {sigmas} (mV for offsets, fractions "
+                  f"otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box "
+                  f"method at {', '.join(map(str, DRIFT_TEMPERATURES))} C with the code frozen; iout in uA at 27 C after "
+                  f"each calibration\n# sigmas: {SIGMA_SOURCES}\n")
+        lines.append("corner,draw,slope_ppm,vtrim_table,vtrim,clamped,code,code_trimmed,iout_ua,iout_trimmed_ua,drift_ppm,"
+                     "drift_trimmed_ppm")
+        for name, (parameters, _) in fits.items():
+            model = bench.compile_model(parameters, folder / name / "model")
+            rows = trim_record(name, model, table, options.draws, options.seed, folder)
+            lines += [f"{row[0]},{row[1]},{row[2]:.4f},{row[3]},{row[4]},{row[5]},{row[6]},{row[7]},{row[8]:.6g},"
+                      f"{row[9]:.6g},{row[10]:.4f},{row[11]:.4f}" for row in rows]
+            print(trim_summary(name, rows))
+        path = out / "model_trim.csv"
     path.write_text(stamp + "\n".join(lines) + "\n")
     print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+
+
+def trim_summary(name, rows):
+    """One corner of the trim record in words."""
+    before = np.array([row[10] for row in rows])
+    after = np.array([row[11] for row in rows])
+    trimmed = np.array([row[9] for row in rows])
+    inside = np.count_nonzero((trimmed >= LIMITS_UA[0]) & (trimmed <= LIMITS_UA[1]))
+    return (f"{name}: drift before the trim mean {before.mean():.1f}, 95th percentile {np.percentile(before, 95):.1f}, "
+            f"worst {before.max():.1f} ppm/K; after mean {after.mean():.1f}, 95th percentile {np.percentile(after, 95):.1f}, "
+            f"worst {after.max():.1f} ppm/K; {sum(row[5] for row in rows)} of {len(rows)} clamped; calibrated Iout after "
+            f"the trim {trimmed.min():.4f} to {trimmed.max():.4f} uA, {inside} of {len(rows)} within {LIMITS_UA[0]} to "
+            f"{LIMITS_UA[1]} uA")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ step layout make layout
 step measurements python3 tests/test_measurements.py
 step "core probe replicas" python3 tests/test_core_probe.py
 step "model fit and equations" python3 tests/test_model.py
+step "model records and attribution" python3 tests/test_model_records.py
 step "datasheet generator" python3 tests/test_datasheet.py
 step "trim table" python3 tests/test_trim_table.py
 step "checkout path" python3 tests/test_checkout_path.py

@@ -177,7 +177,8 @@ module equations;
     logic [4:0] code;
     logic cal;
     jointroot_model #({parameters}) dut (.temp_k(temp_k), .vdd(vdd), .vtrim(vtrim), .code(code), .cal(cal),
-        .r_scale(1.0), .vr_scale(1.0), .core_offset_v(0.0), .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(iout));
+        .r_scale(1.0), .vr_scale(1.0), .core_offset_v(0.0), .reg_offset_v(0.0), .x_offset_v(0.0), .i2_error(0.0),
+        .mirror_error(0.0), .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(iout));
     task automatic check(input real t, input real v, input integer c, input integer k, input integer tap);
         temp_k = t + 273.15; vdd = v; code = c; cal = k; vtrim = tap;
         #1 $display("point = %.12g %.12g %.12g %.12g %.12g", vint, i1, i2, io, iout);
@@ -200,34 +201,61 @@ endmodule
 
 
 def test_draws():
-    """A 10% larger resistor lowers i2 by 1.1^-P, a 1 mV core offset scales io by exp(1 mV / (2 n kT/q))."""
+    """A 10% larger resistor lowers i2 by 1.1^-P, a 1 mV core offset scales io by exp(1 mV / (2 n kT/q)), a 1 mV
+    regulator offset adds to vgs + vr, an X offset moves i1 as the square of X, and the i2_gen and mirror errors
+    scale i2 and io by 1 + error (1 + TC (T - T0)), at T0 and at 125 C."""
     parameters = ", ".join(f".{name}({value!r})" for name, value in KNOWN.items())
     bench = f"""`timescale 1ns/1ps
 module draws;
-    real r, vr, offset, vint, i1, i2, io, iout;
-    jointroot_model #({parameters}) dut (.temp_k(300.15), .vdd(3.3), .vtrim(4'd8), .code(5'd16), .cal(1'b0),
-        .r_scale(r), .vr_scale(vr), .core_offset_v(offset), .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(iout));
+    real t, r, vr, offset, reg_v, x_v, e2, em, vint, i1, i2, io, iout;
+    jointroot_model #({parameters}, .I2_TC(-1.5e-3), .MIRROR_TC(-2.0e-3)) dut (.temp_k(t), .vdd(3.3), .vtrim(4'd8),
+        .code(5'd16), .cal(1'b0), .r_scale(r), .vr_scale(vr), .core_offset_v(offset), .reg_offset_v(reg_v),
+        .x_offset_v(x_v), .i2_error(e2), .mirror_error(em), .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(iout));
+    task automatic show;
+        #1 $display("point = %.12g %.12g %.12g %.12g", vint, i1, i2, io);
+    endtask
     initial begin
-        r = 1.0; vr = 1.0; offset = 0.0;
-        #1 $display("point = %.12g %.12g %.12g", vint, i2, io);
+        t = 300.15; r = 1.0; vr = 1.0; offset = 0.0; reg_v = 0.0; x_v = 0.0; e2 = 0.0; em = 0.0;
+        show();
         r = 1.1;
-        #1 $display("point = %.12g %.12g %.12g", vint, i2, io);
+        show();
         r = 1.0; vr = 1.1;
-        #1 $display("point = %.12g %.12g %.12g", vint, i2, io);
+        show();
         vr = 1.0; offset = 1.0e-3;
-        #1 $display("point = %.12g %.12g %.12g", vint, i2, io);
+        show();
+        offset = 0.0; reg_v = 1.0e-3;
+        show();
+        reg_v = 0.0; x_v = 2.0e-3;
+        show();
+        x_v = 0.0; e2 = 0.01; em = 0.02;
+        show();
+        t = 398.15; e2 = 0.0; em = 0.0;
+        show();
+        e2 = 0.01; em = 0.02;
+        show();
     end
 endmodule
 """
-    found = fit.read_points(icarus(bench), "point", 3)
-    if len(found) != 4:
-        return [f"{len(found)} points printed, 4 expected"]
-    (vint, i2, io), (_, i2_r, io_r), (vint_vr, _, _), (_, _, io_offset) = found
+    found = fit.read_points(icarus(bench), "point", 4)
+    if len(found) != 9:
+        return [f"{len(found)} points printed, 9 expected"]
+    (vint, i1, i2, io), (_, _, i2_r, io_r), (vint_vr, _, _, _), (_, _, _, io_offset), (vint_reg, _, _, _), \
+        (_, i1_x, _, _), (_, _, i2_e, io_e), (_, _, i2_hot, io_hot), (_, _, i2_hot_e, io_hot_e) = found
     ut = 8.617333e-5 * 300.15
+    vtp = KNOWN["VTP0"]
+    x = vint - 2 * vtp
+    mirror_hot = 1 + 0.02 * (1 - 2.0e-3 * 98)
+    i2_hot_scale = 1 + 0.01 * (1 - 1.5e-3 * 98)
     checks = [("i2 with R 10% up", i2_r / i2, 1.1 ** -KNOWN["P"]),
               ("io with R 10% up", io_r / io, 1.1 ** (-KNOWN["P"] * (0.5 - KNOWN["Q"]))),
               ("vint with vr 10% up", vint_vr / vint, (KNOWN["VGS0"] + 1.1 * KNOWN["VR0"]) / (KNOWN["VGS0"] + KNOWN["VR0"])),
-              ("io with 1 mV core offset", io_offset / io, math.exp(1e-3 / (2 * KNOWN["N"] * ut)))]
+              ("io with 1 mV core offset", io_offset / io, math.exp(1e-3 / (2 * KNOWN["N"] * ut))),
+              ("vint with 1 mV regulator offset", vint_reg / vint, (KNOWN["VGS0"] + KNOWN["VR0"] + 1e-3) / (KNOWN["VGS0"] + KNOWN["VR0"])),
+              ("i1 with 2 mV of X", i1_x / i1, ((x + 2e-3) / x) ** 2),
+              ("i2 with 1% i2_gen error", i2_e / i2, 1.01),
+              ("io with 1% i2_gen and 2% mirror error", io_e / io, 1.01 ** (0.5 - KNOWN["Q"]) * 1.02),
+              ("i2 with 1% i2_gen error at 125 C", i2_hot_e / i2_hot, i2_hot_scale),
+              ("io with both errors at 125 C", io_hot_e / io_hot, i2_hot_scale ** (0.5 - KNOWN["Q"]) * mirror_hot)]
     return [f"{name}: ratio {got:.9g}, expected {wanted:.9g}" for name, got, wanted in checks if abs(got - wanted) > 1e-9]
 
 

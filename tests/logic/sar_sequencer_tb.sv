@@ -56,7 +56,8 @@ module sar_sequencer_tb;
     jointroot_system dut (
         .clk(clk), .por_n(por_n), .ovr(ovr), .ovr_code(ovr_code), .vtrim(vtrim), .temp_k(temp_k), .vdd(vdd),
         .vrefcal(vrefcal), .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v),
-        .cmp_offset_v(cmp_offset_v), .code(code), .done(done), .iout(iout), .i_rcal(i_rcal), .io(io)
+        .reg_offset_v(0.0), .x_offset_v(0.0), .i2_error(0.0), .mirror_error(0.0), .cmp_offset_v(cmp_offset_v),
+        .code(code), .done(done), .iout(iout), .i_rcal(i_rcal), .io(io)
     );
 
     always #(PERIOD / 2) clk = ~clk;
