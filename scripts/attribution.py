@@ -126,8 +126,9 @@ SOURCE_COLUMNS = {"vref_mv": 1, "loop_mv": 2, "regulator_mv": 4, "x_offset_mv": 
 
 
 def shares(curves_of, draws):
-    """Box drift and 27 to 125 C slope of the nominal part, of each source alone and of all together.
-    curves_of(rows) gives the model's io at records.DRIFT_TEMPERATURES for each row of draws at VTRIM 8."""
+    """Box drift and 27 to 125 C slope of the nominal part, of each source alone, of all together, and of all with
+    one source halved, as four times its devices' area would give. curves_of(rows) gives the model's io at
+    records.DRIFT_TEMPERATURES for each row of draws at VTRIM 8."""
     neutral = records.neutral_draws(1)
     rows = [neutral]
     for column in SOURCE_COLUMNS.values():
@@ -135,12 +136,16 @@ def shares(curves_of, draws):
         alone[:, column] = draws[:, column]
         rows.append(alone)
     rows.append(draws)
+    for column in SOURCE_COLUMNS.values():
+        halved = draws.copy()
+        halved[:, column] = (draws[:, column] + neutral[0, column]) / 2
+        rows.append(halved)
     curves = curves_of(np.vstack(rows))
     drift = np.array([records.box_drift(curve) for curve in curves])
     slope = np.array([records.slope_ppm(curve) for curve in curves])
     result = {"nominal": (drift[0], slope[0])}
     count = len(draws)
-    for k, name in enumerate([*SOURCE_COLUMNS, "all"]):
+    for k, name in enumerate([*SOURCE_COLUMNS, "all", *(f"halved {name}" for name in SOURCE_COLUMNS)]):
         part = slice(1 + k * count, 1 + (k + 1) * count)
         result[name] = (drift[part], slope[part] - slope[0])
     return result
@@ -189,6 +194,11 @@ def main():
         share = f", {100 * np.var(shifts, ddof=1) / total:.0f} % of the summed slope variance" if name != "all" else ""
         print(f"  {MODEL_SOURCES.get(name, 'all sources')}: drift mean {drifts.mean():.1f}, worst {drifts.max():.1f} "
               f"ppm/K; slope shift sigma {np.std(shifts, ddof=1):.1f} ppm/K{share}")
+    print("all sources with one source halved, as four times its area would give:")
+    for name in SOURCE_COLUMNS:
+        drifts, shifts = result[f"halved {name}"]
+        print(f"  {MODEL_SOURCES[name]}: drift mean {drifts.mean():.1f}, worst {drifts.max():.1f} ppm/K; slope shift "
+              f"sigma {np.std(shifts, ddof=1):.1f} ppm/K")
 
 
 if __name__ == "__main__":

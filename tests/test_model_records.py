@@ -148,6 +148,30 @@ def test_attribution():
     return misses
 
 
+def test_shares():
+    """With a made-up model in which only the mirror error tilts io, the mirror term alone carries the slope, and
+    halving it halves the slope."""
+    temps = np.array(records.DRIFT_TEMPERATURES, float)
+
+    def curves_of(rows):
+        return np.array([10 * (1 + row[7] * (temps - 27) / 98) for row in rows])
+
+    draws = records.neutral_draws(3)
+    draws[:, 7] = [1e-3, -2e-3, 3e-3]
+    draws[:, 2] = [0.5, -0.5, 0.2]
+    result = attribution.shares(curves_of, draws)
+    misses = []
+    wanted = draws[:, 7] / 98 * 1e6
+    checks = {"mirror_pct": wanted, "loop_mv": np.zeros(3), "all": wanted, "halved mirror_pct": wanted / 2,
+              "halved loop_mv": wanted}
+    for name, slope in checks.items():
+        if np.max(np.abs(result[name][1] - slope)) > 1e-6:
+            misses.append(f"{name}: slope shifts {result[name][1]}, expected {slope}")
+    if abs(result["nominal"][0]) > 1e-9:
+        misses.append(f"nominal drift {result['nominal'][0]}, expected 0")
+    return misses
+
+
 def test_printed():
     """A model run that prints a line too few or a field too few stops the record."""
     output = "trim = 1 8 15 10.0 1 2 3 4 5 6 7\ntrim = 2 8 15 10.0 1 2 3 4 5 6 7\n"
@@ -162,7 +186,7 @@ def test_printed():
 
 
 def main():
-    tests = (test_drift_and_slope, test_table, test_monotone_codes, test_attribution, test_printed)
+    tests = (test_drift_and_slope, test_table, test_monotone_codes, test_attribution, test_shares, test_printed)
     failed = 0
     for test in tests:
         try:
