@@ -121,14 +121,17 @@ def model_draws(found, temps, samples, parameters):
     return rows
 
 
+# draws of the model for the effect of a larger area
+HALVING_DRAWS = 1000
+HALVING_SEED = 2026
+
 # the columns of a draw that each model source sets
 SOURCE_COLUMNS = {"vref_mv": 1, "loop_mv": 2, "regulator_mv": 4, "x_offset_mv": 5, "i2_pct": 6, "mirror_pct": 7}
 
 
 def shares(curves_of, draws):
-    """Box drift and 27 to 125 C slope of the nominal part, of each source alone, of all together, and of all with
-    one source halved, as four times its devices' area would give. curves_of(rows) gives the model's io at
-    records.DRIFT_TEMPERATURES for each row of draws at VTRIM 8."""
+    """Box drift and 27 to 125 C slope of the nominal part, of each source alone and of all together.
+    curves_of(rows) gives the model's io at records.DRIFT_TEMPERATURES for each row of draws at VTRIM 8."""
     neutral = records.neutral_draws(1)
     rows = [neutral]
     for column in SOURCE_COLUMNS.values():
@@ -136,6 +139,22 @@ def shares(curves_of, draws):
         alone[:, column] = draws[:, column]
         rows.append(alone)
     rows.append(draws)
+    curves = curves_of(np.vstack(rows))
+    drift = np.array([records.box_drift(curve) for curve in curves])
+    slope = np.array([records.slope_ppm(curve) for curve in curves])
+    result = {"nominal": (drift[0], slope[0])}
+    count = len(draws)
+    for k, name in enumerate([*SOURCE_COLUMNS, "all"]):
+        part = slice(1 + k * count, 1 + (k + 1) * count)
+        result[name] = (drift[part], slope[part] - slope[0])
+    return result
+
+
+def halving(curves_of, draws):
+    """Box drift and 27 to 125 C slope shift of the draws as they are ("all") and with each source halved, as four
+    times its devices' area would give."""
+    neutral = records.neutral_draws(1)
+    rows = [neutral, draws]
     for column in SOURCE_COLUMNS.values():
         halved = draws.copy()
         halved[:, column] = (draws[:, column] + neutral[0, column]) / 2
@@ -143,12 +162,9 @@ def shares(curves_of, draws):
     curves = curves_of(np.vstack(rows))
     drift = np.array([records.box_drift(curve) for curve in curves])
     slope = np.array([records.slope_ppm(curve) for curve in curves])
-    result = {"nominal": (drift[0], slope[0])}
     count = len(draws)
-    for k, name in enumerate([*SOURCE_COLUMNS, "all", *(f"halved {name}" for name in SOURCE_COLUMNS)]):
-        part = slice(1 + k * count, 1 + (k + 1) * count)
-        result[name] = (drift[part], slope[part] - slope[0])
-    return result
+    return {name: (drift[1 + k * count:1 + (k + 1) * count], slope[1 + k * count:1 + (k + 1) * count] - slope[0])
+            for k, name in enumerate(["all", *SOURCE_COLUMNS])}
 
 
 def main():
@@ -194,12 +210,16 @@ def main():
         share = f", {100 * np.var(shifts, ddof=1) / total:.0f} % of the summed slope variance" if name != "all" else ""
         print(f"  {MODEL_SOURCES.get(name, 'all sources')}: drift mean {drifts.mean():.1f}, worst {drifts.max():.1f} "
               f"ppm/K; slope shift sigma {np.std(shifts, ddof=1):.1f} ppm/K{share}")
-    print("all sources with one source halved, as four times its area would give:")
-    for name in SOURCE_COLUMNS:
-        drifts, shifts = result[f"halved {name}"]
-        print(f"  {MODEL_SOURCES[name]}: drift mean {drifts.mean():.1f}, worst {drifts.max():.1f} ppm/K; slope shift "
-              f"sigma {np.std(shifts, ddof=1):.1f} ppm/K")
-
+    draws = records.random_draws(np.random.default_rng(HALVING_SEED), HALVING_DRAWS)
+    result = halving(lambda rows: records.curves(target, rows, [records.NOMINAL] * len(rows), folder / "tt", "halving"),
+                     draws)
+    print(f"model at tt, VTRIM 8, {HALVING_DRAWS} draws (seed {HALVING_SEED}) at the sigmas of scripts/model_records.py, "
+          f"and with one source halved, as four times its area would give:")
+    for name in ["all", *SOURCE_COLUMNS]:
+        drifts, shifts = result[name]
+        print(f"  {'as drawn' if name == 'all' else MODEL_SOURCES[name] + ' halved'}: drift mean {drifts.mean():.1f}, "
+              f"95th percentile {np.percentile(drifts, 95):.1f}, worst {drifts.max():.1f} ppm/K; slope shift sigma "
+              f"{np.std(shifts, ddof=1):.1f} ppm/K")
 
 if __name__ == "__main__":
     main()

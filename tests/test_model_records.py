@@ -162,11 +162,14 @@ def test_shares():
     result = attribution.shares(curves_of, draws)
     misses = []
     wanted = draws[:, 7] / 98 * 1e6
-    checks = {"mirror_pct": wanted, "loop_mv": np.zeros(3), "all": wanted, "halved mirror_pct": wanted / 2,
-              "halved loop_mv": wanted}
+    checks = {"mirror_pct": wanted, "loop_mv": np.zeros(3), "all": wanted}
+    halved = attribution.halving(curves_of, draws)
     for name, slope in checks.items():
         if np.max(np.abs(result[name][1] - slope)) > 1e-6:
             misses.append(f"{name}: slope shifts {result[name][1]}, expected {slope}")
+    for name, slope in {"all": wanted, "mirror_pct": wanted / 2, "loop_mv": wanted}.items():
+        if np.max(np.abs(halved[name][1] - slope)) > 1e-6:
+            misses.append(f"{name} halved: slope shifts {halved[name][1]}, expected {slope}")
     if abs(result["nominal"][0]) > 1e-9:
         misses.append(f"nominal drift {result['nominal'][0]}, expected 0")
     return misses
