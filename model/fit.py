@@ -158,19 +158,21 @@ def fit_i2(points, supply, resistors, vdd):
 
 
 def fit_core(points, vint_of, replica, temp_c):
-    """k, its dependence on the input ratio and on temperature from the chain points, and the slope factor n
+    """k, its dependence on the input ratio and on temperature (an exponent with a term in ln(T/T0), as for i1 and
+    i2) from the chain points, and the slope factor n
     from the replica of a core device: (current, vsg) at the corner's temperature."""
     groups = windows(points, vint_of)
     rows, values = [], []
     for temp, group in groups.items():
         for _, _, i1, i2, io in group:
             positive([i1, i2, io], f"core at {temp:g} C")
-            rows.append([1.0, math.log(i1 / i2), math.log((temp + KELVIN) / T0)])
+            lt = math.log((temp + KELVIN) / T0)
+            rows.append([1.0, math.log(i1 / i2), lt, lt * lt])
             values.append(math.log(io / math.sqrt(i1 * i2)))
     need(rows, 9, "core points")
     if len(groups) < 3:
         raise FitError("core: fewer than three temperatures")
-    (log_k, q, mk), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    (log_k, q, mk, mkb), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
 
     need(replica, 3, "core replica")
     positive([point[0] for point in replica], "core replica current")
@@ -178,7 +180,7 @@ def fit_core(points, vint_of, replica, temp_c):
     n = slope / (BOLTZMANN_OVER_Q * (temp_c + KELVIN))
     if not 1.0 <= n <= 3.0:
         raise FitError(f"core replica: slope factor {n:.3g} outside 1 to 3")
-    return {"K": math.exp(log_k), "Q": float(q), "MK": float(mk), "N": n}
+    return {"K": math.exp(log_k), "Q": float(q), "MK": float(mk), "MKB": float(mkb), "N": n}
 
 
 def fit_dac(points, vdd):
@@ -204,7 +206,7 @@ def fit_dac(points, vdd):
 
 
 ORDER = ("VGS0", "VR0", "GAIN8", "STEP", "A1", "A2", "S", "B1", "M1", "M1B", "VTP0",
-         "KT", "KT2", "I20", "M2", "M2B", "P", "S2", "K", "Q", "MK", "N", "GAIN_CAL", "GAIN_OUT", "SD")
+         "KT", "KT2", "I20", "M2", "M2B", "P", "S2", "K", "Q", "MK", "MKB", "N", "GAIN_CAL", "GAIN_OUT", "SD")
 
 
 def corner_svh(parameters):

@@ -29,10 +29,11 @@ module jointroot_model #(
     parameter real P = 1.6175,
     parameter real S2 = 0.000281635,
 
-    // core: k with its departures from the square root, loop offset over 2 n kT/q
-    parameter real K = 1.00035,
-    parameter real Q = 0.0373154,
-    parameter real MK = 0.00873224,
+    // core: k with its departures from the square root and its temperature exponent, loop offset over 2 n kT/q
+    parameter real K = 1.00072,
+    parameter real Q = 0.0368479,
+    parameter real MK = 0.00944924,
+    parameter real MKB = -0.0128377,
     parameter real N = 1.96953,
 
     // out_dac: one unit is io/12, gains into rcal (calibration) and iout, supply sensitivity
@@ -92,7 +93,7 @@ module jointroot_model #(
 
     // core
     assign ut = BOLTZMANN_OVER_Q * temp_k;
-    assign io = i1 > 0.0 ? K * $pow(temp_k / T0, MK) * $sqrt(i1 * i2) * $pow(i1 / i2, Q) * $exp(core_offset_v / (2.0 * N * ut))
+    assign io = i1 > 0.0 ? K * $pow(temp_k / T0, MK + MKB * lt) * $sqrt(i1 * i2) * $pow(i1 / i2, Q) * $exp(core_offset_v / (2.0 * N * ut))
                            * (1.0 + mirror_error * (1.0 + MIRROR_TC * dt))
                          : 0.0;
 

@@ -14,7 +14,7 @@ import fit  # noqa: E402
 
 KNOWN = {"VGS0": 0.80, "VR0": 0.22, "GAIN8": 2.24, "STEP": 0.0029,
          "A1": 6.0e-5, "A2": -8.0e-7, "S": 1.0e-3, "B1": 9.0e-7, "M1": 1.25, "M1B": 0.36, "VTP0": 0.64,
-         "KT": 1.3e-3, "KT2": 1.4e-6, "I20": 1.05e-6, "M2": -0.37, "M2B": 0.28, "P": 1.6, "S2": 3.0e-4, "K": 1.01, "Q": 0.04, "MK": 0.01, "N": 1.8,
+         "KT": 1.3e-3, "KT2": 1.4e-6, "I20": 1.05e-6, "M2": -0.37, "M2B": 0.28, "P": 1.6, "S2": 3.0e-4, "K": 1.01, "Q": 0.04, "MK": 0.01, "MKB": 0.05, "N": 1.8,
          "GAIN_CAL": 0.998, "GAIN_OUT": 1.002, "SD": 2.0e-4}
 TEMP, VDD = -40.0, 3.0
 T0 = 300.15
@@ -31,7 +31,7 @@ def law(p, temp_c, vdd, vint=None, code=16, cal=False, vtrim=8):
     vtp = p["VTP0"] - p["KT"] * dt - p["KT2"] * dt ** 2
     i1 = p["B1"] * math.exp(-(p["M1"] + p["M1B"] * lt) * lt) * (vint - 2 * vtp) ** 2
     i2 = p["I20"] * math.exp((p["M2"] + p["M2B"] * lt) * lt) * (1 + p["S2"] * (vdd - 3.3))
-    io = p["K"] * (t / T0) ** p["MK"] * math.sqrt(i1 * i2) * (i1 / i2) ** p["Q"]
+    io = p["K"] * math.exp((p["MK"] + p["MKB"] * lt) * lt) * math.sqrt(i1 * i2) * (i1 / i2) ** p["Q"]
     units = 92 + 2 * code + (0 if cal else 1)
     iout = io * units / 12 * (p["GAIN_CAL"] if cal else p["GAIN_OUT"]) * (1 + p["SD"] * (vdd - 3.3))
     return vint, i1, i2, io, iout
