@@ -382,3 +382,46 @@ Input cascodes of the core at crossed corners
    of these was kept. A cure needs a cascode bias that does not rest on the absolute value of a resistor, such as a
    bias from a VGS replica, and a redrawn mirror block; the three points are listed in ``signoff/pending``. Runs of
    ``branch`` with the changed core, on the circuits of commit faecb3a.
+
+Second-temperature trim
+-----------------------
+
+Placement of code 8
+   The 16-tap divider first took the former tap 2 (2.31 V at tt) as its code 8. ``tc`` at tt on the extracted core
+   with the former 10 us point decks gave 63.1, 54.1 and 61.7 ppm/C at codes 7, 8 and 9 once code 8 sat one step
+   lower (2.3036 V), with Iout at -40 and 125 C equal within 0.01 %, so that split of the two fitting resistors was
+   kept (``signoff sim signoff/jointroot_bias.toml tc --corner tt --at vtrim=7,8,9`` on commit 394c446). The model at
+   tt puts the least box drift of the typical part at code 8 as well (52.8 against 61.7 and 60.9 ppm/K at codes 7
+   and 9, ``make trim-table`` on commit 723013b).
+
+Headroom at low codes at fast
+   Vint one step lower took the smallest saturation margin under Vint at the fast corner from 0.1032 to 0.1009 V
+   at code 8. Each further step down costs about 2 mV there: ``branch`` at ff, 3.6 V, 125 C, bcs on the extracted
+   core gave 0.092 V at code 4 and 0.084 V at code 0 (0.117 V at code 15). The row ``headroom`` is taken at code 8
+   and holds, but a part that the trim sends below code 8 at that corner keeps less than 0.1 V on the I1 input
+   cascode. The cure is the cascode bias that follows the devices, which is not built yet, and the case stands in
+   ``signoff/pending`` as ``trim_headroom``.
+
+Temperature law of the core in the model
+   The model's core law had one temperature exponent. Against operating points of the transistors at tt
+   (``drift_dc``), the model's 27 to 125 C slope at VTRIM 8 came out 98.2 ppm/K against 91.2, half a trim step,
+   which would have moved the tester's table by half a code. Io over the square root of I1 I2 bows with temperature
+   (the law missed by +0.08, -0.03 and +0.05 % at -40, 27 and 125 C). The core law now takes a term in ln(T/T0) on
+   its exponent, as I1 and I2 do, and the slope reads 88.9 against 91.2 ppm/K at tt, 68.0 against 70.1 at slow and
+   110.0 against 112.6 at fast (``signoff sim signoff/jointroot_bias.toml drift_dc --corner tt,slow,fast --at
+   vtrim=0,8,15`` on commit 5cfe874).
+
+Attribution of the drift spread
+   ``attribution`` ran 30 mismatch samples at tt at -40, 27 and 125 C on the extracted core (``signoff sim
+   signoff/jointroot_bias.toml attribution --corner tt --samples 30 --at temp=-40,27,125``, read by
+   scripts/attribution.py, commit 5cfe874). The loop offset of M1 to M4 has a sigma of 0.465 mV, Vx of vref 3.96 mV,
+   the regulator with the divider 3.06 mV at its input, the I1 pair 3.22 mV as an offset of X, and I2 from i2_gen
+   3.36 %, each nearly constant over temperature. The I1, I2 and Io mirrors (40 um2 sinks) have sigmas of 1.27, 1.20
+   and 1.27 % at 27 C, and unlike the other sources they fall by 20 to 30 % from -40 to 125 C, because their gm/I
+   falls with temperature, and so does I2's error (3.70 to 2.81 %). Through the model at tt the 27 to 125 C slope
+   then spreads with a sigma of 42.2 ppm/K, of which i2_gen explains 31 %, the core's mirrors 30 %, vref 19 %, the
+   regulator and divider 11 %, the core's loop 6 % and i1_gen 2 %. Mismatch adds about 20 ppm/K to the mean box
+   drift (52.8 nominal, 73.0 mean, 120.8 ppm/K worst on the model), as the transistors showed on the former divider
+   (62 to 81 ppm/C). Four times the area of the mirrors' sinks, or of i2_gen, would help most: on 1,000 model draws
+   halving either sigma takes the 95th percentile of the untrimmed drift from 113.6 to 105.2 or 106.9 ppm/K, where
+   halving the core loop's sigma gives 111.8 ppm/K. The model's draws take these measured sigmas.
