@@ -3,6 +3,7 @@ TEMP ?= 27
 SEED ?= 7
 VDD_RAMP ?= 10u
 VTRIM ?= 8
+TABLE ?= doc/records/trim_table.csv
 JOBS ?= $(shell nproc)
 CONFIG := signoff/jointroot_bias.toml
 PDK_ROOT ?= /opt/pdk
@@ -37,7 +38,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build layout sim startup tc mc logic test check-args extract model-check model-yield model-codes datasheet flow clean
+.PHONY: all build layout sim startup tc trim check-trim-args mc logic test check-args extract model-check model-yield model-codes datasheet flow clean
 
 all: build layout
 
@@ -85,8 +86,27 @@ startup: build check-args
 		|| { echo "error: VDD_RAMP=$(VDD_RAMP) is not a time such as 10u" >&2; exit 2; }
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --figures iout_ua,code,t_done_us,t_ready_us
 
+# drift at VTRIM 8 and after the second-temperature trim, whose VTRIM code the tester's table chooses
 tc: build check-args
-	@python3 benches/tc.py -- $(POINT) --param vtrim=$(VTRIM)
+	@python3 benches/tc.py --table $(TABLE) -- $(POINT)
+
+# the second-temperature trim of one part on the transistors with the extracted core: the code found at 27 C,
+# the 27 to 125 C slope, the VTRIM code from the tester's table and after the clamp, and the drift before and
+# after. SEED=N is the mismatch sample N; SEED=0, or no SEED, the nominal part. VTRIM is the procedure's choice
+TRIM_SEED = $(if $(filter command line environment,$(origin SEED)),$(SEED),0)
+trim: check-trim-args build build/extracted/sqrt_core.spice
+	@echo "trim at $(CORNER), sample $(TRIM_SEED), table $(TABLE)"
+	@python3 benches/tc.py --table $(TABLE) --folder build/runs/trim-$(CORNER)-$(TRIM_SEED) -- \
+		--process $(CORNER) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER)) --seed $(TRIM_SEED) \
+		--stand-in build/extracted/sqrt_core.spice \
+		| grep -E '^(code|slope_ppm|vtrim_table|vtrim_code|clamped|drift_ppm|drift_trimmed_ppm|iout_trimmed_ua) ='
+
+check-trim-args:
+	@case " $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of $(PROCESSES)" >&2; exit 2;; esac
+	@python3 -c "import sys; s = int('$(TRIM_SEED)'); sys.exit(0 if s >= 0 else 1)" 2>/dev/null \
+		|| { echo "error: SEED=$(TRIM_SEED) is not a whole number of 0 or more" >&2; exit 2; }
+	@case "$(origin VTRIM)" in command*|environment*) echo "error: trim chooses VTRIM from the table; give no VTRIM" >&2; exit 2;; esac
+	@test -f $(TABLE) || { echo "error: no trim table $(TABLE) (make trim-table writes it; TABLE=FILE names another)" >&2; exit 2; }
 
 mc: build check-args
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --seed $(SEED) --figures iout_raw_ua,iout_ua,code

@@ -10,8 +10,9 @@ rdig ndig vddd 2
 vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u {clocks})
 rclk nclk clk 200
 
-* override and trim pins
-vovr novr 0 {vddd*ovr}
+* override and trim pins, the override falling at tovroff where a bench releases it
+.param tovroff=1
+vovr novr 0 pwl(0 {vddd*ovr} {tovroff} {vddd*ovr} {tovroff+5n} 0)
 rovr novr ovr 200
 vovc4 novc4 0 {vddd*(floor(ovcode/16)-2*floor(ovcode/32))}
 vovc3 novc3 0 {vddd*(floor(ovcode/8)-2*floor(ovcode/16))}
