@@ -35,6 +35,14 @@ RECALIBRATION_SETTLED_S = 74e-6
 SETTLED = 2e-3
 
 
+# the supplies ramp, the reset ends and the override's code settles under the time step's tight tolerance that
+# ngspice takes for the sequencer's digital devices; from 10 us on, under the usual one (xtrtol): half the time
+# points and the same currents to six digits. The usual one from the start stalled ff runs at -40 C near 0.65 and
+# 1.95 us, and from 3 us on it stalled a tt run at -40 C, sample 17, at 3.12 us
+def transient(stop):
+    return f"stop when time > 10u\ntran 10n {stop} 0 200n\ndelete all\noption xtrtol=7\nresume"
+
+
 def pins(at):
     """Measures of the code and VTRIM pins at the given time, echoed with the two supplies as levels."""
     names = ["code4", "code3", "code2", "code1", "code0", "vtrim3", "vtrim2", "vtrim1", "vtrim0", "vddd", "vdd"]
@@ -45,7 +53,7 @@ def pins(at):
 CALIBRATION = f"""
 .control
 set temp = 27
-tran 10n 60u 0 200n
+{transient("60u")}
 meas tran tdone when v(done)=0.5*v(vddd) rise=1
 echo "calibration = $&tdone"
 {pins("59u")}
@@ -55,7 +63,7 @@ echo "calibration = $&tdone"
 POINT = """
 .control
 set temp = {temp}
-tran 10n 30u 0 200n
+""" + transient("30u") + """
 meas tran tdone when v(done)=0.5*v(vddd) rise=1
 meas tran iavg avg i(vsense) from=25u to=29u
 echo "point = {temp} $&iavg $&tdone"
@@ -66,7 +74,7 @@ echo "point = {temp} $&iavg $&tdone"
 RECALIBRATION = f"""
 .control
 set temp = 27
-tran 10n 85u 0 200n
+{transient("85u")}
 meas tran dheld find v(done) at={(PULSE_S - 0.2e-6) * 1e6:g}u
 meas tran dpulse find v(done) at={(PULSE_S + 0.9e-6) * 1e6:g}u
 meas tran tdone when v(done)=0.5*v(vddd) rise=1 td={(PULSE_S + 1e-6) * 1e6:g}u
