@@ -35,10 +35,12 @@ RECALIBRATION_SETTLED_S = 74e-6
 SETTLED = 2e-3
 
 
-# the supplies ramp, the reset ends and the override's code settles under the time step's tight tolerance that
-# ngspice takes for the sequencer's digital devices; from 10 us on, under the usual one (xtrtol): half the time
-# points and the same currents to six digits. The usual one from the start stalled ff runs at -40 C near 0.65 and
-# 1.95 us, and from 3 us on it stalled a tt run at -40 C, sample 17, at 3.12 us
+# a drift point runs under the time step's tight tolerance that ngspice takes for the sequencer's digital devices
+# while the supplies ramp, the reset ends and the override's code settles, and from 10 us on under the usual one
+# (xtrtol): half the time points and the same currents to six digits. The usual one from the start stalled ff
+# points at -40 C near 0.65 and 1.95 us, from 3 us on a tt point at -40 C (sample 17) at 3.12 us, and in a search
+# the second calibration at tt (samples 2 and 4, VTRIM 11 and 4) at 57 and 51 us, so the calibrations keep the
+# tight one throughout
 def transient(stop):
     return f"stop when time > 10u\ntran 10n {stop} 0 200n\ndelete all\noption xtrtol=7\nresume"
 
@@ -53,7 +55,7 @@ def pins(at):
 CALIBRATION = f"""
 .control
 set temp = 27
-{transient("60u")}
+tran 10n 60u 0 200n
 meas tran tdone when v(done)=0.5*v(vddd) rise=1
 echo "calibration = $&tdone"
 {pins("59u")}
@@ -74,7 +76,7 @@ echo "point = {temp} $&iavg $&tdone"
 RECALIBRATION = f"""
 .control
 set temp = 27
-{transient("85u")}
+tran 10n 85u 0 200n
 meas tran dheld find v(done) at={(PULSE_S - 0.2e-6) * 1e6:g}u
 meas tran dpulse find v(done) at={(PULSE_S + 0.9e-6) * 1e6:g}u
 meas tran tdone when v(done)=0.5*v(vddd) rise=1 td={(PULSE_S + 1e-6) * 1e6:g}u
