@@ -139,10 +139,10 @@ Run the main job (supply ramp and calibration at tt), then the tests:
     make startup
     make test
 
-`make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms, the check that
+`make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms (with the trim stage of `tc` and the noise and supply-rejection decks) and on the kit's devices' noise, the check that
 the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets), the model's fit on block
 figures with known parameters and its equations in Icarus (tests/test_model.py), the datasheet generator's parsers
-(tests/test_datasheet.py), the test of the deck writers and make targets from a checkout path with capital letters,
+(tests/test_datasheet.py), the tester's trim table reader on a written table and on broken ones (tests/test_trim_table.py), the arithmetic of the model's records, of the table and of the drift attribution (tests/test_model_records.py), the test of the deck writers and make targets from a checkout path with capital letters,
 the kit rules script on drawn test cases and on the core, the sequencer's testbench around the model, and `signoff
 run` on every configuration in `signoff/` (jointroot_bias.toml and sqrt_core.toml), which also runs the model
 bench, the logic bench and the OpenROAD flow as benches of jointroot_bias.toml, then prints `signoff/pending`. `.ci/run` installs what the project takes from Debian and PyPI and
@@ -154,7 +154,7 @@ calls `make test`.
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | calibrated Iout, raw Iout and trim code, then I1, I2, Io and Vint of the analog chain |
 | `make startup VDD_RAMP=10u` | settled Iout, the code, the time to DONE and to Iout within 1% after the ramp |
-| `make tc` | the code found at 27 C, Iout at -40, 27 and 125 C with that code frozen, and the box-method drift |
+| `make tc` | the code found at 27 C, Iout at -40, 27 and 125 C with that code frozen, and the box-method drift at VTRIM 8, then the same after the second-temperature trim (VTRIM from the tester's table, POR_N pulsed, a new search) |
 | `make mc SEED=7` | Iout before calibration (code 16) and after, for one mismatch sample |
 | `make noise CORNER=ff TEMP=125` | output current noise density at 10 Hz, 1 kHz and 100 kHz and its integral from 0.1 Hz to 100 kHz, on the chain after calibration with the code on static pins and the comparator off |
 | `make psrr` | rejection of supply ripple on Iout at 0.1 Hz, 1 kHz and 100 kHz, on the same chain |
@@ -162,6 +162,9 @@ calls `make test`.
 | `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (extracted core), the model's Iout at that code, the model's own code and the difference in percent |
 | `make model-yield` | calibration yield over 1,000 fixed-seed draws of R, Vr, core offset and comparator offset at tt, slow and fast, on the model; writes doc/records/model_yield.csv |
 | `make model-codes` | Iout at every code from -40 to 125 C at tt, slow and fast, on the model; writes doc/records/model_codes.csv |
+| `make trim-table` | the tester's table of the second-temperature trim, from the model fitted at tt: the VTRIM code for each range of the 27 to 125 C slope; writes doc/records/trim_table.csv |
+| `make model-trim` | the second-temperature trim over 1,000 fixed-seed draws at tt, slow and fast on the model: drift before and after, parts that the clamp limits, calibrated Iout after the trim; writes doc/records/model_trim.csv |
+| `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the extracted core (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
 | `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
 | `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
 | `make layout` | writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png from layout/sqrt_core.py |
@@ -174,7 +177,7 @@ CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lie
 more, VTRIM (default 8) selects the Vint tap from 0 to 15, and CODE (default 16) is the DAC code that `noise` and
 `psrr` hold on static pins. Anything else stops with an error. A target prints the figures of
 a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `tc` and `mc` run the
-core from its schematic, circuits/sqrt_core.spice; `make extract`, `model-check`, `model-yield` and `model-codes`
+core from its schematic, circuits/sqrt_core.spice, as do `noise` and `psrr`; `make extract`, `trim`, `model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim`
 run its extracted netlist, as `signoff run` does for every row whose bench holds the core, and extract it first
 where build/extracted/sqrt_core.spice is missing.
 
@@ -207,6 +210,7 @@ smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal
   and temperature.
 - doc/datasheet.md: the reference manual, with its plots in doc/plots/, written by `make datasheet`
   (scripts/datasheet.py).
-- doc/records/: the model's long records, written by `make model-yield` and `make model-codes`.
+- doc/records/: the model's long records and the tester's trim table, written by `make model-yield`, `make model-codes`,
+  `make model-trim` and `make trim-table`.
 - doc/sqrt_core_layout.png: the drawn core, written by `make layout`.
 - signoff/pending: every row and part that is not met or not built yet, with its reason.
