@@ -425,3 +425,27 @@ Attribution of the drift spread
    (62 to 81 ppm/C). Four times the area of the mirrors' sinks, or of i2_gen, would help most: on 1,000 model draws
    halving either sigma takes the 95th percentile of the untrimmed drift from 113.6 to 105.2 or 106.9 ppm/K, where
    halving the core loop's sigma gives 111.8 ppm/K. The model's draws take these measured sigmas.
+
+Level shifters during the 1 us ramp
+   With VDD and VDDD both ramping in 1 us, the first calibration of ``tc`` at tt on the extracted core stopped with
+   a time step too small at 0.54 us, while the level shifters regenerated with VDDD half way up and VDD already high.
+   An earlier try with VDDD on its 2 us ramp stopped most points at tt near 1.16 us. The drift decks now bring VDDD
+   up from 0 to 0.5 us before VDD ramps from 0.5 to 1.5 us, as a supply sequence on a board would.
+
+First devices turning on at ff and -40 C
+   With that order, drift points with mismatch at ff, 3.6 V and -40 C (samples 1, 2, 4 and 15 of 20) stopped near
+   0.17 us, with VDD near 0.6 V, where the switch-tree nodes of the divider jumped as the first devices turned on.
+   A 1 fF capacitance on every node moved the stall to other samples, and itl4, gmin, maxord=2 and a 0.1 Tohm shunt
+   did not cure it. A 10 ns maximum step did, at 30 % more CPU time. An abstol of 100 pA, far below the 1 uA
+   branches, removed it. The decks then ran 120 points (tt, ss and ff at -40 and 125 C, 20 mismatch samples each)
+   and 12 calibrations on the extracted core without a stall. The earlier stall about 0.8 us into the 10 us ramp at
+   ff, 3.6 V and -40 C did not recur in those runs, and the former decks also stopped at fast at -10 C, 1.73 us
+   into their ramp.
+
+Time step tolerance of the digital devices
+   The drift points run under ngspice's tight time-step tolerance for the XSPICE devices until 10 us and under the
+   usual one (xtrtol=7) after it, which halves their time points (12.6 against 24.9 s of CPU a point) with the same
+   currents to six digits over the 120 points. Switching from the start stopped seven points at ff and -40 C and a
+   calibration at tt, and switching at 3 us stopped one point at tt, so the switch is at 10 us. The second
+   calibration of the trim stage stopped mid-search under the usual tolerance at tt in samples 2 and 4 (VTRIM 11
+   and 4), so calibrations keep the tight tolerance throughout.

@@ -276,14 +276,16 @@ cascode bias and the new drawn blocks are not built yet, so T2 and T3 are not co
      - moderate
      - Code 8 is placed at the box optimum of the typical part, and the table gives the code of least box drift on
        the model for the measured slope.
-     - @@T5
+     - ``tc`` at tt on the extracted core at VTRIM 7, 8 and 9 (63.1, 54.1 and 61.7 ppm/C, doc/design_notes.rst,
+       Placement of code 8), ``make model-trim`` (drift after the trim over 1,000 draws at each corner), and the
+       trimmed drift rows ``drift_trimmed`` at every corner and ``drift_trimmed_mismatch`` on ten samples at tt.
    * - T6
      - Eight steps down at slow left a -3 sigma part below the calibration's reach.
      - moderate
      - scripts/trim_table.py clamps the table's code so that the search code expected after the trim stays within
        1 to 30.
      - tests/test_trim_table.py (clamped cases at both ends), and ``make model-trim``, which counts the parts that
-       the clamp limits at each corner (@@T6).
+       the clamp limits at each corner (0, 7 and 1 of 1,000 at tt, slow and fast on commit c0ed161).
    * - T7
      - Lowering OVR after a search restored the code latched before VTRIM moved, about 5% off at the end codes.
      - moderate
