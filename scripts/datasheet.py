@@ -1110,7 +1110,7 @@ def gather(options):
             raise InputError(f"{ROOT / 'signoff/jointroot_bias.toml'}: no row {name}")
     data["board"] = board(ROOT / "benches/board.inc")
     data["sequencer"] = sequencer(ROOT / "rtl/sar_sequencer.sv")
-    match = re.search(r"CALIBRATION = \"\"\"\n\.control\nset temp = (\S+)\n", read_text(ROOT / "benches/tc.py"))
+    match = re.search(r"CALIBRATION = f?\"\"\"\n\.control\nset temp = (\S+)\n", read_text(ROOT / "benches/tc.py"))
     if not match:
         raise InputError(f"{ROOT / 'benches/tc.py'}: no calibration temperature")
     data["calibration_temp"] = number(match[1], ROOT / "benches/tc.py", "calibration temperature")
