@@ -60,11 +60,12 @@ xsload 0 0 svint svint sg13_hv_pmos w=1u l=3.6u ng=1
 xscload svint 0 cap_cmim w=36u l=36u
 
 * the operating point shows that both self-biased generators run. The feed-forward capacitor sits on the middle
-* tap, so the loop is measured at both end codes and at code 8
+* tap, so the loop is measured at both end codes and at code 8, which runs last so that its figures and curves
+* are the ones printed below the loop
 .control
 save vsense vint svsense svint vm1#branch vm2#branch
 set margins = ( )
-foreach code 8 0 15
+foreach code 0 15 8
   let bit = floor($code/8)
   alter et3 gain = $&bit
   let bit = floor($code/4) - 2*floor($code/8)
@@ -103,6 +104,6 @@ foreach code 8 0 15
 end
 compose pm values $margins
 let pm_deg = vecmin(pm)
-print pm_deg
+print pm_deg pm_real_deg pm_standin_deg ugf_khz
 .endc
 .end

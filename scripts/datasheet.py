@@ -179,9 +179,9 @@ def tc_run(folder):
     runs = sorted(path for path in folder.glob("t*") if re.fullmatch(r"t-?\d+", path.name)) if folder.is_dir() else []
     for run in runs:
         path = run / "run.log"
-        found = re.findall(r"(?m)^point = (\S+) (\S+)\s*$", read_text(path))
+        found = re.findall(r"(?m)^point = (\S+) (\S+)(?: \S+)?\s*$", read_text(path))
         if len(found) != 1:
-            raise InputError(f"{path}: {len(found)} lines of point = TEMP IOUT, expected one")
+            raise InputError(f"{path}: {len(found)} lines of point = TEMP IOUT [TDONE], expected one")
         temp = number(found[0][0], path, "point temperature")
         if temp != float(run.name[1:]):
             raise InputError(f"{path}: point at {temp:g} C in the folder of {run.name[1:]} C")

@@ -43,7 +43,7 @@ def tc_folder(base, points, code="code = 15\ndrift_ppm = 61.9\n"):
 def test_tc_points():
     misses = []
     with tempfile.TemporaryDirectory() as scratch:
-        folder = tc_folder(Path(scratch), {125: "point = 125 1.0073E-05", -40: "point = -40 1.0101e-05",
+        folder = tc_folder(Path(scratch), {125: "point = 125 1.0073E-05 1.95061E-05", -40: "point = -40 1.0101e-05",
                                            27: "point = 27 9.999E-06"})
         code, points = datasheet.tc_run(folder)
         if code != 15:

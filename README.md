@@ -25,46 +25,53 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit 215ba8b at the path
-/tmp/CI_Run4/JointRoot-Bias, on 2026-12-25, with an empty HOME. It ran `signoff run signoff/jointroot_bias.toml`,
+The figures below are from one `.ci/run` on a clean clone of commit 1a409c9 at the path
+/tmp/CI_Run6/JointRoot-Bias, on 2026-12-26, with an empty HOME. It ran `signoff run signoff/jointroot_bias.toml`,
 which ended with `SIGNOFF PASS jointroot_bias`, and `signoff run signoff/sqrt_core.toml`, which ended with `SIGNOFF
-PASS sqrt_core`. Every binding row is met at every corner. Two stretch goals are missed and three crossings outside
-the sign-off corners miss the headroom row, and `signoff/pending` lists them. The datasheet, doc/datasheet.md,
-holds the whole table of that run with the view of each row, the curves, the model's records and the layout.
+PASS sqrt_core`. Every binding row is met at every corner, and so is every project row. Two stretch goals are
+missed, three crossings outside the sign-off corners and trimmed parts below VTRIM 8 at the fast corner miss the
+headroom target, and `signoff/pending` lists them. One test of the datasheet generator failed in that run (it read
+the drift bench's deck in its former layout) and was mended on commit 8e4fc73, with no change to a circuit or bench.
+The datasheet, doc/datasheet.md, holds the whole table of that run with the view of each row, the curves, the
+model's records and the layout.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| calibrated Iout, every corner | 9.7 to 10.3 uA | 10.054 uA | slow | extracted core |
-| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 10.096 uA (least 9.912 uA) | tt sample 8 | extracted core |
-| drift, box method, -40 to 125 C | at most 200 ppm/C | 70.6 ppm/C | slow | extracted core |
-| drift with mismatch, 10 samples at tt | at most 200 ppm/C | 131.0 ppm/C | tt sample 6 | extracted core |
-| line regulation, 3.0 to 3.6 V | at most 2 % | 0.248 % | fast | extracted core |
-| supply current, tt | at most 130 uA | 31.8 uA | tt | extracted core |
-| start-up to ready after the ramp | at most 80 us | 48.6 us | slow | extracted core |
-| Vint loop phase margin | at least 55 deg | 76.4 deg | fast | extracted core |
-| comparator offset sigma, 30 samples | at most 3 mV | 0.955 mV (1.199 mV at fast) | tt | schematic |
-| model against transistors, calibrated Iout | at most 1.5 % | 0.058 % | slow | model against extracted core |
+| calibrated Iout, every corner | 9.7 to 10.3 uA | 9.9265 uA | tt | extracted core |
+| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 10.087 uA (least 9.925 uA) | fast sample 9 | extracted core |
+| calibrated Iout at VTRIM 0 and 15 | 9.7 to 10.3 uA | 9.919 uA | fast, VTRIM 0 | extracted core |
+| drift, box method, -40 to 125 C, VTRIM 8 | at most 200 ppm/C | 66.8 ppm/C | fast | extracted core |
+| drift with mismatch, 10 samples at tt, VTRIM 8 | at most 200 ppm/C | 82.5 ppm/C | tt sample 6 | extracted core |
+| drift after the second-temperature trim | at most 80 ppm/C | 66.1 ppm/C | fast | extracted core |
+| drift after the trim, 10 samples at tt | at most 80 ppm/C | 68.0 ppm/C | tt sample 2 | extracted core |
+| calibrated Iout after the trim, corners and 10 samples at tt | 9.7 to 10.3 uA | 9.9265 uA | tt | extracted core |
+| Vint step between adjacent VTRIM codes | at least 5 mV | 6.36 mV | fast | extracted core |
+| smallest saturation margin under Vint, VTRIM 8 | at least 0.1 V | 0.1009 V | fast | extracted core |
+| line regulation, 3.0 to 3.6 V | at most 2 % | 0.249 % | fast | extracted core |
+| Vint loop phase margin, VTRIM 0, 8 and 15 | at least 55 deg | 71.7 deg | fast | extracted core |
+| output current noise, 0.1 Hz to 100 kHz | at most 1000 ppm of 10 uA | 550 ppm | fast | extracted core |
+| supply rejection at 0.1 Hz and 1 kHz | at least 34 dB | 40.4 dB | fast | extracted core |
+| model against transistors, calibrated Iout | at most 1.5 % | 0.024 % | tt | model against extracted core |
 | model's own search against the transistors' code | at most 1 code | 0 | every corner | model against extracted core |
 | logic testbench failures, unknown outputs | 0 | 0 and 0 | Icarus | RTL around the model |
-| flow slack with a 5 % derate, slow and fast | at least 0 ns | 0.374 and 0.0945 ns | hold at fast | OpenROAD flow |
-| routing violations | 0 | 0 | | OpenROAD flow |
-| spread before calibration (stretch) | 8.5 to 11.5 uA | 12.135 uA, 8 of 30 outside | fast sample 6 | extracted core |
-| drift with mismatch (stretch) | at most 80 ppm/C | 131.0 ppm/C, 4 of 10 above | tt sample 6 | extracted core |
+| spread before calibration (stretch) | 8.5 to 11.5 uA | 11.84 uA, 7 of 30 outside | fast sample 4 | extracted core |
+| drift with mismatch at VTRIM 8 (stretch) | at most 80 ppm/C | 82.5 ppm/C, 3 of 10 above | tt sample 6 | extracted core |
 
 Extracted core means transistors, with the square-root core from the netlist that signoff extracts from
 build/gds/sqrt_core.gds (capacitance only) and every other block from its schematic; signoff writes "on the
-schematic" in its own Status column for these rows because the other blocks are schematics. The five planted faults
-of jointroot_bias.toml were each caught. The crossed DAC bits move `model_agreement` to 13.1 % at slow and past its
-limit at tt as well, while at fast the code found (7) has bits 4 and 3 equal, so the model and the transistors still
-agree there. The sequencer's strobe slip fails `logic_bench` with 908 failures. The drawn core's own rows passed
-in the same run (Io over the geometric mean of I1 and I2 from 0.99932 to 1.0049, limits 0.9 to 1.1), with DRC and
-LVS clean and its layout fault caught by LVS.
+schematic" in its own Status column for these rows because the other blocks are schematics. The six planted faults
+of jointroot_bias.toml were each caught, among them an inverted bit 3 of the Vint tap tree, which `vint_trim_step`
+catches. The drawn core's own rows passed in the same run, with DRC and LVS clean and its layout fault caught by LVS.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 7868 s user and 67 s system CPU, 21 min 30 s wall. The
-model bench takes about 100 s of CPU at a corner, most of it the transistor start-up, and the flow about 70 s. A
-second `.ci/run` on a clean clone of commit 862233e at /tmp/CI_Run5/JointRoot-Bias, where the model bench and the
-records share one compile of the model, again ended with `SIGNOFF PASS jointroot_bias` and `SIGNOFF PASS sqrt_core`,
-with a values.csv equal to that of the run above, in 22 min 12 s wall and 8105 s user CPU.
+The second-temperature trim moves the drift of the ten samples at tt from 55.6 to 82.5 ppm/C before it to 51.2 to
+68.0 ppm/C after it, and the model's 1,000 draws a corner (doc/records/model_trim.csv) from a 99th percentile of
+139.8, 139.6 and 153.7 ppm/C at tt, slow and fast to 65.7, 62.6 and 76.9 ppm/C, with 0, 7 and 1 parts limited by
+the clamp.
+
+CPU time on this 8-core machine: that whole `.ci/run` took 10124 s user and 112 s system CPU, 27 min 57 s wall. One
+`tc` run with the trim stage takes about 330 s of CPU (3585 s over the 11 runs of `signoff sim
+signoff/jointroot_bias.toml tc --corner tt --samples 10` on commit 0ab0909), against about 285 s for the drift
+alone on the former decks, whose drift points now cost half as much.
 
 ## Layout
 

@@ -32,7 +32,7 @@ jointroot-bias is a 10 uA master bias current reference for a power-management c
 | IOUT | output | VDD | 10 uA sourced into the bias distribution once DONE is high |
 | RCAL | analog | VDD | external 100 kOhm to VSS with 10 pF, carries the output during calibration |
 | VREFCAL | input | VDD | 1.0 V calibration reference |
-| VTRIM[1:0] | static input | VDD | Vint tap, 2 is nominal, 0 lowest and 3 highest |
+| VTRIM[3:0] | static input | VDD | Vint tap, one of 16, code 8 nominal, code 0 lowest Vint and code 15 highest |
 | CLK | input | VDDD | 1 MHz clock |
 | POR_N | input | VDDD | power-on reset, active low, asynchronous |
 | OVR, OVR_CODE[4:0] | input | VDDD | override enable and code |
@@ -66,23 +66,23 @@ The sequencer starts when POR_N is released and holds the 5-bit code at 16 for 1
 
 ## Electrical characteristics
 
-From `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25, which ended PASS. Min and max are the least and greatest values over the conditions, and typ is the value at the tt corner where the row has one. Worst is the value that sign-off holds to the limit, with the place where it was taken. A stretch goal is printed but gates nothing.
+From `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26, which ended PASS. Min and max are the least and greatest values over the conditions, and typ is the value at the tt corner where the row has one. Worst is the value that sign-off holds to the limit, with the place where it was taken. A stretch goal is printed but gates nothing.
 
 | Parameter | Conditions | Min | Typ | Max | Worst | Limit | Unit | Result | View |
 |---|---|---|---|---|---|---|---|---|---|
-| calibrated output current at typical | tt | 9.999 | 9.999 | 9.999 | 9.999 (tt) | 9.7 to 10.3 | uA | met | extracted core |
-| calibrated output current, within 3% of 10 uA at every corner | tt, slow, fast | 9.999 | 9.999 | 10.054 | 10.054 (slow) | 9.7 to 10.3 | uA | met | extracted core |
-| calibrated output current with mismatch at every corner | tt, slow, fast, 10 mismatch samples each | 9.9118 |  | 10.096 | 10.096 (tt sample 8) | 9.7 to 10.3 | uA | met | extracted core |
-| box-method drift from -40 to 125 C, code calibrated at 27 C and frozen | tt, slow, fast | 58.712 | 61.927 | 70.562 | 70.562 (slow) | at most 200 | ppm/C | met | extracted core |
-| box-method drift, stretch goal | tt, slow, fast | 58.712 | 61.927 | 70.562 | 70.562 (slow) | at most 80 | ppm/C | met, stretch goal | extracted core |
-| calibrated output current change over a 3.0 to 3.6 V supply | tt, slow, fast | 0.15694 | 0.17833 | 0.24753 | 0.24753 (fast) | at most 2 | % | met | extracted core |
-| 3.3 V supply current after calibration, comparator off, one 10 uA output | tt | 31.797 | 31.797 | 31.797 | 31.797 (tt) | at most 130 | uA | met | extracted core |
-| from the end of a 10 us supply ramp with a 1 MHz clock to done raised and Iout within 1% of final | tt, slow, fast | 48.552 | 48.556 | 48.557 | 48.557 (slow) | at most 80 | us | met | extracted core |
-| self-biased blocks start on a slow supply ramp: output at the mid trim code lies inside the 25% trim range | tt, slow, fast | 9.0998 | 10.08 | 11.634 | 11.634 (fast) | 7.5 to 12.5 | uA | met | extracted core |
-| Vint loop phase margin with its real load | tt, slow, fast | 76.359 | 80.662 | 84.394 | 76.359 (fast) | at least 55 | deg | met | extracted core |
+| calibrated output current at typical | tt | 9.9265 | 9.9265 | 9.9265 | 9.9265 (tt) | 9.7 to 10.3 | uA | met | extracted core |
+| calibrated output current, within 3% of 10 uA at every corner | tt, slow, fast | 9.9265 | 9.9265 | 9.9828 | 9.9265 (tt) | 9.7 to 10.3 | uA | met | extracted core |
+| calibrated output current with mismatch at every corner | tt, slow, fast, 10 mismatch samples each | 9.9247 |  | 10.087 | 10.087 (fast sample 9) | 9.7 to 10.3 | uA | met | extracted core |
+| box-method drift from -40 to 125 C, code calibrated at 27 C and frozen | tt, slow, fast | 54.125 | 54.125 | 66.822 | 66.822 (fast) | at most 200 | ppm/C | met | extracted core |
+| box-method drift, stretch goal | tt, slow, fast | 54.125 | 54.125 | 66.822 | 66.822 (fast) | at most 80 | ppm/C | met, stretch goal | extracted core |
+| calibrated output current change over a 3.0 to 3.6 V supply | tt, slow, fast | 0.15782 | 0.17936 | 0.24884 | 0.24884 (fast) | at most 2 | % | met | extracted core |
+| 3.3 V supply current after calibration, comparator off, one 10 uA output | tt | 31.637 | 31.637 | 31.637 | 31.637 (tt) | at most 130 | uA | met | extracted core |
+| from the end of a 10 us supply ramp with a 1 MHz clock to done raised and Iout within 1% of final | tt, slow, fast | 48.555 | 48.558 | 48.56 | 48.56 (slow) | at most 80 | us | met | extracted core |
+| self-biased blocks start on a slow supply ramp: output at the mid trim code lies inside the 25% trim range | tt, slow, fast | 9.0188 | 10.007 | 11.569 | 11.569 (fast) | 7.5 to 12.5 | uA | met | extracted core |
+| Vint loop phase margin with its real load | tt, slow, fast | 71.722 | 75.713 | 79.379 | 71.722 (fast) | at least 55 | deg | met | extracted core |
 | input-referred offset sigma of the preamplifier and latch | tt, sigma of 30 samples | 0.95521 | 0.95521 | 0.95521 | 0.95521 (tt, sigma of 30 samples) | at most 3 | mV | met | schematic |
-| output current before calibration, at mid code, within 15% | tt, slow, fast, 10 mismatch samples each | 8.8153 |  | 12.135 | 12.135 (fast sample 6) | 8.5 to 11.5 | uA | missed, stretch goal | extracted core |
-| real-number model against transistors on calibrated Iout, magnitude of the difference | tt, slow, fast | 0.017982 | 0.017982 | 0.05753 | 0.05753 (slow) | at most 1.5 | % | met | model against extracted core |
+| output current before calibration, at mid code, within 15% | tt, slow, fast, 10 mismatch samples each | 8.7152 |  | 11.84 | 11.84 (fast sample 4) | 8.5 to 11.5 | uA | missed, stretch goal | extracted core |
+| real-number model against transistors on calibrated Iout, magnitude of the difference | tt, slow, fast | 0.0060115 | 0.024007 | 0.024007 | 0.024007 (tt) | at most 1.5 | % | met | model against extracted core |
 | self-checking bench of the sequencer around the model | tt | 0 | 0 | 0 | 0 (tt) | at most 0 |  | met | Icarus |
 | outputs unknown after reset | tt | 0 | 0 | 0 | 0 (tt) | at most 0 |  | met | Icarus |
 | worst setup or hold slack at the slow corner with a 5% derate | tt | 0.3736 | 0.3736 | 0.3736 | 0.3736 (tt) | at least 0 | ns | met | OpenROAD flow |
@@ -91,23 +91,31 @@ From `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25, wh
 | trim DAC step, inom/62 (1.61%), worst adjacent pair | tt, slow, fast | 1.6124 |  | 1.6136 | 1.6136 (tt) | 1.45 to 1.77 | % | met | schematic |
 | output at code 0 after calibration against inom, the output that code 16 gives during the search | tt, slow, fast | -25 | -25 | -25 | -25 (fast) | -26 to -24 | % | met | schematic |
 | output at code 31 after calibration against inom | tt, slow, fast | 25 | 25 | 25 | 25 (tt) | 24 to 26 | % | met | schematic |
-| I1 from i1_gen | tt | 0.92087 | 0.92087 | 0.92087 | 0.92087 (tt) | 0.8 to 1.2 | uA | met | extracted core |
+| I1 from i1_gen | tt | 0.90845 | 0.90845 | 0.90845 | 0.90845 (tt) | 0.8 to 1.2 | uA | met | extracted core |
 | I2 from i2_gen | tt | 1.0415 | 1.0415 | 1.0415 | 1.0415 (tt) | 0.8 to 1.2 | uA | met | extracted core |
-| Io from the square-root core | tt | 0.97548 | 0.97548 | 0.97548 | 0.97548 (tt) | 0.85 to 1.1 | uA | met | extracted core |
-| regulated Vint at the nominal tap | tt | 2.3105 | 2.3105 | 2.3105 | 2.3105 (tt) | 2 to 2.8 | V | met | extracted core |
-| smallest vds - vdsat of M8 and of every sink and cascode under Vint | tt, slow, fast | 0.10321 | 0.15798 | 0.15798 | 0.10321 (fast) | at least 0.1 | V | met | extracted core |
-| I1 at the core against its generator | tt, slow, fast | 0.0081233 | 0.01044 | 0.01044 | 0.01044 (tt) | -1 to 1 | % | met | extracted core |
-| I2 at the core against its generator | tt, slow, fast | -0.013048 | 0.008645 | 0.008645 | -0.013048 (fast) | -1 to 1 | % | met | extracted core |
-| smallest Vint step between adjacent VTRIM codes, which must rise from code 0 to code 3 | tt, slow, fast | 13.296 | 13.441 | 13.703 | 13.296 (fast) | at least 5 | mV | met | extracted core |
-| calibrated output current with VTRIM at its end codes | tt, slow, fast, vtrim 0 and 3 | 9.9337 |  | 10.033 | 9.9337 (slow vtrim=3) | 9.7 to 10.3 | uA | met | extracted core |
+| Io from the square-root core | tt | 0.96838 | 0.96838 | 0.96838 | 0.96838 (tt) | 0.85 to 1.1 | uA | met | extracted core |
+| regulated Vint at the nominal tap | tt | 2.3036 | 2.3036 | 2.3036 | 2.3036 (tt) | 2 to 2.8 | V | met | extracted core |
+| smallest vds - vdsat of M8 and of every sink and cascode under Vint | tt, slow, fast | 0.10091 | 0.15798 | 0.15798 | 0.10091 (fast) | at least 0.1 | V | met | extracted core |
+| I1 at the core against its generator | tt, slow, fast | 0.0084125 | 0.010489 | 0.010489 | 0.010489 (tt) | -1 to 1 | % | met | extracted core |
+| I2 at the core against its generator | tt, slow, fast | -0.013154 | 0.0085861 | 0.0085861 | -0.013154 (fast) | -1 to 1 | % | met | extracted core |
+| smallest Vint step between adjacent VTRIM codes, which must rise from code 0 to code 15 | tt, slow, fast | 6.3573 | 6.4313 | 6.5594 | 6.3573 (fast) | at least 5 | mV | met | extracted core |
+| calibrated output current with VTRIM at its end codes | tt, slow, fast, vtrim 0 and 15 | 9.919 |  | 9.9923 | 9.919 (fast vtrim=0) | 9.7 to 10.3 | uA | met | extracted core |
 | failures while the override is raised and lowered before, during and after a search (DONE never high on an uncalibrated code) | tt | 0 | 0 | 0 | 0 (tt) | at most 0 |  | met | Icarus |
 | Vx of the reference after the slow supply ramp, which shows that vref itself started | tt, slow, fast | 0.99436 | 1.0287 | 1.0637 | 0.99436 (fast) | 0.9 to 1.2 | V | met | extracted core |
-| change of V(RCAL) over the microsecond before the first comparator strobe, against its value there | tt, slow, fast | 0 | 0 | 2.1978e-05 | 2.1978e-05 (slow) | at most 0.2 | % | met | extracted core |
+| change of V(RCAL) over the microsecond before the first comparator strobe, against its value there | tt, slow, fast | 0 | 9.9929e-05 | 9.9929e-05 | 9.9929e-05 (tt) | at most 0.2 | % | met | extracted core |
 | input-referred offset sigma of the preamplifier and latch at the slow and fast corners | slow, fast, sigma of 30 samples each | 0.89218 |  | 1.1994 | 1.1994 (fast, sigma of 30 samples) | at most 3 | mV | met | schematic |
 | comparator supply current with its enable low | tt, slow, fast | 2.2401e-05 | 2.9369e-05 | 0.0029117 | 0.0029117 (fast) | at most 0.1 | uA | met | schematic |
-| box-method drift with mismatch, code calibrated at 27 C and frozen | tt, 10 mismatch samples | 64.806 |  | 130.97 | 130.97 (tt sample 6) | at most 200 | ppm/C | met | extracted core |
-| box-method drift with mismatch, stretch goal | tt, 10 mismatch samples | 64.806 |  | 130.97 | 130.97 (tt sample 6) | at most 80 | ppm/C | missed, stretch goal | extracted core |
+| box-method drift with mismatch, code calibrated at 27 C and frozen | tt, 10 mismatch samples | 55.614 |  | 82.523 | 82.523 (tt sample 6) | at most 200 | ppm/C | met | extracted core |
+| box-method drift with mismatch, stretch goal | tt, 10 mismatch samples | 55.614 |  | 82.523 | 82.523 (tt sample 6) | at most 80 | ppm/C | missed, stretch goal | extracted core |
+| box-method drift after the second-temperature trim: VTRIM from the tester's table for the 27 to 125 C slope, POR_N pulsed, calibrated again at 27 C and frozen | tt, slow, fast | 51.282 | 54.125 | 66.055 | 66.055 (fast) | at most 80 | ppm/C | met | extracted core |
+| box-method drift with mismatch after the second-temperature trim | tt, 10 mismatch samples | 51.232 |  | 68.001 | 68.001 (tt sample 2) | at most 80 | ppm/C | met | extracted core |
+| calibrated output current at 27 C after the second-temperature trim and the new search | tt, slow, fast | 9.9265 | 9.9265 | 10.01 | 9.9265 (tt) | 9.7 to 10.3 | uA | met | extracted core |
+| calibrated output current at 27 C with mismatch after the second-temperature trim | tt, 10 mismatch samples | 9.9367 |  | 10.055 | 9.9367 (tt sample 8) | 9.7 to 10.3 | uA | met | extracted core |
 | level_up delay, both edges | slow, vdd 3.6, 10 mismatch samples | 3.9139 |  | 4.0136 | 4.0136 (slow vdd=3.6 sample 3) | at most 50 | ns | met | schematic |
+| output current noise from 0.1 Hz to 100 kHz, rms against 10 uA, chain at DAC code 16 and VTRIM 8 with the sequencer stopped | tt, slow, fast | 483.2 | 515.37 | 550.3 | 550.3 (fast) | at most 1000 | ppm | met | extracted core |
+| output current noise density at 1 kHz, chain at DAC code 16 and VTRIM 8 | tt, slow, fast | 25.363 | 27.358 | 29.285 | 29.285 (fast) | at most 60 | pA/rtHz | met | extracted core |
+| rejection of VDD ripple on Iout at 0.1 Hz, 20 log of Iout per volt over the change of Iout per volt of ripple (34 dB is 2 % of Iout for 1 V) | tt, slow, fast | 40.418 | 51.608 | 55.326 | 40.418 (fast) | at least 34 | dB | met | extracted core |
+| rejection of VDD ripple on Iout at 1 kHz, in the same dB as at 0.1 Hz | tt, slow, fast | 40.354 | 50.041 | 50.715 | 40.354 (fast) | at least 34 | dB | met | extracted core |
 | the model's own calibration search against the code that the transistors found, in codes | tt, slow, fast | 0 | 0 | 0 | 0 (tt) | at most 1 |  | met | model against extracted core |
 
 The View column names what was simulated:
@@ -124,65 +132,134 @@ The View column names what was simulated:
 
 ![Output current against temperature](plots/iout_temperature.png)
 
-Figure 1. Iout at each corner's process and supply from -40 to 125 C, with the code calibrated at 27 C and frozen through the override pins. The legend gives the code and the box-method drift. Transistors, with the square-root core from its extracted layout and every other block from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25.
+Figure 1. Iout at each corner's process and supply from -40 to 125 C, with the code calibrated at 27 C and frozen through the override pins. The legend gives the code and the box-method drift. Transistors, with the square-root core from its extracted layout and every other block from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
 
 ### Output current against supply
 
 ![Output current against supply](plots/iout_supply.png)
 
-Figure 2. Calibrated Iout with VDD stepped across its range at each corner's process and temperature. Transistors, with the square-root core from its extracted layout and every other block from its schematic, line bench of `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25.
+Figure 2. Calibrated Iout with VDD stepped across its range at each corner's process and temperature. Transistors, with the square-root core from its extracted layout and every other block from its schematic, line bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
 
 ### Output current against trim code
 
 ![Output current against trim code](plots/iout_code.png)
 
-Figure 3. Left, Iout from the real-number model at every code at each corner's own temperature (tt at 27 C; slow at -40 C; fast at 125 C). Model, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py) on 2026-12-25, commit b57d341; model parameters fitted from block decks at each corner on the extracted core). Right, the step of the DAC between adjacent codes against inom, with the limits of the step row. Transistors, with every block of the bench from its schematic (out_dac alone), trim bench of `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25.
+Figure 3. Left, Iout from the real-number model at every code at each corner's own temperature (tt at 27 C; slow at -40 C; fast at 125 C). Model, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-25, commit 9ab8a8f with uncommitted changes; model parameters fitted from block decks at each corner on the extracted core). Right, the step of the DAC between adjacent codes against inom, with the limits of the step row. Transistors, with every block of the bench from its schematic (out_dac alone), trim bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
 
 ### Start-up and calibration
 
 ![Start-up and calibration](plots/startup.png)
 
-Figure 4. The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and the output moves to IOUT when DONE rises (dotted line at 58.51 us, 48.52 us after the end of the ramp). The final Iout is 9.999 uA at code 15. Transistors, with the square-root core from its extracted layout and every other block from its schematic, startup bench at tt, `make datasheet` on commit 215ba8b.
+Figure 4. The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and the output moves to IOUT when DONE rises (dotted line at 58.51 us, 48.52 us after the end of the ramp). The final Iout is 9.9265 uA at code 15. Transistors, with the square-root core from its extracted layout and every other block from its schematic, startup bench at tt, `make datasheet` on commit 8e4fc73 with uncommitted changes.
 
 ### Vint loop gain and phase
 
 ![Vint loop gain and phase](plots/vint_loop.png)
 
-Figure 5. Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes the lower of this margin and that of a heavier stand-in load in the same bench (tt 80.7 deg, slow 84.4 deg, fast 76.4 deg). Transistors, with the square-root core from its extracted layout and every other block from its schematic, vint_loop bench, `make datasheet` on commit 215ba8b.
+Figure 5. Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes the lower of this margin and that of a heavier stand-in load in the same bench (tt 75.7 deg, slow 79.4 deg, fast 71.7 deg). Transistors, with the square-root core from its extracted layout and every other block from its schematic, vint_loop bench, `make datasheet` on commit 8e4fc73 with uncommitted changes.
 
 ### Comparator offset
 
 ![Comparator offset](plots/comparator_offset.png)
 
-Figure 6. Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. Transistors, with every block of the bench from its schematic (comparator and level_down), comparator bench of `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25.
+Figure 6. Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. Transistors, with every block of the bench from its schematic (comparator and level_down), comparator bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
 
 ## Calibration yield
 
-The model calibrates each draw as the sequencer does and counts it as passing when the calibrated output lies from 9.7 to 10.3 uA. Model, from the record doc/records/model_yield.csv (generated by `make model-yield` (scripts/model_records.py) on 2026-12-25, commit b57d341; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: R 0.0467, Vr 0.0200, core offset 0.45 mV, comparator offset 3.0 mV; pass = calibrated Iout within 9.7 to 10.3 uA).
+The model calibrates each draw as the sequencer does and counts it as passing when the calibrated output lies from 9.7 to 10.3 uA. Model, from the record doc/records/model_yield.csv (generated by `make model-yield` (scripts/model_records.py yield) on 2026-12-25, commit 9ab8a8f; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.465, cmp_mv 0.955, reg_mv 3.06, x_mv 3.22, i2 0.0336, mirror 0.01445 (mV for offsets, fractions otherwise); the terms past the comparator offset are drawn but not listed; pass = calibrated Iout within 9.7 to 10.3 uA. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench).
 
 | Corner | Draws | Pass | Yield (%) | Calibrated Iout (uA) | Iout before calibration (uA) | Code |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 100 | 9.8559 to 10.165 | 8.9836 to 11.638 | 7 to 22 |
-| slow | 1000 | 1000 | 100 | 9.8663 to 10.144 | 8.0678 to 10.568 | 12 to 30 |
-| fast | 1000 | 1000 | 100 | 9.832 to 10.17 | 10.438 to 13.376 | 0 to 13 |
+| tt | 1000 | 1000 | 100 | 9.9058 to 10.097 | 8.9016 to 11.584 | 7 to 23 |
+| slow | 1000 | 1000 | 100 | 9.905 to 10.091 | 7.9556 to 10.489 | 13 to 31 |
+| fast | 1000 | 1000 | 100 | 9.8873 to 10.106 | 10.388 to 13.325 | 0 to 13 |
 
 ![Calibration yield](plots/calibration_yield.png)
 
 Figure 7. Calibrated Iout over the model's draws at each corner, with the limits of 9.7 and 10.3 uA (dashed). Model, from the same record as the table above.
 
+## Noise and supply rejection
+
+The noise and psrr benches hold the analog chain as it stands after calibration: VTRIM at 8, the DAC code at 16 on static pins, CAL low so that the half-step cell is on and the output flows into the bias distribution's diode load on IOUT, and the comparator powered down on RCAL and VREFCAL. The noise is the .noise analysis of ngspice on Iout, in which the kit's poly resistors (rhigh, rsil and rppd) and the sg13_hv MOS give their thermal and flicker noise.
+
+| Corner | Iout (uA) | Noise at 1 kHz (pA/rtHz) | Noise, 0.1 Hz to 100 kHz (nA rms) | Noise against 10 uA (ppm) | Rejection at 0.1 Hz (dB) | At 1 kHz (dB) | At 100 kHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.087 | 27.358 | 5.1537 | 515.37 | 51.608 | 50.041 | 14.109 |
+| slow | 9.0908 | 25.363 | 4.832 | 483.2 | 55.326 | 50.715 | 11.661 |
+| fast | 11.662 | 29.285 | 5.503 | 550.3 | 40.418 | 40.354 | 17.009 |
+
+The noise estimate leaves out:
+
+- the sequencer, its clock and the switching of the comparator and the level shifters, since ngspice has no periodic noise analysis and the chain is held static.
+- the comparator's own noise, since it is powered down after calibration.
+- noise on VDD, VDDD, VREFCAL and the trim pins, which are ideal sources.
+- the code found by calibration, since the DAC code is held at 16 at every corner (the calibrated code is lower at fast, where Iout at code 16 is above 10 uA).
+- mismatch, and the extracted wiring of every block but the square-root core.
+
+### Output current noise
+
+![Output current noise](plots/output_noise.png)
+
+Figure 8. Noise density of Iout into the bias distribution's diode load, with the chain held at DAC code 16 and VTRIM 8 after calibration, at each corner. The integral from 0.1 Hz to 100 kHz is tt 5.15 nA (515 ppm of 10 uA); slow 4.83 nA (483 ppm of 10 uA); fast 5.5 nA (550 ppm of 10 uA). Transistors, with the square-root core from its extracted layout and every other block from its schematic, noise bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
+
+### Supply rejection
+
+![Supply rejection](plots/supply_rejection.png)
+
+Figure 9. Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. Transistors, with the square-root core from its extracted layout and every other block from its schematic, psrr bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
+
+## Second-temperature trim
+
+A calibration at one temperature leaves the slope of Iout against temperature that mismatch and the spread of Vint give each part. The tester measures that slope once between 27 and 125 C and moves Vint by VTRIM, since a higher Vint lowers the slope. The part calibrates again afterwards, so Iout at 27 C stays at 10 uA.
+
+| Step | Temperature | Action |
+|---|---|---|
+| 1 | 27 C | Power up with VTRIM = 8. The sequencer calibrates, and CODE is read. |
+| 2 | 27 C | Raise OVR with OVR_CODE equal to CODE, and measure Iout. |
+| 3 | 125 C | Measure Iout again with the same override. |
+| 4 |  | Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's table doc/records/trim_table.csv. A slope that is too high goes to a code above 8. |
+| 5 |  | Move the code towards 8 until the search code expected after the trim lies from 1 to 30, so that the calibration still reaches 10 uA, and program VTRIM. |
+| 6 | 27 C | Pulse POR_N. The part calibrates again with the new VTRIM, as at every later power-up. |
+
+The drift before and after the trim, and the calibrated Iout after it, are figures of the tc bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26 (transistors, with the square-root core from its extracted layout and every other block from its schematic).
+
+| Corner | Drift before (ppm/C) | Drift after (ppm/C) | Iout after the trim (uA) |
+|---|---|---|---|
+| tt | 54.125 | 54.125 | 9.9265 |
+| slow | 59.691 | 51.282 | 9.938 |
+| fast | 66.822 | 66.055 | 10.01 |
+
+With mismatch samples:
+
+| Corner | Samples | Mean before (ppm/C) | Greatest before | Mean after (ppm/C) | Greatest after |
+|---|---|---|---|---|---|
+| tt | 10 | 68.239 | 82.523 | 58.418 | 68.001 |
+
+Over the model's draws (doc/records/model_trim.csv, generated by `make model-trim` (scripts/model_records.py trim) on 2026-12-25, commit c0ed161; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.465, cmp_mv 0.955, reg_mv 3.06, x_mv 3.22, i2 0.0336, mirror 0.01445 (mV for offsets, fractions otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box method at -40, -10, 27, 50, 75, 100, 125 C with the code frozen; iout in uA at 27 C after each calibration. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench), the procedure above gives:
+
+| Corner | Draws | Median before (ppm/C) | 99th percentile before | Median after (ppm/C) | 99th percentile after | Greatest after | Clamped |
+|---|---|---|---|---|---|---|---|
+| tt | 1000 | 69.699 | 139.82 | 55.147 | 65.693 | 84.17 | 0 |
+| slow | 1000 | 68.276 | 139.62 | 53.304 | 62.569 | 84.466 | 7 |
+| fast | 1000 | 74.841 | 153.72 | 61.057 | 76.874 | 98.975 | 1 |
+
+![Drift before and after the second-temperature trim](plots/trim_drift.png)
+
+Figure 10. Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the draws whose code the clamp moved. Model, from the record doc/records/model_trim.csv (generated by `make model-trim` (scripts/model_records.py trim) on 2026-12-25, commit c0ed161; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.465, cmp_mv 0.955, reg_mv 3.06, x_mv 3.22, i2 0.0336, mirror 0.01445 (mV for offsets, fractions otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box method at -40, -10, 27, 50, 75, 100, 125 C with the code frozen; iout in uA at 27 C after each calibration. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench).
+
 ## Model against transistors
 
-The model bench fits the real-number model's parameters to block runs at each corner, calibrates the transistors in the start-up bench and runs the model at the code found. This is the real-number model against the transistors with the extracted core, model bench of `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25.
+The model bench fits the real-number model's parameters to block runs at each corner, calibrates the transistors in the start-up bench and runs the model at the code found. This is the real-number model against the transistors with the extracted core, model bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
 
 | Corner | Code, transistors | Code, model | Iout, transistors (uA) | Iout, model (uA) | Difference (%) | Raw Iout, transistors (uA) | Raw Iout, model (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 15 | 15 | 9.999 | 9.9972 | 0.017982 | 10.08 | 10.079 |
-| slow | 22 | 22 | 10.054 | 10.06 | 0.05753 | 9.0998 | 9.1051 |
-| fast | 7 | 7 | 10.039 | 10.044 | 0.048511 | 11.634 | 11.639 |
+| tt | 15 | 15 | 9.9265 | 9.9288 | 0.024007 | 10.007 | 10.01 |
+| slow | 22 | 22 | 9.9643 | 9.9649 | 0.0060115 | 9.0188 | 9.0193 |
+| fast | 7 | 7 | 9.9828 | 9.9834 | 0.0067015 | 11.569 | 11.57 |
 
 ![Model against transistors over temperature](plots/model_temperature.png)
 
-Figure 8. Lines are Iout from the model at the code that the tc bench froze at each corner, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py) on 2026-12-25, commit b57d341; model parameters fitted from block decks at each corner on the extracted core). Points are the transistors, with the square-root core from its extracted layout and every other block from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit 215ba8b, 2026-12-25.
+Figure 11. Lines are Iout from the model at the code that the tc bench froze at each corner, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-25, commit 9ab8a8f with uncommitted changes; model parameters fitted from block decks at each corner on the extracted core). Points are the transistors, with the square-root core from its extracted layout and every other block from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit 1a409c9, 2026-12-26.
 
 The fitted parameters at each corner are:
 
@@ -190,31 +267,31 @@ The fitted parameters at each corner are:
 |---|---|---|---|
 | vgs0 | 0.81219 | 0.85507 | 0.77087 |
 | vr0 | 0.21653 | 0.21458 | 0.21899 |
-| a1 | 7.2753e-05 | 3.0681e-05 | 0.00012239 |
-| a2 | -7.858e-07 | -7.977e-07 | -7.6433e-07 |
-| s | 0.00098386 | 0.00078681 | 0.001251 |
-| gain_tap0 | 2.2198 | 2.2205 | 2.2186 |
-| gain_tap1 | 2.2329 | 2.2334 | 2.232 |
-| gain_tap2 | 2.2461 | 2.2465 | 2.2455 |
-| gain_tap3 | 2.2595 | 2.2597 | 2.2592 |
-| b1 | 8.7149e-07 | 8.2931e-07 | 9.1293e-07 |
-| m1 | 1.229 | 1.227 | 1.2273 |
-| m1b | 0.36274 | 0.36553 | 0.36324 |
-| vtp0 | 0.64125 | 0.68981 | 0.59268 |
-| kt | 0.0012176 | 0.0012388 | 0.0011961 |
-| kt2 | 1.4466e-06 | 1.4687e-06 | 1.4308e-06 |
+| gain8 | 2.2393 | 2.2398 | 2.2386 |
+| step | 0.0029153 | 0.0028739 | 0.0029838 |
+| a1 | 7.2749e-05 | 3.0659e-05 | 0.0001224 |
+| a2 | -7.8553e-07 | -7.9748e-07 | -7.6465e-07 |
+| s | 0.00098684 | 0.00078076 | 0.0012579 |
+| tap_error_pct | 0.00022231 | 0.00024297 | 0.00043581 |
+| b1 | 8.7125e-07 | 8.2899e-07 | 9.1265e-07 |
+| m1 | 1.2292 | 1.2272 | 1.2276 |
+| m1b | 0.36398 | 0.36524 | 0.36339 |
+| vtp0 | 0.64118 | 0.68971 | 0.5926 |
+| kt | 0.001218 | 0.0012393 | 0.0011965 |
+| kt2 | 1.4502e-06 | 1.4682e-06 | 1.4315e-06 |
 | i20 | 1.0415e-06 | 8.732e-07 | 1.288e-06 |
 | m2 | -0.37832 | -0.36008 | -0.40224 |
 | m2b | 0.28028 | 0.27622 | 0.28836 |
 | p | 1.6175 | 1.6853 | 1.5474 |
 | s2 | 0.00028164 | 0.00019313 | 0.0011845 |
-| k | 1.0005 | 1.0007 | 0.99916 |
-| q | 0.038144 | 0.041248 | 0.033326 |
-| mk | 0.0082017 | 0.0031914 | 0.015467 |
+| k | 1.0007 | 1.0011 | 0.9992 |
+| q | 0.036848 | 0.039934 | 0.032086 |
+| mk | 0.0094492 | 0.0044636 | 0.016629 |
+| mkb | -0.012838 | -0.013154 | -0.011242 |
 | n | 1.9695 | 2.0869 | 1.9076 |
 | gain_cal | 1 | 1 | 1.0001 |
 | gain_out | 1 | 1 | 1.0001 |
-| sd | 6.3548e-05 | 3.6337e-06 | 2.9415e-06 |
+| sd | -4.5439e-05 | 3.6666e-06 | 2.9365e-06 |
 
 ## Layout
 
@@ -222,7 +299,7 @@ The square-root core is drawn by layout/sqrt_core.py (`make layout`). Every othe
 
 ![drawn square-root core](sqrt_core_layout.png)
 
-From `signoff run signoff/sqrt_core.toml` on commit 215ba8b, 2026-12-25, which ended PASS. The cell covers 9359.5 um2. Extraction gives 511.4 fF of wiring capacitance.
+From `signoff run signoff/sqrt_core.toml` on commit 1a409c9, 2026-12-26, which ended PASS. The cell covers 9359.5 um2. Extraction gives 511.4 fF of wiring capacitance.
 
 | Check | Status | Result |
 |---|---|---|
@@ -241,3 +318,4 @@ These rows and parts are not met or not built yet (signoff/pending):
 - `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA in 8 of 30 mismatch runs, worst 12.135 uA at fast sample 6 (.ci/run on a clean clone of commit 215ba8b, 2026-12-25, on the extracted core; the same as on commit 688ef10); the fast corner's raw current sits high (11.63 uA nominal). An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs at slow and fast outside (worst 11.83 uA at fast, 8.46 uA at slow) and was not kept, because it halves the margin to the trim reach at slow (doc/design_notes.rst)
 - `crossing_headroom`: not met at three crossings outside the sign-off corners: the smallest vds - vdsat under Vint (at least 0.1 V) is 0.063 V (I2 input cascode) at fs, 3.0 V, -40 C, 0.092 V (I2 input cascode) at ff, 3.0 V, -40 C, bcs, and 0.037 V (I1 input cascode) at ff, 3.6 V, 125 C, wcs (branch on the schematic, commit faecb3a, 2026-12-25); the rhigh drop that biases each input cascode spreads with the resistor corner, and shorter resistors or wider cascodes each broke the fast corner (doc/design_notes.rst, Crossings)
 - `drift_mismatch_stretch`: stretch goal not met: box-method drift with mismatch above 80 ppm/C in 4 of 10 runs at tt, worst 130.97 ppm/C at sample 6 (.ci/run on a clean clone of commit 215ba8b, 2026-12-25, on the extracted core; the same as on commit 688ef10); the row drift_mismatch, at most 200 ppm/C, is met
+- `trim_headroom`: not met for trimmed parts below code 8 at the fast corner: the smallest vds - vdsat under Vint (at least 0.1 V, row headroom, taken at code 8 where it is 0.1009 V) is 0.092 V at VTRIM 4 and 0.084 V at VTRIM 0 (branch at ff, 3.6 V, 125 C, bcs on the extracted core, commit 6b938f3, 2026-12-26); the input cascodes' bias is an rhigh drop that does not follow Vint, and the cascode bias that follows the devices is not built yet (doc/design_notes.rst, Headroom at low codes at fast)
