@@ -68,7 +68,7 @@ The second-temperature trim moves the drift of the ten samples at tt from 55.6 t
 139.8, 139.6 and 153.7 ppm/C at tt, slow and fast to 65.7, 62.6 and 76.9 ppm/C, with 0, 7 and 1 parts limited by
 the clamp.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 10124 s user and 112 s system CPU, 27 min 57 s wall. One
+CPU time on this 8-core machine: that whole `.ci/run` took 10124 s user and 112 s system CPU, 27 min 57 s wall. A second `.ci/run` on a clean clone of commit 8481085 at /tmp/CI_Run7/JointRoot-Bias, with the drift bench listed first in the configuration, passed all 14 steps with `SIGNOFF PASS` on both configurations but took 10543 s user CPU and 31 min 20 s wall, over the 30 minutes that CI aims at; signoff started the drift runs no earlier, so the configuration's order went back to that of 1a409c9. One
 `tc` run with the trim stage takes about 330 s of CPU (3585 s over the 11 runs of `signoff sim
 signoff/jointroot_bias.toml tc --corner tt --samples 10` on commit 0ab0909), against about 285 s for the drift
 alone on the former decks, whose drift points now cost half as much.
@@ -95,14 +95,17 @@ node voltages. signoff's extraction of that run gave 511.4 fF of wiring capacita
 model/jointroot_model.sv is a real-number SystemVerilog model of the analog chain at one corner, with temperatures
 in kelvin against T0 = 300.15 K:
 
-    Vint = G(VTRIM) (VGS0 + VR0 vr) (1 + A1 dT + A2 dT^2) (1 + S (VDD - 3.3))
-    I1   = B1 (T/T0)^-(M1 + M1B ln(T/T0)) (Vint - 2 Vtp)^2,   Vtp = VTP0 - KT dT - KT2 dT^2
-    I2   = I20 (T/T0)^(M2 + M2B ln(T/T0)) r^-P (1 + S2 (VDD - 3.3))
-    Io   = K (T/T0)^MK sqrt(I1 I2) (I1/I2)^Q exp(Voffset / (2 N kT/q))
+    Vint = G(VTRIM) (VGS0 + VR0 vr + Vreg) (1 + A1 dT + A2 dT^2) (1 + S (VDD - 3.3)),   G = GAIN8 / (1 - STEP (VTRIM - 8))
+    X    = Vint - 2 Vtp + Vx,   Vtp = VTP0 - KT dT - KT2 dT^2
+    I1   = B1 (T/T0)^-(M1 + M1B ln(T/T0)) X^2
+    I2   = I20 (T/T0)^(M2 + M2B ln(T/T0)) r^-P (1 + S2 (VDD - 3.3)) (1 + e2 (1 + I2_TC dT))
+    Io   = K (T/T0)^(MK + MKB ln(T/T0)) sqrt(I1 I2) (I1/I2)^Q exp(Voffset / (2 N kT/q)) (1 + em (1 + MIRROR_TC dT))
     Iout = Io (92 + 2 CODE + half) / 12 GAIN (1 + SD (VDD - 3.3)),   half = 1 once CAL has fallen
 
-r and vr are draws of the i2_gen resistor and of the vref resistor term against their corner values, and Voffset
-is the core's loop offset. model/jointroot_system.sv puts the sequencer's RTL around it, with the RCAL pin as
+G follows the divider, whose resistance below the tap falls by one step resistor a code. r and vr are draws of the
+i2_gen resistor and of the vref resistor term against their corner values; Vreg, Vx and Voffset are offsets of the
+regulator's input, of X in i1_gen's pair and of the core's loop; e2 and em are the relative errors of i2_gen and
+of the core's mirrors, whose change with temperature the attribution bench measured. model/jointroot_system.sv puts the sequencer's RTL around it, with the RCAL pin as
 100 kOhm and 10.2 pF and the comparator against VREFCAL plus its offset. The model bench (benches/model.py, bench
 `model`) runs the block decks at the corner through signoff's header and netlist (Vint with its load against
 temperature, supply and tap; I1, I2 and Io on a set Vint; a replica of a core device for N; i2_gen at the three
