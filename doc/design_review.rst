@@ -270,8 +270,8 @@ cascode bias and the new drawn blocks are not built yet, so T2 and T3 are not co
      - The trim is a second stage of ``tc`` that reuses its calibration and its 27 and 125 C points, and the drift
        points got cheaper: VDDD up before a 1 us supply ramp and a bench clock that stops after DONE.
      - The CPU time of one ``tc`` run (about 330 s with the trim stage, against about 285 s for the drift alone on
-       the former decks) and of the whole ``.ci/run`` on clean clones (27 min 57 s wall on 8 cores and 10124 s of
-       CPU on commit 1a409c9, 31 min 20 s and 10543 s on commit 8481085), both in README.md, and the 120 drift points over 20 mismatch samples at three
+       the former decks) and of the whole ``.ci/run`` on clean clones (28 min 38 s wall on 8 cores and 10502 s of
+       CPU on commit 9d8932a, 27 min 57 s on 1a409c9, and 31 min 20 s on 8481085 with the drift bench listed first), both in README.md, and the 120 drift points over 20 mismatch samples at three
        processes and two temperatures that ran without a stall (doc/design_notes.rst).
    * - T5
      - The residual after trim was up to two steps, because code 8 sat one step from the nominal part's box optimum

@@ -25,15 +25,16 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit 1a409c9 at the path
-/tmp/CI_Run6/JointRoot-Bias, on 2026-12-26, with an empty HOME. It ran `signoff run signoff/jointroot_bias.toml`,
-which ended with `SIGNOFF PASS jointroot_bias`, and `signoff run signoff/sqrt_core.toml`, which ended with `SIGNOFF
-PASS sqrt_core`. Every binding row is met at every corner, and so is every project row. Two stretch goals are
-missed, three crossings outside the sign-off corners and trimmed parts below VTRIM 8 at the fast corner miss the
-headroom target, and `signoff/pending` lists them. One test of the datasheet generator failed in that run (it read
-the drift bench's deck in its former layout) and was mended on commit 8e4fc73, with no change to a circuit or bench.
-The datasheet, doc/datasheet.md, holds the whole table of that run with the view of each row, the curves, the
-model's records and the layout.
+The figures below are from one `.ci/run` on a clean clone of commit 9d8932a at the path
+/tmp/CI_Run8/JointRoot-Bias, on 2026-12-26, with an empty HOME. It passed all 14 steps, ran `signoff run
+signoff/jointroot_bias.toml`, which ended with `SIGNOFF PASS jointroot_bias`, and `signoff run
+signoff/sqrt_core.toml`, which ended with `SIGNOFF PASS sqrt_core`. Every binding row is met at every corner, and so
+is every project row. Two stretch goals are missed, three crossings outside the sign-off corners and trimmed parts
+below VTRIM 8 at the fast corner miss the headroom target, and `signoff/pending` lists them. The datasheet,
+doc/datasheet.md, holds the whole table of that run with the view of each row, the curves, the model's records and
+the layout. Two earlier clean-clone runs, on commits 1a409c9 and 8481085, gave the same values.csv; the first of
+them failed one test of the datasheet generator, which read the drift bench's deck in its former layout and was
+mended on commit 8e4fc73.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -68,7 +69,10 @@ The second-temperature trim moves the drift of the ten samples at tt from 55.6 t
 139.8, 139.6 and 153.7 ppm/C at tt, slow and fast to 65.7, 62.6 and 76.9 ppm/C, with 0, 7 and 1 parts limited by
 the clamp.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 10124 s user and 112 s system CPU, 27 min 57 s wall. A second `.ci/run` on a clean clone of commit 8481085 at /tmp/CI_Run7/JointRoot-Bias, with the drift bench listed first in the configuration, passed all 14 steps with `SIGNOFF PASS` on both configurations but took 10543 s user CPU and 31 min 20 s wall, over the 30 minutes that CI aims at; signoff started the drift runs no earlier, so the configuration's order went back to that of 1a409c9. One
+CPU time on this 8-core machine: that whole `.ci/run` took 10502 s user and 108 s system CPU, 28 min 38 s wall. The
+run on 1a409c9 took 10124 s and 27 min 57 s. The run on 8481085, with the drift bench listed first in the
+configuration, took 10543 s and 31 min 20 s, over the 30 minutes that CI aims at; signoff started the drift runs
+no earlier, so the configuration's order went back to that of 1a409c9. One
 `tc` run with the trim stage takes about 330 s of CPU (3585 s over the 11 runs of `signoff sim
 signoff/jointroot_bias.toml tc --corner tt --samples 10` on commit 0ab0909), against about 285 s for the drift
 alone on the former decks, whose drift points now cost half as much.
