@@ -39,7 +39,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build layout sim startup noise psrr tc trim check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
+.PHONY: all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
 
 all: build layout
 
@@ -69,8 +69,10 @@ build/sar_sequencer.vvp: rtl/sar_sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-check-args:
+check-corner:
 	@case " $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of $(PROCESSES)" >&2; exit 2;; esac
+
+check-args: check-corner
 	@python3 -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 125 else 1)" 2>/dev/null \
 		|| { echo "error: TEMP=$(TEMP) is not a number from -40 to 125" >&2; exit 2; }
 	@python3 -c "import sys; s = int('$(SEED)'); sys.exit(0 if s >= 1 else 1)" 2>/dev/null \
@@ -113,8 +115,7 @@ trim: check-trim-args build build/extracted/sqrt_core.spice
 		--stand-in build/extracted/sqrt_core.spice \
 		| grep -E '^(code|slope_ppm|vtrim_table|vtrim_code|clamped|drift_ppm|drift_trimmed_ppm|iout_trimmed_ua) ='
 
-check-trim-args:
-	@case " $(PROCESSES) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of $(PROCESSES)" >&2; exit 2;; esac
+check-trim-args: check-corner
 	@python3 -c "import sys; s = int('$(TRIM_SEED)'); sys.exit(0 if s >= 0 else 1)" 2>/dev/null \
 		|| { echo "error: SEED=$(TRIM_SEED) is not a whole number of 0 or more" >&2; exit 2; }
 	@case "$(origin VTRIM)" in command*|environment*) echo "error: trim chooses VTRIM from the table; give no VTRIM" >&2; exit 2;; esac
