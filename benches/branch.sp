@@ -2,6 +2,10 @@ branch: operating point of the analog chain after a supply ramp, vref through ou
 
 .param vdd=3.3 vddd=1.2 vtrim=8
 
+* a 0.1 fF floor on every node and a 50 ns longest step keep the time step from stalling as the first devices
+* turn on at fs and -40 C
+.option cshunt=1e-16
+
 * supply ramp, the dc value serves the trim operating points
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
@@ -35,12 +39,19 @@ xreg vdd 0 vx vfb vbn vint vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * square-root core, with current meters at its ports
-xi1 vint 0 i1g i1_gen
-xi2 vdd 0 i2g i2_gen
+xi1 vint 0 i1g b1 b3 i1_gen
+xi2 vdd 0 i2g b2 b3 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
-xcore vint 0 i1 i2 io sqrt_core
+xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 .include benches/core_probe.inc
+
+* replicas of i1_gen's output devices on its labelled gate net
+ep_g5 p_g5 0 xi1.g5 0 1
+ep_i1g p_i1g 0 i1g 0 1
+xpm8 p_i1g p_g5 p_vint p_vint sg13_hv_pmos w=6u l=10u ng=2
+xpm8b p_b1 p_g5 p_vint p_vint sg13_hv_pmos w=3u l=10u ng=1
+xpm8c p_b3 p_g5 p_vint p_vint sg13_hv_pmos w=1.5u l=10u ng=1
 
 * output dac
 vmo iod io 0
@@ -53,6 +64,9 @@ xwvint vint 0 cparasitic c=100f
 xwi1 i1 0 cparasitic c=30f
 xwi2 i2 0 cparasitic c=50f
 xwio io 0 cparasitic c=50f
+xwb1 b1 0 cparasitic c=30f
+xwb2 b2 0 cparasitic c=50f
+xwb3 b3 0 cparasitic c=50f
 xwrcal rcal 0 cparasitic c=200f
 xwiout iout 0 cparasitic c=200f
 xwvtrim3 vtrim3 0 cparasitic c=50f
@@ -68,7 +82,8 @@ xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
 .control
 save vdd vint vx vtrim3 vtrim2 vtrim1 vtrim0 vsup#branch vm1#branch vm2#branch vmo#branch
-save @n.xpm1.nsg13_hv_pmos[ids] @n.xi1.xm8.nsg13_hv_pmos[vds] @n.xi1.xm8.nsg13_hv_pmos[vdss]
+save @n.xpm1.nsg13_hv_pmos[ids] @n.xpm8.nsg13_hv_pmos[vds] @n.xpm8.nsg13_hv_pmos[vdss]
+save @n.xpm8b.nsg13_hv_pmos[vds] @n.xpm8b.nsg13_hv_pmos[vdss] @n.xpm8c.nsg13_hv_pmos[vds] @n.xpm8c.nsg13_hv_pmos[vdss]
 save @n.xpms1i.nsg13_hv_nmos[vds] @n.xpms1i.nsg13_hv_nmos[vdss] @n.xpmc1i.nsg13_hv_nmos[vds] @n.xpmc1i.nsg13_hv_nmos[vdss]
 save @n.xpms1o.nsg13_hv_nmos[vds] @n.xpms1o.nsg13_hv_nmos[vdss] @n.xpmc1o.nsg13_hv_nmos[vds] @n.xpmc1o.nsg13_hv_nmos[vdss]
 save @n.xpms2i.nsg13_hv_nmos[vds] @n.xpms2i.nsg13_hv_nmos[vdss] @n.xpmc2i.nsg13_hv_nmos[vds] @n.xpmc2i.nsg13_hv_nmos[vdss]
@@ -79,7 +94,7 @@ save @n.xpmso.nsg13_hv_nmos[vds] @n.xpmso.nsg13_hv_nmos[vdss] @n.xpmco.nsg13_hv_
 save @n.xpm2.nsg13_hv_pmos[ids]
 
 * supply ramp, read once settled
-tran 0.1u 40u
+tran 0.1u 40u 0 50n
 let n = length(time) - 1
 let i1_ua = vm1#branch[n]*1e6
 let i2_ua = vm2#branch[n]*1e6
@@ -92,8 +107,8 @@ let i2_track_pct = 100*(@n.xpm2.nsg13_hv_pmos[ids][n]*1e6/i2_ua - 1)
 print i1_ua i2_ua io_ua vint_v vx_v i1_track_pct i2_track_pct idd_ua
 
 * saturation margins under vint
-let margin = vector(15)
-let m8_margin_v = abs(@n.xi1.xm8.nsg13_hv_pmos[vds][n]) - abs(@n.xi1.xm8.nsg13_hv_pmos[vdss][n])
+let margin = vector(17)
+let m8_margin_v = abs(@n.xpm8.nsg13_hv_pmos[vds][n]) - abs(@n.xpm8.nsg13_hv_pmos[vdss][n])
 let margin[0] = m8_margin_v
 let sink_i1_in_margin_v = @n.xpms1i.nsg13_hv_nmos[vds][n] - @n.xpms1i.nsg13_hv_nmos[vdss][n]
 let margin[1] = sink_i1_in_margin_v
@@ -123,10 +138,15 @@ let sink_io_margin_v = @n.xpmso.nsg13_hv_nmos[vds][n] - @n.xpmso.nsg13_hv_nmos[v
 let margin[13] = sink_io_margin_v
 let cas_io_margin_v = @n.xpmco.nsg13_hv_nmos[vds][n] - @n.xpmco.nsg13_hv_nmos[vdss][n]
 let margin[14] = cas_io_margin_v
+let m8b_margin_v = abs(@n.xpm8b.nsg13_hv_pmos[vds][n]) - abs(@n.xpm8b.nsg13_hv_pmos[vdss][n])
+let margin[15] = m8b_margin_v
+let m8c_margin_v = abs(@n.xpm8c.nsg13_hv_pmos[vds][n]) - abs(@n.xpm8c.nsg13_hv_pmos[vdss][n])
+let margin[16] = m8c_margin_v
 let margin_min_v = vecmin(margin)
 print m8_margin_v sink_i1_in_margin_v cas_i1_in_margin_v sink_i1_margin_v cas_i1_margin_v
 print sink_i2_in_margin_v cas_i2_in_margin_v sink_i2_margin_v cas_i2_margin_v sink_io_in_margin_v
-print cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_io_margin_v margin_min_v
+print cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_io_margin_v m8b_margin_v m8c_margin_v
+print margin_min_v
 
 * trim codes from operating points on the full supply, the run code checks them against the ramp
 * a shell variable keeps six digits, so vint is carried as whole millivolts plus the fraction

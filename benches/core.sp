@@ -13,12 +13,17 @@ ri1 vdd i1s 1g
 ii2 vdd i2s dc 1u
 ri2 vdd i2s 1g
 
+* cascode bias feeds, half of each mirror's current
+ib1 vdd b1 dc 0.5u
+ib2 vdd b2 dc 0.5u
+ib3 vdd b3 dc 0.5u
+
 * current meters at the core's ports
 vm1 i1s i1 0
 vm2 i2s i2 0
 vmo vdd vdd_out 0
 
-xcore vint 0 i1 i2 io sqrt_core
+xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 
 * out_dac input as the next stage, 12 unit devices
 xload io io vdd_out vdd_out sg13_hv_pmos w=24u l=8u ng=12

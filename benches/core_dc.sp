@@ -9,9 +9,9 @@ vsupply vint_src 0 {vint_set}
 rint vint_src vint 4
 
 * blocks
-xi1 vint 0 i1g i1_gen
-xi2 vdd 0 i2g i2_gen
-xcore vint 0 i1 i2 io sqrt_core
+xi1 vint 0 i1g b1 b3 i1_gen
+xi2 vdd 0 i2g b2 b3 i2_gen
+xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 .include benches/core_probe.inc
 
 * current meters between the blocks

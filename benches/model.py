@@ -28,9 +28,9 @@ vt0 vtrim0 0 0
 xref vdd 0 vx vbn vref
 xreg vdd 0 vx vfb vbn vint vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
-xi1 vint 0 i1 i1_gen
-xi2 vdd 0 i2 i2_gen
-xcore vint 0 i1 i2 io sqrt_core
+xi1 vint 0 i1 b1 b3 i1_gen
+xi2 vdd 0 i2 b2 b3 i2_gen
+xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 xload io io vdd vdd sg13_hv_pmos w=12u l=10u ng=12
 .control
 foreach t {temps}
@@ -70,11 +70,11 @@ CHAIN = """* model: i1_gen, i2_gen, core and dac on a set vint
 vsup vdd 0 {{vdd}}
 vsupply vint_source 0 {vint}
 rint vint_source vint 4
-xi1 vint 0 i1g i1_gen
-xi2 vdd 0 i2g i2_gen
+xi1 vint 0 i1g b1 b3 i1_gen
+xi2 vdd 0 i2g b2 b3 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
-xcore vint 0 i1 i2 io_core sqrt_core
+xcore vint 0 i1 i2 io_core b1 b2 b3 sqrt_core
 vmo io io_core 0
 xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
 vcal cal 0 0
@@ -195,9 +195,11 @@ end"""
 
 RESISTOR = """* model: i2_gen and a copy of its resistor at one passive corner
 vsup vdd 0 {{vdd}}
-xi2 vdd 0 i2g i2_gen
+xi2 vdd 0 i2g b2 b3 i2_gen
 vm2 i2g i2 0
-xmirror i2 i2 0 0 sg13_hv_nmos w=4u l=10u ng=2
+xmirror i2 i2 0 0 sg13_hv_nmos w=8u l=20u ng=2
+xbias2 b2 b2 0 0 sg13_hv_nmos w=1u l=23.5u ng=1
+xbias3 b3 b3 0 0 sg13_hv_nmos w=1u l=23.5u ng=1
 
 * the four rsil segments of i2_gen
 iresistor 0 rtop dc 1u

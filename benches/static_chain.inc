@@ -45,9 +45,9 @@ xreg vdd 0 vx vfb vbn vint vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * square-root core and output dac
-xi1 vint 0 i1 i1_gen
-xi2 vdd 0 i2 i2_gen
-xcore vint 0 i1 i2 io sqrt_core
+xi1 vint 0 i1 b1 b3 i1_gen
+xi2 vdd 0 i2 b2 b3 i2_gen
+xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
 
 * comparator off, with the level shifter behind it on vddd
@@ -62,6 +62,9 @@ xwvint vint 0 cparasitic c=100f
 xwi1 i1 0 cparasitic c=30f
 xwi2 i2 0 cparasitic c=50f
 xwio io 0 cparasitic c=50f
+xwb1 b1 0 cparasitic c=30f
+xwb2 b2 0 cparasitic c=50f
+xwb3 b3 0 cparasitic c=50f
 xwrcal rcal 0 cparasitic c=200f
 xwiout iout 0 cparasitic c=200f
 xwref vrefcal 0 cparasitic c=50f

@@ -16,11 +16,11 @@ xdiv vsense 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 vinj vsense vint dc 0 ac 1
 
 * load on vint as in the circuit: i1_gen and the core, with i2_gen and out_dac behind them
-xi1 vint 0 i1g i1_gen
-xi2 vdd 0 i2g i2_gen
+xi1 vint 0 i1g b1 b3 i1_gen
+xi2 vdd 0 i2g b2 b3 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
-xcore vint 0 i1 i2 io sqrt_core
+xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
 rext rcal 0 100k
 cext rcal 0 10p
@@ -49,6 +49,9 @@ xwvint vint 0 cparasitic c=100f
 xwi1 i1 0 cparasitic c=30f
 xwi2 i2 0 cparasitic c=50f
 xwio io 0 cparasitic c=50f
+xwb1 b1 0 cparasitic c=30f
+xwb2 b2 0 cparasitic c=50f
+xwb3 b3 0 cparasitic c=50f
 xwrcal rcal 0 cparasitic c=200f
 
 * second loop with the earlier stand-in load, about 10 uA in a pmos diode and 2 pf, heavier than the circuit's

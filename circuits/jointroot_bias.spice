@@ -6,9 +6,9 @@ xreg vdd vss vx vfb vbn vint vint_reg
 xdiv vint vss vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * square-root core
-xi1 vint vss i1 i1_gen
-xi2 vdd vss i2 i2_gen
-xcore vint vss i1 i2 io sqrt_core
+xi1 vint vss i1 b1 b3 i1_gen
+xi2 vdd vss i2 b2 b3 i2_gen
+xcore vint vss i1 i2 io b1 b2 b3 sqrt_core
 
 * output and calibration
 xdac vdd vss io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
@@ -67,6 +67,9 @@ xwvint vint vss cparasitic c=100f
 xwi1 i1 vss cparasitic c=30f
 xwi2 i2 vss cparasitic c=50f
 xwio io vss cparasitic c=50f
+xwb1 b1 vss cparasitic c=30f
+xwb2 b2 vss cparasitic c=50f
+xwb3 b3 vss cparasitic c=50f
 xwrcal rcal vss cparasitic c=200f
 xwiout iout vss cparasitic c=200f
 xwref vrefcal vss cparasitic c=50f
