@@ -190,98 +190,127 @@ hline("m1", row_x, vint_x, upper_rail + 0.5, 0.94)
 stack(vint_x, upper_rail + 0.5, 1, 4)
 
 # cascode mirrors
+# Each mirror's sinks sit in rows of two fingers that share one gate strap, crossed (AB over BA) so that their
+# centroids coincide; the io mirror's third sink takes its middle row whole. Each row ends in one cascode.
 mirror_x = 2.0
-leg_pitch = 5.0
-cascode_x = mirror_x + 22.0
-sink_gate_x = mirror_x + 5.0
-column_x = {"a": mirror_x + 30.0, "e": mirror_x + 31.0, "d": mirror_x + 32.0, "io": mirror_x + 33.0,
-            "g1": mirror_x + 34.0, "g2": mirror_x + 35.0, "g3": mirror_x + 36.0}
-legs = [
-    ("s1o", "a", "i1"), ("s1i", "g1", "i1"),
-    ("s2o", "e", "i2"), ("s2i", "g2", "i2"),
-    ("so", "io", "f"), ("s3i", "g3", "f"), ("s4", "d", "f"),
+mirror_y = 0.85
+row_pitch = 5.3
+cascode_x = mirror_x + 42.5
+input_x = mirror_x + 36.0
+link_x = {"up": mirror_x + 39.8, "down": mirror_x + 40.6}
+bias_x = {"b1": cascode_x + 0.8, "b2": cascode_x + 2.53, "b3": cascode_x + 4.3}
+column_x = {"a": mirror_x + 49.2, "e": mirror_x + 50.2, "d": mirror_x + 51.2, "io": mirror_x + 52.2}
+rows = [
+    ("s1i", "s1o", "i1", "b1", "i1"), ("s1o", "s1i", "i1", "b1", "a"),
+    ("s2i", "s2o", "i2", "b2", "i2"), ("s2o", "s2i", "i2", "b2", "e"),
+    ("s3i", "s4", "f", "b3", "f"), ("so", "so", "f", "b3", "io"), ("s4", "s3i", "f", "b3", "d"),
 ]
-mirror_legs = {"i1": (cascode_x + 0.8, 0, 1), "i2": (cascode_x + 2.53, 2, 3), "f": (cascode_x + 4.3, 4, 6)}
-tap_right = cascode_x + 5.06 + 1.0
-bar_y = []
-for k, (source, drain, cascode_gate) in enumerate(legs):
-    y = k * leg_pitch
-    sink = Mos("nmosHV", 4, 10, 2, mirror_x, y)
+row_y = [mirror_y + k * row_pitch for k in range(len(rows))]
+rail_y = [row_y[k] - 0.65 for k in (0, 2, 4, 6)]
+rail_right = cascode_x + 6.68
+source_track = {left: row_y[k] + 0.6 for k, (left, _, _, _, _) in enumerate(rows)}
+sinks, bias_bars = [], {}
+for k, (left, right, gate, bias, drain) in enumerate(rows):
+    y = row_y[k]
+    sink = Mos("nmosHV", 8, 20, 2, mirror_x, y)
     cascode = Mos("nmosHV", 4, 2, 2, cascode_x, y)
-    bar_y.append(sink.head("top"))
-    cascode.head("top")
-    stack(sink_gate_x, bar_y[k], 1, 3)
-    stack(mirror_legs[cascode_gate][0], bar_y[k], 1, 3)
-    for strip in (sink.strips[0], sink.strips[2]):
-        vline("m1", strip, y - 0.95, y, 0.29)
-    hline("m1", mirror_x - 1.6, tap_right + 1.0, y - 0.95, 0.3)
-    for strip in (sink.strips[1], cascode.strips[0], cascode.strips[2]):
+    sinks.append(sink)
+    rail = y - 0.65 if k % 2 == 0 else y + 4.65
+    vline("m1", sink.strips[1], min(rail, y), max(rail, y + 4.0), 0.29)
+    bar = cascode.head("top")
+    stack(bias_x[bias], bar, 1, 3)
+    bias_bars.setdefault(bias, []).append(bar)
+    for strip in (sink.strips[0], cascode.strips[0], cascode.strips[2]):
         stack(strip, y + 0.6, 1, 2)
-    hline("m2", sink.strips[1], cascode.strips[2], y + 0.6)
-    label("m2", source, sink.strips[1], y + 0.6)
+    hline("m2", sink.strips[0], cascode.strips[2], y + 0.6)
+    label("m2", left, sink.strips[0] + 4.0, y + 0.6)
+    if right == left:
+        stack(sink.strips[2], y + 0.6, 1, 2)
+    else:
+        link = link_x["up" if source_track[right] > y else "down"]
+        stack(sink.strips[2], y + 3.0, 1, 2)
+        hline("m2", sink.strips[2], link, y + 3.0)
+        stack(link, y + 3.0, 2, 3)
+        vline("m3", link, y + 3.0, source_track[right])
+        stack(link, source_track[right], 2, 3)
     stack(cascode.strips[1], y + 1.5, 1, 2)
-    column = column_x[drain]
-    start = sink_gate_x if drain in ("g1", "g2", "g3") else cascode.strips[1]
-    hline("m2", start, column, y + 1.5)
-    if start == sink_gate_x:
-        stack(sink_gate_x, y + 1.5, 2, 3)
-    stack(column, y + 1.5, 2, 4)
+    end = input_x if drain == gate else column_x[drain]
+    hline("m2", cascode.strips[1], end, y + 1.5)
+    stack(end, y + 1.5, 2, 3 if drain == gate else 4)
 
-for cascode_gate_x, first, last in mirror_legs.values():
-    vline("m3", sink_gate_x, bar_y[first], bar_y[last])
-    vline("m3", cascode_gate_x, bar_y[first], bar_y[last])
 
-mirror_top = (len(legs) - 1) * leg_pitch + 3.0
-place("ptap1", mirror_x - 1.6, -1.2, w=um(1), l=um(mirror_top + 1.2))
-place("ptap1", tap_right, -1.2, w=um(1), l=um(mirror_top + 1.2))
-box("tgo", mirror_x - 2.2, -1.8, tap_right + 1.6, mirror_top + 0.6)
+def strap(lower, upper):
+    """The gate strap between two rows of one mirror: their gates joined in poly across the gap."""
+    for x0, x1 in lower.gates:
+        box("poly", x0, lower.top, x1, upper.bottom)
+        count = int((x1 - x0 - 0.02) / 0.34)
+        start = (x0 + x1) / 2 - (count * 0.34 - 0.18) / 2
+        middle = (lower.top + upper.bottom) / 2
+        for k in range(count):
+            box("cont", start + k * 0.34, middle - 0.08, start + k * 0.34 + 0.16, middle + 0.08)
+    hline("m1", lower.gates[0][0], lower.gates[-1][1], (lower.top + upper.bottom) / 2, 0.26)
+    return (lower.top + upper.bottom) / 2
+
+
+gate_bars = {"i1": [strap(sinks[0], sinks[1])], "i2": [strap(sinks[2], sinks[3])],
+             "f": [strap(sinks[4], sinks[5]), sinks[6].head("top")]}
+for gate, bars in gate_bars.items():
+    first = row_y[[k for k, row in enumerate(rows) if row[4] == gate][0]] + 1.5
+    vline("m3", input_x, first, bars[-1])
+    for bar in bars:
+        stack(input_x, bar, 1, 3)
+    label("m3", gate, input_x, first + 1.0)
+
+for y in rail_y:
+    place("ptap1", mirror_x - 0.2, y - 0.2, w=um(rail_right - mirror_x + 0.2), l=um(0.4))
+    hline("m1", mirror_x - 1.1, mirror_x, y, 0.26)
+
+# bias replicas
+# Two rows under the mirrors, each replica's drain tied to its gate strap at its right end.
+replica_y = {"b1": rail_y[0] - 4.27, "b2": rail_y[0] - 1.65, "b3": rail_y[0] - 1.65}
+replica_x = {"b1": mirror_x + 25.0, "b2": mirror_x + 25.0, "b3": mirror_x}
+bottom_rail = rail_y[0] - 4.92
+for bias in ("b1", "b2", "b3"):
+    replica = Mos("nmosHV", 1, 23.5, 1, replica_x[bias], replica_y[bias])
+    source, drain = replica.strips
+    side = "top" if bias == "b1" else "bottom"
+    bar = replica.head(side, right=drain + 0.145)
+    vline("m1", drain, min(bar, replica.bottom), max(bar, replica.top), 0.29)
+    rail = bottom_rail if bias == "b1" else rail_y[0]
+    vline("m1", source, min(rail, replica.bottom), max(rail, replica.top), 0.29)
+    if bias == "b3":
+        track = replica.bottom + 0.5
+        stack(drain, track, 1, 2)
+        hline("m2", drain, bias_x[bias], track)
+        stack(bias_x[bias], track, 2, 3)
+        vline("m3", bias_x[bias], track, bias_bars[bias][-1])
+    else:
+        stack(bias_x[bias], bar, 1, 3)
+        vline("m3", bias_x[bias], bar, bias_bars[bias][-1])
+    label("m3", bias, bias_x[bias], rail_y[0])
+place("ptap1", mirror_x - 0.2, bottom_rail - 0.2, w=um(rail_right - mirror_x + 0.2), l=um(0.4))
+hline("m1", mirror_x - 1.1, mirror_x, bottom_rail, 0.26)
+box("tgo", mirror_x - 2.2, bottom_rail - 0.47, rail_right + 0.6, lower_rail - 0.5)
+place("ptap1", mirror_x - 1.6, bottom_rail - 0.2, w=um(1), l=um(rail_y[-1] - bottom_rail + 0.4))
 label("m1", "vss", mirror_x - 1.1, 10.0)
 
-# bias resistors
-resistor_x = {"g1": mirror_x + 38.0, "g2": mirror_x + 43.0, "g3": mirror_x + 48.0}
-resistor_y = 1.0
-bottom_track = {"g1": -2.0, "g2": -2.8, "g3": -3.6}
-top_track = {"i1": 34.0, "i2": 34.8, "f": 35.6}
-for (gate, x), top_net in zip(resistor_x.items(), ("i1", "i2", "f")):
-    resistor = place("rhigh", x, resistor_y, w=um(0.5), l=um(30), b=4)
-    bottom, top_end = sorted((pad.dbox.moved(x, resistor_y) for pad in resistor.each_shape(layer["m1"])),
-                             key=lambda pad: pad.bottom)
-    bottom_pad = bottom.center().x
-    vline("m1", bottom_pad, bottom.top, bottom_track[gate] - 0.2, 0.46)
-    stack(bottom_pad, bottom_track[gate], 1, 3)
-    column = column_x[gate]
-    hline("m3", column, bottom_pad, bottom_track[gate])
-    stack(column, bottom_track[gate], 3, 4)
-    label("m3", gate, bottom_pad, bottom_track[gate])
-    top_pad = top_end.center().x
-    vline("m1", top_pad, top_end.bottom, top_track[top_net] + 0.2, 0.46)
-    stack(top_pad, top_track[top_net], 1, 3)
-    riser = mirror_legs[top_net][0]
-    hline("m3", riser, top_pad, top_track[top_net])
-    stack(riser, top_track[top_net], 3, 4)
-    label("m3", top_net, top_pad, top_track[top_net])
-
 # mirror drains and cascode gates to the core
-leg_y = {drain: k * leg_pitch + 1.5 for k, (_, drain, _) in enumerate(legs)}
-for gate in ("g1", "g2", "g3"):
-    vline("m4", column_x[gate], bottom_track[gate], leg_y[gate])
-for top_net, (cascode_gate_x, first, last) in mirror_legs.items():
-    vline("m4", cascode_gate_x, bar_y[last], top_track[top_net])
-    stack(cascode_gate_x, bar_y[last], 3, 4)
-f_riser = mirror_legs["f"][0]
-vline("m4", f_riser, top_track["f"], lower_f_bus)
-stack(f_riser, lower_f_bus, 2, 4)
-vline("m4", column_x["a"], leg_y["a"], upper_a_bus)
+drain_y = {row[4]: row_y[k] + 1.5 for k, row in enumerate(rows)}
+f_riser = gate_bars["f"][-1]
+stack(input_x, f_riser, 3, 4)
+vline("m4", input_x, f_riser, lower_f_bus)
+stack(input_x, lower_f_bus, 2, 4)
+vline("m4", column_x["a"], drain_y["a"], upper_a_bus)
 stack(column_x["a"], a_line, 3, 4)
 stack(column_x["a"], upper_a_bus, 2, 4)
-vline("m4", column_x["d"], leg_y["d"], upper_d_bus)
+vline("m4", column_x["d"], drain_y["d"], upper_d_bus)
 stack(column_x["d"], d_lower_line, 3, 4)
 stack(column_x["d"], d_upper_line, 3, 4)
 stack(column_x["d"], upper_d_bus, 2, 4)
-vline("m4", column_x["e"], leg_y["e"], lower_e_bus)
+vline("m4", column_x["e"], drain_y["e"], lower_e_bus)
 stack(column_x["e"], lower_e_bus, 2, 4)
-vline("m4", column_x["io"], leg_y["io"], top_track["f"] + 1.0)
-label("m4", "io", column_x["io"], top_track["f"] + 0.8)
+vline("m4", column_x["io"], drain_y["io"], row_y[-1] + 4.0)
+label("m4", "io", column_x["io"], row_y[-1] + 3.8)
 
 # filter capacitor
 cap_x, cap_y = mirror_x + 55.0, -4.6
