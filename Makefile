@@ -11,6 +11,9 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
+DRAWN := sqrt_core i1_gen i2_gen
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+STAND_INS := $(EXTRACTED:%=--stand-in %)
 
 # a recipe's pipeline fails with any of its commands, not only its last
 SHELL := /bin/bash
@@ -39,31 +42,29 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
+.PHONY: drift-sweep crossings all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
 
 all: build layout
 
 build: build/sar_sequencer.vvp
 
-layout: build/gds/sqrt_core.gds
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/sqrt_core.gds: layout/sqrt_core.py
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -rd gds=$@ -rd png=doc/sqrt_core_layout.png -r layout/sqrt_core.py
+	$(KLAYOUT) -rd gds=$@ -rd png=doc/$*_layout.png -r $<
 
-# extracted core for the targets that run it, with its logs beside the drawn core's own sign-off folder
-build/extracted/sqrt_core.spice: build/gds/sqrt_core.gds
-	signoff extract signoff/sqrt_core.toml sqrt_core --out build/signoff/sqrt_core.extract
+# extracted blocks for the targets that run them, with their logs beside each block's own sign-off folder
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/$*.toml $* --out build/signoff/$*.extract
 
-# drc, lvs and extraction of the drawn core, then its figures in the analog chain at the given corner
+# drc, lvs and extraction of the drawn blocks, then their figures in the analog chain at the given corner
 extract: build layout check-args
-	signoff run signoff/sqrt_core.toml --only drc,lvs,pex
-	signoff extract signoff/sqrt_core.toml sqrt_core
-	@echo "extracted core at $(CORNER), $(TEMP) C, $(VDD) V"
-	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) --stand-in build/extracted/sqrt_core.spice \
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs,pex && signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	@echo "extracted $(DRAWN) at $(CORNER), $(TEMP) C, $(VDD) V"
+	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) $(STAND_INS) \
 		--folder build/runs/extract-branch --figures i1_ua,i2_ua,io_ua,vint_v,i1_track_pct,i2_track_pct,margin_min_v
-	@$(NGRUN) benches/core.sp $(POINT) --stand-in build/extracted/sqrt_core.spice --folder build/runs/extract-core \
-		--figures core_gain
+	@$(NGRUN) benches/core.sp $(POINT) $(STAND_INS) --folder build/runs/extract-core --figures core_gain
 
 build/sar_sequencer.vvp: rtl/sar_sequencer.sv
 	@mkdir -p build
@@ -108,11 +109,11 @@ tc: build check-args
 # the 27 to 125 C slope, the VTRIM code from the tester's table and after the clamp, and the drift before and
 # after. SEED=N is the mismatch sample N; SEED=0, or no SEED, the nominal part. VTRIM is the procedure's choice
 TRIM_SEED = $(if $(filter command line environment,$(origin SEED)),$(SEED),0)
-trim: check-trim-args build build/extracted/sqrt_core.spice
+trim: check-trim-args build $(EXTRACTED)
 	@echo "trim at $(CORNER), sample $(TRIM_SEED), table $(TABLE)"
 	@python3 benches/tc.py --table $(TABLE) --folder build/runs/trim-$(CORNER)-$(TRIM_SEED) -- \
 		--process $(CORNER) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER)) --seed $(TRIM_SEED) \
-		--stand-in build/extracted/sqrt_core.spice \
+		$(STAND_INS) \
 		| grep -E '^(code|slope_ppm|vtrim_table|vtrim_code|clamped|drift_ppm|drift_trimmed_ppm|iout_trimmed_ua) ='
 
 check-trim-args: check-corner
@@ -131,29 +132,39 @@ test: build layout
 	bash tests/run.sh
 
 # block fits, transistor start-up on the extracted core and the model at the code found, at the given corner
-model-check: build check-args build/extracted/sqrt_core.spice
+model-check: build check-args $(EXTRACTED)
 	@python3 benches/model.py --folder build/runs/model-$(CORNER)-$(TEMP) -- $(POINT) \
-		--stand-in build/extracted/sqrt_core.spice | grep -E '^(code|iout_ua|model_code|iout_model_ua|error_pct) ='
+		$(STAND_INS) | grep -E '^(code|iout_ua|model_code|iout_model_ua|error_pct) ='
 
 # long records on the model at the three sign-off corners, written to doc/records
-model-yield: build/extracted/sqrt_core.spice
+model-yield: $(EXTRACTED)
 	python3 scripts/model_records.py yield
 
-model-codes: build/extracted/sqrt_core.spice
+model-codes: $(EXTRACTED)
 	python3 scripts/model_records.py codes
 
 # the tester's table of the second-temperature trim from the model at tt, then the trim over 1,000 draws a corner
-trim-table: build build/extracted/sqrt_core.spice
+trim-table: build $(EXTRACTED)
 	python3 scripts/model_records.py table
 
-model-trim: build build/extracted/sqrt_core.spice
+model-trim: build $(EXTRACTED)
 	python3 scripts/model_records.py trim
+
+# the branch bench at the crossings that the sign-off corners leave out, at VTRIM 0, 8 and 15, on the extracted
+# blocks: the smallest margin under Vint at each and its device
+crossings: $(EXTRACTED)
+	python3 scripts/crossings.py --jobs $(JOBS) $(STAND_INS)
+
+# the drift points at every process, -40 and 125 C and VTRIM 0, 8 and 15, over five mismatch samples each, on the
+# extracted blocks; a run that stops is listed and makes the target fail
+drift-sweep: build $(EXTRACTED)
+	python3 scripts/drift_sweep.py --jobs $(JOBS) $(STAND_INS)
 
 flow:
 	bash flow/run.sh
 
 # DATASHEET_FLAGS passes options such as --signoff DIR
-datasheet: build build/extracted/sqrt_core.spice
+datasheet: build $(EXTRACTED)
 	python3 scripts/datasheet.py $(DATASHEET_FLAGS)
 
 clean:

@@ -13,12 +13,16 @@ rpor npor por_n 200
 
 .include benches/board.inc
 
+* DONE rises 48.3 us after the reset whatever the corner, and the latched code needs no clock, so the clock stops
+* two periods later and the window ends near 5 us after DONE
+.param clocks={ceil(tpor/1u) + 50} tstop={tpor + 53.75u}
+
 * the clock costs about 80 time points a period, so this long run takes a looser tolerance. gear rather than trap,
 * and a 1 Tohm shunt on every node (at most 3.6 pA a node), because the kit's osdi mos models stalled the time step
 * while vddd and vdd ramp up in some mismatch samples
 .option method=gear reltol=1e-3 rshunt=1e12
 
-.tran 10n 75u 0 200n
+.tran 10n {tstop} 0 200n
 
 .control
 run
@@ -30,13 +34,16 @@ meas tran tstrobe when v(xdut.cmp_clk_lv)=vh rise=1
 meas tran vraw find v(rcal) at=$&tstrobe
 let tsettle = tstrobe - 1u
 meas tran vsettle find v(rcal) at=$&tsettle
-meas tran ifinal avg i(vsense) from=70u to=75u
-meas tran idd avg i(vsup) from=70u to=75u
-meas tran c4 find v(code4) at=75u
-meas tran c3 find v(code3) at=75u
-meas tran c2 find v(code2) at=75u
-meas tran c1 find v(code1) at=75u
-meas tran c0 find v(code0) at=75u
+let tlast = time[length(time) - 1]
+let tfirst = tlast - 2u
+let tcode = tlast - 0.1u
+meas tran ifinal avg i(vsense) from=$&tfirst to=$&tlast
+meas tran idd avg i(vsup) from=$&tfirst to=$&tlast
+meas tran c4 find v(code4) at=$&tcode
+meas tran c3 find v(code3) at=$&tcode
+meas tran c2 find v(code2) at=$&tcode
+meas tran c1 find v(code1) at=$&tcode
+meas tran c0 find v(code0) at=$&tcode
 let code = 16*(c4 gt vh) + 8*(c3 gt vh) + 4*(c2 gt vh) + 2*(c1 gt vh) + (c0 gt vh)
 let iout_ua = ifinal * 1e6
 let iout_raw_ua = vraw / 100k * 1e6

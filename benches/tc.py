@@ -40,9 +40,12 @@ SETTLED = 2e-3
 # (xtrtol): half the time points and the same currents to six digits. The usual one from the start stalled ff
 # points at -40 C near 0.65 and 1.95 us, from 3 us on a tt point at -40 C (sample 17) at 3.12 us, and in a search
 # the second calibration at tt (samples 2 and 4, VTRIM 11 and 4) at 57 and 51 us, so the calibrations keep the
-# tight one throughout
+# tight one throughout. The tight one returns from 19 to 21 us, around the override's DONE near 19.5 us, where a
+# nominal sf point at -40 C (VTRIM 9, code 15) stalled under the usual one
 def transient(stop):
-    return f"stop when time > 10u\ntran 10n {stop} 0 200n\ndelete all\noption xtrtol=7\nresume"
+    return (f"stop when time > 10u\ntran 10n {stop} 0 200n\ndelete all\noption xtrtol=7\n"
+            "stop when time > 19u\nresume\ndelete all\noption xtrtol=1\n"
+            "stop when time > 21u\nresume\ndelete all\noption xtrtol=7\nresume")
 
 
 def pins(at):

@@ -232,8 +232,8 @@ Review of the trim and cascode plan
 
 The plan's later work (second-temperature trim of Vint, cascode bias that follows the devices, more drawn blocks
 and the CPU time after the trim) was read against the specification, the circuits as built and the measured
-results, by hand calculation from the model's fits at tt and slow. No simulation was run in the reading. The
-cascode bias and the new drawn blocks are not built yet, so T2 and T3 are not covered yet.
+results, by hand calculation from the model's fits at tt and slow. No simulation was run in the reading. T2 and
+T3 are covered since the cascode bias that follows the devices was built.
 
 .. list-table::
    :header-rows: 1
@@ -256,14 +256,17 @@ cascode bias and the new drawn blocks are not built yet, so T2 and T3 are not co
    * - T2
      - A replica cascode bias fed by Io has a dead state, since the core has no start-up leg.
      - serious
-     - Each replica is to be fed from a copy of I1 or I2.
-     - Not built yet. The cascode bias stands in ``signoff/pending`` (``crossing_headroom``).
+     - Each replica is fed from a copy of I1 or I2 out of i1_gen and i2_gen (ports b1, b2 and b3 of the core), and
+       never from the mirror that it biases.
+     - ``slowramp`` and ``startup`` at every corner, with mismatch samples, on the changed core and generators
+       (``.ci/run``, README.md).
    * - T3
      - In an input mirror the sink's and the cascode's margins add up to about 0.26 V at ff and 125 C, whatever
        the gate bias, so a 0.15 V target can't be met.
      - serious
      - The target is at least 0.1 V at every corner and crossing, with the replica sized for an even split at fast.
-     - Not built yet. ``crossing_headroom`` in ``signoff/pending``.
+     - Row ``headroom`` at every corner and VTRIM 0, 8 and 15, row ``headroom_fast_cold``, and ``make crossings``
+       (doc/design_notes.rst, Crossings after the cascode bias).
    * - T4
      - The trim stage would have taken CI past 30 minutes.
      - serious
@@ -296,3 +299,58 @@ cascode bias and the new drawn blocks are not built yet, so T2 and T3 are not co
      - The logic testbench's two cases (the latched code returns when the override falls, and a POR_N pulse
        after a change runs a new search), and the trim stage of ``tc``, whose second calibration pulses POR_N with
        the override raised and lets the search run.
+
+Review of the headroom, area, drawn-block and power-down plan
+--------------------------------------------------------------
+
+The plan's sections from the cascode bias that follows the devices to the CPU time were read against the
+specification, the circuits as built, the design notes and the kit's model cards, by hand calculation. No
+simulation was run in the reading. P3 and P4 belong to the power-down mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The area of i2_gen went to its PMOS ratio pair, whose error reaches I2 only 0.6 %, while the NMOS mirror
+       passes about 2.2 times its error to I2. A wider pair at kept length would also lower I2 by about 30 % and
+       the raw current at slow below the calibration's reach.
+     - serious
+     - Four times the area at the same W/L goes to i2_gen's NMOS mirror (mna, mnb, 8u/20u) and to its output copy
+       (mpo, 29u/20u); the ratio pair keeps its size.
+     - The attribution bench with 30 samples at -40, 27 and 125 C on the new devices, which also varies the
+       ratio pair, the NMOS mirror, the output copy and the resistor of a copy of i2_gen one group at a time
+       (doc/design_notes.rst, Attribution on the larger devices), and the raw current of every ``startup`` run.
+   * - P2
+     - Wider core sinks at kept length move toward weak inversion and take about 50 mV off the sum of the sink's
+       and the cascode's margins at ff, 3.6 V and 125 C.
+     - serious
+     - The seven sinks are 8u/20u, four times the area at the same W/L.
+     - Row ``headroom`` at every corner and VTRIM 0, 8 and 15, row ``headroom_fast_cold`` and ``make crossings``.
+   * - P3
+     - The start-up pull-ups of vref and i2_gen would conduct in power-down and fight the parked gates.
+     - serious
+     - A series PMOS in each pull-up, off while EN is low, and each start-up node clamped to VSS.
+     - Not built yet: the power-down mode stands in ``signoff/pending``.
+   * - P4
+     - A code that was never searched would be kept across a power-down.
+     - serious
+     - Only a search completed with EN high sets the searched flag, and a wake-up without it searches again.
+     - Not built yet: the power-down mode stands in ``signoff/pending``.
+   * - P5
+     - Stopping the clock after DONE alone would not keep CI within its time with the new rows.
+     - minor
+     - The start-up window ends 5 us after DONE, and ``line`` and ``startup`` stop their clock two periods after
+       DONE.
+     - One run of each deck before and after at tt, slow and fast (doc/design_notes.rst, Start-up and line
+       windows), and the CPU time of each bench in README.md.
+   * - P6
+     - The DAC's array count was wrong: out_dac holds 169 unit devices.
+     - minor
+     - All 169 unit devices go into one common-centroid array with dummies.
+     - Not built yet: the drawn DAC stands in ``signoff/pending``.

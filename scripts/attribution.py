@@ -15,13 +15,15 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_records as records  # noqa: E402
 
 FIGURES = ("i1_ua", "i2_ua", "io_ua", "vint_v", "vx_v", "reg_offset_mv", "divider_ratio", "core_error_pct",
-           "loop_offset_mv", "mirror_i1_pct", "mirror_i2_pct", "mirror_m4_pct", "mirror_io_pct")
+           "loop_offset_mv", "mirror_i1_pct", "mirror_i2_pct", "mirror_m4_pct", "mirror_io_pct", "i2_pair_ua",
+           "i2_mirror_ua", "i2_copy_ua", "i2_resistor_ua")
 RUN = re.compile(r"temp_(-?[0-9.]+)_sample_([0-9]+)$")
 
 # sources as the model draws them, and the unit of each
 MODEL_SOURCES = {"vref_mv": "vref (Vx)", "regulator_mv": "regulator and divider", "x_offset_mv": "i1_gen pair",
                  "i2_pct": "i2_gen", "loop_mv": "core loop", "mirror_pct": "core mirrors"}
-REPORTED = ("vref_mv", "reg_pair_mv", "divider_pct", "regulator_mv", "x_offset_mv", "i2_pct", "loop_mv",
+REPORTED = ("vref_mv", "reg_pair_mv", "divider_pct", "regulator_mv", "x_offset_mv", "i2_pct", "i2_pair_pct",
+            "i2_mirror_pct", "i2_copy_pct", "i2_resistor_pct", "loop_mv",
             "mirror_i1_pct", "mirror_i2_pct", "mirror_m4_pct", "mirror_io_pct", "mirror_pct", "core_total_pct")
 
 
@@ -85,6 +87,8 @@ def sources(temps, samples, runs, vtp_of):
              "regulator_mv": centred(vint / ratio.mean() - vx) * 1e3,
              "x_offset_mv": (x / 2 * centred(np.log(figure("i1_ua"))) - centred(vint)) * 1e3,
              "i2_pct": centred(np.log(figure("i2_ua"))) * 100,
+             **{f"i2_{group}_pct": centred(np.log(figure(f"i2_{group}_ua"))) * 100
+                for group in ("pair", "mirror", "copy", "resistor")},
              "loop_mv": figure("loop_offset_mv"),
              **{f"mirror_{name}_pct": values for name, values in mirrors.items()},
              "mirror_pct": (mirrors["i1"] + mirrors["i2"] - mirrors["m4"]) / 2 + mirrors["io"],
@@ -170,7 +174,7 @@ def halving(curves_of, draws):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sim", help="the --out folder of the attribution bench's signoff sim run")
-    parser.add_argument("--stand-in", default=str(ROOT / "build/extracted/sqrt_core.spice"))
+    parser.add_argument("--stand-in", action="append", help="a drawn block's netlist (default: every drawn block extracted)")
     parser.add_argument("--folder", default=str(ROOT / "build/attribution"))
     options = parser.parse_args()
     try:
@@ -178,7 +182,7 @@ def main():
     except AttributionError as error:
         sys.exit(f"attribution: {error}")
     folder = Path(options.folder)
-    parameters, _ = records.fitted("tt", folder, Path(options.stand_in) if options.stand_in else None)
+    parameters, _ = records.fitted("tt", folder, [Path(path) for path in (options.stand_in or records.EXTRACTED) if path])
 
     def vtp_of(temp):
         dt = temp + 273.15 - 300.15

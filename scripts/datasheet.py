@@ -28,7 +28,7 @@ YIELD_COLUMNS = ["corner", "draw", "r_scale", "vr_scale", "core_offset_mv", "cmp
                  "iout_ua", "pass"]
 CODES_COLUMNS = ["corner", "temp_c", "code", "iout_ua"]
 TRIM_COLUMNS = ["corner", "draw", "slope_ppm", "vtrim_table", "vtrim", "clamped", "code", "code_trimmed", "iout_ua",
-                "iout_trimmed_ua", "drift_ppm", "drift_trimmed_ppm"]
+                "iout_trimmed_ua", "drift_ppm", "drift_trimmed_ppm", "vtrim_best", "drift_best_ppm"]
 TRIM_FIGURES = {"before": "tc.drift_ppm", "after": "tc.drift_trimmed_ppm", "iout": "tc.iout_trimmed_ua"}
 TRIM_STEPS = [
     ("1", "27 C", "Power up with VTRIM = 8. The sequencer calibrates, and CODE is read."),
@@ -47,13 +47,19 @@ NOISE_LEAVES_OUT = [
     "noise on VDD, VDDD, VREFCAL and the trim pins, which are ideal sources",
     "the code found by calibration, since the DAC code is held at 16 at every corner (the calibrated code is lower "
     "at fast, where Iout at code 16 is above 10 uA)",
-    "mismatch, and the extracted wiring of every block but the square-root core",
+    "mismatch, and the extracted wiring of every block but the square-root core, i1_gen and i2_gen",
 ]
 MODEL_FIGURES = ("cmp_offset_mv", "code", "iout_ua", "iout_raw_ua", "iout_model_ua", "iout_raw_model_ua", "model_code",
                  "code_diff", "error_pct")
 MODEL_REQUIRED = ("code", "iout_ua", "iout_model_ua", "model_code", "error_pct")
 BENCH_VIEWS = {"logic": "Icarus", "flow": "OpenROAD flow"}
+DRAWN = ("sqrt_core", "i1_gen", "i2_gen")
+DRAWN_TITLES = {"sqrt_core": "Square-root core", "i1_gen": "I1 generator", "i2_gen": "I2 generator"}
 VIEW_NOTES = {
+    "extracted blocks": "transistors, with the square-root core, i1_gen and i2_gen from their extracted layouts and "
+                        "every other block from its schematic",
+    "model against extracted blocks": "the real-number model against the transistors with the square-root core, "
+                                      "i1_gen and i2_gen from their extracted layouts",
     "extracted core": "transistors, with the square-root core from its extracted layout and every other block from its "
                       "schematic",
     "schematic": "transistors, with every block of the bench from its schematic",
@@ -63,6 +69,7 @@ VIEW_NOTES = {
     "OpenROAD flow": "the sequencer through the kit's OpenROAD flow",
     "not run": "no run of the bench was found in the sign-off folder",
 }
+PSRR_SUPPLIES = (3.0, 3.3, 3.6)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 PLOT_SIZE = (8, 5)
 PLOT_DPI = 100
@@ -290,6 +297,18 @@ def psrr_run(path):
     return {"points": points, **figures}
 
 
+def supply_runs(spec):
+    """The psrr runs at each supply of the range, by corner and by supply in V."""
+    spec = Path(spec)
+    return {corner: {vdd: psrr_run(spec / "psrr" / f"{corner}_vdd_{vdd:.1f}" / "run.log") for vdd in PSRR_SUPPLIES}
+            for corner in CORNERS}
+
+
+def slope_pct(db):
+    """The local slope of Iout against VDD, in % of Iout per volt, that a rejection in dB stands for."""
+    return 100 * 10 ** (-db / 20)
+
+
 def trim_figures(rows_config, path_values):
     """The tc bench's drift before and after the second-temperature trim and Iout after it: per corner, and over
     the mismatch samples by corner, from every row that judges those figures."""
@@ -353,7 +372,9 @@ def trim_record(rows, path="model_trim.csv"):
         for name in ("iout_ua", "iout_trimmed_ua"):
             if number(row[name], path, name) <= 0:
                 raise InputError(f"{path}: draw {draw} at {corner} has {name} {row[name]}, not positive")
-        entry = summary.setdefault(corner, {"draws": set(), "before": [], "after": [], "clamped": 0})
+        if not 0 <= whole(row["vtrim_best"], path, "vtrim_best") <= 15:
+            raise InputError(f"{path}: draw {draw} at {corner} has vtrim_best {row['vtrim_best']}, outside 0 to 15")
+        entry = summary.setdefault(corner, {"draws": set(), "before": [], "after": [], "gain": [], "clamped": 0})
         if draw in entry["draws"]:
             raise InputError(f"{path}: draw {draw} at {corner} given twice")
         entry["draws"].add(draw)
@@ -363,13 +384,18 @@ def trim_record(rows, path="model_trim.csv"):
                 raise InputError(f"{path}: draw {draw} at {corner} has {name} {value:g}, and a box-method drift is "
                                  "never negative")
             entry[key].append(value)
+        best = number(row["drift_best_ppm"], path, "drift_best_ppm")
+        if not 0 <= best <= entry["after"][-1] + 1e-3:
+            raise InputError(f"{path}: draw {draw} at {corner} has a best drift {best:g} ppm/K above its drift after the "
+                             "trim, or negative")
+        entry["gain"].append(entry["after"][-1] - best)
         entry["clamped"] += clamped == "1"
     missing = [corner for corner in CORNERS if corner not in summary]
     if missing:
         raise InputError(f"{path}: no draws at {', '.join(missing)}")
     for entry in summary.values():
         entry["draws"] = len(entry["draws"])
-        for key in ("before", "after"):
+        for key in ("before", "after", "gain"):
             values = sorted(entry[key])
             entry[f"{key}_median"] = statistics.median(values)
             entry[f"{key}_p99"] = values[min(len(values) - 1, math.ceil(0.99 * len(values)) - 1)]
@@ -410,16 +436,17 @@ def bench_view(spec, bench):
     views = set()
     for path in netlists:
         lines = read_text(path).splitlines()
-        core = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+sqrt_core\b", line, re.I)]
-        if len(core) > 1:
-            raise InputError(f"{path}: sqrt_core defined {len(core)} times")
-        if not core:
-            views.add("schematic")
-        else:
-            above = lines[max(0, core[0] - 3):core[0]]
-            views.add("extracted core" if any("extracted" in line.lower() for line in above) else "schematic")
+        extracted = []
+        for cell in DRAWN:
+            found = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line, re.I)]
+            if len(found) > 1:
+                raise InputError(f"{path}: {cell} defined {len(found)} times")
+            if found and any("extracted" in line.lower() for line in lines[max(0, found[0] - 3):found[0]]):
+                extracted.append(cell)
+        views.add("schematic" if not extracted else "extracted core" if extracted == ["sqrt_core"]
+                  else "extracted blocks" if len(extracted) == len(DRAWN) else "extracted " + ", ".join(extracted))
     if len(views) > 1:
-        raise InputError(f"{Path(spec) / bench}: the runs of {bench} hold both the schematic and the extracted core")
+        raise InputError(f"{Path(spec) / bench}: the runs of {bench} hold the drawn blocks in more than one view")
     view = views.pop()
     return f"model against {view}" if bench == "model" else view
 
@@ -557,8 +584,9 @@ def configuration(path):
     return rows, corners
 
 
-def core_run(folder):
-    """Area, wiring and check results of the drawn core's own sign-off run, or None where there is none."""
+def block_run(folder, cell):
+    """Area, wiring, verdict, checks and every row of a drawn block's own sign-off run, or None where there is
+    none."""
     folder = Path(folder)
     if not folder.is_dir():
         return None
@@ -568,16 +596,21 @@ def core_run(folder):
         figures = report["figures"]
         checks = {name: (check["status"], "; ".join(item["text"] for item in check.get("items", [])))
                   for name, check in report["checks"].items()}
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        name = report.get("name", cell)
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
         raise InputError(f"{path}: not a sign-off report ({error})") from None
-    area = figures.get("sqrt_core.area_um2")
-    row = None
-    if (folder / "spec/table.md").exists():
-        rows = markdown_table(read_text(folder / "spec/table.md"), folder / "spec/table.md", TABLE_COLUMNS)
-        row = rows[0] if rows else None
-    return {"area": None if area is None else number(str(area), path, "sqrt_core.area_um2"),
-            "wiring": figures.get("sqrt_core.wiring_fF"), "verdict": report.get("verdict", ""),
-            "not_run": report.get("not_run", []), "checks": checks, "row": row, "date": stamp_date(path)}
+    if name != cell:
+        raise InputError(f"{path}: a report of {name}, not of {cell}")
+    found = {}
+    for key in ("area_um2", "wiring_fF"):
+        value = figures.get(f"{cell}.{key}")
+        found[key] = None if value is None else number(str(value), path, f"{cell}.{key}")
+    table_path = folder / "spec/table.md"
+    rows = markdown_table(read_text(table_path), table_path, TABLE_COLUMNS) if table_path.exists() else []
+    for row in rows:
+        limit_text(row["Limit"], table_path)
+    return {"cell": cell, "area": found["area_um2"], "wiring": found["wiring_fF"], "verdict": report.get("verdict", ""),
+            "not_run": report.get("not_run", []), "checks": checks, "rows": rows, "date": stamp_date(path)}
 
 
 def signoff_report(path):
@@ -746,10 +779,11 @@ def run_commit(checkout, inputs):
 
 # own runs
 
-def run_deck(name, deck, folder, corner, point, stand_in):
+def run_deck(name, deck, folder, corner, point, stand_ins):
     command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--process", point["process"],
                "--temp", str(point["temp"]), "--vdd", str(point["vdd"]), "--vddd", str(point["vddd"]),
-               "--res", point["res"], "--stand-in", str(stand_in), "--folder", str(folder), "--quiet"]
+               "--res", point["res"], *(item for path in stand_ins for item in ("--stand-in", str(path))), "--folder", str(folder),
+               "--quiet"]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if done.returncode:
         raise InputError(f"the {name} run at {corner} failed, see {folder}/run.log")
@@ -796,7 +830,7 @@ STARTUP_VECTORS = ["v(vdd)", "v(rcal)", "i(vsense)", "v(done)", "v(code4)", "v(c
 LOOP_VECTORS = ["loop_db", "loop_deg"]
 
 
-def own_runs(points, stand_in, folder, reuse):
+def own_runs(points, stand_ins, folder, reuse):
     folder.mkdir(parents=True, exist_ok=True)
     stamp = folder / "commit.txt"
     if reuse:
@@ -816,7 +850,7 @@ def own_runs(points, stand_in, folder, reuse):
         for job in jobs:
             shutil.rmtree(job[2], ignore_errors=True)
         with ThreadPoolExecutor(4) as pool:
-            outputs = list(pool.map(lambda job: run_deck(*job, points[job[3]], stand_in), jobs))
+            outputs = list(pool.map(lambda job: run_deck(*job, points[job[3]], stand_ins), jobs))
         for job, output in zip(jobs, outputs):
             (job[2] / "figures.txt").write_text(output)
         stamp.write_text(commit + "\n")
@@ -1068,6 +1102,34 @@ def noise_section(noise, psrr):
     return out
 
 
+def supply_table(supplies, lines):
+    """The rejection at 0.1 Hz at each supply of the range beside the line regulation, by corner."""
+    low, high = min(PSRR_SUPPLIES), max(PSRR_SUPPLIES)
+    out = [f"The psrr bench runs again at VDD of {', '.join(f'{vdd:.1f}' for vdd in PSRR_SUPPLIES[:-1])} and "
+           f"{high:.1f} V at each corner. Its rejection at 0.1 Hz is the local slope of Iout against VDD at that supply, "
+           "100 x 10^(-dB/20) in % of Iout per volt, so that 40 dB is 1 %/V. The line regulation of the line bench is a "
+           f"secant over {low:.1f} to {high:.1f} V, the spread of Iout over the range against Iout at the middle "
+           "supply, given also per volt of the range. Read together, a local slope above the secant shows where in the "
+           "range Iout bends.", ""]
+    rows = []
+    steepest = None
+    for corner in CORNERS:
+        points, regulation = lines[corner]
+        secant = regulation / (max(points) - min(points))
+        cells = []
+        for vdd in PSRR_SUPPLIES:
+            db = supplies[corner][vdd]["psrr_dc_db"]
+            cells.append(f"{db:.1f} dB ({slope_pct(db):.2f} %/V)")
+            if steepest is None or slope_pct(db) > steepest[0]:
+                steepest = (slope_pct(db), corner, vdd, secant)
+        rows.append([corner, *cells, f"{regulation:.3g} % ({secant:.2f} %/V)"])
+    out += [table(["Corner", *(f"Rejection at 0.1 Hz, {vdd:.1f} V" for vdd in PSRR_SUPPLIES),
+                   f"Line regulation, {low:.1f} to {high:.1f} V"], rows), ""]
+    out += [f"The steepest local slope is {steepest[0]:.2f} %/V, at {steepest[1]} and {steepest[2]:.1f} V, where the "
+            f"secant of that corner is {steepest[3]:.2f} %/V.", ""]
+    return out
+
+
 def trim_section(trim, record, record_source, tc_view, signoff_name):
     out = ["## Second-temperature trim", "",
            "A calibration at one temperature leaves the slope of Iout against temperature that mismatch and the "
@@ -1092,10 +1154,51 @@ def trim_section(trim, record, record_source, tc_view, signoff_name):
     out += [f"Over the model's draws (doc/records/model_trim.csv, {record_source}), the procedure above gives:", ""]
     rows = [[corner, record[corner]["draws"], value_text(record[corner]["before_median"]),
              value_text(record[corner]["before_p99"]), value_text(record[corner]["after_median"]),
-             value_text(record[corner]["after_p99"]), value_text(record[corner]["after_max"]), record[corner]["clamped"]]
+             value_text(record[corner]["after_p99"]), value_text(record[corner]["after_max"]), record[corner]["clamped"],
+             value_text(record[corner]["gain_p99"])]
             for corner in CORNERS]
     out += [table(["Corner", "Draws", "Median before (ppm/C)", "99th percentile before", "Median after (ppm/C)",
-                   "99th percentile after", "Greatest after", "Clamped"], rows), ""]
+                   "99th percentile after", "Greatest after", "Clamped", "Best code's gain, 99th percentile (ppm/C)"],
+                  rows), "",
+            "The last column bounds what any table could gain: for each draw, the drift at the code of least box drift "
+            "that the clamp allows, from the model's curves at every code, against the drift after the table's code.",
+            ""]
+    return out
+
+
+def layout_section(blocks, where):
+    """The drawn blocks, each with its picture, area, wiring, checks and own rows; blocks maps a cell to its
+    block_run or None, where to the commit text of its run."""
+    out = ["## Layout", "",
+           "The square-root core, i1_gen and i2_gen are drawn by layout/sqrt_core.py, layout/i1_gen.py and "
+           "layout/i2_gen.py (`make layout`), and every whole-circuit row runs on their extracted netlists. Every other "
+           "block is simulated from its schematic. Each drawn block has a sign-off run of its own (signoff/NAME.toml) "
+           "that checks its DRC, LVS and extraction and measures the block alone on its extracted netlist.", ""]
+    for cell in DRAWN:
+        run = blocks.get(cell)
+        out += [f"### {DRAWN_TITLES[cell]} ({cell})", "", f"![drawn {cell}]({cell}_layout.png)", ""]
+        if run is None:
+            out += [f"No sign-off run of {cell} was found, so its area, its checks and its own rows are not given.", ""]
+            continue
+        failed = [f"{name} {status}" for name, (status, _) in run["checks"].items() if status not in ("pass", "n/a")]
+        lines = [f"From `signoff run signoff/{cell}.toml` {where.get(cell, '')}{run['date']}, which ended "
+                 f"{run['verdict']}" + (f" ({', '.join(failed)})" if failed else "")
+                 + (f" with {', '.join(run['not_run'])} not run." if run["not_run"] else ".")]
+        lines.append(f"The cell covers {run['area']:.5g} um2." if run["area"] is not None else "The run gives no area.")
+        lines.append(f"Extraction gives {run['wiring']:.4g} fF of wiring capacitance." if run["wiring"] is not None
+                     else "The run gives no wiring capacitance.")
+        out += [" ".join(lines), ""]
+        checks = [[name.upper(), status, text] for name, (status, text) in run["checks"].items()
+                  if name in ("drc", "lvs", "pex")]
+        if checks:
+            out += [table(["Check", "Status", "Result"], checks), ""]
+        if run["rows"]:
+            out += [table(["Parameter", "Min", "Max", "Unit", "Limit", "Result", "View"],
+                          [[row["Row"], row["Least"], row["Greatest"], row["Unit"],
+                            limit_text(row["Limit"], f"{cell} table.md"), result_text(row["Status"]),
+                            f"extracted {cell} alone"] for row in run["rows"]]), ""]
+        else:
+            out += [f"The run gives no rows of {cell} alone.", ""]
     return out
 
 
@@ -1115,9 +1218,10 @@ def gather(options):
         raise InputError(f"{ROOT / 'benches/tc.py'}: no calibration temperature")
     data["calibration_temp"] = number(match[1], ROOT / "benches/tc.py", "calibration temperature")
     data["pending"] = pending_items(read_text(ROOT / "signoff/pending"), ROOT / "signoff/pending")
-    data["layout_png"] = ROOT / "doc/sqrt_core_layout.png"
-    if not data["layout_png"].is_file():
-        raise InputError(f"no {data['layout_png']} (run make layout)")
+    data["layout_png"] = {cell: ROOT / f"doc/{cell}_layout.png" for cell in DRAWN}
+    missing = [str(path) for path in data["layout_png"].values() if not path.is_file()]
+    if missing:
+        raise InputError(f"no {', '.join(missing)} (run make layout)")
 
     data["report"] = signoff_report(Path(options.signoff) / "report.json")
     data["rows"] = signoff_rows(spec, data["rows_config"], spec / "table.md", spec / "values.csv")
@@ -1132,10 +1236,12 @@ def gather(options):
     data["model"] = {corner: model_run(spec / "model" / corner / "command.log") for corner in CORNERS}
     data["noise"] = {corner: noise_run(spec / "noise" / corner / "run.log") for corner in CORNERS}
     data["psrr"] = {corner: psrr_run(spec / "psrr" / corner / "run.log") for corner in CORNERS}
+    data["supplies"] = supply_runs(spec)
     data["trim_drift"] = trim_figures(data["rows_config"], spec / "values.csv")
     data["views"] = {bench: bench_view(spec, bench)
                      for bench in ("tc", "line", "comparator", "trim", "model", "noise", "psrr")}
-    data["core"] = core_run(options.core_signoff or Path(options.signoff).parent / "sqrt_core")
+    data["block_folders"] = block_folders(options)
+    data["blocks"] = {cell: block_run(folder, cell) for cell, folder in data["block_folders"].items()}
 
     checkout = Path(options.checkout) if options.checkout else checkout_of(options.signoff)
     if checkout is None:
@@ -1171,6 +1277,16 @@ def gather(options):
         data["model_curves"][corner] = {t: codes[corner][t][frozen] for t in sorted(codes[corner])}
 
     return data
+
+
+def block_folders(options):
+    """The sign-off folder of each drawn block: NAME in --drawn-signoff, which defaults to the folder beside
+    --signoff, with --core-signoff in place of sqrt_core's."""
+    base = Path(options.drawn_signoff) if options.drawn_signoff else Path(options.signoff).parent
+    folders = {cell: base / cell for cell in DRAWN}
+    if options.core_signoff:
+        folders["sqrt_core"] = Path(options.core_signoff)
+    return folders
 
 
 def points_of(corners):
@@ -1279,14 +1395,14 @@ def write(data, options):
         f"The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and "
         f"the output moves to IOUT when DONE rises (dotted line at {start['done_us']:.4g} us, "
         f"{start['figures']['t_done_us']:.4g} us after the end of the ramp). The final Iout is "
-        f"{start['figures']['iout_ua']:.5g} uA at code {start['figures']['code']:.0f}. {seen('extracted core')}, "
+        f"{start['figures']['iout_ua']:.5g} uA at code {start['figures']['code']:.0f}. {seen('extracted blocks')}, "
         f"startup bench at tt, {own}.")
     add("vint_loop.png", "Vint loop gain and phase",
         "Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the "
         "DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes "
         "the lower of this margin and that of a heavier stand-in load in the same bench ("
         + ", ".join(f"{corner} {loop['pm_deg']:.3g} deg" for corner, loop in data["loops"].items())
-        + f"). {seen('extracted core')}, vint_loop bench, {own}.")
+        + f"). {seen('extracted blocks')}, vint_loop bench, {own}.")
     add("comparator_offset.png", "Comparator offset",
         f"Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. "
         f"{seen(views['comparator'])} (comparator and level_down), comparator bench of {signoff_name}.")
@@ -1339,6 +1455,7 @@ def write(data, options):
     out += noise_section(data["noise"], data["psrr"])
     out += ["### Output current noise", "", *place("output_noise.png")]
     out += ["### Supply rejection", "", *place("supply_rejection.png")]
+    out += supply_table(data["supplies"], data["line"])
     out += trim_section(data["trim_drift"], data["trim_record"], records_name(data["trim_source"]),
                         VIEW_NOTES.get(views["tc"], views["tc"]), signoff_name)
     out += place("trim_drift.png")
@@ -1363,36 +1480,11 @@ def write(data, options):
         out += [table(["Parameter", *CORNERS], [[name, *(value_text(model[corner].get(name)) for corner in CORNERS)]
                                                  for name in names]), ""]
 
-    core = data["core"]
-    out += ["## Layout", "",
-            "The square-root core is drawn by layout/sqrt_core.py (`make layout`). Every other block is simulated from "
-            "its schematic.", "", "![drawn square-root core](sqrt_core_layout.png)", ""]
-    if core is None:
-        out += ["No sign-off run of the drawn core was found, so its area and its DRC and LVS results are not given.", ""]
-    else:
-        folder = options.core_signoff or Path(options.signoff).parent / "sqrt_core"
-        checkout = Path(options.checkout) if options.checkout else checkout_of(folder)
-        where = f"on commit {git(checkout, 'rev-parse', '--short', 'HEAD').strip()}, " if checkout else ""
-        lines = [f"From `signoff run signoff/sqrt_core.toml` {where}{core['date']}, which ended {core['verdict']}"
-                 + (f" with {', '.join(core['not_run'])} not run." if core["not_run"] else ".")]
-        if core["area"] is not None:
-            lines.append(f"The cell covers {core['area']:.5g} um2.")
-        else:
-            lines.append("The run gives no area.")
-        if core["wiring"] is not None:
-            lines.append(f"Extraction gives {core['wiring']:.4g} fF of wiring capacitance.")
-        out += [" ".join(lines), ""]
-        checks = [[name.upper(), status, text] for name, (status, text) in core["checks"].items()
-                  if name in ("drc", "lvs", "pex")]
-        if checks:
-            out += [table(["Check", "Status", "Result"], checks), ""]
-        if core["row"]:
-            row = core["row"]
-            out += [table(["Parameter", "Min", "Max", "Limit", "Result", "View"],
-                          [[row["Row"], row["Least"], row["Greatest"], limit_text(row["Limit"], "sqrt_core table.md"),
-                            result_text(row["Status"]), "extracted core alone"]]), ""]
-        else:
-            out += ["The core's own row (Io against the geometric mean of I1 and I2) was not measured in this run.", ""]
+    where = {}
+    for cell, run in data["blocks"].items():
+        checkout = Path(options.checkout) if options.checkout else checkout_of(data["block_folders"][cell])
+        where[cell] = f"on commit {git(checkout, 'rev-parse', '--short', 'HEAD').strip()}, " if run and checkout else ""
+    out += layout_section(data["blocks"], where)
 
     out += ["## Not met", "",
             "These rows and parts are not met or not built yet (signoff/pending):", ""]
@@ -1404,10 +1496,13 @@ def write(data, options):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default=str(ROOT / "build/signoff/jointroot_bias"), help="the sign-off run folder")
-    parser.add_argument("--core-signoff", help="the drawn core's sign-off folder (default: sqrt_core beside --signoff)")
+    parser.add_argument("--drawn-signoff", metavar="DIR",
+                        help="the folder that holds the drawn blocks' own sign-off runs, DIR/sqrt_core, DIR/i1_gen and "
+                             "DIR/i2_gen (default: the folder that holds --signoff)")
+    parser.add_argument("--core-signoff", help="sqrt_core's own sign-off folder, in place of DIR/sqrt_core")
     parser.add_argument("--checkout", help="the checkout that made the sign-off run, where the folder lies outside it")
     parser.add_argument("--records", default=str(ROOT / "doc/records"))
-    parser.add_argument("--stand-in", default=str(ROOT / "build/extracted/sqrt_core.spice"))
+    parser.add_argument("--stand-in", action="append", help="a drawn block's netlist (default: every drawn block extracted)")
     parser.add_argument("--runs", default=str(ROOT / "build/datasheet"), help="folder of the generator's own runs")
     parser.add_argument("--reuse-runs", action="store_true", help="take the start-up and loop data of the last runs")
     parser.add_argument("--out", default=str(ROOT / "doc"))
@@ -1431,11 +1526,13 @@ def main():
     try:
         if not Path(options.signoff).is_dir():
             raise InputError(f"no sign-off folder {options.signoff}")
-        if not Path(options.stand_in).is_file() and not options.reuse_runs:
-            raise InputError(f"no {options.stand_in} (run make extract)")
+        stand_ins = [Path(path) for path in options.stand_in or [ROOT / f"build/extracted/{cell}.spice" for cell in DRAWN]]
+        for path in stand_ins:
+            if not path.is_file() and not options.reuse_runs:
+                raise InputError(f"no {path} (run make extract)")
         data = gather(options)
         pyplot = plot_setup()
-        data["own_commit"], data["startup"], data["loops"] = own_runs(points_of(data["corners"]), Path(options.stand_in),
+        data["own_commit"], data["startup"], data["loops"] = own_runs(points_of(data["corners"]), stand_ins,
                                                                       Path(options.runs), options.reuse_runs)
         text, figures = write(data, options)
 

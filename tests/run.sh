@@ -29,7 +29,9 @@ step "datasheet generator" python3 tests/test_datasheet.py
 step "trim table" python3 tests/test_trim_table.py
 step "checkout path" python3 tests/test_checkout_path.py
 step "kit rules tests" python3 tests/test_kit_rules.py
-step "kit rules on the drawn core" python3 scripts/kit_rules.py build/gds/sqrt_core.gds --cell sqrt_core --strict
+for cell in sqrt_core i1_gen i2_gen; do
+    step "kit rules on $cell" python3 scripts/kit_rules.py "build/gds/$cell.gds" --cell "$cell" --strict
+done
 step logic bash tests/logic/run.sh
 
 for config in signoff/*.toml; do

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The datasheet generator's parsing and arithmetic on small made-up run folders and records, and its failure on a
 missing or garbled input."""
+import argparse
 import json
 import math
 import subprocess
@@ -245,16 +246,18 @@ CONFIG = {"iout": {"about": "output current", "bench": "startup", "min": 9.7, "m
           "slack": {"about": "slack", "bench": "flow", "min": 0, "max": None}}
 EXTRACTED = "* the cells\n* sqrt_core, extracted by Magic\n.subckt sqrt_core vint vss i1 i2 io\n.ends sqrt_core\n"
 SCHEMATIC = "* the cells\n.subckt sqrt_core vint vss i1 i2 io\nxm1 a b c d sg13_hv_pmos\n.ends\n"
+EXTRACTED_BLOCKS = "".join(f"* the cells\n* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends {cell}\n"
+                           for cell in ("i1_gen", "i2_gen", "sqrt_core"))
 
 
 def test_signoff_rows():
     misses = []
     with tempfile.TemporaryDirectory() as scratch:
         spec = Path(scratch)
-        write(spec / "startup/tt/cells.spice", EXTRACTED)
+        write(spec / "startup/tt/cells.spice", EXTRACTED_BLOCKS)
         write(spec / "comparator/tt_sample_1/cells.spice", "* the cells\n.subckt comparator a b\n.ends\n")
         rows = datasheet.signoff_rows(spec, CONFIG, write(spec / "table.md", TABLE), write(spec / "values.csv", VALUES))
-        wanted = [("output current", "tt, slow, fast", 9.9, 9.95, 10.2, "9.7 to 10.3", "met", "extracted core"),
+        wanted = [("output current", "tt, slow, fast", 9.9, 9.95, 10.2, "9.7 to 10.3", "met", "extracted blocks"),
                   ("offset", "tt, fast, sigma of 2 samples each", 0.9, 0.9, 1.2, "at most 3", "met", "schematic"),
                   ("slack", "", None, None, None, "at least 0", "not measured", "OpenROAD flow")]
         got = [(row["about"], row["conditions"], row["least"], row["typical"], row["greatest"], row["limit"],
@@ -288,15 +291,21 @@ def test_views():
         write(spec / "branch/tt/cells.spice", SCHEMATIC)
         write(spec / "trim/tt/cells.spice", "* the cells\n.subckt out_dac a b\n.ends\n")
         write(spec / "model/tt/cells.spice", EXTRACTED)
+        write(spec / "psrr/tt_vdd_3.0/cells.spice", EXTRACTED_BLOCKS)
+        write(spec / "psrr/tt/cells.spice", EXTRACTED_BLOCKS)
+        write(spec / "noise/tt/cells.spice", EXTRACTED_BLOCKS.replace("* i2_gen, extracted by Magic\n", ""))
         for bench, wanted in (("tc", "extracted core"), ("branch", "schematic"), ("trim", "schematic"),
                               ("model", "model against extracted core"), ("logic", "Icarus"), ("flow", "OpenROAD flow"),
-                              ("line", "not run")):
+                              ("line", "not run"), ("psrr", "extracted blocks"), ("noise", "extracted sqrt_core, i1_gen")):
             got = datasheet.bench_view(spec, bench)
             if got != wanted:
                 misses.append(f"view of {bench}: {got!r}, expected {wanted!r}")
         write(spec / "tc/slow/cells.spice", SCHEMATIC)
         if fails(datasheet.bench_view, spec, "tc"):
             misses.append("a bench with both cores was accepted")
+        write(spec / "psrr/fast_vdd_3.6/cells.spice", EXTRACTED)
+        if fails(datasheet.bench_view, spec, "psrr"):
+            misses.append("a bench with the extracted blocks in one run and the core alone in another was accepted")
     return misses
 
 
@@ -388,6 +397,152 @@ def test_noise_and_psrr():
     return misses
 
 
+def test_supply_rejection():
+    misses = []
+    for db, wanted, text in ((40.0, 1.0, "1.00"), (34.0, 1.9952623, "2.00"), (20.0, 10.0, "10.00"), (60.0, 0.1, "0.10")):
+        got = datasheet.slope_pct(db)
+        misses += close(got, wanted, f"local slope of {db:g} dB in %/V", 1e-7)
+        if f"{got:.2f}" != text:
+            misses.append(f"{db:g} dB printed as {got:.2f} %/V, expected {text}")
+    with tempfile.TemporaryDirectory() as scratch:
+        spec = Path(scratch)
+        for corner, base in zip(datasheet.CORNERS, (50.0, 48.0, 46.0)):
+            for step, vdd in enumerate(("3.0", "3.3", "3.6")):
+                write(spec / f"psrr/{corner}_vdd_{vdd}/run.log",
+                      PSRR_LOG.replace("psrr_dc_db = 51.6", f"psrr_dc_db = {base - 6 * step}"))
+        write(spec / "psrr/tt/run.log", PSRR_LOG)
+        runs = datasheet.supply_runs(spec)
+        if sorted(runs) != sorted(datasheet.CORNERS) or any(list(runs[corner]) != [3.0, 3.3, 3.6] for corner in runs):
+            misses.append(f"supply runs by {[(corner, list(runs[corner])) for corner in runs]}")
+        misses += close(runs["fast"][3.6]["psrr_dc_db"], 34.0, "rejection at fast and 3.6 V")
+        misses += close(runs["tt"][3.0]["psrr_dc_db"], 50.0, "rejection at tt and 3.0 V")
+        lines = {"tt": ({3.0: 9.99, 3.3: 10.0, 3.6: 10.01}, 0.2), "slow": ({3.0: 9.99, 3.6: 10.02}, 0.3),
+                 "fast": ({3.0: 9.97, 3.3: 10.0, 3.6: 10.03}, 0.6)}
+        text = "\n".join(datasheet.supply_table(runs, lines))
+        for wanted in ("| Corner | Rejection at 0.1 Hz, 3.0 V | Rejection at 0.1 Hz, 3.3 V | Rejection at 0.1 Hz, 3.6 V | "
+                       "Line regulation, 3.0 to 3.6 V |",
+                       "| tt | 50.0 dB (0.32 %/V) | 44.0 dB (0.63 %/V) | 38.0 dB (1.26 %/V) | 0.2 % (0.33 %/V) |",
+                       "| fast | 46.0 dB (0.50 %/V) | 40.0 dB (1.00 %/V) | 34.0 dB (2.00 %/V) | 0.6 % (1.00 %/V) |",
+                       "The steepest local slope is 2.00 %/V, at fast and 3.6 V, where the secant of that corner is "
+                       "1.00 %/V."):
+            if wanted not in text:
+                misses.append(f"supply table lacks {wanted!r}")
+        garbled = spec / "psrr/slow_vdd_3.3/run.log"
+        write(garbled, PSRR_LOG.replace("psrr_dc_db = 51.6\n", ""))
+        if fails(datasheet.supply_runs, spec):
+            misses.append("a run at 3.3 V without its rejection at 0.1 Hz was accepted")
+        write(garbled, PSRR_LOG.replace("psrr_dc_db = 51.6", "psrr_dc_db = -nan"))
+        if fails(datasheet.supply_runs, spec):
+            misses.append("a run at 3.3 V with a rejection of nan was accepted")
+        garbled.unlink()
+        if fails(datasheet.supply_runs, spec):
+            misses.append("a missing run at slow and 3.3 V was accepted")
+        if fails(datasheet.supply_runs, spec / "nothing"):
+            misses.append("a folder without supply runs was accepted")
+    return misses
+
+
+BLOCK_REPORT = {"name": "i1_gen", "verdict": "FAIL", "not_run": [],
+                "figures": {"i1_gen.area_um2": 1670.0, "i1_gen.wiring_fF": 43.33142, "spec.law_err": -0.3},
+                "checks": {"drc": {"status": "pass", "items": [{"name": "i1_gen", "text": "no violation"}]},
+                           "lvs": {"status": "pass", "items": [{"name": "i1_gen", "text": "5 devices and 5 ports match"}]},
+                           "pex": {"status": "pass", "items": [{"name": "i1_gen", "text": "43.33 fF of wiring"}]},
+                           "faults": {"status": "error", "items": [{"name": "m5", "text": "the build failed"}]},
+                           "lef": {"status": "n/a", "items": []}}}
+BLOCK_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| I1 against the square law, i1_gen alone | at least -1, at most 1 | -0.29676 | % | slow | -0.29676 | -0.049891 | met |
+| overshoot of I1 after a step | at most 10 | 6.4 | % | fast | 2.3 | 6.4 | met |
+| settling of I1 | at most 5 | | us | | | | not measured |
+"""
+
+
+def block_folder(base, cell="i1_gen", report=None, table=BLOCK_TABLE):
+    folder = base / cell
+    write(folder / "report.json", json.dumps(BLOCK_REPORT if report is None else report))
+    (folder / "spec/table.md").unlink(missing_ok=True)
+    if table is not None:
+        write(folder / "spec/table.md", table)
+    return folder
+
+
+def test_block_run():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        run = datasheet.block_run(block_folder(scratch), "i1_gen")
+        misses += close(run["area"], 1670.0, "area in um2")
+        misses += close(run["wiring"], 43.33142, "wiring in fF")
+        if run["verdict"] != "FAIL" or run["checks"]["lvs"] != ("pass", "5 devices and 5 ports match"):
+            misses.append(f"verdict {run['verdict']!r}, lvs {run['checks'].get('lvs')!r}")
+        if [row["Row"] for row in run["rows"]] != ["I1 against the square law, i1_gen alone",
+                                                   "overshoot of I1 after a step", "settling of I1"]:
+            misses.append(f"rows {[row['Row'] for row in run['rows']]}, expected all three in order")
+        if run["rows"][1]["Greatest"] != "6.4" or run["rows"][2]["Status"] != "not measured":
+            misses.append(f"second and third rows {run['rows'][1:]}")
+        report = dict(BLOCK_REPORT, figures={"spec.law_err": -0.3})
+        run = datasheet.block_run(block_folder(scratch, report=report, table=None), "i1_gen")
+        if run["area"] is not None or run["wiring"] is not None or run["rows"]:
+            misses.append(f"a run without area, wiring and table gave {run}")
+        if datasheet.block_run(scratch / "i2_gen", "i2_gen") is not None:
+            misses.append("a missing block folder did not give None")
+        for name, report, table in (
+                ("a report of another cell", dict(BLOCK_REPORT, name="i2_gen"), BLOCK_TABLE),
+                ("a report without checks", {key: value for key, value in BLOCK_REPORT.items() if key != "checks"},
+                 BLOCK_TABLE),
+                ("an area that is not a number", dict(BLOCK_REPORT, figures={"i1_gen.area_um2": "large"}), BLOCK_TABLE),
+                ("a garbled table header", BLOCK_REPORT, BLOCK_TABLE.replace("| Least |", "| Low |")),
+                ("a short table line", BLOCK_REPORT, BLOCK_TABLE.replace(" | 6.4 | met |", " | met |")),
+                ("an unreadable limit", BLOCK_REPORT, BLOCK_TABLE.replace("at most 10", "below 10"))):
+            if fails(datasheet.block_run, block_folder(scratch, report=report, table=table), "i1_gen"):
+                misses.append(f"a block run with {name} was accepted")
+        write(scratch / "i1_gen/report.json", "{not json")
+        if fails(datasheet.block_run, scratch / "i1_gen", "i1_gen"):
+            misses.append("a report that is not JSON was accepted")
+        (scratch / "i1_gen/report.json").unlink()
+        if fails(datasheet.block_run, scratch / "i1_gen", "i1_gen"):
+            misses.append("a block folder without report.json was accepted")
+
+    base = {"signoff": "/runs/jointroot_bias", "drawn_signoff": None, "core_signoff": None}
+    for given, wanted in (({}, {cell: Path("/runs") / cell for cell in datasheet.DRAWN}),
+                          ({"drawn_signoff": "/blocks"}, {cell: Path("/blocks") / cell for cell in datasheet.DRAWN}),
+                          ({"core_signoff": "/core"}, {"sqrt_core": Path("/core"), "i1_gen": Path("/runs/i1_gen"),
+                                                       "i2_gen": Path("/runs/i2_gen")})):
+        got = datasheet.block_folders(argparse.Namespace(**dict(base, **given)))
+        if got != wanted:
+            misses.append(f"folders with {given}: {got}, expected {wanted}")
+    return misses
+
+
+def test_layout_section():
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        core = dict(BLOCK_REPORT, name="sqrt_core", verdict="PASS",
+                    figures={"sqrt_core.area_um2": 9359.46, "sqrt_core.wiring_fF": 592.72145},
+                    checks={name: check for name, check in BLOCK_REPORT["checks"].items() if name != "faults"})
+        blocks = {"sqrt_core": datasheet.block_run(block_folder(scratch, "sqrt_core", core), "sqrt_core"),
+                  "i1_gen": datasheet.block_run(block_folder(scratch), "i1_gen"), "i2_gen": None}
+        text = "\n".join(datasheet.layout_section(blocks, {"sqrt_core": "on commit abc1234, "}))
+        for wanted in ("## Layout", "every whole-circuit row runs on their extracted netlists",
+                       "Every other block is simulated from its schematic.",
+                       "![drawn sqrt_core](sqrt_core_layout.png)", "![drawn i1_gen](i1_gen_layout.png)",
+                       "![drawn i2_gen](i2_gen_layout.png)", "`signoff run signoff/sqrt_core.toml` on commit abc1234, ",
+                       "which ended PASS. The cell covers 9359.5 um2. Extraction gives 592.7 fF of wiring capacitance.",
+                       "which ended FAIL (faults error). The cell covers 1670 um2. Extraction gives 43.33 fF",
+                       "| LVS | pass | 5 devices and 5 ports match |",
+                       "| overshoot of I1 after a step | 2.3 | 6.4 | % | at most 10 | met | extracted sqrt_core alone |",
+                       "| settling of I1 |  |  | us | at most 5 | not measured | extracted i1_gen alone |",
+                       "No sign-off run of i2_gen was found"):
+            if wanted not in text:
+                misses.append(f"layout section lacks {wanted!r}")
+        if text.count("| I1 against the square law, i1_gen alone |") != 2 or "FAULTS" in text or "LEF" in text:
+            misses.append("the rows of each block are not all given once, or checks other than DRC, LVS and PEX are")
+        if "extracted core" in text:
+            misses.append("the layout section names the extracted core as a view")
+    return misses
+
+
 TRIM_RECORD = ROOT / "tests/cases/model_trim.csv"
 
 
@@ -413,6 +568,8 @@ def test_trim_record():
                           ("a drift that is not a number", text.replace(",120.0,30.0", ",high,30.0")),
                           ("a negative drift", text.replace(",120.0,30.0", ",120.0,-30.0")),
                           ("an unknown corner", text.replace("fast,2,", "nokit,2,")),
+                          ("a best code's drift above the table's", text.replace("tt,1,12.5,9,9,0,16,14,10.01,9.99,80.0,20.0,9,20.0",
+                                                                                  "tt,1,12.5,9,9,0,16,14,10.01,9.99,80.0,20.0,9,25.0")),
                           ("no draws at fast", "".join(line + "\n" for line in text.splitlines()
                                                        if not line.startswith("fast")))):
         _, rows = datasheet.csv_rows(garbled, TRIM_RECORD, datasheet.TRIM_COLUMNS)
@@ -552,7 +709,8 @@ def test_generator_fails():
 
 TESTS = (test_tc_points, test_tc_garbled, test_comparator_sigma, test_line_and_trim, test_yield_summary,
          test_codes_at_temperature, test_conditions_and_limits, test_signoff_rows, test_views, test_small_parsers,
-         test_readme_parts, test_noise_and_psrr, test_trim_record, test_trim_figures, test_pin_table, test_new_sections,
+         test_readme_parts, test_noise_and_psrr, test_supply_rejection, test_block_run, test_layout_section,
+         test_trim_record, test_trim_figures, test_pin_table, test_new_sections,
          test_generator_fails)
 
 

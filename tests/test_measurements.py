@@ -16,7 +16,7 @@ TABLE = ["--table", str(CASES / "trim_table_known.csv")]
 # to fail at all
 KNOWN = [
     ("startup", "startup_known", {"iout_ua": (10.0, 0.02), "iout_raw_ua": (9.081, 0.002), "code": (21, 0),
-                                  "t_done_us": (50.0, 0.1), "t_ready_us": (57.0, 0.2), "idd_ua": (110.0, 0.5),
+                                  "t_done_us": (45.0, 0.1), "t_ready_us": (50.0, 0.2), "idd_ua": (110.0, 0.5),
                                   "rcal_settle_pct": (0.0991, 0.002)}),
     ("startup", "startup_never_done", "failed"),
     ("tc", "tc_known", {"code": (21, 0), "iout_room_ua": (10.5, 0.01), "drift_ppm": (100.0, 1.0), "slope_ppm": (100.0, 0.5),

@@ -103,7 +103,8 @@ def figures(temp, sample, tc=-2e-3):
     """Vx spread of sample mV, mirror error of the i1 mirror 0.5 % a sample, falling as 1 + tc (T - 27)."""
     base = {name: 0.0 for name in attribution.FIGURES}
     base |= {"i1_ua": 0.9, "i2_ua": 1.0 + 0.01 * sample, "io_ua": 0.95, "vint_v": 2.3, "vx_v": 1.0 + 1e-3 * sample,
-             "divider_ratio": 2.3, "loop_offset_mv": 0.1 * sample * (1 if sample % 2 else -1)}
+             "divider_ratio": 2.3, "loop_offset_mv": 0.1 * sample * (1 if sample % 2 else -1),
+             "i2_pair_ua": 1.0, "i2_mirror_ua": 1.0, "i2_copy_ua": 1.0, "i2_resistor_ua": 1.0 + 0.01 * sample}
     base["mirror_i1_pct"] = 0.5 * (sample - 2.5) * (1 + tc * (temp - 27))
     return base
 
