@@ -50,7 +50,7 @@ build: build/sar_sequencer.vvp
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -rd gds=$@ -rd png=doc/$*_layout.png -r $<
 
