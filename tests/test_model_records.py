@@ -73,6 +73,28 @@ def test_table():
     return misses
 
 
+def test_bands():
+    """Calibration code bands halfway between the corners' nominal codes, in any order, written and read back: a
+    fast part (low code) takes its band's code, a slow part its own."""
+    misses = []
+    for codes in ({"fast": 7, "tt": 16, "slow": 22}, {"slow": 22, "tt": 16, "fast": 7}):
+        edges = records.band_edges(codes)
+        if edges != {"fast": (0, 11), "tt": (12, 19), "slow": (20, 31)}:
+            misses.append(f"bands {edges} for {codes}")
+    rows = {name: [(code, -math.inf if code == 0 else 15 * (code - 8) - 7.5 + shift,
+                    math.inf if code == 15 else 15 * (code - 7) - 7.5 + shift, 1 + 0.006 * (code - 8)) for code in range(16)]
+            for name, shift in (("fast", 30.0), ("tt", 0.0), ("slow", -15.0))}
+    edges = records.band_edges({"fast": 7, "tt": 16, "slow": 22})
+    with tempfile.TemporaryDirectory() as scratch:
+        path = Path(scratch) / "table.csv"
+        path.write_text("\n".join(records.banded_lines([(*edges[name], rows[name]) for name in rows])) + "\n")
+        table = trim_table.load(path)
+    got = [trim_table.choose(table, 30.0, code)[0] for code in (7, 16, 22)]
+    if got != [8, 10, 11]:
+        misses.append(f"codes {got} for a slope of 30 ppm/K at calibration codes 7, 16 and 22, expected [8, 10, 11]")
+    return misses
+
+
 def test_monotone_codes():
     """Noisy best codes come out rising with the slope, and the summed drift is no worse than any rising rule tried."""
     slopes, drifts = made_up_parts(300, 2)
@@ -190,7 +212,7 @@ def test_printed():
 
 
 def main():
-    tests = (test_drift_and_slope, test_table, test_monotone_codes, test_attribution, test_shares, test_printed)
+    tests = (test_drift_and_slope, test_table, test_bands, test_monotone_codes, test_attribution, test_shares, test_printed)
     failed = 0
     for test in tests:
         try:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The tester's trim table: the code for a slope in both directions, the clamp, and tables that must not load.
+"""The tester's trim table: the code for a slope in both directions, the clamp, a table with bands of calibration
+codes, and tables that must not load.
 With --write, writes tests/cases/trim_table_known.csv, the table that the cases below read."""
 import math
 import sys
@@ -58,6 +59,32 @@ def broken():
     return cases
 
 
+def banded(bands):
+    """A table with calibration code bands, (code_min, code_max, shift): each band the known rows with its slopes
+    moved by shift ppm/K, so a band of higher nominal slope sends the same slope to a lower code."""
+    lines = []
+    for low, high, shift in bands:
+        for code, slope_min, slope_max, scale in known_rows():
+            moved = [value if "inf" in value else f"{float(value) + shift:g}" for value in (slope_min, slope_max)]
+            lines.append(",".join([str(low), str(high), code, *moved, scale]))
+    return "\n".join([",".join(trim_table.BANDED), *lines]) + "\n"
+
+
+# slope, first calibration code, expected (vtrim, table's vtrim, clamped) in the banded table: codes 0 to 11 at
+# slopes 21 ppm/K higher (a fast part), 12 to 19 as the known table, 20 to 31 at 14 ppm/K lower (a slow part)
+BANDS = ((0, 11, 21.0), (12, 19, 0.0), (20, 31, -14.0))
+BANDED_CHOICES = [
+    (0.0, 16, (8, 8, False)),
+    (21.0, 16, (10, 10, False)),
+    (21.0, 7, (8, 8, False)),
+    (0.0, 7, (7, 7, False)),
+    (-14.0, 24, (8, 8, False)),
+    (0.0, 24, (9, 9, False)),
+    (0.0, 11, (7, 7, False)),
+    (0.0, 12, (8, 8, False)),
+]
+
+
 def main():
     if sys.argv[1:] == ["--write"]:
         KNOWN.write_text("# written by python3 tests/test_trim_table.py --write: code 8 for slopes from -7 to 7 ppm/K, "
@@ -84,7 +111,19 @@ def main():
             report(True, f"slope {bad[0]}, code {bad[1]} is refused")
 
     with tempfile.TemporaryDirectory() as scratch:
-        for name, content in {**broken(), "missing": None}.items():
+        path = Path(scratch) / "banded.csv"
+        path.write_text(banded(BANDS))
+        table = trim_table.load(path)
+        for slope, code, wanted in BANDED_CHOICES:
+            got = trim_table.choose(table, slope, code)
+            report(got == wanted, f"banded table, slope {slope:g} ppm/K, code {code}: {got}, expected {wanted}")
+        text_banded = banded(BANDS)
+        broken_bands = {"a gap between bands": banded(((0, 10, 21.0), (12, 19, 0.0), (20, 31, -14.0))),
+                        "overlapping bands": banded(((0, 12, 21.0), (12, 19, 0.0), (20, 31, -14.0))),
+                        "bands short of 31": banded(((0, 11, 21.0), (12, 19, 0.0), (20, 30, -14.0))),
+                        "a band of fifteen rows": "\n".join(text_banded.splitlines()[:-1]) + "\n",
+                        "a band code that is not a number": text_banded.replace("20,31,", "20,x,", 1)}
+        for name, content in {**broken(), **broken_bands, "missing": None}.items():
             path = Path(scratch) / f"{name.replace(' ', '_')}.csv"
             if content is not None:
                 path.write_text(content)
