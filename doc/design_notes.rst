@@ -72,6 +72,43 @@ Spread before calibration
    sample would come within 5% of that instead of 9%. A spread inside 15% needs a smaller spread of R or a second
    resistor type, not a shift.
 
+Cascode bias that follows the devices
+   The input cascodes of the core's three mirrors took their gate bias from an rhigh drop, which follows the
+   resistor corner and not the devices, and left 0.037 to 0.092 V at three crossings and at fast below code 8.
+   Each mirror's cascode gate now sits on a diode-connected NMOS replica (1u/23.5u) fed with half the mirror's
+   current from a copy in i1_gen or i2_gen (ports b1, b2 and b3; the Io mirror's replica takes I1/4 plus I2/4),
+   and i2_gen's cascodes take the same bias from an NMOS replica (1u/23.5u) and a PMOS replica (1u/4.5u) fed by its
+   own mirrors. The length came from operating points of one cascode mirror with its replica at tt, ss at -40 C,
+   ff at 125 C, sf and fs and at 0.76 to 1.45 uA: the sink's and the cascode's margins add up to 0.24 to 0.26 V at
+   ff and 125 C whatever the replica. An even split there (l of 22 um) left the sinks 0.097 to 0.103 V at ss and
+   -40 C and at ff, 125 C, wcs, so 23.5 um balances the least margins, sinks when cold and cascodes when hot (0.135
+   and 0.114 V for the I2 mirror at fast). ``branch`` on the schematic at 16 points (the three corners at VTRIM 0,
+   8 and 15, eight crossings) then gave at least 0.104 V everywhere, against 0.037 V before.
+
+Time step stall in branch at fs and -40 C
+   With the replica bias, ``branch`` at fs, 3.0 V, -40 C stopped with a time step too small about 2.1 us into its
+   supply ramp, where VDD is near 0.7 V and the divider's buffers first switch (ngspice named the node vtrim2). An
+   abstol of 100 pA, a 1 Tohm shunt, or both did not cure it, a 0.1 fF node floor (``cshunt``) alone moved it.
+   The floor with a 50 ns longest step runs, and so did the trapezoidal method or a 1 fF floor. ``branch`` now takes
+   the floor and the 50 ns step, at about 30 % more CPU time.
+
+Simulation cost of the drawn i2_gen
+   The first drawing of i2_gen interleaved the 92 rsil stripes of its resistor one by one, and its metal2 links
+   ran over the stripes between. Magic's netlist then held 641 coupling capacitors between stripe nets, and
+   ``branch`` with it took 78 s of CPU against 15 s on the schematic at tt; without those capacitors it took 28 s.
+   The array is now interleaved in blocks (D1 C1 B1 A1 A2 B2 C2 D2, each block a serpentine of neighbouring
+   stripes) with the three links between blocks outside the array, which leaves 367 capacitors between
+   neighbours and about 55 s. Most of the rest comes from the stripes' own resistor nodes: a pivot tolerance of
+   1e-18 brought ``branch`` to 41 s with the same figures, but it stopped the noise bench's operating point with a
+   singular matrix, so it was not kept.
+
+Drift points stalling at the override's DONE
+   ``make trim CORNER=sf`` on commit ae4fea9 stopped in its trimmed drift point at -40 C (VTRIM 9, code 15,
+   nominal part) with a time step too small at 19.507 us, as the override's DONE rose under the usual digital
+   tolerance that the point decks take from 10 us. The point decks now take the tight tolerance again from 19 to
+   21 us. That point then ran on the same commit and circuits (1.00217e-5 A), and a point at tt costs 2498 time
+   points against 2328 with the switch at 10 us alone and 2937 with the switch moved to 21 us.
+
 Comparator and logic interface
 ------------------------------
 
@@ -187,6 +224,19 @@ Start-up run time
    the clock costs about 80 time points a period. The trapezoidal method with reltol 1e-3, a 75 us window and a 200 ns
    largest step give the same code and output (10.07 uA, code 13) in about 45 s at tt. The slow corner still took
    about 100 s until the solver options of the next entry.
+
+Start-up and line windows
+   ``startup`` ran to 75 us and ``line`` clocked the sequencer to 115 us, although DONE rises 48.3 us after the
+   reset (58.5 us) and the latched code needs no clock. ``startup`` now stops its clock two periods after DONE and
+   ends 5 us after it, averaging the output over its last 2 us, and ``line`` stops its clock two periods after
+   DONE. One run of each deck before and after, through scripts/ngrun.py on the schematic at tt, slow and fast on
+   the circuits of this change: ``startup`` gave the same code, raw current, DONE time, ready time and RCAL
+   settling to every printed digit at all three, and the output and supply current moved by at most 3 in the
+   sixth digit (9.94941 to 9.94938 uA at fast), in 55 to 59 s of CPU against 71 to 79 s. ``line`` moved the
+   output at each supply by at most 0.01 % (10.0891 to 10.0884 uA at tt, 3.3 V), within the deck's reltol of
+   1e-3, and its regulation figure, a difference of such outputs, from 0.401 to 0.396 % at tt, 0.389 to 0.384 % at
+   slow and 0.390 to 0.381 % at fast, in about two thirds of the CPU time. The regulation figure therefore moves in
+   its third digit, by the solver's tolerance on the currents behind it.
 
 Time step stalls at power-up
    After the Vint tap moved, a whole ``signoff run`` lost three of the 30 ``startup`` mismatch runs (tt sample 10,

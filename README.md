@@ -79,20 +79,39 @@ alone on the former decks, whose drift points now cost half as much.
 
 ## Layout
 
-layout/sqrt_core.py draws the square-root core with klayout.db and the kit's PCells (library SG13_dev), placing and
-wiring every shape by coordinates; `make layout` writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png.
+Three blocks are drawn, each by one klayout.db script that places the kit's PCells (library SG13_dev) and wires
+them by coordinates, with no router or generator library: layout/sqrt_core.py, layout/i1_gen.py and layout/i2_gen.py.
+`make layout` writes build/gds/NAME.gds and doc/NAME_layout.png for each. Each drawn block has its own configuration
+of kind analog (signoff/NAME.toml, with the locked corners of signoff/NAME.limits.toml), one row on the block alone
+and a planted layout fault that LVS catches, and its layout key in signoff/jointroot_bias.toml, so every
+whole-circuit row runs on the three extracted netlists. Extraction is capacitance only. The estimated wire loads
+of the top netlist stay on the nets between blocks (i1, i2, io, b1 to b3 and the others), which no drawn block
+holds.
 
 ![drawn square-root core](doc/sqrt_core_layout.png)
 
-The cell is 97.8 by 95.7 um (9359.5 um2 in signoff's figure). At the top, M1 and M4 (five fingers each) share the Vint
-well in the order ABBAABBAAB, which leaves their centroids a fifth of a finger pitch (1.04 um) apart; below them M3
-and M2 (ten fingers each, 4 to 1 against M1 in size) share the node c well as ABBA five times, with one common
-centroid. Each row ends in a dummy finger at each end, tied off, and has n-taps along both long sides. mf sits in its
-own well to the right. At the bottom left are the seven NMOS sink and cascode legs of the I1, I2 and Io mirrors
-between two substrate tie strips, then the three rhigh resistors that bias the input cascodes, and at the right the
-40 by 40 um MIM capacitor. The ports vint, vss, i1, i2 and io and the inner nets a, c, d, e, f, g1 to g3, s1i, s1o,
-s2i, s2o, s3i, s4 and so are labelled on metal in the top cell, so that benches read the core's operating point from
-node voltages. signoff's extraction of that run gave 511.4 fF of wiring capacitance.
+The square-root core keeps its translinear rows: M1 and M4 (five fingers each) share the Vint well in the order
+ABBAABBAAB, M3 and M2 (ten fingers each) share the node c well as ABBA five times, each row with a dummy finger at
+each end and n-taps along both long sides, and mf in its own well. Below them, the seven 8u/20u sinks sit in rows
+crossed AB over BA so that each input mirror's two sinks share one centroid, and the Io mirror's three sinks are
+centred on its middle row. Each row ends in its cascode, and the three bias replicas sit in two rows under the
+mirrors, with substrate ties between the groups. The 40 by 40 um MIM capacitor is at the right. The ports vint, vss,
+i1, i2, io and b1 to b3 and the inner nets a, c, d, e, f, s1i, s1o, s2i, s2o, s3i, s4 and so are labelled on metal,
+so that benches read the core's operating point from node voltages (benches/core_probe.inc).
+
+![drawn I1 generator](doc/i1_gen_layout.png)
+
+i1_gen holds M5, M8 and the two bias copies in one Vint well as two rows of single 3u/10u fingers, D A C B D over
+D B E A D (A is M5, B M8, C M8b, E M8c, D a dummy), so that M5 and M8 are crossed with one centroid; M6 sits in its
+own well on g5 above the centre column. g5 is labelled for the benches' replica of M8.
+
+![drawn I2 generator](doc/i2_gen_layout.png)
+
+i2_gen places the ratio pair as an mpa well at each end of the mpb well ([D A] [D B x8 D] [A D]), with one centroid
+for both devices, the NMOS mirror as D A B A B D, the cascodes, replicas, start-up devices and output copy in rows
+above, and the rsil resistor as 92 stripes of 105 um in blocks D1 C1 B1 A1 A2 B2 C2 D2 (A to D are xr1 to xr4), each
+block a serpentine of neighbouring stripes, with a dummy stripe at each end. The inner nets gp, gn, vbp, vbn, st and
+sb are labelled.
 
 ## Model
 
@@ -136,7 +155,7 @@ The project needs:
 | ngspice 45 with d_cosim and the Icarus shim | every bench |
 | Icarus Verilog (`iverilog -g2012`, `vvp`) | the sequencer, in ngspice and in its own testbench |
 | IHP SG13G2 under `$PDK_ROOT` | models, the kit's buffer cells and its KLayout PCells (library SG13_dev) |
-| KLayout (`klayout -zz`) | draws the core in layout/sqrt_core.py |
+| KLayout (`klayout -zz`) | draws the core, i1_gen and i2_gen in layout/NAME.py |
 | OpenROAD-flow-scripts under `$FLOW_HOME` (OpenROAD, Yosys with read_slang) | the sequencer's place and route in flow/run.sh |
 | Python 3 with the `klayout` package (PyPI) | scripts/kit_rules.py; `.ci/run` installs it where the interpreter lacks it |
 | Python 3 with NumPy | the model's fit (model/fit.py) and the records (scripts/model_records.py) |
@@ -181,8 +200,10 @@ calls `make test`.
 | `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the extracted core (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
 | `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
 | `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
-| `make layout` | writes build/gds/sqrt_core.gds and doc/sqrt_core_layout.png from layout/sqrt_core.py |
-| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the core through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted core at that corner |
+| `make layout` | writes build/gds/NAME.gds and doc/NAME_layout.png for sqrt_core, i1_gen and i2_gen from layout/NAME.py |
+| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the three drawn blocks through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted blocks at that corner |
+| `make crossings` | the branch bench at ten crossings of process, supply, temperature and passives that the sign-off corners leave out, each at VTRIM 0, 8 and 15, on the extracted blocks: the smallest vds - vdsat under Vint and its device; fails where one is below 0.1 V |
+| `make drift-sweep` | the drift points of `tc` at tt, ss, ff, sf and fs, -40 and 125 C, VTRIM 0, 8 and 15 and five mismatch samples, each part calibrated at 27 C first, on the extracted blocks; writes doc/records/drift_sweep.csv and fails where a run stops |
 | `make build` (and `make all`, which adds `layout`) | compiles the sequencer for d_cosim into build/sar_sequencer.vvp |
 | `make test` | the project's tests and `signoff run` on every configuration, as `.ci/run` calls it |
 | `make clean` | removes build/ |
@@ -191,11 +212,11 @@ CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lie
 more, VTRIM (default 8) selects the Vint tap from 0 to 15, and CODE (default 16) is the DAC code that `noise` and
 `psrr` hold on static pins. Anything else stops with an error. A target prints the figures of
 a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `tc` and `mc` run the
-core from its schematic, circuits/sqrt_core.spice, as do `noise` and `psrr`; `make extract`, `trim`, `model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim`
-run its extracted netlist, as `signoff run` does for every row whose bench holds the core, and extract it first
-where build/extracted/sqrt_core.spice is missing.
+drawn blocks from their schematics, as do `noise` and `psrr`; `make extract`, `crossings`, `drift-sweep`, `trim`,
+`model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim` run their extracted netlists, as `signoff
+run` does for every whole-circuit row, and extract them first where build/extracted/NAME.spice is missing.
 
-The measurement of the kit rules runs on its own as
+The measurement of the kit rules runs on its own on each drawn block, as
 
     python3 scripts/kit_rules.py build/gds/sqrt_core.gds --cell sqrt_core --strict
 
@@ -226,5 +247,7 @@ smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal
   (scripts/datasheet.py).
 - doc/records/: the model's long records and the tester's trim table, written by `make model-yield`, `make model-codes`,
   `make model-trim` and `make trim-table`.
-- doc/sqrt_core_layout.png: the drawn core, written by `make layout`.
+- doc/sqrt_core_layout.png, doc/i1_gen_layout.png and doc/i2_gen_layout.png: the drawn blocks, written by `make
+  layout`.
+- doc/records/drift_sweep.csv: the drift points over every process, written by `make drift-sweep`.
 - signoff/pending: every row and part that is not met or not built yet, with its reason.
