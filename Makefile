@@ -12,7 +12,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
 DRAWN := sqrt_core i1_gen i2_gen
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+# drawn blocks whose extracted netlists the whole-circuit targets run, as signoff/jointroot_bias.toml does
+WHOLE := sqrt_core i1_gen
+EXTRACTED := $(WHOLE:%=build/extracted/%.spice)
 STAND_INS := $(EXTRACTED:%=--stand-in %)
 
 # a recipe's pipeline fails with any of its commands, not only its last
@@ -61,7 +63,7 @@ build/extracted/%.spice: build/gds/%.gds
 # drc, lvs and extraction of the drawn blocks, then their figures in the analog chain at the given corner
 extract: build layout check-args
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs,pex && signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	@echo "extracted $(DRAWN) at $(CORNER), $(TEMP) C, $(VDD) V"
+	@echo "extracted $(DRAWN); the analog chain with $(WHOLE) extracted at $(CORNER), $(TEMP) C, $(VDD) V"
 	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) $(STAND_INS) \
 		--folder build/runs/extract-branch --figures i1_ua,i2_ua,io_ua,vint_v,i1_track_pct,i2_track_pct,margin_min_v
 	@$(NGRUN) benches/core.sp $(POINT) $(STAND_INS) --folder build/runs/extract-core --figures core_gain

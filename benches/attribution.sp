@@ -2,7 +2,7 @@ attribution: mismatch of the vint generator, the core's loop and its three mirro
 
 .param vdd=3.3
 
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
 * trim code 8
 vt3 vtrim3 0 {vdd}
@@ -136,29 +136,36 @@ xlmirror gmirrorl gmirrorl 0 0 sg13_hv_nmos w=8u l=20u ng=2 mm_ok=0
 xlcopy gcopyl gcopyl 0 0 sg13_hv_nmos w=8u l=20u ng=2 mm_ok=0
 xlres gresl gresl 0 0 sg13_hv_nmos w=8u l=20u ng=2 mm_ok=0
 
+* the started state at the end of a supply ramp: an operating point from scratch failed to converge with the drawn
+* i2_gen at -40 C in three samples of thirty. A 0.1 fF node floor and a 50 ns longest step as in branch
+.option cshunt=1e-16
+
 .control
-op
-let i1_ua = vm1#branch*1e6
-let i2_ua = vm2#branch*1e6
-let io_ua = vmo#branch*1e6
-let vint_v = v(vint)
-let vx_v = v(vx)
-let reg_offset_mv = (v(vfb) - v(vx))*1e3
-let divider_ratio = v(vint)/v(vfb)
+save vm1#branch vm2#branch vmo#branch vint vx vfb l1 l2 l3 l4 n1 n2 n3 n4 vq1#branch vq2#branch vq34#branch vq3o#branch
+save vgpair#branch vgmirror#branch vgcopy#branch vgres#branch
+tran 0.1u 40u 0 50n
+let n = length(time) - 1
+let i1_ua = vm1#branch[n]*1e6
+let i2_ua = vm2#branch[n]*1e6
+let io_ua = vmo#branch[n]*1e6
+let vint_v = v(vint)[n]
+let vx_v = v(vx)[n]
+let reg_offset_mv = (v(vfb)[n] - v(vx)[n])*1e3
+let divider_ratio = v(vint)[n]/v(vfb)[n]
 let core_error_pct = (io_ua/sqrt(i1_ua*i2_ua) - 1)*100
-let loop = v(l3) + v(l4) - v(l1) - v(l2)
-let loop_nominal = v(n3) + v(n4) - v(n1) - v(n2)
+let loop = v(l3)[n] + v(l4)[n] - v(l1)[n] - v(l2)[n]
+let loop_nominal = v(n3)[n] + v(n4)[n] - v(n1)[n] - v(n2)[n]
 let loop_offset_mv = (loop - loop_nominal)*1e3
-let mirror_i1_pct = (vq1#branch/vm1#branch - 1)*100
-let mirror_i2_pct = (vq2#branch/vm2#branch - 1)*100
-let mirror_m4_pct = (vq34#branch/vmo#branch - 1)*100
-let mirror_io_pct = (vq3o#branch/vmo#branch - 1)*100
+let mirror_i1_pct = (vq1#branch[n]/vm1#branch[n] - 1)*100
+let mirror_i2_pct = (vq2#branch[n]/vm2#branch[n] - 1)*100
+let mirror_m4_pct = (vq34#branch[n]/vmo#branch[n] - 1)*100
+let mirror_io_pct = (vq3o#branch[n]/vmo#branch[n] - 1)*100
 print i1_ua i2_ua io_ua vint_v vx_v reg_offset_mv divider_ratio core_error_pct loop_offset_mv
 print mirror_i1_pct mirror_i2_pct mirror_m4_pct mirror_io_pct
-let i2_pair_ua = vgpair#branch*1e6
-let i2_mirror_ua = vgmirror#branch*1e6
-let i2_copy_ua = vgcopy#branch*1e6
-let i2_resistor_ua = vgres#branch*1e6
+let i2_pair_ua = vgpair#branch[n]*1e6
+let i2_mirror_ua = vgmirror#branch[n]*1e6
+let i2_copy_ua = vgcopy#branch[n]*1e6
+let i2_resistor_ua = vgres#branch[n]*1e6
 print i2_pair_ua i2_mirror_ua i2_copy_ua i2_resistor_ua
 .endc
 .end

@@ -148,11 +148,13 @@ print sink_i2_in_margin_v cas_i2_in_margin_v sink_i2_margin_v cas_i2_margin_v si
 print cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_io_margin_v m8b_margin_v m8c_margin_v
 print margin_min_v
 
-* trim codes from operating points on the full supply, the run code checks them against the ramp
+* trim codes from operating points on the full supply, the run code checks them against the ramp. Each operating
+* point costs about 4 s on the drawn i2_gen, so only a run at the nominal code 8 steps through the codes
 * a shell variable keeps six digits, so vint is carried as whole millivolts plus the fraction
 let vtop = v(vdd)[n]
 let code_run = 8*(v(vtrim3)[n] gt vtop/2) + 4*(v(vtrim2)[n] gt vtop/2) + 2*(v(vtrim1)[n] gt vtop/2) + (v(vtrim0)[n] gt vtop/2)
 set code_run = $&code_run
+if $code_run = 8
 set vint_run = $&vint_v
 set wholes = ( )
 set parts = ( )
@@ -186,5 +188,6 @@ let step = vint_code[1,15] - vint_code[0,14]
 let vint_step_min_mv = vecmin(step)*1e3
 let vint_step_max_mv = vecmax(step)*1e3
 print vint_code0_v vint_code8_v vint_code15_v vint_step_min_mv vint_step_max_mv
+end
 .endc
 .end

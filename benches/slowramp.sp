@@ -31,8 +31,9 @@ xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr novr novr novr novr novr code4 code3 code2 code1 code0 done jointroot_bias
 
 * a 1 Tohm shunt on every node (at most 3.6 pA a node), because the kit's osdi mos models stalled the time step
-* while the vref start-up pulls its mirror gate down
-.option rshunt=1e12
+* while the vref start-up pulls its mirror gate down, and a 0.1 fF floor on every node, without which the drawn
+* core's netlist stalled at slow near 459 us (VDD about 1.4 V)
+.option rshunt=1e12 cshunt=1e-16
 
 .tran 1u 1.1m 0 1u
 

@@ -18,12 +18,12 @@ import trim_table  # noqa: E402
 TEMPERATURES = (-40, -10, 27, 50, 75, 100, 125)
 TABLE = ROOT / "doc/records/trim_table.csv"
 
-# bench clock periods: the search ends near 51 us and the override's settling wait near 20 us, and the clock
-# stops a few periods later, since the latched code needs no clock and each period costs about 80 time points
-CALIBRATION_CLOCKS = 56
-POINT_CLOCKS = 24
+# bench clock periods: the search ends near 50.5 us and the override's settling wait near 19.5 us, and the clock
+# stops two periods later, since the latched code needs no clock and each period costs about 80 time points
+CALIBRATION_CLOCKS = 53
+POINT_CLOCKS = 21
 POINT_SETTLED_S = 22e-6
-CALIBRATION_READ_S = 59e-6
+CALIBRATION_READ_S = 54e-6
 
 # second calibration: the override holds the first code from power-up until its DONE near 19.5 us, then POR_N
 # is low for 1 us from 20.25 us with OVR falling at its start, and the new search ends near 70 us
@@ -58,10 +58,10 @@ def pins(at):
 CALIBRATION = f"""
 .control
 set temp = 27
-tran 10n 60u 0 200n
+tran 10n 55u 0 200n
 meas tran tdone when v(done)=0.5*v(vddd) rise=1
 echo "calibration = $&tdone"
-{pins("59u")}
+{pins("54u")}
 .endc
 .end
 """

@@ -98,9 +98,28 @@ Simulation cost of the drawn i2_gen
    ``branch`` with it took 78 s of CPU against 15 s on the schematic at tt; without those capacitors it took 28 s.
    The array is now interleaved in blocks (D1 C1 B1 A1 A2 B2 C2 D2, each block a serpentine of neighbouring
    stripes) with the three links between blocks outside the array, which leaves 367 capacitors between
-   neighbours and about 55 s. Most of the rest comes from the stripes' own resistor nodes: a pivot tolerance of
-   1e-18 brought ``branch`` to 41 s with the same figures, but it stopped the noise bench's operating point with a
-   singular matrix, so it was not kept.
+   neighbours and about 55 s.
+
+Floating resistor bodies in the extracted i2_gen
+   Magic's netlist of the drawn i2_gen gives the body of each of its 92 rsil stripes a net of its own, joined to
+   nothing but capacitors (7.5 fF to the substrate and 4.4 fF to each neighbouring body), and signoff ties each
+   such net to ground through 1 Pohm, whose conductance lies below ngspice's pivot tolerance. The drawn core had
+   three such nets, from its rhigh resistors, and ran. With 94 of them the first ``.ci/run`` with i2_gen's layout
+   key (commit 9be74a7) lost ten rows: ``line`` at slow ran past its time-out, three ``tc`` samples at tt stopped
+   with a time step too small (sample 1 at -40 C, 2.58 us), the model bench's Vint run at slow and fast failed,
+   ``psrr`` at tt and 3.6 V found the dead state at its operating point and at slow and 3.6 V did not finish, and
+   ``branch`` at slow gave a Vint step of -0.57 mV from an operating point in the dead state. Each of these ran on
+   the same commit with i2_gen from its schematic (core and i1_gen extracted), and ``psrr`` at tt and 3.6 V and the
+   ``tc`` point also ran with the floating nets and their capacitors removed from i2_gen's netlist, so the floating
+   bodies are the cause. A pivot tolerance of 1e-18 cured ``psrr`` but not the ``tc`` point, and a 100 Gohm
+   shunt on every node did not cure the point either. The whole-circuit rows therefore take i2_gen from its
+   schematic, its own configuration (signoff/i2_gen.toml) checks its layout and simulates its extracted netlist
+   alone, and the case stands in ``signoff/pending``.
+
+Slow ramp on the drawn core
+   ``slowramp`` at slow stopped with a time step too small at 459 us, with VDD near 1.4 V, once the core's new
+   drawing was extracted, where the schematic ran; an abstol of 100 pA did not cure it. A 0.1 fF floor on every
+   node (``cshunt``), as the drift points and ``branch`` take, or a 0.5 us longest step did.
 
 Drift points stalling at the override's DONE
    ``make trim CORNER=sf`` on commit ae4fea9 stopped in its trimmed drift point at -40 C (VTRIM 9, code 15,

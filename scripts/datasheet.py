@@ -55,7 +55,13 @@ MODEL_REQUIRED = ("code", "iout_ua", "iout_model_ua", "model_code", "error_pct")
 BENCH_VIEWS = {"logic": "Icarus", "flow": "OpenROAD flow"}
 DRAWN = ("sqrt_core", "i1_gen", "i2_gen")
 DRAWN_TITLES = {"sqrt_core": "Square-root core", "i1_gen": "I1 generator", "i2_gen": "I2 generator"}
+# drawn blocks whose extracted netlists the whole-circuit rows run, as in signoff/jointroot_bias.toml
+WHOLE = ("sqrt_core", "i1_gen")
 VIEW_NOTES = {
+    "extracted core and i1_gen": "transistors, with the square-root core and i1_gen from their extracted layouts and "
+                                 "every other block, i2_gen among them, from its schematic",
+    "model against extracted core and i1_gen": "the real-number model against the transistors with the square-root "
+                                               "core and i1_gen from their extracted layouts",
     "extracted blocks": "transistors, with the square-root core, i1_gen and i2_gen from their extracted layouts and "
                         "every other block from its schematic",
     "model against extracted blocks": "the real-number model against the transistors with the square-root core, "
@@ -444,6 +450,7 @@ def bench_view(spec, bench):
             if found and any("extracted" in line.lower() for line in lines[max(0, found[0] - 3):found[0]]):
                 extracted.append(cell)
         views.add("schematic" if not extracted else "extracted core" if extracted == ["sqrt_core"]
+                  else "extracted core and i1_gen" if extracted == ["sqrt_core", "i1_gen"]
                   else "extracted blocks" if len(extracted) == len(DRAWN) else "extracted " + ", ".join(extracted))
     if len(views) > 1:
         raise InputError(f"{Path(spec) / bench}: the runs of {bench} hold the drawn blocks in more than one view")
@@ -1171,9 +1178,12 @@ def layout_section(blocks, where):
     block_run or None, where to the commit text of its run."""
     out = ["## Layout", "",
            "The square-root core, i1_gen and i2_gen are drawn by layout/sqrt_core.py, layout/i1_gen.py and "
-           "layout/i2_gen.py (`make layout`), and every whole-circuit row runs on their extracted netlists. Every other "
-           "block is simulated from its schematic. Each drawn block has a sign-off run of its own (signoff/NAME.toml) "
-           "that checks its DRC, LVS and extraction and measures the block alone on its extracted netlist.", ""]
+           "layout/i2_gen.py (`make layout`). Each drawn block has a sign-off run of its own (signoff/NAME.toml) "
+           "that checks its DRC, LVS and extraction and measures the block alone on its extracted netlist. The "
+           "whole-circuit rows run on the extracted netlists of the core and i1_gen; i2_gen's extracted netlist holds "
+           "a floating net for the body of each of its 92 rsil stripes, with which the whole-circuit runs stalled, so "
+           "they take i2_gen from its schematic (signoff/pending). Every other block is simulated from its "
+           "schematic.", ""]
     for cell in DRAWN:
         run = blocks.get(cell)
         out += [f"### {DRAWN_TITLES[cell]} ({cell})", "", f"![drawn {cell}]({cell}_layout.png)", ""]
@@ -1395,14 +1405,14 @@ def write(data, options):
         f"The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and "
         f"the output moves to IOUT when DONE rises (dotted line at {start['done_us']:.4g} us, "
         f"{start['figures']['t_done_us']:.4g} us after the end of the ramp). The final Iout is "
-        f"{start['figures']['iout_ua']:.5g} uA at code {start['figures']['code']:.0f}. {seen('extracted blocks')}, "
+        f"{start['figures']['iout_ua']:.5g} uA at code {start['figures']['code']:.0f}. {seen('extracted core and i1_gen')}, "
         f"startup bench at tt, {own}.")
     add("vint_loop.png", "Vint loop gain and phase",
         "Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the "
         "DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes "
         "the lower of this margin and that of a heavier stand-in load in the same bench ("
         + ", ".join(f"{corner} {loop['pm_deg']:.3g} deg" for corner, loop in data["loops"].items())
-        + f"). {seen('extracted blocks')}, vint_loop bench, {own}.")
+        + f"). {seen('extracted core and i1_gen')}, vint_loop bench, {own}.")
     add("comparator_offset.png", "Comparator offset",
         f"Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. "
         f"{seen(views['comparator'])} (comparator and level_down), comparator bench of {signoff_name}.")
@@ -1526,7 +1536,7 @@ def main():
     try:
         if not Path(options.signoff).is_dir():
             raise InputError(f"no sign-off folder {options.signoff}")
-        stand_ins = [Path(path) for path in options.stand_in or [ROOT / f"build/extracted/{cell}.spice" for cell in DRAWN]]
+        stand_ins = [Path(path) for path in options.stand_in or [ROOT / f"build/extracted/{cell}.spice" for cell in WHOLE]]
         for path in stand_ins:
             if not path.is_file() and not options.reuse_runs:
                 raise InputError(f"no {path} (run make extract)")

@@ -296,7 +296,7 @@ def test_views():
         write(spec / "noise/tt/cells.spice", EXTRACTED_BLOCKS.replace("* i2_gen, extracted by Magic\n", ""))
         for bench, wanted in (("tc", "extracted core"), ("branch", "schematic"), ("trim", "schematic"),
                               ("model", "model against extracted core"), ("logic", "Icarus"), ("flow", "OpenROAD flow"),
-                              ("line", "not run"), ("psrr", "extracted blocks"), ("noise", "extracted sqrt_core, i1_gen")):
+                              ("line", "not run"), ("psrr", "extracted blocks"), ("noise", "extracted core and i1_gen")):
             got = datasheet.bench_view(spec, bench)
             if got != wanted:
                 misses.append(f"view of {bench}: {got!r}, expected {wanted!r}")
@@ -524,7 +524,7 @@ def test_layout_section():
         blocks = {"sqrt_core": datasheet.block_run(block_folder(scratch, "sqrt_core", core), "sqrt_core"),
                   "i1_gen": datasheet.block_run(block_folder(scratch), "i1_gen"), "i2_gen": None}
         text = "\n".join(datasheet.layout_section(blocks, {"sqrt_core": "on commit abc1234, "}))
-        for wanted in ("## Layout", "every whole-circuit row runs on their extracted netlists",
+        for wanted in ("## Layout", "take i2_gen from its schematic",
                        "Every other block is simulated from its schematic.",
                        "![drawn sqrt_core](sqrt_core_layout.png)", "![drawn i1_gen](i1_gen_layout.png)",
                        "![drawn i2_gen](i2_gen_layout.png)", "`signoff run signoff/sqrt_core.toml` on commit abc1234, ",
