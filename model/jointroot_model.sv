@@ -42,8 +42,8 @@ module jointroot_model #(
     parameter real SD = -4.54388e-05,
 
     // mismatch errors of i2_gen and of the core's mirrors scale as 1 + TC (T - T0), from the attribution bench at tt
-    parameter real I2_TC = -1.62e-3,
-    parameter real MIRROR_TC = -1.71e-3
+    parameter real I2_TC = -1.71e-3,
+    parameter real MIRROR_TC = -1.61e-3
 ) (
     input  real        temp_k,
     input  real        vdd,

@@ -25,14 +25,14 @@ CORNERS = {"tt": ("tt", 3.3, 27.0, "typ", 1.2), "slow": ("ss", 3.0, -40.0, "wcs"
 # one sigma of each draw, and where it came from. The mismatch terms are measured on the transistors by the
 # attribution bench (signoff sim signoff/jointroot_bias.toml attribution --corner tt --samples 30 --at
 # temp=-40,27,125, read by scripts/attribution.py); R is a global term that no mismatch bench measures
-SIGMA = {"r": 0.14 / 3, "vr": 0.0183, "core_mv": 0.465, "cmp_mv": 0.955, "reg_mv": 3.06, "x_mv": 3.22, "i2": 0.0336,
-         "mirror": 0.01445}
+SIGMA = {"r": 0.14 / 3, "vr": 0.0183, "core_mv": 0.376, "cmp_mv": 0.955, "reg_mv": 3.06, "x_mv": 2.07, "i2": 0.0168,
+         "mirror": 0.0070}
 SIGMA_SOURCES = ("R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop "
                  "offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator "
                  "row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's "
                  "ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread "
                  "of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, "
-                 "30 samples of the attribution bench")
+                 "30 samples of the attribution bench on commit fa2b491 (8u/20u sinks and i2_gen mirror)")
 
 # columns of a draw, as benches/model_run.sv reads them, and the sigma of each
 DRAW_COLUMNS = ("r_scale", "vr_scale", "core_offset_mv", "cmp_offset_mv", "reg_offset_mv", "x_offset_mv", "i2_error",
