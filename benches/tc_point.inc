@@ -23,3 +23,8 @@ rpor npor por_n 200
 * abstol of 100 pA, far below reltol on the 1 uA branches: at ff, 3.6 V and -40 C samples 1, 2, 4 and 15 stalled
 * near 0.17 us, as the first devices turned on, under the default 1 pA
 .option method=gear reltol=1e-3 abstol=1e-10 rshunt=1e12 cshunt=1e-16
+
+* time points every 25 ns while vdd ramps, from the edges of a source that drives nothing else: with the drawn core
+* the nominal part's point at tt and -40 C stalled at 0.76 us, as the first devices turned on
+vstep nstep 0 pulse(0 1 0.5u 5n 5n 7.5n 25n 48)
+rstep nstep 0 1meg
