@@ -452,6 +452,17 @@ Input cascodes of the core at crossed corners
    bias from a VGS replica, and a redrawn mirror block; the three points are listed in ``signoff/pending``. Runs of
    ``branch`` with the changed core, on the circuits of commit faecb3a.
 
+Crossings after the cascode bias
+   With the replica bias (see Cascode bias that follows the devices), ``make crossings`` ran ``branch`` at the ten
+   crossings of scripts/crossings.py, each at VTRIM 0, 8 and 15, on the extracted core and i1_gen, on the circuits
+   and layouts of commit fa2b491 (2026-12-26). All 30 points hold at least 0.1 V. The least margins are those of the
+   I1 input sink when cold and at VTRIM 0: 0.1005 V at fs, 3.0 V, -40 C, 0.1021 V at ff, 3.0 V, -40 C, bcs, and
+   0.1050 V at sf, 3.0 V, -40 C. The three crossings that missed before give at VTRIM 8 0.1077 V (fs, 3.0 V, -40 C,
+   I1 input sink), 0.1090 V (ff, 3.0 V, -40 C, bcs, I1 input sink) and 0.1128 V (ff, 3.6 V, 125 C, wcs, I2 input
+   sink, the same at every code). Against passives of the other corner, ss with bcs at -40 C gives 0.1107 V at VTRIM
+   0 and ss with wcs at 125 C 0.1278 V. The crossing at ff, bcs, 3.0 V and -40 C is also the row
+   ``headroom_fast_cold``.
+
 Second-temperature trim
 -----------------------
 
@@ -494,6 +505,19 @@ Attribution of the drift spread
    (62 to 81 ppm/C). Four times the area of the mirrors' sinks, or of i2_gen, would help most: on 1,000 model draws
    halving either sigma takes the 95th percentile of the untrimmed drift from 113.6 to 105.2 or 106.9 ppm/K, where
    halving the core loop's sigma gives 111.8 ppm/K. The model's draws take these measured sigmas.
+
+Attribution on the larger devices
+   ``attribution`` ran again with 30 samples at -40, 27 and 125 C (``signoff sim signoff/jointroot_bias.toml
+   attribution --corner tt --samples 30 --at temp=-40,27,125``, read by scripts/attribution.py, commit fa2b491),
+   on the extracted core and i1_gen with i2_gen from its schematic, whose copies in the bench vary one device group
+   at a time. The sigma of I2 fell from 3.36 to 1.68 % at 27 C, of which the NMOS mirror gives 1.30 %, the ratio
+   pair 0.81 %, the output copy 0.11 % and the rsil resistor 0.05 %. The core's mirrors fell from 1.445 to 0.70 %
+   (0.66, 0.49, 0.53 and 0.58 % for the I1, I2, M4 and Io copies), the loop offset from 0.465 to 0.376 mV, and
+   the offset of X in i1_gen from 3.22 to 2.07 mV; Vx of vref (3.96 mV) and the regulator with the divider (3.06 mV)
+   did not change. The errors of I2 and of the mirrors fall by 0.17 and 0.16 % per kelvin of their value. Through the
+   model at tt the slope's variance now splits as vref 38 %, the regulator and divider 22 %, i2_gen 15 %, the core's
+   mirrors 14 %, the core's loop 8 % and i1_gen 2 %, so vref and the regulator now set most of the spread. The
+   model's draws take these sigmas (scripts/model_records.py) and its temperature terms these slopes.
 
 Level shifters during the 1 us ramp
    With VDD and VDDD both ramping in 1 us, the first calibration of ``tc`` at tt on the extracted core stopped with

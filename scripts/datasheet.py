@@ -35,7 +35,8 @@ TRIM_STEPS = [
     ("2", "27 C", "Raise OVR with OVR_CODE equal to CODE, and measure Iout."),
     ("3", "125 C", "Measure Iout again with the same override."),
     ("4", "", "Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's "
-              "table doc/records/trim_table.csv. A slope that is too high goes to a code above 8."),
+              "table doc/records/trim_table.csv, in the band of CODE from step 1, which tracks the process and "
+              "resistor corner. A slope that is too high goes to a code above 8."),
     ("5", "", "Move the code towards 8 until the search code expected after the trim lies from 1 to 30, so "
               "that the calibration still reaches 10 uA, and program VTRIM."),
     ("6", "27 C", "Pulse POR_N. The part calibrates again with the new VTRIM, as at every later power-up."),

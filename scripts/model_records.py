@@ -250,8 +250,9 @@ def best_codes(target, rows, cal_codes, table, folder, vdd):
     found = found.reshape(len(rows), TAPS, len(DRIFT_TEMPERATURES))
     result = []
     for part, cal_code in zip(found, cal_codes):
+        band = trim_table.band_of(table, cal_code)
         allowed = [code for code in range(TAPS) if code == NOMINAL
-                   or trim_table.SEARCH_LIMITS[0] <= table.search_code(code, cal_code) <= trim_table.SEARCH_LIMITS[1]]
+                   or trim_table.SEARCH_LIMITS[0] <= band.search_code(code, cal_code) <= trim_table.SEARCH_LIMITS[1]]
         drifts = {code: box_drift(part[code]) for code in allowed}
         code = min(drifts, key=drifts.get)
         result.append((code, drifts[code]))

@@ -93,12 +93,16 @@ def one_band(path, rows, where=""):
     return TrimTable(low, high, scale)
 
 
+def band_of(table, cal_code):
+    """The TrimTable that serves a part whose first calibration found cal_code."""
+    return table.band(cal_code) if isinstance(table, BandedTable) else table
+
+
 def choose(table, slope_ppm, cal_code):
     """(vtrim, the table's vtrim, clamped) for a part whose first calibration at VTRIM 8 found cal_code."""
     if not 0 <= cal_code <= 31:
         raise TrimTableError(f"calibration code {cal_code} is outside 0 to 31")
-    if isinstance(table, BandedTable):
-        table = table.band(cal_code)
+    table = band_of(table, cal_code)
     wanted = table.code_for(slope_ppm)
     code = wanted
     while not SEARCH_LIMITS[0] <= table.search_code(code, cal_code) <= SEARCH_LIMITS[1] and code != NOMINAL:

@@ -172,12 +172,13 @@ Run the main job (supply ramp and calibration at tt), then the tests:
     make startup
     make test
 
-`make test` builds the sequencer and the core's GDS, runs the measurement tests on known waveforms (with the trim stage of `tc` and the noise and supply-rejection decks) and on the kit's devices' noise, the check that
-the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets), the model's fit on block
+`make test` builds the sequencer and the three drawn blocks' GDS, runs the measurement tests on known waveforms (with the trim stage of `tc` and the noise and supply-rejection decks) and on the kit's devices' noise, the check that
+the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets) and that the attribution bench's copy of i2_gen copies its devices, the model's fit on block
 figures with known parameters and its equations in Icarus (tests/test_model.py), the datasheet generator's parsers
 (tests/test_datasheet.py), the tester's trim table reader on a written table and on broken ones (tests/test_trim_table.py), the arithmetic of the model's records, of the table and of the drift attribution (tests/test_model_records.py), the test of the deck writers and make targets from a checkout path with capital letters,
-the kit rules script on drawn test cases and on the core, the sequencer's testbench around the model, and `signoff
-run` on every configuration in `signoff/` (jointroot_bias.toml and sqrt_core.toml), which also runs the model
+the kit rules script on drawn test cases and on each drawn block, the sequencer's testbench around the model, and
+`signoff run` on every configuration in `signoff/` (i1_gen.toml, i2_gen.toml, jointroot_bias.toml and sqrt_core.toml),
+which also runs the model
 bench, the logic bench and the OpenROAD flow as benches of jointroot_bias.toml, then prints `signoff/pending`. `.ci/run` installs what the project takes from Debian and PyPI and
 calls `make test`.
 
@@ -195,7 +196,7 @@ calls `make test`.
 | `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (extracted core), the model's Iout at that code, the model's own code and the difference in percent |
 | `make model-yield` | calibration yield over 1,000 fixed-seed draws of R, Vr, core offset and comparator offset at tt, slow and fast, on the model; writes doc/records/model_yield.csv |
 | `make model-codes` | Iout at every code from -40 to 125 C at tt, slow and fast, on the model; writes doc/records/model_codes.csv |
-| `make trim-table` | the tester's table of the second-temperature trim, from the model fitted at tt: the VTRIM code for each range of the 27 to 125 C slope; writes doc/records/trim_table.csv |
+| `make trim-table` | the tester's table of the second-temperature trim, from the model fitted at each sign-off corner: for each band of the code that the first calibration finds at 27 C (one band a corner), the VTRIM code for each range of the 27 to 125 C slope; writes doc/records/trim_table.csv |
 | `make model-trim` | the second-temperature trim over 1,000 fixed-seed draws at tt, slow and fast on the model: drift before and after, parts that the clamp limits, calibrated Iout after the trim; writes doc/records/model_trim.csv |
 | `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the extracted core (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
 | `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
