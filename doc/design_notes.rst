@@ -519,6 +519,20 @@ Attribution on the larger devices
    mirrors 14 %, the core's loop 8 % and i1_gen 2 %, so vref and the regulator now set most of the spread. The
    model's draws take these sigmas (scripts/model_records.py) and its temperature terms these slopes.
 
+Tester's table by corner
+   The tester's table came from the model at tt alone, where the nominal slope is about 94 ppm/K, while the
+   nominal part at fast has 109 ppm/K and its least box drift at VTRIM 9, and the one at slow 74 ppm/K and its least
+   at VTRIM 7. ``make trim-table`` now fits the model at all three corners and gives each a band of the code that
+   the first calibration finds (fast codes 0 to 12, tt 13 to 19, slow 20 to 31, halfway between the nominal codes
+   8, 16 and 23), and ``make model-trim`` records for every draw the least drift that any code the clamp allows
+   would give. Over 1,000 draws a corner (commit 1698a2d) the 99th percentile of the drift after the trim is 61.1,
+   60.2 and 64.9 ppm/K at tt, slow and fast with the bands, against 60.9, 58.8 and 66.1 ppm/K with the tt band alone
+   for every code (the same record on a copy of the table that holds only that band), and the best allowed code
+   for every draw would give 59.8, 57.9 and 62.3 ppm/K. Indexing by the calibration code therefore moves the 99th
+   percentile by 1.4 ppm/K or less at every corner, and no table could gain more than 3.8 ppm/K there, because the
+   code follows the resistor's draw as much as the process. The banded table is kept, since it takes the fast
+   parts to their corner's codes.
+
 Level shifters during the 1 us ramp
    With VDD and VDDD both ramping in 1 us, the first calibration of ``tc`` at tt on the extracted core stopped with
    a time step too small at 0.54 us, while the level shifters regenerated with VDDD half way up and VDD already high.
