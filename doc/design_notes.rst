@@ -116,6 +116,15 @@ Floating resistor bodies in the extracted i2_gen
    schematic, its own configuration (signoff/i2_gen.toml) checks its layout and simulates its extracted netlist
    alone, and the case stands in ``signoff/pending``.
 
+Drift points at the first clock edge
+   With the drawn core, the drift point of the nominal part at tt and -40 C stopped with a time step too small at
+   0.76 us, as VDD ramped and the first devices turned on; a time point every 25 ns while VDD ramps (from the edges
+   of a pulse source that drives nothing else, from 0.5 to 1.7 us) let it run. ``make drift-sweep`` then ran 104 of
+   its runs (tt and ss at five samples, ff at three) before it was stopped: six points at tt and -40 C stopped near
+   2.58 us, just after the first clock edge that loads the override code (samples 1 to 5 at VTRIM 0, 8 and 15). The
+   pulse now runs until 3 us, and those six points ran with it. ``make drift-sweep`` ran again afterwards (see
+   Drift points over every process).
+
 Slow ramp on the drawn core
    ``slowramp`` at slow stopped with a time step too small at 459 us, with VDD near 1.4 V, once the core's new
    drawing was extracted, where the schematic ran; an abstol of 100 pA did not cure it. A 0.1 fF floor on every
