@@ -133,7 +133,8 @@ logic: build
 test: build layout
 	bash tests/run.sh
 
-# block fits, transistor start-up on the extracted core and the model at the code found, at the given corner
+# block fits, transistor start-up with the core and i1_gen extracted and the model at the code found, at the given
+# corner
 model-check: build check-args $(EXTRACTED)
 	@python3 benches/model.py --folder build/runs/model-$(CORNER)-$(TEMP) -- $(POINT) \
 		$(STAND_INS) | grep -E '^(code|iout_ua|model_code|iout_model_ua|error_pct) ='
@@ -145,20 +146,21 @@ model-yield: $(EXTRACTED)
 model-codes: $(EXTRACTED)
 	python3 scripts/model_records.py codes
 
-# the tester's table of the second-temperature trim from the model at tt, then the trim over 1,000 draws a corner
+# the tester's table of the second-temperature trim from the models at the three corners, then the trim over 1,000
+# draws a corner
 trim-table: build $(EXTRACTED)
 	python3 scripts/model_records.py table
 
 model-trim: build $(EXTRACTED)
 	python3 scripts/model_records.py trim
 
-# the branch bench at the crossings that the sign-off corners leave out, at VTRIM 0, 8 and 15, on the extracted
-# blocks: the smallest margin under Vint at each and its device
+# the branch bench at the crossings that the sign-off corners leave out, at VTRIM 0, 8 and 15, with the core and
+# i1_gen extracted: the smallest margin under Vint at each and its device
 crossings: $(EXTRACTED)
 	python3 scripts/crossings.py --jobs $(JOBS) $(STAND_INS)
 
-# the drift points at every process, -40 and 125 C and VTRIM 0, 8 and 15, over five mismatch samples each, on the
-# extracted blocks; a run that stops is listed and makes the target fail
+# the drift points at every process, -40 and 125 C and VTRIM 0, 8 and 15, over five mismatch samples each, with the
+# core and i1_gen extracted; a run that stops is listed and makes the target fail
 drift-sweep: build $(EXTRACTED)
 	python3 scripts/drift_sweep.py --jobs $(JOBS) $(STAND_INS)
 

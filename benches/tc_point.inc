@@ -24,9 +24,10 @@ rpor npor por_n 200
 * near 0.17 us, as the first devices turned on, under the default 1 pA
 .option method=gear reltol=1e-3 abstol=1e-10 rshunt=1e12 cshunt=1e-16
 
-* time points every 25 ns from 0.5 to 3 us, while vdd ramps and the first clock edges after the reset load the
-* override code, from the edges of a source that drives nothing else: with the drawn core the nominal part's point
-* at tt and -40 C stalled at 0.76 us, as the first devices turned on, and points of mismatch samples at tt and -40 C
-* near 2.58 us, just after the first clock edge
-vstep nstep 0 pulse(0 1 0.5u 5n 5n 7.5n 25n 100)
+* a time point at least every 12.5 ns from 0.5 to 3 us, while vdd ramps and the first clock edges after the reset
+* load the override code, from the corners of a triangle source that drives nothing else: with the drawn core the
+* nominal part's point at tt and -40 C stalled at 0.76 us, as the first devices turned on, and points of mismatch
+* samples at tt and -40 C near 2.58 us, just after the first clock edge. Square pulses cured both but cost 58 % more
+* time points, the triangle 1 to 2 %
+vstep nstep 0 pulse(0 1 0.5u 12.5n 12.5n 0 25n 100)
 rstep nstep 0 1meg

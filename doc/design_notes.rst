@@ -121,9 +121,12 @@ Drift points at the first clock edge
    0.76 us, as VDD ramped and the first devices turned on; a time point every 25 ns while VDD ramps (from the edges
    of a pulse source that drives nothing else, from 0.5 to 1.7 us) let it run. ``make drift-sweep`` then ran 104 of
    its runs (tt and ss at five samples, ff at three) before it was stopped: six points at tt and -40 C stopped near
-   2.58 us, just after the first clock edge that loads the override code (samples 1 to 5 at VTRIM 0, 8 and 15). The
-   pulse now runs until 3 us, and those six points ran with it. ``make drift-sweep`` ran again afterwards (see
-   Drift points over every process).
+   2.58 us, just after the first clock edge that loads the override code (samples 1 to 5 at VTRIM 0, 8 and 15).
+   Pulses until 3 us let those six points run, but the ``.ci/run`` with them (commit a2a1997) took 32 min 42 s,
+   because the pulses' corners cost 58 % more time points a point (3752 against 2378 at tt and 27 C). A triangle
+   with a corner every 12.5 ns over the same 0.5 to 3 us costs 2403, and the nominal point and nine points of
+   mismatch samples at -40 C at tt, ss, ff, sf and fs, the six that had stopped among them, ran with it to the same
+   currents. ``make drift-sweep`` ran again afterwards (see Drift points over every process).
 
 Slow ramp on the drawn core
    ``slowramp`` at slow stopped with a time step too small at 459 us, with VDD near 1.4 V, once the core's new

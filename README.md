@@ -202,9 +202,9 @@ calls `make test`.
 | `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
 | `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
 | `make layout` | writes build/gds/NAME.gds and doc/NAME_layout.png for sqrt_core, i1_gen and i2_gen from layout/NAME.py |
-| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the three drawn blocks through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain, on the extracted blocks at that corner |
-| `make crossings` | the branch bench at ten crossings of process, supply, temperature and passives that the sign-off corners leave out, each at VTRIM 0, 8 and 15, on the extracted blocks: the smallest vds - vdsat under Vint and its device; fails where one is below 0.1 V |
-| `make drift-sweep` | the drift points of `tc` at tt, ss, ff, sf and fs, -40 and 125 C, VTRIM 0, 8 and 15 and five mismatch samples, each part calibrated at 27 C first, on the extracted blocks; writes doc/records/drift_sweep.csv and fails where a run stops |
+| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the three drawn blocks through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain at that corner, with the core and i1_gen extracted |
+| `make crossings` | the branch bench at ten crossings of process, supply, temperature and passives that the sign-off corners leave out, each at VTRIM 0, 8 and 15, with the core and i1_gen extracted: the smallest vds - vdsat under Vint and its device; fails where one is below 0.1 V |
+| `make drift-sweep` | the drift points of `tc` at tt, ss, ff, sf and fs, -40 and 125 C, VTRIM 0, 8 and 15 and five mismatch samples, each part calibrated at 27 C first, with the core and i1_gen extracted; writes doc/records/drift_sweep.csv and fails where a run stops |
 | `make build` (and `make all`, which adds `layout`) | compiles the sequencer for d_cosim into build/sar_sequencer.vvp |
 | `make test` | the project's tests and `signoff run` on every configuration, as `.ci/run` calls it |
 | `make clean` | removes build/ |
