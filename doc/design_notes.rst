@@ -110,10 +110,12 @@ Floating resistor bodies in the extracted i2_gen
    ``psrr`` at tt and 3.6 V found the dead state at its operating point and at slow and 3.6 V did not finish, and
    ``branch`` at slow gave a Vint step of -0.57 mV from an operating point in the dead state. Each of these ran on
    the same commit with i2_gen from its schematic (core and i1_gen extracted), and ``psrr`` at tt and 3.6 V and the
-   ``tc`` point also ran with the floating nets and their capacitors removed from i2_gen's netlist, so the floating
-   bodies are the cause. A pivot tolerance of 1e-18 cured ``psrr`` but not the ``tc`` point, and a 100 Gohm
-   shunt on every node did not cure the point either. The whole-circuit rows therefore take i2_gen from its
-   schematic, its own configuration (signoff/i2_gen.toml) checks its layout and simulates its extracted netlist
+   ``tc`` point of sample 1 at -40 C also ran with the floating nets and their capacitors removed from i2_gen's
+   netlist. A pivot tolerance of 1e-18 cured ``psrr`` but not the ``tc`` point, and a 100 Gohm shunt on every node
+   did not cure the point either. The stalls of the drift points near 2.58 us later showed with i2_gen's schematic
+   too (see Drift points at the first clock edge), so the floating bodies are shown to be the cause only of the
+   failed operating points (``psrr``, ``branch``) and not of those stalls. The whole-circuit rows take i2_gen from
+   its schematic, its own configuration (signoff/i2_gen.toml) checks its layout and simulates its extracted netlist
    alone, and the case stands in ``signoff/pending``.
 
 Drift points at the first clock edge
@@ -124,9 +126,9 @@ Drift points at the first clock edge
    2.58 us, just after the first clock edge that loads the override code (samples 1 to 5 at VTRIM 0, 8 and 15).
    Pulses until 3 us let those six points run, but the ``.ci/run`` with them (commit a2a1997) took 32 min 42 s,
    because the pulses' corners cost 58 % more time points a point (3752 against 2378 at tt and 27 C). A triangle
-   with a corner every 12.5 ns over the same 0.5 to 3 us costs 2403, and the nominal point and nine points of
-   mismatch samples at -40 C at tt, ss, ff, sf and fs, the six that had stopped among them, ran with it to the same
-   currents. ``make drift-sweep`` ran again afterwards (see Drift points over every process).
+   with a corner every 12.5 ns over the same 0.5 to 3 us costs 2403, and at -40 C the nominal points at tt and sf and
+   nine points of mismatch samples at tt, ss, ff and fs, the six that had stopped among them, ran with it, each to
+   the current that the pulses gave where both ran. ``make drift-sweep`` ran again afterwards (see Drift points over every process).
 
 Slow ramp on the drawn core
    ``slowramp`` at slow stopped with a time step too small at 459 us, with VDD near 1.4 V, once the core's new

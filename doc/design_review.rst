@@ -274,8 +274,9 @@ T3 are covered since the cascode bias that follows the devices was built.
        points got cheaper: VDDD up before a 1 us supply ramp and a bench clock that stops after DONE.
      - The CPU time of one ``tc`` run (about 330 s with the trim stage, against about 285 s for the drift alone on
        the former decks) and of the whole ``.ci/run`` on clean clones (28 min 38 s wall on 8 cores and 10502 s of
-       CPU on commit 9d8932a, 27 min 57 s on 1a409c9, and 31 min 20 s on 8481085 with the drift bench listed first), both in README.md, and the 120 drift points over 20 mismatch samples at three
-       processes and two temperatures that ran without a stall (doc/design_notes.rst).
+       CPU on commit 9d8932a, 27 min 57 s on 1a409c9, and 31 min 20 s on 8481085 with the drift bench listed first;
+       28 min 51 s and 10775 s on f4b3f0b with the drawn core and i1_gen), in README.md, and the drift points over
+       every process and mismatch samples of ``make drift-sweep`` (doc/design_notes.rst).
    * - T5
      - The residual after trim was up to two steps, because code 8 sat one step from the nominal part's box optimum
        and the 27 to 125 C slope weights an offset error and a trim step differently.

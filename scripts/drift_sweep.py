@@ -29,8 +29,8 @@ def attempt(name, text, folder, ngrun_args):
     try:
         return run_deck(name, text, folder, ngrun_args), None
     except SystemExit:
-        log = Path(folder, name, "run.log")
-        text = log.read_text() if log.is_file() else ""
+        logs = [Path(folder, name, "run.log"), Path(folder, name, "run", "run.log")]
+        text = "".join(log.read_text() for log in logs if log.is_file())
         stall = STALL.search(text)
         return None, f"stall at {float(stall[1]) * 1e6:.4g} us" if stall else "failed with no stall"
 

@@ -25,57 +25,75 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit 9d8932a at the path
-/tmp/CI_Run8/JointRoot-Bias, on 2026-12-26, with an empty HOME. It passed all 14 steps, ran `signoff run
-signoff/jointroot_bias.toml`, which ended with `SIGNOFF PASS jointroot_bias`, and `signoff run
-signoff/sqrt_core.toml`, which ended with `SIGNOFF PASS sqrt_core`. Every binding row is met at every corner, and so
-is every project row. Two stretch goals are missed, three crossings outside the sign-off corners and trimmed parts
-below VTRIM 8 at the fast corner miss the headroom target, and `signoff/pending` lists them. The datasheet,
-doc/datasheet.md, holds the whole table of that run with the view of each row, the curves, the model's records and
-the layout. Two earlier clean-clone runs, on commits 1a409c9 and 8481085, gave the same values.csv; the first of
-them failed one test of the datasheet generator, which read the drift bench's deck in its former layout and was
-mended on commit 8e4fc73.
+The figures below are from one `.ci/run` on a clean clone of commit f4b3f0b at the path
+/tmp/CI_Run12/JointRoot-Bias, on 2026-12-26, with an empty HOME and a copy of the shared lock beside it. It passed
+all 18 steps and ran `signoff run` on the four configurations, which ended with `SIGNOFF PASS i1_gen`, `SIGNOFF PASS
+i2_gen`, `SIGNOFF PASS jointroot_bias` and `SIGNOFF PASS sqrt_core`. Every binding row is met at every corner, and
+so is every project row. Two stretch goals are missed, and `signoff/pending` lists them with the parts not built
+yet and one item of the sign-off tool: the whole-circuit rows take i2_gen from its schematic, because the floating
+resistor bodies of its extracted netlist stalled them. The datasheet, doc/datasheet.md, holds the whole table of
+that run with the view of each row, the curves, the model's records and the layout.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| calibrated Iout, every corner | 9.7 to 10.3 uA | 9.9265 uA | tt | extracted core |
-| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 10.087 uA (least 9.925 uA) | fast sample 9 | extracted core |
-| calibrated Iout at VTRIM 0 and 15 | 9.7 to 10.3 uA | 9.919 uA | fast, VTRIM 0 | extracted core |
-| drift, box method, -40 to 125 C, VTRIM 8 | at most 200 ppm/C | 66.8 ppm/C | fast | extracted core |
-| drift with mismatch, 10 samples at tt, VTRIM 8 | at most 200 ppm/C | 82.5 ppm/C | tt sample 6 | extracted core |
-| drift after the second-temperature trim | at most 80 ppm/C | 66.1 ppm/C | fast | extracted core |
-| drift after the trim, 10 samples at tt | at most 80 ppm/C | 68.0 ppm/C | tt sample 2 | extracted core |
-| calibrated Iout after the trim, corners and 10 samples at tt | 9.7 to 10.3 uA | 9.9265 uA | tt | extracted core |
-| Vint step between adjacent VTRIM codes | at least 5 mV | 6.36 mV | fast | extracted core |
-| smallest saturation margin under Vint, VTRIM 8 | at least 0.1 V | 0.1009 V | fast | extracted core |
-| line regulation, 3.0 to 3.6 V | at most 2 % | 0.249 % | fast | extracted core |
-| Vint loop phase margin, VTRIM 0, 8 and 15 | at least 55 deg | 71.7 deg | fast | extracted core |
-| output current noise, 0.1 Hz to 100 kHz | at most 1000 ppm of 10 uA | 550 ppm | fast | extracted core |
-| supply rejection at 0.1 Hz and 1 kHz | at least 34 dB | 40.4 dB | fast | extracted core |
-| model against transistors, calibrated Iout | at most 1.5 % | 0.024 % | tt | model against extracted core |
-| model's own search against the transistors' code | at most 1 code | 0 | every corner | model against extracted core |
+| calibrated Iout, every corner | 9.7 to 10.3 uA | 9.9304 uA | slow | extracted core and i1_gen |
+| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 10.098 uA (least 9.921 uA) | fast sample 6 | extracted core and i1_gen |
+| calibrated Iout at VTRIM 0 and 15 | 9.7 to 10.3 uA | 10.07 uA (least 9.940 uA) | slow, VTRIM 0 | extracted core and i1_gen |
+| drift, box method, -40 to 125 C, VTRIM 8 | at most 200 ppm/C | 66.2 ppm/C | fast | extracted core and i1_gen |
+| drift with mismatch, 10 samples at tt, VTRIM 8 | at most 200 ppm/C | 90.3 ppm/C | tt sample 6 | extracted core and i1_gen |
+| drift after the second-temperature trim | at most 80 ppm/C | 59.5 ppm/C | tt | extracted core and i1_gen |
+| drift after the trim, 10 samples at tt | at most 80 ppm/C | 61.4 ppm/C | tt sample 10 | extracted core and i1_gen |
+| calibrated Iout after the trim, corners and 10 samples at tt | 9.7 to 10.3 uA | 9.9097 uA | fast | extracted core and i1_gen |
+| Vint step between adjacent VTRIM codes | at least 5 mV | 6.357 mV | fast | extracted core and i1_gen |
+| smallest saturation margin under Vint, VTRIM 0, 8 and 15 | at least 0.1 V | 0.1036 V | slow, VTRIM 0 | extracted core and i1_gen |
+| the same at ff, bcs, 3.0 V and -40 C | at least 0.1 V | 0.1090 V | fast at 3.0 V and -40 C | extracted core and i1_gen |
+| line regulation, 3.0 to 3.6 V | at most 2 % | 0.398 % | tt | extracted core and i1_gen |
+| Vint loop phase margin, VTRIM 0, 8 and 15 | at least 55 deg | 71.7 deg | fast | extracted core and i1_gen |
+| output current noise, 0.1 Hz to 100 kHz | at most 1000 ppm of 10 uA | 504 ppm | fast | extracted core and i1_gen |
+| supply rejection at 0.1 Hz and 1 kHz, and at 0.1 Hz at 3.0, 3.3 and 3.6 V | at least 34 dB | 39.1 dB | tt and fast at 3.6 V | extracted core and i1_gen |
+| supply current, tt, 3.3 V, 27 C | at most 130 uA | 34.1 uA | tt | extracted core and i1_gen |
+| model against transistors, calibrated Iout | at most 1.5 % | 0.022 % | tt | model against extracted core and i1_gen |
+| model's own search against the transistors' code | at most 1 code | 0 | every corner | model against extracted core and i1_gen |
 | logic testbench failures, unknown outputs | 0 | 0 and 0 | Icarus | RTL around the model |
-| spread before calibration (stretch) | 8.5 to 11.5 uA | 11.84 uA, 7 of 30 outside | fast sample 4 | extracted core |
-| drift with mismatch at VTRIM 8 (stretch) | at most 80 ppm/C | 82.5 ppm/C, 3 of 10 above | tt sample 6 | extracted core |
+| core's own loop, 10 % step of I2: overshoot, settling to 1 % | at most 10 %, 5 us | 6.37 %, 0.61 us | fast | extracted core alone |
+| spread before calibration (stretch) | 8.5 to 11.5 uA | 11.70 uA, 9 of 30 outside | fast sample 6 | extracted core and i1_gen |
+| drift with mismatch at VTRIM 8 (stretch) | at most 80 ppm/C | 90.3 ppm/C, 1 of 10 above | tt sample 6 | extracted core and i1_gen |
 
-Extracted core means transistors, with the square-root core from the netlist that signoff extracts from
-build/gds/sqrt_core.gds (capacitance only) and every other block from its schematic; signoff writes "on the
-schematic" in its own Status column for these rows because the other blocks are schematics. The six planted faults
-of jointroot_bias.toml were each caught, among them an inverted bit 3 of the Vint tap tree, which `vint_trim_step`
-catches. The drawn core's own rows passed in the same run, with DRC and LVS clean and its layout fault caught by LVS.
+Extracted core and i1_gen means transistors, with the square-root core and i1_gen from the netlists that signoff
+extracts from build/gds/sqrt_core.gds and build/gds/i1_gen.gds (capacitance only) and every other block, i2_gen
+among them, from its schematic; signoff writes "on the schematic" in its Status column for these rows because
+the other blocks are schematics. The six planted faults of jointroot_bias.toml were each caught, and so was the
+layout fault of each drawn block, by LVS.
 
-The second-temperature trim moves the drift of the ten samples at tt from 55.6 to 82.5 ppm/C before it to 51.2 to
-68.0 ppm/C after it, and the model's 1,000 draws a corner (doc/records/model_trim.csv) from a 99th percentile of
-139.8, 139.6 and 153.7 ppm/C at tt, slow and fast to 65.7, 62.6 and 76.9 ppm/C, with 0, 7 and 1 parts limited by
-the clamp.
+Before the second-temperature trim the ten samples at tt drift 55.5 to 90.3 ppm/C, so the stretch row on drift
+with mismatch (80 ppm/C) is still missed in one sample; after the trim they drift 52.8 to 61.4 ppm/C. Over the
+model's 1,000 draws a corner (doc/records/model_trim.csv) the trim takes the 99th percentile from 110.9, 112.4 and
+118.9 ppm/C at tt, slow and fast to 61.1, 60.2 and 64.9 ppm/C, with 0, 7 and 1 parts limited by the clamp.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 10502 s user and 108 s system CPU, 28 min 38 s wall. The
-run on 1a409c9 took 10124 s and 27 min 57 s. The run on 8481085, with the drift bench listed first in the
-configuration, took 10543 s and 31 min 20 s, over the 30 minutes that CI aims at; signoff started the drift runs
-no earlier, so the configuration's order went back to that of 1a409c9. One
-`tc` run with the trim stage takes about 330 s of CPU (3585 s over the 11 runs of `signoff sim
-signoff/jointroot_bias.toml tc --corner tt --samples 10` on commit 0ab0909), against about 285 s for the drift
-alone on the former decks, whose drift points now cost half as much.
+CPU time on this 8-core machine: that whole `.ci/run` took 10775 s user and 104 s system CPU, 28 min 51 s wall, of
+which `signoff run signoff/jointroot_bias.toml` took 24 min 4 s for its rows and 3 min 8 s for its faults. The run
+before it, on commit a2a1997, gave the same values.csv in 32 min 42 s (12310 s CPU), with square pulses where the
+drift points now force their time steps with a triangle. The benches of jointroot_bias.toml took, by the run
+folders of the f4b3f0b run (each run's wall time from its first file to its last, one ngspice thread a run except
+the drift bench, which runs two):
+
+| Bench | Runs | Sum of run times (s) | Longest run (s) | Share |
+|---|---|---|---|---|
+| tc | 13 | 5609 | 495 | 55.7 % |
+| startup | 39 | 2940 | 94 | 29.2 % |
+| comparator | 93 | 356 | 6 | 3.5 % |
+| model | 3 | 318 | 111 | 3.2 % |
+| line | 3 | 283 | 173 | 2.8 % |
+| branch | 13 | 231 | 38 | 2.3 % |
+| flow | 1 | 101 | 101 | 1.0 % |
+| psrr | 12 | 95 | 13 | 0.9 % |
+| slowramp | 3 | 52 | 21 | 0.5 % |
+| vint_loop | 3 | 46 | 18 | 0.5 % |
+| noise | 3 | 23 | 12 | 0.2 % |
+| trim, level_up, logic | 14 | 17 | 3 | 0.2 % |
+
+The planted faults rerun their rows afterwards (188 s of wall time, most of it the model bench under
+`dac_bits_crossed`), and the three drawn blocks' own configurations took about 10 s each.
 
 ## Layout
 
