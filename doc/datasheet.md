@@ -66,23 +66,23 @@ The sequencer starts when POR_N is released and holds the 5-bit code at 16 for 1
 
 ## Electrical characteristics
 
-From `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26, which ended PASS. Min and max are the least and greatest values over the conditions, and typ is the value at the tt corner where the row has one. Worst is the value that sign-off holds to the limit, with the place where it was taken. A stretch goal is printed but gates nothing.
+From `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26, which ended PASS. Min and max are the least and greatest values over the conditions, and typ is the value at the tt corner where the row has one. Worst is the value that sign-off holds to the limit, with the place where it was taken. A stretch goal is printed but gates nothing.
 
 | Parameter | Conditions | Min | Typ | Max | Worst | Limit | Unit | Result | View |
 |---|---|---|---|---|---|---|---|---|---|
-| calibrated output current at typical | tt | 9.9265 | 9.9265 | 9.9265 | 9.9265 (tt) | 9.7 to 10.3 | uA | met | extracted core |
-| calibrated output current, within 3% of 10 uA at every corner | tt, slow, fast | 9.9265 | 9.9265 | 9.9828 | 9.9265 (tt) | 9.7 to 10.3 | uA | met | extracted core |
-| calibrated output current with mismatch at every corner | tt, slow, fast, 10 mismatch samples each | 9.9247 |  | 10.087 | 10.087 (fast sample 9) | 9.7 to 10.3 | uA | met | extracted core |
-| box-method drift from -40 to 125 C, code calibrated at 27 C and frozen | tt, slow, fast | 54.125 | 54.125 | 66.822 | 66.822 (fast) | at most 200 | ppm/C | met | extracted core |
-| box-method drift, stretch goal | tt, slow, fast | 54.125 | 54.125 | 66.822 | 66.822 (fast) | at most 80 | ppm/C | met, stretch goal | extracted core |
-| calibrated output current change over a 3.0 to 3.6 V supply | tt, slow, fast | 0.15782 | 0.17936 | 0.24884 | 0.24884 (fast) | at most 2 | % | met | extracted core |
-| 3.3 V supply current after calibration, comparator off, one 10 uA output | tt | 31.637 | 31.637 | 31.637 | 31.637 (tt) | at most 130 | uA | met | extracted core |
-| from the end of a 10 us supply ramp with a 1 MHz clock to done raised and Iout within 1% of final | tt, slow, fast | 48.555 | 48.558 | 48.56 | 48.56 (slow) | at most 80 | us | met | extracted core |
-| self-biased blocks start on a slow supply ramp: output at the mid trim code lies inside the 25% trim range | tt, slow, fast | 9.0188 | 10.007 | 11.569 | 11.569 (fast) | 7.5 to 12.5 | uA | met | extracted core |
-| Vint loop phase margin with its real load | tt, slow, fast | 71.722 | 75.713 | 79.379 | 71.722 (fast) | at least 55 | deg | met | extracted core |
+| calibrated output current at typical | tt | 10.054 | 10.054 | 10.054 | 10.054 (tt) | 9.7 to 10.3 | uA | met | extracted core and i1_gen |
+| calibrated output current, within 3% of 10 uA at every corner | tt, slow, fast | 9.9304 | 10.054 | 10.054 | 9.9304 (slow) | 9.7 to 10.3 | uA | met | extracted core and i1_gen |
+| calibrated output current with mismatch at every corner | tt, slow, fast, 10 mismatch samples each | 9.921 |  | 10.098 | 10.098 (fast sample 6) | 9.7 to 10.3 | uA | met | extracted core and i1_gen |
+| box-method drift from -40 to 125 C, code calibrated at 27 C and frozen | tt, slow, fast | 57.084 | 57.084 | 66.192 | 66.192 (fast) | at most 200 | ppm/C | met | extracted core and i1_gen |
+| box-method drift, stretch goal | tt, slow, fast | 57.084 | 57.084 | 66.192 | 66.192 (fast) | at most 80 | ppm/C | met, stretch goal | extracted core and i1_gen |
+| calibrated output current change over a 3.0 to 3.6 V supply | tt, slow, fast | 0.38346 | 0.39797 | 0.39797 | 0.39797 (tt) | at most 2 | % | met | extracted core and i1_gen |
+| 3.3 V supply current after calibration, comparator off, one 10 uA output | tt | 34.127 | 34.127 | 34.127 | 34.127 (tt) | at most 130 | uA | met | extracted core and i1_gen |
+| from the end of a 10 us supply ramp with a 1 MHz clock to done raised and Iout within 1% of final | tt, slow, fast | 48.555 | 48.556 | 48.56 | 48.56 (slow) | at most 80 | us | met | extracted core and i1_gen |
+| self-biased blocks start on a slow supply ramp: output at the mid trim code lies inside the 25% trim range | tt, slow, fast | 8.9881 | 9.9739 | 11.53 | 11.53 (fast) | 7.5 to 12.5 | uA | met | extracted core and i1_gen |
+| Vint loop phase margin with its real load | tt, slow, fast | 71.722 | 75.713 | 79.379 | 71.722 (fast) | at least 55 | deg | met | extracted core and i1_gen |
 | input-referred offset sigma of the preamplifier and latch | tt, sigma of 30 samples | 0.95521 | 0.95521 | 0.95521 | 0.95521 (tt, sigma of 30 samples) | at most 3 | mV | met | schematic |
-| output current before calibration, at mid code, within 15% | tt, slow, fast, 10 mismatch samples each | 8.7152 |  | 11.84 | 11.84 (fast sample 4) | 8.5 to 11.5 | uA | missed, stretch goal | extracted core |
-| real-number model against transistors on calibrated Iout, magnitude of the difference | tt, slow, fast | 0.0060115 | 0.024007 | 0.024007 | 0.024007 (tt) | at most 1.5 | % | met | model against extracted core |
+| output current before calibration, at mid code, within 15% | tt, slow, fast, 10 mismatch samples each | 8.8369 |  | 11.701 | 11.701 (fast sample 6) | 8.5 to 11.5 | uA | missed, stretch goal | extracted core and i1_gen |
+| real-number model against transistors on calibrated Iout, magnitude of the difference | tt, slow, fast | 0.0037662 | 0.02205 | 0.02205 | 0.02205 (tt) | at most 1.5 | % | met | model against extracted core and i1_gen |
 | self-checking bench of the sequencer around the model | tt | 0 | 0 | 0 | 0 (tt) | at most 0 |  | met | Icarus |
 | outputs unknown after reset | tt | 0 | 0 | 0 | 0 (tt) | at most 0 |  | met | Icarus |
 | worst setup or hold slack at the slow corner with a 5% derate | tt | 0.3736 | 0.3736 | 0.3736 | 0.3736 (tt) | at least 0 | ns | met | OpenROAD flow |
@@ -91,38 +91,40 @@ From `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26, wh
 | trim DAC step, inom/62 (1.61%), worst adjacent pair | tt, slow, fast | 1.6124 |  | 1.6136 | 1.6136 (tt) | 1.45 to 1.77 | % | met | schematic |
 | output at code 0 after calibration against inom, the output that code 16 gives during the search | tt, slow, fast | -25 | -25 | -25 | -25 (fast) | -26 to -24 | % | met | schematic |
 | output at code 31 after calibration against inom | tt, slow, fast | 25 | 25 | 25 | 25 (tt) | 24 to 26 | % | met | schematic |
-| I1 from i1_gen | tt | 0.90845 | 0.90845 | 0.90845 | 0.90845 (tt) | 0.8 to 1.2 | uA | met | extracted core |
-| I2 from i2_gen | tt | 1.0415 | 1.0415 | 1.0415 | 1.0415 (tt) | 0.8 to 1.2 | uA | met | extracted core |
-| Io from the square-root core | tt | 0.96838 | 0.96838 | 0.96838 | 0.96838 (tt) | 0.85 to 1.1 | uA | met | extracted core |
-| regulated Vint at the nominal tap | tt | 2.3036 | 2.3036 | 2.3036 | 2.3036 (tt) | 2 to 2.8 | V | met | extracted core |
-| smallest vds - vdsat of M8 and of every sink and cascode under Vint | tt, slow, fast | 0.10091 | 0.15798 | 0.15798 | 0.10091 (fast) | at least 0.1 | V | met | extracted core |
-| I1 at the core against its generator | tt, slow, fast | 0.0084125 | 0.010489 | 0.010489 | 0.010489 (tt) | -1 to 1 | % | met | extracted core |
-| I2 at the core against its generator | tt, slow, fast | -0.013154 | 0.0085861 | 0.0085861 | -0.013154 (fast) | -1 to 1 | % | met | extracted core |
-| smallest Vint step between adjacent VTRIM codes, which must rise from code 0 to code 15 | tt, slow, fast | 6.3573 | 6.4313 | 6.5594 | 6.3573 (fast) | at least 5 | mV | met | extracted core |
-| calibrated output current with VTRIM at its end codes | tt, slow, fast, vtrim 0 and 15 | 9.919 |  | 9.9923 | 9.919 (fast vtrim=0) | 9.7 to 10.3 | uA | met | extracted core |
+| I1 from i1_gen | tt | 0.90915 | 0.90915 | 0.90915 | 0.90915 (tt) | 0.8 to 1.2 | uA | met | extracted core and i1_gen |
+| I2 from i2_gen | tt | 1.0296 | 1.0296 | 1.0296 | 1.0296 (tt) | 0.8 to 1.2 | uA | met | extracted core and i1_gen |
+| Io from the square-root core | tt | 0.96513 | 0.96513 | 0.96513 | 0.96513 (tt) | 0.85 to 1.1 | uA | met | extracted core and i1_gen |
+| regulated Vint at the nominal tap | tt | 2.3035 | 2.3035 | 2.3035 | 2.3035 (tt) | 2 to 2.8 | V | met | extracted core and i1_gen |
+| smallest vds - vdsat of M8, its bias copies and every sink and cascode under Vint, at VTRIM 0, 8 and 15 | tt, slow, fast, vtrim 0 and 8 and 15 | 0.10356 |  | 0.12477 | 0.10356 (slow vtrim=0) | at least 0.1 | V | met | extracted core and i1_gen |
+| smallest vds - vdsat under Vint at ff, bcs, 3.0 V and -40 C, VTRIM 8 | fast, temp -40, vdd 3.0 | 0.10898 |  | 0.10898 | 0.10898 (fast temp=-40 vdd=3.0) | at least 0.1 | V | met | extracted core and i1_gen |
+| I1 at the core against its generator | tt, slow, fast | -0.0051411 | 0.0093691 | 0.0093691 | 0.0093691 (tt) | -1 to 1 | % | met | extracted core and i1_gen |
+| I2 at the core against its generator | tt, slow, fast | -0.022377 | 0.007472 | 0.007472 | -0.022377 (fast) | -1 to 1 | % | met | extracted core and i1_gen |
+| smallest Vint step between adjacent VTRIM codes, which must rise from code 0 to code 15 | tt, slow, fast | 6.357 | 6.4311 | 6.5591 | 6.357 (fast) | at least 5 | mV | met | extracted core and i1_gen |
+| calibrated output current with VTRIM at its end codes | tt, slow, fast, vtrim 0 and 15 | 9.9398 |  | 10.07 | 10.07 (slow vtrim=0) | 9.7 to 10.3 | uA | met | extracted core and i1_gen |
 | failures while the override is raised and lowered before, during and after a search (DONE never high on an uncalibrated code) | tt | 0 | 0 | 0 | 0 (tt) | at most 0 |  | met | Icarus |
-| Vx of the reference after the slow supply ramp, which shows that vref itself started | tt, slow, fast | 0.99436 | 1.0287 | 1.0637 | 0.99436 (fast) | 0.9 to 1.2 | V | met | extracted core |
-| change of V(RCAL) over the microsecond before the first comparator strobe, against its value there | tt, slow, fast | 0 | 9.9929e-05 | 9.9929e-05 | 9.9929e-05 (tt) | at most 0.2 | % | met | extracted core |
+| Vx of the reference after the slow supply ramp, which shows that vref itself started | tt, slow, fast | 0.99436 | 1.0287 | 1.0637 | 0.99436 (fast) | 0.9 to 1.2 | V | met | extracted core and i1_gen |
+| change of V(RCAL) over the microsecond before the first comparator strobe, against its value there | tt, slow, fast | 0 | 1.0026e-05 | 1.1126e-05 | 1.1126e-05 (slow) | at most 0.2 | % | met | extracted core and i1_gen |
 | input-referred offset sigma of the preamplifier and latch at the slow and fast corners | slow, fast, sigma of 30 samples each | 0.89218 |  | 1.1994 | 1.1994 (fast, sigma of 30 samples) | at most 3 | mV | met | schematic |
 | comparator supply current with its enable low | tt, slow, fast | 2.2401e-05 | 2.9369e-05 | 0.0029117 | 0.0029117 (fast) | at most 0.1 | uA | met | schematic |
-| box-method drift with mismatch, code calibrated at 27 C and frozen | tt, 10 mismatch samples | 55.614 |  | 82.523 | 82.523 (tt sample 6) | at most 200 | ppm/C | met | extracted core |
-| box-method drift with mismatch, stretch goal | tt, 10 mismatch samples | 55.614 |  | 82.523 | 82.523 (tt sample 6) | at most 80 | ppm/C | missed, stretch goal | extracted core |
-| box-method drift after the second-temperature trim: VTRIM from the tester's table for the 27 to 125 C slope, POR_N pulsed, calibrated again at 27 C and frozen | tt, slow, fast | 51.282 | 54.125 | 66.055 | 66.055 (fast) | at most 80 | ppm/C | met | extracted core |
-| box-method drift with mismatch after the second-temperature trim | tt, 10 mismatch samples | 51.232 |  | 68.001 | 68.001 (tt sample 2) | at most 80 | ppm/C | met | extracted core |
-| calibrated output current at 27 C after the second-temperature trim and the new search | tt, slow, fast | 9.9265 | 9.9265 | 10.01 | 9.9265 (tt) | 9.7 to 10.3 | uA | met | extracted core |
-| calibrated output current at 27 C with mismatch after the second-temperature trim | tt, 10 mismatch samples | 9.9367 |  | 10.055 | 9.9367 (tt sample 8) | 9.7 to 10.3 | uA | met | extracted core |
+| box-method drift with mismatch, code calibrated at 27 C and frozen | tt, 10 mismatch samples | 55.548 |  | 90.323 | 90.323 (tt sample 6) | at most 200 | ppm/C | met | extracted core and i1_gen |
+| box-method drift with mismatch, stretch goal | tt, 10 mismatch samples | 55.548 |  | 90.323 | 90.323 (tt sample 6) | at most 80 | ppm/C | missed, stretch goal | extracted core and i1_gen |
+| box-method drift after the second-temperature trim: VTRIM from the tester's table for the 27 to 125 C slope, POR_N pulsed, calibrated again at 27 C and frozen | tt, slow, fast | 57.605 | 59.47 | 59.47 | 59.47 (tt) | at most 80 | ppm/C | met | extracted core and i1_gen |
+| box-method drift with mismatch after the second-temperature trim | tt, 10 mismatch samples | 52.761 |  | 61.413 | 61.413 (tt sample 10) | at most 80 | ppm/C | met | extracted core and i1_gen |
+| calibrated output current at 27 C after the second-temperature trim and the new search | tt, slow, fast | 9.9097 | 9.9638 | 9.9805 | 9.9097 (fast) | 9.7 to 10.3 | uA | met | extracted core and i1_gen |
+| calibrated output current at 27 C with mismatch after the second-temperature trim | tt, 10 mismatch samples | 9.921 |  | 10.07 | 9.921 (tt sample 2) | 9.7 to 10.3 | uA | met | extracted core and i1_gen |
 | level_up delay, both edges | slow, vdd 3.6, 10 mismatch samples | 3.9139 |  | 4.0136 | 4.0136 (slow vdd=3.6 sample 3) | at most 50 | ns | met | schematic |
-| output current noise from 0.1 Hz to 100 kHz, rms against 10 uA, chain at DAC code 16 and VTRIM 8 with the sequencer stopped | tt, slow, fast | 483.2 | 515.37 | 550.3 | 550.3 (fast) | at most 1000 | ppm | met | extracted core |
-| output current noise density at 1 kHz, chain at DAC code 16 and VTRIM 8 | tt, slow, fast | 25.363 | 27.358 | 29.285 | 29.285 (fast) | at most 60 | pA/rtHz | met | extracted core |
-| rejection of VDD ripple on Iout at 0.1 Hz, 20 log of Iout per volt over the change of Iout per volt of ripple (34 dB is 2 % of Iout for 1 V) | tt, slow, fast | 40.418 | 51.608 | 55.326 | 40.418 (fast) | at least 34 | dB | met | extracted core |
-| rejection of VDD ripple on Iout at 1 kHz, in the same dB as at 0.1 Hz | tt, slow, fast | 40.354 | 50.041 | 50.715 | 40.354 (fast) | at least 34 | dB | met | extracted core |
-| the model's own calibration search against the code that the transistors found, in codes | tt, slow, fast | 0 | 0 | 0 | 0 (tt) | at most 1 |  | met | model against extracted core |
+| output current noise from 0.1 Hz to 100 kHz, rms against 10 uA, chain at DAC code 16 and VTRIM 8 with the sequencer stopped | tt, slow, fast | 447.91 | 473.17 | 503.91 | 503.91 (fast) | at most 1000 | ppm | met | extracted core and i1_gen |
+| output current noise density at 1 kHz, chain at DAC code 16 and VTRIM 8 | tt, slow, fast | 20.447 | 21.753 | 23.368 | 23.368 (fast) | at most 60 | pA/rtHz | met | extracted core and i1_gen |
+| rejection of VDD ripple on Iout at 0.1 Hz, 20 log of Iout per volt over the change of Iout per volt of ripple (34 dB is 2 % of Iout for 1 V) | tt, slow, fast | 39.15 | 48.16 | 54.453 | 39.15 (fast) | at least 34 | dB | met | extracted core and i1_gen |
+| rejection of VDD ripple on Iout at 1 kHz, in the same dB as at 0.1 Hz | tt, slow, fast | 39.168 | 48.18 | 53.642 | 39.168 (fast) | at least 34 | dB | met | extracted core and i1_gen |
+| rejection of VDD ripple on Iout at 0.1 Hz at each supply of the range, the local slope that line regulation takes as a secant over 3.0 to 3.6 V | tt, slow, fast, vdd 3.0 and 3.3 and 3.6 | 39.122 |  | 54.453 | 39.122 (tt vdd=3.6) | at least 34 | dB | met | extracted core and i1_gen |
+| the model's own calibration search against the code that the transistors found, in codes | tt, slow, fast | 0 | 0 | 0 | 0 (tt) | at most 1 |  | met | model against extracted core and i1_gen |
 
 The View column names what was simulated:
 
-- *extracted core* means transistors, with the square-root core from its extracted layout and every other block from its schematic.
+- *extracted core and i1_gen* means transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic.
 - *schematic* means transistors, with every block of the bench from its schematic.
-- *model against extracted core* means the real-number model against the transistors with the extracted core.
+- *model against extracted core and i1_gen* means the real-number model against the transistors with the square-root core and i1_gen from their extracted layouts.
 - *Icarus* means the sequencer's SystemVerilog in Icarus.
 - *OpenROAD flow* means the sequencer through the kit's OpenROAD flow.
 
@@ -132,47 +134,47 @@ The View column names what was simulated:
 
 ![Output current against temperature](plots/iout_temperature.png)
 
-Figure 1. Iout at each corner's process and supply from -40 to 125 C, with the code calibrated at 27 C and frozen through the override pins. The legend gives the code and the box-method drift. Transistors, with the square-root core from its extracted layout and every other block from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 1. Iout at each corner's process and supply from -40 to 125 C, with the code calibrated at 27 C and frozen through the override pins. The legend gives the code and the box-method drift. Transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 ### Output current against supply
 
 ![Output current against supply](plots/iout_supply.png)
 
-Figure 2. Calibrated Iout with VDD stepped across its range at each corner's process and temperature. Transistors, with the square-root core from its extracted layout and every other block from its schematic, line bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 2. Calibrated Iout with VDD stepped across its range at each corner's process and temperature. Transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, line bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 ### Output current against trim code
 
 ![Output current against trim code](plots/iout_code.png)
 
-Figure 3. Left, Iout from the real-number model at every code at each corner's own temperature (tt at 27 C; slow at -40 C; fast at 125 C). Model, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-25, commit 9ab8a8f with uncommitted changes; model parameters fitted from block decks at each corner on the extracted core). Right, the step of the DAC between adjacent codes against inom, with the limits of the step row. Transistors, with every block of the bench from its schematic (out_dac alone), trim bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 3. Left, Iout from the real-number model at every code at each corner's own temperature (tt at 27 C; slow at -40 C; fast at 125 C). Model, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-26, commit b2e4d5b; model parameters fitted from block decks at each corner on the extracted sqrt_core and i1_gen). Right, the step of the DAC between adjacent codes against inom, with the limits of the step row. Transistors, with every block of the bench from its schematic (out_dac alone), trim bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 ### Start-up and calibration
 
 ![Start-up and calibration](plots/startup.png)
 
-Figure 4. The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and the output moves to IOUT when DONE rises (dotted line at 58.51 us, 48.52 us after the end of the ramp). The final Iout is 9.9265 uA at code 15. Transistors, with the square-root core from its extracted layout and every other block from its schematic, startup bench at tt, `make datasheet` on commit 9d8932a.
+Figure 4. The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and the output moves to IOUT when DONE rises (dotted line at 58.51 us, 48.52 us after the end of the ramp). The final Iout is 10.054 uA at code 16. Transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, startup bench at tt, `make datasheet` on commit f4b3f0b with uncommitted changes.
 
 ### Vint loop gain and phase
 
 ![Vint loop gain and phase](plots/vint_loop.png)
 
-Figure 5. Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes the lower of this margin and that of a heavier stand-in load in the same bench (tt 75.7 deg, slow 79.4 deg, fast 71.7 deg). Transistors, with the square-root core from its extracted layout and every other block from its schematic, vint_loop bench, `make datasheet` on commit 9d8932a.
+Figure 5. Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes the lower of this margin and that of a heavier stand-in load in the same bench (tt 75.7 deg, slow 79.4 deg, fast 71.7 deg). Transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, vint_loop bench, `make datasheet` on commit f4b3f0b with uncommitted changes.
 
 ### Comparator offset
 
 ![Comparator offset](plots/comparator_offset.png)
 
-Figure 6. Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. Transistors, with every block of the bench from its schematic (comparator and level_down), comparator bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 6. Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. Transistors, with every block of the bench from its schematic (comparator and level_down), comparator bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 ## Calibration yield
 
-The model calibrates each draw as the sequencer does and counts it as passing when the calibrated output lies from 9.7 to 10.3 uA. Model, from the record doc/records/model_yield.csv (generated by `make model-yield` (scripts/model_records.py yield) on 2026-12-25, commit 9ab8a8f; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.465, cmp_mv 0.955, reg_mv 3.06, x_mv 3.22, i2 0.0336, mirror 0.01445 (mV for offsets, fractions otherwise); the terms past the comparator offset are drawn but not listed; pass = calibrated Iout within 9.7 to 10.3 uA. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench).
+The model calibrates each draw as the sequencer does and counts it as passing when the calibrated output lies from 9.7 to 10.3 uA. Model, from the record doc/records/model_yield.csv (generated by `make model-yield` (scripts/model_records.py yield) on 2026-12-26, commit 0a47e5f; model parameters fitted from block decks at each corner on the extracted sqrt_core and i1_gen. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.376, cmp_mv 0.955, reg_mv 3.06, x_mv 2.07, i2 0.0168, mirror 0.007 (mV for offsets, fractions otherwise); the terms past the comparator offset are drawn but not listed; pass = calibrated Iout within 9.7 to 10.3 uA. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench on commit fa2b491 (8u/20u sinks and i2_gen mirror)).
 
 | Corner | Draws | Pass | Yield (%) | Calibrated Iout (uA) | Iout before calibration (uA) | Code |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 100 | 9.9058 to 10.097 | 8.9016 to 11.584 | 7 to 23 |
-| slow | 1000 | 1000 | 100 | 9.905 to 10.091 | 7.9556 to 10.489 | 13 to 31 |
-| fast | 1000 | 1000 | 100 | 9.8873 to 10.106 | 10.388 to 13.325 | 0 to 13 |
+| tt | 1000 | 1000 | 100 | 9.898 to 10.097 | 8.9703 to 11.514 | 7 to 23 |
+| slow | 1000 | 1000 | 100 | 9.9111 to 10.095 | 8.0195 to 10.426 | 13 to 31 |
+| fast | 1000 | 1000 | 100 | 9.8854 to 10.114 | 10.456 to 13.238 | 0 to 13 |
 
 ![Calibration yield](plots/calibration_yield.png)
 
@@ -184,9 +186,9 @@ The noise and psrr benches hold the analog chain as it stands after calibration:
 
 | Corner | Iout (uA) | Noise at 1 kHz (pA/rtHz) | Noise, 0.1 Hz to 100 kHz (nA rms) | Noise against 10 uA (ppm) | Rejection at 0.1 Hz (dB) | At 1 kHz (dB) | At 100 kHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 10.087 | 27.358 | 5.1537 | 515.37 | 51.608 | 50.041 | 14.109 |
-| slow | 9.0908 | 25.363 | 4.832 | 483.2 | 55.326 | 50.715 | 11.661 |
-| fast | 11.662 | 29.285 | 5.503 | 550.3 | 40.418 | 40.354 | 17.009 |
+| tt | 10.053 | 21.753 | 4.7317 | 473.17 | 48.16 | 48.18 | 14.867 |
+| slow | 9.0596 | 20.447 | 4.4791 | 447.91 | 54.453 | 53.642 | 12.782 |
+| fast | 11.623 | 23.368 | 5.0391 | 503.91 | 39.15 | 39.168 | 17.329 |
 
 The noise estimate leaves out:
 
@@ -194,19 +196,29 @@ The noise estimate leaves out:
 - the comparator's own noise, since it is powered down after calibration.
 - noise on VDD, VDDD, VREFCAL and the trim pins, which are ideal sources.
 - the code found by calibration, since the DAC code is held at 16 at every corner (the calibrated code is lower at fast, where Iout at code 16 is above 10 uA).
-- mismatch, and the extracted wiring of every block but the square-root core.
+- mismatch, and the extracted wiring of every block but the square-root core, i1_gen and i2_gen.
 
 ### Output current noise
 
 ![Output current noise](plots/output_noise.png)
 
-Figure 8. Noise density of Iout into the bias distribution's diode load, with the chain held at DAC code 16 and VTRIM 8 after calibration, at each corner. The integral from 0.1 Hz to 100 kHz is tt 5.15 nA (515 ppm of 10 uA); slow 4.83 nA (483 ppm of 10 uA); fast 5.5 nA (550 ppm of 10 uA). Transistors, with the square-root core from its extracted layout and every other block from its schematic, noise bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 8. Noise density of Iout into the bias distribution's diode load, with the chain held at DAC code 16 and VTRIM 8 after calibration, at each corner. The integral from 0.1 Hz to 100 kHz is tt 4.73 nA (473 ppm of 10 uA); slow 4.48 nA (448 ppm of 10 uA); fast 5.04 nA (504 ppm of 10 uA). Transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, noise bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 ### Supply rejection
 
 ![Supply rejection](plots/supply_rejection.png)
 
-Figure 9. Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. Transistors, with the square-root core from its extracted layout and every other block from its schematic, psrr bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 9. Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. Transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, psrr bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
+
+The psrr bench runs again at VDD of 3.0, 3.3 and 3.6 V at each corner. Its rejection at 0.1 Hz is the local slope of Iout against VDD at that supply, 100 x 10^(-dB/20) in % of Iout per volt, so that 40 dB is 1 %/V. The line regulation of the line bench is a secant over 3.0 to 3.6 V, the spread of Iout over the range against Iout at the middle supply, given also per volt of the range. Read together, a local slope above the secant shows where in the range Iout bends.
+
+| Corner | Rejection at 0.1 Hz, 3.0 V | Rejection at 0.1 Hz, 3.3 V | Rejection at 0.1 Hz, 3.6 V | Line regulation, 3.0 to 3.6 V |
+|---|---|---|---|---|
+| tt | 54.1 dB (0.20 %/V) | 48.2 dB (0.39 %/V) | 39.1 dB (1.11 %/V) | 0.398 % (0.66 %/V) |
+| slow | 54.5 dB (0.19 %/V) | 48.9 dB (0.36 %/V) | 39.9 dB (1.02 %/V) | 0.388 % (0.65 %/V) |
+| fast | 53.8 dB (0.21 %/V) | 48.0 dB (0.40 %/V) | 39.1 dB (1.10 %/V) | 0.383 % (0.64 %/V) |
+
+The steepest local slope is 1.11 %/V, at tt and 3.6 V, where the secant of that corner is 0.66 %/V.
 
 ## Second-temperature trim
 
@@ -217,49 +229,51 @@ A calibration at one temperature leaves the slope of Iout against temperature th
 | 1 | 27 C | Power up with VTRIM = 8. The sequencer calibrates, and CODE is read. |
 | 2 | 27 C | Raise OVR with OVR_CODE equal to CODE, and measure Iout. |
 | 3 | 125 C | Measure Iout again with the same override. |
-| 4 |  | Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's table doc/records/trim_table.csv. A slope that is too high goes to a code above 8. |
+| 4 |  | Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's table doc/records/trim_table.csv, in the band of CODE from step 1, which tracks the process and resistor corner. A slope that is too high goes to a code above 8. |
 | 5 |  | Move the code towards 8 until the search code expected after the trim lies from 1 to 30, so that the calibration still reaches 10 uA, and program VTRIM. |
 | 6 | 27 C | Pulse POR_N. The part calibrates again with the new VTRIM, as at every later power-up. |
 
-The drift before and after the trim, and the calibrated Iout after it, are figures of the tc bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26 (transistors, with the square-root core from its extracted layout and every other block from its schematic).
+The drift before and after the trim, and the calibrated Iout after it, are figures of the tc bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26 (transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic).
 
 | Corner | Drift before (ppm/C) | Drift after (ppm/C) | Iout after the trim (uA) |
 |---|---|---|---|
-| tt | 54.125 | 54.125 | 9.9265 |
-| slow | 59.691 | 51.282 | 9.938 |
-| fast | 66.822 | 66.055 | 10.01 |
+| tt | 57.084 | 59.47 | 9.9638 |
+| slow | 57.652 | 57.652 | 9.9805 |
+| fast | 66.192 | 57.605 | 9.9097 |
 
 With mismatch samples:
 
 | Corner | Samples | Mean before (ppm/C) | Greatest before | Mean after (ppm/C) | Greatest after |
 |---|---|---|---|---|---|
-| tt | 10 | 68.239 | 82.523 | 58.418 | 68.001 |
+| tt | 10 | 63.859 | 90.323 | 58.178 | 61.413 |
 
-Over the model's draws (doc/records/model_trim.csv, generated by `make model-trim` (scripts/model_records.py trim) on 2026-12-25, commit c0ed161; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.465, cmp_mv 0.955, reg_mv 3.06, x_mv 3.22, i2 0.0336, mirror 0.01445 (mV for offsets, fractions otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box method at -40, -10, 27, 50, 75, 100, 125 C with the code frozen; iout in uA at 27 C after each calibration. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench), the procedure above gives:
+Over the model's draws (doc/records/model_trim.csv, generated by `make model-trim` (scripts/model_records.py trim) on 2026-12-26, commit 1698a2d; model parameters fitted from block decks at each corner on the extracted sqrt_core and i1_gen. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.376, cmp_mv 0.955, reg_mv 3.06, x_mv 2.07, i2 0.0168, mirror 0.007 (mV for offsets, fractions otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box method at -40, -10, 27, 50, 75, 100, 125 C with the code frozen; iout in uA at 27 C after each calibration; vtrim_best and drift_best_ppm are the code of least box drift among those the clamp allows and its drift, from the model's curves at every code. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench on commit fa2b491 (8u/20u sinks and i2_gen mirror)), the procedure above gives:
 
-| Corner | Draws | Median before (ppm/C) | 99th percentile before | Median after (ppm/C) | 99th percentile after | Greatest after | Clamped |
-|---|---|---|---|---|---|---|---|
-| tt | 1000 | 69.699 | 139.82 | 55.147 | 65.693 | 84.17 | 0 |
-| slow | 1000 | 68.276 | 139.62 | 53.304 | 62.569 | 84.466 | 7 |
-| fast | 1000 | 74.841 | 153.72 | 61.057 | 76.874 | 98.975 | 1 |
+| Corner | Draws | Median before (ppm/C) | 99th percentile before | Median after (ppm/C) | 99th percentile after | Greatest after | Clamped | Best code's gain, 99th percentile (ppm/C) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 65.231 | 110.86 | 55.387 | 61.052 | 64.021 | 0 | 7.1136 |
+| slow | 1000 | 63.383 | 112.42 | 53.122 | 60.2 | 76.485 | 7 | 6.1266 |
+| fast | 1000 | 69.97 | 118.85 | 58.264 | 64.892 | 70.964 | 1 | 4.6994 |
+
+The last column bounds what any table could gain: for each draw, the drift at the code of least box drift that the clamp allows, from the model's curves at every code, against the drift after the table's code.
 
 ![Drift before and after the second-temperature trim](plots/trim_drift.png)
 
-Figure 10. Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the draws whose code the clamp moved. Model, from the record doc/records/model_trim.csv (generated by `make model-trim` (scripts/model_records.py trim) on 2026-12-25, commit c0ed161; model parameters fitted from block decks at each corner on the extracted core. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.465, cmp_mv 0.955, reg_mv 3.06, x_mv 3.22, i2 0.0336, mirror 0.01445 (mV for offsets, fractions otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box method at -40, -10, 27, 50, 75, 100, 125 C with the code frozen; iout in uA at 27 C after each calibration. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench).
+Figure 10. Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the draws whose code the clamp moved. Model, from the record doc/records/model_trim.csv (generated by `make model-trim` (scripts/model_records.py trim) on 2026-12-26, commit 1698a2d; model parameters fitted from block decks at each corner on the extracted sqrt_core and i1_gen. 1000 draws a corner, seed 2026, sigma: r 0.04667, vr 0.0183, core_mv 0.376, cmp_mv 0.955, reg_mv 3.06, x_mv 2.07, i2 0.0168, mirror 0.007 (mV for offsets, fractions otherwise); table doc/records/trim_table.csv through scripts/trim_table.choose; drift by the box method at -40, -10, 27, 50, 75, 100, 125 C with the code frozen; iout in uA at 27 C after each calibration; vtrim_best and drift_best_ppm are the code of least box drift among those the clamp allows and its drift, from the model's curves at every code. sigmas: R 14 % as three sigma from the spread budget; Vr from the sigma of Vx (3.96 mV) over VR0; core loop offset from four replicas of M1 to M4 at the chain's currents; comparator offset from the comparator row at tt (.ci/run on 215ba8b, 30 samples); regulator from vint_reg's input offset with the divider's ratio error referred to it; X offset from the error of I1 left over from Vint; i2_gen from the spread of I2; mirrors from replicas of the I1, I2 and Io mirrors, (e1 + e2 - e4) / 2 + eo; all at 27 C, tt, 30 samples of the attribution bench on commit fa2b491 (8u/20u sinks and i2_gen mirror)).
 
 ## Model against transistors
 
-The model bench fits the real-number model's parameters to block runs at each corner, calibrates the transistors in the start-up bench and runs the model at the code found. This is the real-number model against the transistors with the extracted core, model bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+The model bench fits the real-number model's parameters to block runs at each corner, calibrates the transistors in the start-up bench and runs the model at the code found. This is the real-number model against the transistors with the square-root core and i1_gen from their extracted layouts, model bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 | Corner | Code, transistors | Code, model | Iout, transistors (uA) | Iout, model (uA) | Difference (%) | Raw Iout, transistors (uA) | Raw Iout, model (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 15 | 15 | 9.9265 | 9.9288 | 0.024007 | 10.007 | 10.01 |
-| slow | 22 | 22 | 9.9643 | 9.9649 | 0.0060115 | 9.0188 | 9.0193 |
-| fast | 7 | 7 | 9.9828 | 9.9834 | 0.0067015 | 11.569 | 11.57 |
+| tt | 16 | 16 | 10.054 | 10.056 | 0.02205 | 9.9739 | 9.9761 |
+| slow | 22 | 22 | 9.9304 | 9.9308 | 0.0037662 | 8.9881 | 8.9884 |
+| fast | 7 | 7 | 9.9494 | 9.9503 | 0.0082718 | 11.53 | 11.531 |
 
 ![Model against transistors over temperature](plots/model_temperature.png)
 
-Figure 11. Lines are Iout from the model at the code that the tc bench froze at each corner, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-25, commit 9ab8a8f with uncommitted changes; model parameters fitted from block decks at each corner on the extracted core). Points are the transistors, with the square-root core from its extracted layout and every other block from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit 9d8932a, 2026-12-26.
+Figure 11. Lines are Iout from the model at the code that the tc bench froze at each corner, from the record doc/records/model_codes.csv (generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-26, commit b2e4d5b; model parameters fitted from block decks at each corner on the extracted sqrt_core and i1_gen). Points are the transistors, with the square-root core and i1_gen from their extracted layouts and every other block, i2_gen among them, from its schematic, tc bench of `signoff run signoff/jointroot_bias.toml` on commit f4b3f0b, 2026-12-26.
 
 The fitted parameters at each corner are:
 
@@ -268,54 +282,92 @@ The fitted parameters at each corner are:
 | vgs0 | 0.81219 | 0.85507 | 0.77087 |
 | vr0 | 0.21653 | 0.21458 | 0.21899 |
 | gain8 | 2.2393 | 2.2398 | 2.2386 |
-| step | 0.0029153 | 0.0028739 | 0.0029838 |
-| a1 | 7.2749e-05 | 3.0659e-05 | 0.0001224 |
-| a2 | -7.8553e-07 | -7.9748e-07 | -7.6465e-07 |
-| s | 0.00098684 | 0.00078076 | 0.0012579 |
-| tap_error_pct | 0.00022231 | 0.00024297 | 0.00043581 |
-| b1 | 8.7125e-07 | 8.2899e-07 | 9.1265e-07 |
-| m1 | 1.2292 | 1.2272 | 1.2276 |
-| m1b | 0.36398 | 0.36524 | 0.36339 |
-| vtp0 | 0.64118 | 0.68971 | 0.5926 |
-| kt | 0.001218 | 0.0012393 | 0.0011965 |
-| kt2 | 1.4502e-06 | 1.4682e-06 | 1.4315e-06 |
-| i20 | 1.0415e-06 | 8.732e-07 | 1.288e-06 |
-| m2 | -0.37832 | -0.36008 | -0.40224 |
-| m2b | 0.28028 | 0.27622 | 0.28836 |
-| p | 1.6175 | 1.6853 | 1.5474 |
-| s2 | 0.00028164 | 0.00019313 | 0.0011845 |
-| k | 1.0007 | 1.0011 | 0.9992 |
-| q | 0.036848 | 0.039934 | 0.032086 |
-| mk | 0.0094492 | 0.0044636 | 0.016629 |
-| mkb | -0.012838 | -0.013154 | -0.011242 |
+| step | 0.0029152 | 0.0028738 | 0.0029839 |
+| a1 | 7.2722e-05 | 3.0615e-05 | 0.00012238 |
+| a2 | -7.8619e-07 | -7.9754e-07 | -7.6466e-07 |
+| s | 0.00098395 | 0.00078076 | 0.0012549 |
+| tap_error_pct | 0.00036074 | 0.0001984 | 0.00024352 |
+| b1 | 8.7325e-07 | 8.3119e-07 | 9.1434e-07 |
+| m1 | 1.2308 | 1.2298 | 1.2287 |
+| m1b | 0.36368 | 0.36463 | 0.36346 |
+| vtp0 | 0.64156 | 0.69014 | 0.59291 |
+| kt | 0.001218 | 0.0012399 | 0.0011963 |
+| kt2 | 1.4495e-06 | 1.4668e-06 | 1.4326e-06 |
+| i20 | 1.0296e-06 | 8.6392e-07 | 1.2736e-06 |
+| m2 | -0.36959 | -0.351 | -0.39475 |
+| m2b | 0.28005 | 0.27657 | 0.28491 |
+| p | 1.6181 | 1.6887 | 1.5412 |
+| s2 | 0.0025893 | 0.0021504 | 0.002764 |
+| k | 1.0024 | 1.0027 | 1.001 |
+| q | 0.037864 | 0.040978 | 0.033324 |
+| mk | 0.0065941 | 0.0016205 | 0.012939 |
+| mkb | -0.012022 | -0.011561 | -0.012209 |
 | n | 1.9695 | 2.0869 | 1.9076 |
 | gain_cal | 1 | 1 | 1.0001 |
 | gain_out | 1 | 1 | 1.0001 |
-| sd | -4.5439e-05 | 3.6666e-06 | 2.9365e-06 |
+| sd | 8.2693e-06 | 4.598e-06 | 2.0717e-05 |
 
 ## Layout
 
-The square-root core is drawn by layout/sqrt_core.py (`make layout`). Every other block is simulated from its schematic.
+The square-root core, i1_gen and i2_gen are drawn by layout/sqrt_core.py, layout/i1_gen.py and layout/i2_gen.py (`make layout`). Each drawn block has a sign-off run of its own (signoff/NAME.toml) that checks its DRC, LVS and extraction and measures the block alone on its extracted netlist. The whole-circuit rows run on the extracted netlists of the core and i1_gen; i2_gen's extracted netlist holds a floating net for the body of each of its 92 rsil stripes, with which the whole-circuit runs stalled, so they take i2_gen from its schematic (signoff/pending). Every other block is simulated from its schematic.
 
-![drawn square-root core](sqrt_core_layout.png)
+### Square-root core (sqrt_core)
 
-From `signoff run signoff/sqrt_core.toml` on commit 9d8932a, 2026-12-26, which ended PASS. The cell covers 9359.5 um2. Extraction gives 511.4 fF of wiring capacitance.
+![drawn sqrt_core](sqrt_core_layout.png)
+
+From `signoff run signoff/sqrt_core.toml` on commit f4b3f0b, 2026-12-26, which ended PASS. The cell covers 9359.5 um2. Extraction gives 592.7 fF of wiring capacitance.
 
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 23 devices and 5 ports match |
-| PEX | pass | 511.4 fF and 0 resistors of wiring in build/signoff/sqrt_core/netlists/sqrt_core.spice |
+| LVS | pass | 23 devices and 8 ports match |
+| PEX | pass | 592.7 fF and 0 resistors of wiring in build/signoff/sqrt_core/netlists/sqrt_core.spice |
 
-| Parameter | Min | Max | Limit | Result | View |
-|---|---|---|---|---|---|
-| Io over the geometric mean of I1 and I2 at 1 uA each, the core alone | 0.99932 | 1.0049 | 0.9 to 1.1 | met | extracted core alone |
+| Parameter | Min | Max | Unit | Limit | Result | View |
+|---|---|---|---|---|---|---|
+| Io over the geometric mean of I1 and I2 at 1 uA each, the core alone | 1.002 | 1.005 |  | 0.9 to 1.1 | met | extracted sqrt_core alone |
+| overshoot of Io after a 10 % step of I2 into the core alone, against the change of Io | 2.3379 | 6.3675 | % | at most 10 | met | extracted sqrt_core alone |
+| time from the 10 % step of I2 until Io stays within 1 % of its final value, the core alone | 0.5148 | 0.6148 | us | at most 5 | met | extracted sqrt_core alone |
+
+### I1 generator (i1_gen)
+
+![drawn i1_gen](i1_gen_layout.png)
+
+From `signoff run signoff/i1_gen.toml` on commit f4b3f0b, 2026-12-26, which ended PASS. The cell covers 1670 um2. Extraction gives 43.33 fF of wiring capacitance.
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 5 devices and 5 ports match |
+| PEX | pass | 43.33 fF and 0 resistors of wiring in build/signoff/i1_gen/netlists/i1_gen.spice |
+
+| Parameter | Min | Max | Unit | Limit | Result | View |
+|---|---|---|---|---|---|---|
+| I1 at Vint 2.3 V against the square law through its values at 2.1 and 2.5 V, i1_gen alone | -0.29676 | -0.049891 | % | -1 to 1 | met | extracted i1_gen alone |
+
+### I2 generator (i2_gen)
+
+![drawn i2_gen](i2_gen_layout.png)
+
+From `signoff run signoff/i2_gen.toml` on commit f4b3f0b, 2026-12-26, which ended PASS. The cell covers 23606 um2. Extraction gives 1672 fF of wiring capacitance.
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 26 devices and 5 ports match |
+| PEX | pass | 1672 fF and 0 resistors of wiring in build/signoff/i2_gen/netlists/i2_gen.spice |
+
+| Parameter | Min | Max | Unit | Limit | Result | View |
+|---|---|---|---|---|---|---|
+| I2 from a 10 us supply ramp, averaged 15 to 20 us after its end, into its next stage | 0.95304 | 1.1516 | uA | 0.6 to 1.8 | met | extracted i2_gen alone |
 
 ## Not met
 
 These rows and parts are not met or not built yet (signoff/pending):
 
-- `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA in 7 of 30 mismatch runs, all at fast, worst 11.840 uA at fast sample 4 (.ci/run on a clean clone of commit 1a409c9, 2026-12-26, on the extracted core; 8 of 30 and 12.135 uA on commit 215ba8b, with the 4-tap divider); the fast corner's raw current sits high (11.57 uA nominal). An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs at slow and fast outside (worst 11.83 uA at fast, 8.46 uA at slow) and was not kept, because it halves the margin to the trim reach at slow (doc/design_notes.rst)
-- `crossing_headroom`: not met at three crossings outside the sign-off corners: the smallest vds - vdsat under Vint (at least 0.1 V) is 0.063 V (I2 input cascode) at fs, 3.0 V, -40 C, 0.092 V (I2 input cascode) at ff, 3.0 V, -40 C, bcs, and 0.037 V (I1 input cascode) at ff, 3.6 V, 125 C, wcs (branch on the schematic, commit faecb3a, 2026-12-25); the rhigh drop that biases each input cascode spreads with the resistor corner, and shorter resistors or wider cascodes each broke the fast corner (doc/design_notes.rst, Crossings)
-- `drift_mismatch_stretch`: stretch goal not met: box-method drift with mismatch at VTRIM 8, before the second-temperature trim, above 80 ppm/C in 3 of 10 runs at tt, worst 82.523 ppm/C at sample 6 (.ci/run on a clean clone of commit 1a409c9, 2026-12-26, on the extracted core; 130.97 ppm/C on commit 215ba8b, with the 4-tap divider); the row drift_mismatch, at most 200 ppm/C, is met, and after the trim the same ten runs give 51.2 to 68.0 ppm/C (row drift_trimmed_mismatch, met)
-- `trim_headroom`: not met for trimmed parts below code 8 at the fast corner: the smallest vds - vdsat under Vint (at least 0.1 V, row headroom, taken at code 8 where it is 0.1009 V) is 0.092 V at VTRIM 4 and 0.084 V at VTRIM 0 (branch at ff, 3.6 V, 125 C, bcs on the extracted core, commit 6b938f3, 2026-12-26); the input cascodes' bias is an rhigh drop that does not follow Vint, and the cascode bias that follows the devices is not built yet (doc/design_notes.rst, Headroom at low codes at fast)
+- `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA at fast (figures of the last clean-clone .ci/run in README.md); the fast corner's raw current sits high, and most of the spread is the absolute value of the rsil resistor. An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs outside and halved the margin to the trim reach at slow (doc/design_notes.rst, Spread before calibration)
+- `drift_mismatch_stretch`: stretch goal: box-method drift with mismatch at VTRIM 8, before the second-temperature trim, at most 80 ppm/C on the ten samples at tt (figures of the last clean-clone .ci/run in README.md); after the trim the same samples meet 80 ppm/C (row drift_trimmed_mismatch)
+- `i2_gen_in_whole_circuit`: tool: the whole-circuit rows run i2_gen from its schematic. signoff's extracted netlist of the drawn i2_gen gives the body of each of its 92 rsil stripes a net joined only to capacitors, tied to ground through 1e15 ohm, below ngspice's pivot tolerance; with i2_gen's layout key in signoff/jointroot_bias.toml the .ci/run on a clean clone of commit 9be74a7 lost ten rows (line at slow past its time-out, three tc samples at tt with a time step too small, the model bench at slow and fast, psrr at tt and slow at 3.6 V, and a dead-state operating point in branch at slow), and each ran with i2_gen from its schematic (doc/design_notes.rst, Floating resistor bodies in the extracted i2_gen). signoff/i2_gen.toml checks its DRC and LVS and simulates its extracted netlist alone (row i2_start at every corner), which stands in
+- `power_down`: not built yet: the enable pin EN, the power-down with the calibration kept, its rows and its fault
+- `comparator_drawn`: not built yet: the comparator's layout, its configuration of kind analog (signoff/comparator.limits.toml is locked) and its layout key
+- `out_dac_drawn`: not built yet: the trim DAC's layout with its 169 unit devices in one common-centroid array, its configuration of kind analog (signoff/out_dac.limits.toml is locked) and its layout key
