@@ -101,8 +101,11 @@ Three blocks are drawn, each by one klayout.db script that places the kit's PCel
 them by coordinates, with no router or generator library: layout/sqrt_core.py, layout/i1_gen.py and layout/i2_gen.py.
 `make layout` writes build/gds/NAME.gds and doc/NAME_layout.png for each. Each drawn block has its own configuration
 of kind analog (signoff/NAME.toml, with the locked corners of signoff/NAME.limits.toml), one row on the block alone
-and a planted layout fault that LVS catches, and its layout key in signoff/jointroot_bias.toml, so every
-whole-circuit row runs on the three extracted netlists. Extraction is capacitance only. The estimated wire loads
+and a planted layout fault that LVS catches. The core and i1_gen have their layout keys in
+signoff/jointroot_bias.toml, so every whole-circuit row runs on their extracted netlists. i2_gen's extracted netlist
+gives the body of each of its 92 rsil stripes a floating net, with which the whole-circuit runs stalled or found no
+operating point, so those rows take i2_gen from its schematic, and the case stands in `signoff/pending` as an item
+of the sign-off tool; signoff/i2_gen.toml simulates its extracted netlist alone. Extraction is capacitance only. The estimated wire loads
 of the top netlist stay on the nets between blocks (i1, i2, io, b1 to b3 and the others), which no drawn block
 holds.
 
@@ -151,7 +154,7 @@ of the core's mirrors, whose change with temperature the attribution bench measu
 `model`) runs the block decks at the corner through signoff's header and netlist (Vint with its load against
 temperature, supply and tap; I1, I2 and Io on a set Vint; a replica of a core device for N; i2_gen at the three
 resistor corners for P; the DAC at every code; the comparator), fits the parameters (model/fit.py), runs the
-whole-circuit start-up on the transistors with the extracted core, and runs the model at that code through
+whole-circuit start-up on the transistors with the core and i1_gen extracted, and runs the model at that code through
 OVR_CODE. It prints `error_pct` for `model_agreement` and `code_diff`, the distance of the model's own search from
 the transistors' code, for the project row `model_search`.
 
@@ -211,12 +214,12 @@ calls `make test`.
 | `make noise CORNER=ff TEMP=125` | output current noise density at 10 Hz, 1 kHz and 100 kHz and its integral from 0.1 Hz to 100 kHz, on the chain after calibration with the code on static pins and the comparator off |
 | `make psrr` | rejection of supply ripple on Iout at 0.1 Hz, 1 kHz and 100 kHz, on the same chain |
 | `make logic` | the sequencer's self-checking testbench around the real-number model in Icarus, with its reset test |
-| `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (extracted core), the model's Iout at that code, the model's own code and the difference in percent |
+| `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (core and i1_gen extracted), the model's Iout at that code, the model's own code and the difference in percent |
 | `make model-yield` | calibration yield over 1,000 fixed-seed draws of R, Vr, core offset and comparator offset at tt, slow and fast, on the model; writes doc/records/model_yield.csv |
 | `make model-codes` | Iout at every code from -40 to 125 C at tt, slow and fast, on the model; writes doc/records/model_codes.csv |
 | `make trim-table` | the tester's table of the second-temperature trim, from the model fitted at each sign-off corner: for each band of the code that the first calibration finds at 27 C (one band a corner), the VTRIM code for each range of the 27 to 125 C slope; writes doc/records/trim_table.csv |
 | `make model-trim` | the second-temperature trim over 1,000 fixed-seed draws at tt, slow and fast on the model: drift before and after, parts that the clamp limits, calibrated Iout after the trim; writes doc/records/model_trim.csv |
-| `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the extracted core (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
+| `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the core and i1_gen extracted (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
 | `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
 | `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
 | `make layout` | writes build/gds/NAME.gds and doc/NAME_layout.png for sqrt_core, i1_gen and i2_gen from layout/NAME.py |
@@ -232,8 +235,9 @@ more, VTRIM (default 8) selects the Vint tap from 0 to 15, and CODE (default 16)
 `psrr` hold on static pins. Anything else stops with an error. A target prints the figures of
 a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `tc` and `mc` run the
 drawn blocks from their schematics, as do `noise` and `psrr`; `make extract`, `crossings`, `drift-sweep`, `trim`,
-`model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim` run their extracted netlists, as `signoff
-run` does for every whole-circuit row, and extract them first where build/extracted/NAME.spice is missing.
+`model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim` run the extracted netlists of the core and
+i1_gen, as `signoff run` does for every whole-circuit row, and extract them first where build/extracted/NAME.spice is
+missing.
 
 The measurement of the kit rules runs on its own on each drawn block, as
 
