@@ -130,6 +130,16 @@ Drift points at the first clock edge
    nine points of mismatch samples at tt, ss, ff and fs, the six that had stopped among them, ran with it, each to
    the current that the pulses gave where both ran. ``make drift-sweep`` ran again afterwards (see Drift points over every process).
 
+Drift points over every process
+   ``make drift-sweep`` (scripts/drift_sweep.py, doc/records/drift_sweep.csv, commit 04f3d2b, 2026-12-26) calibrated
+   75 parts (tt, ss, ff, sf and fs, mismatch samples 1 to 5, VTRIM 0, 8 and 15) at 27 C on the extracted core and
+   i1_gen and ran each one's drift points at -40 and 125 C with its code frozen, on the point decks of commit
+   f4b3f0b. Every calibration and 148 of the 150 points ran. Two points at fs and -40 C still stop with a time step
+   too small: sample 1 at VTRIM 15 at 0.72 us, while VDD ramps, and sample 4 at VTRIM 8 at 2.68 us, after the first
+   clock edge. fs is no sign-off corner and CI does not run these points; they stand in ``signoff/pending``. The
+   sweep's first run stopped on a parsing slip of its own (the stall time with its comma) with six parts of fs not
+   yet run; the record reads the runs it had left and runs the rest (``--reuse``).
+
 Slow ramp on the drawn core
    ``slowramp`` at slow stopped with a time step too small at 459 us, with VDD near 1.4 V, once the core's new
    drawing was extracted, where the schematic ran; an abstol of 100 pA did not cure it. A 0.1 fF floor on every
