@@ -365,9 +365,10 @@ From `signoff run signoff/i2_gen.toml` on commit f4b3f0b, 2026-12-26, which ende
 
 These rows and parts are not met or not built yet (signoff/pending):
 
-- `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA at fast (figures of the last clean-clone .ci/run in README.md); the fast corner's raw current sits high, and most of the spread is the absolute value of the rsil resistor. An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs outside and halved the margin to the trim reach at slow (doc/design_notes.rst, Spread before calibration)
-- `drift_mismatch_stretch`: stretch goal: box-method drift with mismatch at VTRIM 8, before the second-temperature trim, at most 80 ppm/C on the ten samples at tt (figures of the last clean-clone .ci/run in README.md); after the trim the same samples meet 80 ppm/C (row drift_trimmed_mismatch)
-- `i2_gen_in_whole_circuit`: tool: the whole-circuit rows run i2_gen from its schematic. signoff's extracted netlist of the drawn i2_gen gives the body of each of its 92 rsil stripes a net joined only to capacitors, tied to ground through 1e15 ohm, below ngspice's pivot tolerance; with i2_gen's layout key in signoff/jointroot_bias.toml the .ci/run on a clean clone of commit 9be74a7 lost ten rows (line at slow past its time-out, three tc samples at tt with a time step too small, the model bench at slow and fast, psrr at tt and slow at 3.6 V, and a dead-state operating point in branch at slow), and each ran with i2_gen from its schematic (doc/design_notes.rst, Floating resistor bodies in the extracted i2_gen). signoff/i2_gen.toml checks its DRC and LVS and simulates its extracted netlist alone (row i2_start at every corner), which stands in
+- `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA in 9 of 30 mismatch runs, all at fast, worst 11.701 uA at fast sample 6 (.ci/run on clean clones of commits a2a1997 and f4b3f0b, 2026-12-26; 7 of 30 and 11.840 uA before the cascode bias and the larger devices, commit 9d8932a); the fast corner's raw current sits high (11.53 uA nominal), and most of the spread is the absolute value of the rsil resistor. An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs outside and halved the margin to the trim reach at slow (doc/design_notes.rst, Spread before calibration)
+- `drift_mismatch_stretch`: stretch goal not met: box-method drift with mismatch at VTRIM 8, before the second-temperature trim, above 80 ppm/C in 1 of 10 runs at tt, 90.323 ppm/C at sample 6, the others 55.5 to 74.8 ppm/C (.ci/run on clean clones of commits a2a1997 and f4b3f0b, 2026-12-26, with the larger sinks and i2_gen mirror; 3 of 10 and 82.523 ppm/C on commit 9d8932a); the row drift_mismatch, at most 200 ppm/C, is met, and after the trim the same ten runs give 52.8 to 61.4 ppm/C (row drift_trimmed_mismatch, met). Through the model the slope's spread is now set mostly by vref and the regulator (doc/design_notes.rst, Attribution on the larger devices)
+- `i2_gen_in_whole_circuit`: tool: the whole-circuit rows run i2_gen from its schematic. signoff's extracted netlist of the drawn i2_gen gives the body of each of its 92 rsil stripes a net joined only to capacitors, tied to ground through 1e15 ohm, below ngspice's pivot tolerance; with i2_gen's layout key in signoff/jointroot_bias.toml the .ci/run on a clean clone of commit 9be74a7 (2026-12-26) lost ten rows (line at slow past its time-out, three tc samples at tt with a time step too small, the model bench at slow and fast, psrr at tt and slow at 3.6 V, and a dead-state operating point in branch at slow), and each ran with i2_gen from its schematic; psrr at tt and 3.6 V also ran with the floating nets removed, while the tc stalls later showed without them too (doc/design_notes.rst, Floating resistor bodies in the extracted i2_gen). signoff/i2_gen.toml checks its DRC and LVS and simulates its extracted netlist alone (row i2_start at every corner), which stands in
 - `power_down`: not built yet: the enable pin EN, the power-down with the calibration kept, its rows and its fault
 - `comparator_drawn`: not built yet: the comparator's layout, its configuration of kind analog (signoff/comparator.limits.toml is locked) and its layout key
 - `out_dac_drawn`: not built yet: the trim DAC's layout with its 169 unit devices in one common-centroid array, its configuration of kind analog (signoff/out_dac.limits.toml is locked) and its layout key
+- `drift_point_stalls`: two drift points of `make drift-sweep` stop with a time step too small, both at fs and -40 C: sample 1 at VTRIM 15 at 0.72 us and sample 4 at VTRIM 8 at 2.68 us (doc/records/drift_sweep.csv, commit 04f3d2b, 2026-12-26; 148 of 150 points and all 75 calibrations ran); fs is no sign-off corner, and the point decks' node floor, tolerances and the triangle that forces their time steps cured the cases met at tt (doc/design_notes.rst, Drift points over every process)
