@@ -27,6 +27,7 @@ step "model fit and equations" python3 tests/test_model.py
 step "model records and attribution" python3 tests/test_model_records.py
 step "datasheet generator" python3 tests/test_datasheet.py
 step "trim table" python3 tests/test_trim_table.py
+step "crossing and drift sweep readers" python3 tests/test_sweeps.py
 step "checkout path" python3 tests/test_checkout_path.py
 step "kit rules tests" python3 tests/test_kit_rules.py
 for cell in sqrt_core i1_gen i2_gen; do

@@ -196,7 +196,7 @@ Run the main job (supply ramp and calibration at tt), then the tests:
 `make test` builds the sequencer and the three drawn blocks' GDS, runs the measurement tests on known waveforms (with the trim stage of `tc` and the noise and supply-rejection decks) and on the kit's devices' noise, the check that
 the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets) and that the attribution bench's copy of i2_gen copies its devices, the model's fit on block
 figures with known parameters and its equations in Icarus (tests/test_model.py), the datasheet generator's parsers
-(tests/test_datasheet.py), the tester's trim table reader on a written table and on broken ones (tests/test_trim_table.py), the arithmetic of the model's records, of the table and of the drift attribution (tests/test_model_records.py), the test of the deck writers and make targets from a checkout path with capital letters,
+(tests/test_datasheet.py), the tester's trim table reader on a written table, on one with bands of calibration codes and on broken ones (tests/test_trim_table.py), the readers of `make crossings` and `make drift-sweep` on made-up logs (tests/test_sweeps.py), the arithmetic of the model's records, of the table and of the drift attribution (tests/test_model_records.py), the test of the deck writers and make targets from a checkout path with capital letters,
 the kit rules script on drawn test cases and on each drawn block, the sequencer's testbench around the model, and
 `signoff run` on every configuration in `signoff/` (i1_gen.toml, i2_gen.toml, jointroot_bias.toml and sqrt_core.toml),
 which also runs the model
