@@ -32,7 +32,9 @@ i2_gen`, `SIGNOFF PASS jointroot_bias` and `SIGNOFF PASS sqrt_core`. Every bindi
 so is every project row. Two stretch goals are missed, and `signoff/pending` lists them with the parts not built
 yet and one item of the sign-off tool: the whole-circuit rows take i2_gen from its schematic, because the floating
 resistor bodies of its extracted netlist stalled them. The datasheet, doc/datasheet.md, holds the whole table of
-that run with the view of each row, the curves, the model's records and the layout.
+that run with the view of each row, the curves, the model's records and the layout. A later `.ci/run` on a clean
+clone of commit 866608e (/tmp/CI_Run13/JointRoot-Bias, the same conditions), with one more test step, passed all 19
+steps with the same four SIGNOFF PASS lines and the same values.csv, in 27 min 25 s wall and 10388 s user CPU.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
