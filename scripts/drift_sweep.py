@@ -27,18 +27,17 @@ STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 def attempt(name, text, folder, ngrun_args, reuse=False):
     """(log, None) for a run that passed, or (None, reason) for one that stopped. With reuse, a run whose folder
     already holds a log is read and not run again."""
-    try:
-        done = Path(folder, name, "run.log")
-        if reuse and done.is_file() and not re.search(r"ngspice failed|run failed", done.read_text()):
-            return done.read_text(), None
-        if reuse and done.is_file():
-            raise SystemExit
-        return run_deck(name, text, folder, ngrun_args), None
-    except SystemExit:
-        logs = [Path(folder, name, "run.log"), Path(folder, name, "run", "run.log")]
-        text = "".join(log.read_text() for log in logs if log.is_file())
-        stall = STALL.search(text)
-        return None, f"stall at {float(stall[1]) * 1e6:.4g} us" if stall else "failed with no stall"
+    done = Path(folder, name, "run.log")
+    if not (reuse and done.is_file()):
+        try:
+            return run_deck(name, text, folder, ngrun_args), None
+        except SystemExit:
+            pass
+    elif not re.search(r"ngspice failed|run failed", done.read_text()):
+        return done.read_text(), None
+    logs = [done, Path(folder, name, "run", "run.log")]
+    stall = STALL.search("".join(log.read_text() for log in logs if log.is_file()))
+    return None, f"stall at {float(stall[1]) * 1e6:.4g} us" if stall else "failed with no stall"
 
 
 def part(process, seed, vtrim, folder, stand_ins, reuse=False):
