@@ -11,13 +11,13 @@ vt1 vtrim1 0 0
 vt0 vtrim0 0 0
 
 * vint generator
-xvref vdd 0 vx vbn vref
-xreg vdd 0 vx vfb vbn vint vint_reg
+xvref vdd 0 vx vbn vdd 0 vref
+xreg vdd 0 vx vfb vbn vint vdd vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * chain with current meters, io into the dac's input diode
 xi1 vint 0 i1g b1 b3 i1_gen
-xi2 vdd 0 i2g b2 b3 i2_gen
+xi2 vdd 0 i2g b2 b3 vdd 0 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
 xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
@@ -85,7 +85,7 @@ vq3o po q3do 0
 
 * i2_gen copies with mismatch in one device group each: the ratio pair, the nmos mirror, the output copy and
 * the resistor. The drawn i2_gen's devices are renumbered, so the groups are split on these schematic copies
-.subckt i2_gen_group vdd vss i2 b2 b3 pair=0 mirror=0 copy=0 resistor=0
+.subckt i2_gen_group vdd vss i2 b2 b3 en enb pair=0 mirror=0 copy=0 resistor=0
 xmpa pa gp vdd vdd sg13_hv_pmos w=14.5u l=10u ng=2 mm_ok={pair}
 xmpb pb gp sb sb sg13_hv_pmos w=58u l=10u ng=8 mm_ok={pair}
 xr1 vdd r1 vss rsil w=0.5u l=105u b=22 mm_ok={resistor}
@@ -102,7 +102,8 @@ xmrp vbp vbp vdd vdd sg13_hv_pmos w=1u l=4.5u ng=1 mm_ok=0
 xmrpf vbp gn vss vss sg13_hv_nmos w=4u l=20u ng=1 mm_ok=0
 xmrn vbn vbn vss vss sg13_hv_nmos w=1u l=23.5u ng=1 mm_ok=0
 xmrnf vbn gp vdd vdd sg13_hv_pmos w=7.25u l=10u ng=1 mm_ok=0
-xms1 st vbn vdd vdd sg13_hv_pmos w=0.5u l=100u mm_ok=0
+xms1e n1 enb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 mm_ok=0
+xms1 st vbn n1 vdd sg13_hv_pmos w=0.5u l=100u mm_ok=0
 xms2 st gn vss vss sg13_hv_nmos w=2u l=1u mm_ok=0
 xms3 gp st vss vss sg13_hv_nmos w=1u l=1u mm_ok=0
 xms4 vbp st vss vss sg13_hv_nmos w=1u l=1u mm_ok=0
@@ -112,13 +113,20 @@ xmpo po gp vdd vdd sg13_hv_pmos w=29u l=20u ng=4 mm_ok={copy}
 xmco i2 vbp po po sg13_hv_pmos w=14.5u l=2u ng=2 mm_ok=0
 xmpb2 b2 gp vdd vdd sg13_hv_pmos w=7.25u l=10u ng=1 mm_ok=0
 xmpb3 b3 gp vdd vdd sg13_hv_pmos w=3.625u l=10u ng=1 mm_ok=0
+xmpkgp gp en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 mm_ok=0
+xmpkvp vbp en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 mm_ok=0
+xmpkgn gn enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 mm_ok=0
+xmpkvn vbn enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 mm_ok=0
+xmcp stc en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 mm_ok=0
+xmcn stc en vss vss sg13_hv_nmos w=0.5u l=4u ng=1 mm_ok=0
+xmstc st stc vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 mm_ok=0
 .ends
 
 * each copy into a diode as the core's input, behind a meter
-xgpair vdd 0 gpair gpairb2 gpairb3 i2_gen_group pair=1
-xgmirror vdd 0 gmirror gmirrorb2 gmirrorb3 i2_gen_group mirror=1
-xgcopy vdd 0 gcopy gcopyb2 gcopyb3 i2_gen_group copy=1
-xgres vdd 0 gres gresb2 gresb3 i2_gen_group resistor=1
+xgpair vdd 0 gpair gpairb2 gpairb3 vdd 0 i2_gen_group pair=1
+xgmirror vdd 0 gmirror gmirrorb2 gmirrorb3 vdd 0 i2_gen_group mirror=1
+xgcopy vdd 0 gcopy gcopyb2 gcopyb3 vdd 0 i2_gen_group copy=1
+xgres vdd 0 gres gresb2 gresb3 vdd 0 i2_gen_group resistor=1
 xgpairb2 gpairb2 gpairb2 0 0 sg13_hv_nmos w=1u l=23.5u ng=1 mm_ok=0
 xgpairb3 gpairb3 gpairb3 0 0 sg13_hv_nmos w=1u l=23.5u ng=1 mm_ok=0
 xgmirrorb2 gmirrorb2 gmirrorb2 0 0 sg13_hv_nmos w=1u l=23.5u ng=1 mm_ok=0

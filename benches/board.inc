@@ -14,6 +14,11 @@ rclk nclk clk 200
 .param tovroff=1
 vovr novr 0 pwl(0 {vddd*ovr} {tovroff} {vddd*ovr} {tovroff+5n} 0)
 rovr novr ovr 200
+* enable pin, high with vddd unless a bench, after this file, holds it low from reset (en0=0) or moves it: rising at ten1, falling
+* at ten2 and rising again at ten3
+.param en0=1 ten1=1 ten2=2 ten3=3
+ven nen 0 pwl(0 0 {tvddd} {vddd*en0} {ten1} {vddd*en0} {ten1+5n} {vddd} {ten2} {vddd} {ten2+5n} 0 {ten3} 0 {ten3+5n} {vddd})
+ren nen en 200
 vovc4 novc4 0 {vddd*(floor(ovcode/16)-2*floor(ovcode/32))}
 vovc3 novc3 0 {vddd*(floor(ovcode/8)-2*floor(ovcode/16))}
 vovc2 novc2 0 {vddd*(floor(ovcode/4)-2*floor(ovcode/8))}
@@ -43,4 +48,4 @@ cext rcal 0 10p
 vsense iout nload 0
 xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
-xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr ovc4 ovc3 ovc2 ovc1 ovc0 code4 code3 code2 code1 code0 done jointroot_bias
+xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n en ovr ovc4 ovc3 ovc2 ovc1 ovc0 code4 code3 code2 code1 code0 done jointroot_bias

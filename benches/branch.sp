@@ -34,13 +34,13 @@ rc1b high c1b 1k
 rc0b high c0b 1k
 
 * vint generator
-xvref vdd 0 vx vbn vref
-xreg vdd 0 vx vfb vbn vint vint_reg
+xvref vdd 0 vx vbn vdd 0 vref
+xreg vdd 0 vx vfb vbn vint vdd vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * square-root core, with current meters at its ports
 xi1 vint 0 i1g b1 b3 i1_gen
-xi2 vdd 0 i2g b2 b3 i2_gen
+xi2 vdd 0 i2g b2 b3 vdd 0 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
 xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
@@ -55,7 +55,7 @@ xpm8c p_b3 p_g5 p_vint p_vint sg13_hv_pmos w=1.5u l=10u ng=1
 
 * output dac
 vmo iod io 0
-xdac vdd 0 iod cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+xdac vdd 0 iod cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout vdd out_dac
 
 * wire loads
 xwvx vx 0 cparasitic c=20f

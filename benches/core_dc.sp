@@ -10,7 +10,7 @@ rint vint_src vint 4
 
 * blocks
 xi1 vint 0 i1g b1 b3 i1_gen
-xi2 vdd 0 i2g b2 b3 i2_gen
+xi2 vdd 0 i2g b2 b3 vdd 0 i2_gen
 xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 .include benches/core_probe.inc
 

@@ -11,15 +11,15 @@ et1 vtrim1 0 vdd 0 {floor(vtrim/2)-2*floor(vtrim/4)}
 et0 vtrim0 0 vdd 0 {vtrim-2*floor(vtrim/2)}
 
 * analog chain
-xvref vdd 0 vx vbn vref
-xreg vdd 0 vx vfb vbn vint vint_reg
+xvref vdd 0 vx vbn vdd 0 vref
+xreg vdd 0 vx vfb vbn vint vdd vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 xi1 vint 0 i1 b1 b3 i1_gen
-xi2 vdd 0 i2 b2 b3 i2_gen
+xi2 vdd 0 i2 b2 b3 vdd 0 i2_gen
 xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 
 * dac at code 16 with cal low
-xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout vdd out_dac
 vcal cal 0 0
 vcalb calb 0 {vdd}
 vc4 c4 0 {vdd}

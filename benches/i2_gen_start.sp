@@ -4,7 +4,7 @@ i2_gen start-up: supply ramp 0 to vdd in 10 us, i2 into its next stage, b2 and b
 vsup nsup 0 pwl(0 0 10u {vdd})
 rsup nsup vdd 2
 
-xi2 vdd 0 i2 b2 b3 i2_gen
+xi2 vdd 0 i2 b2 b3 vdd 0 i2_gen
 
 * next stages through current meters
 vm2 i2 d2 0

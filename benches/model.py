@@ -25,11 +25,11 @@ vt3 vtrim3 0 {{vdd}}
 vt2 vtrim2 0 0
 vt1 vtrim1 0 0
 vt0 vtrim0 0 0
-xref vdd 0 vx vbn vref
-xreg vdd 0 vx vfb vbn vint vint_reg
+xref vdd 0 vx vbn vdd 0 vref
+xreg vdd 0 vx vfb vbn vint vdd vint_reg
 xdiv vint 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 xi1 vint 0 i1 b1 b3 i1_gen
-xi2 vdd 0 i2 b2 b3 i2_gen
+xi2 vdd 0 i2 b2 b3 vdd 0 i2_gen
 xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
 xload io io vdd vdd sg13_hv_pmos w=12u l=10u ng=12
 .control
@@ -71,12 +71,12 @@ vsup vdd 0 {{vdd}}
 vsupply vint_source 0 {vint}
 rint vint_source vint 4
 xi1 vint 0 i1g b1 b3 i1_gen
-xi2 vdd 0 i2g b2 b3 i2_gen
+xi2 vdd 0 i2g b2 b3 vdd 0 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
 xcore vint 0 i1 i2 io_core b1 b2 b3 sqrt_core
 vmo io io_core 0
-xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout vdd out_dac
 vcal cal 0 0
 vcalb calb 0 {{vdd}}
 vc4 c4 0 {{vdd}}
@@ -195,7 +195,7 @@ end"""
 
 RESISTOR = """* model: i2_gen and a copy of its resistor at one passive corner
 vsup vdd 0 {{vdd}}
-xi2 vdd 0 i2g b2 b3 i2_gen
+xi2 vdd 0 i2g b2 b3 vdd 0 i2_gen
 vm2 i2g i2 0
 xmirror i2 i2 0 0 sg13_hv_nmos w=8u l=20u ng=2
 xbias2 b2 b2 0 0 sg13_hv_nmos w=1u l=23.5u ng=1

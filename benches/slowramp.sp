@@ -28,7 +28,7 @@ cext rcal 0 10p
 vsense iout nload 0
 xload nload nload 0 0 sg13_hv_nmos w=4u l=4u ng=1
 
-xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr novr novr novr novr novr code4 code3 code2 code1 code0 done jointroot_bias
+xdut vdd 0 vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n vddd ovr novr novr novr novr novr code4 code3 code2 code1 code0 done jointroot_bias
 
 * a 1 Tohm shunt on every node (at most 3.6 pA a node), because the kit's osdi mos models stalled the time step
 * while the vref start-up pulls its mirror gate down, and a 0.1 fF floor on every node, without which the drawn

@@ -2,7 +2,7 @@
 .param vdd=3.3
 vsup vdd 0 {vdd}
 iio io 0 0.968u
-xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout vdd out_dac
 xwire io 0 cparasitic c=50f
 
 * code and cal levels through 1 kohm drivers

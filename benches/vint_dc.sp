@@ -12,8 +12,8 @@ vtrim1 vtrim1 0 0
 vtrim0 vtrim0 0 0
 
 * vint generator
-xref vddref 0 vx vbn vref
-xreg vddreg 0 vx vfb vbn vint vint_reg
+xref vddref 0 vx vbn vddref 0 vref
+xreg vddreg 0 vx vfb vbn vint vddreg vint_reg
 xdiv vint 0 vdddiv vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * load: about 10 uA in a diode-connected pmos, 2 pF

@@ -7,8 +7,8 @@ et1 vtrim1 0 vdd 0 0
 et0 vtrim0 0 vdd 0 0
 
 * vint generator, loop broken between the pass device and the divider
-xref vdd 0 vx vbn vref
-xreg vdd 0 vx vfb vbn vint vint_reg
+xref vdd 0 vx vbn vdd 0 vref
+xreg vdd 0 vx vfb vbn vint vdd vint_reg
 xdiv vsense 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 vfb vint_divider
 
 * injection source: the regulator output is a few kohm against the divider's 0.8 Mohm,
@@ -17,11 +17,11 @@ vinj vsense vint dc 0 ac 1
 
 * load on vint as in the circuit: i1_gen and the core, with i2_gen and out_dac behind them
 xi1 vint 0 i1g b1 b3 i1_gen
-xi2 vdd 0 i2g b2 b3 i2_gen
+xi2 vdd 0 i2g b2 b3 vdd 0 i2_gen
 vm1 i1g i1 0
 vm2 i2g i2 0
 xcore vint 0 i1 i2 io b1 b2 b3 sqrt_core
-xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout out_dac
+xdac vdd 0 io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout vdd out_dac
 rext rcal 0 100k
 cext rcal 0 10p
 xload iout iout 0 0 sg13_hv_nmos w=4u l=4u ng=1
@@ -55,8 +55,8 @@ xwb3 b3 0 cparasitic c=50f
 xwrcal rcal 0 cparasitic c=200f
 
 * second loop with the earlier stand-in load, about 10 uA in a pmos diode and 2 pf, heavier than the circuit's
-xsref vdd 0 svx svbn vref
-xsreg vdd 0 svx svfb svbn svint vint_reg
+xsref vdd 0 svx svbn vdd 0 vref
+xsreg vdd 0 svx svfb svbn svint vdd vint_reg
 xsdiv svsense 0 vdd vtrim3 vtrim2 vtrim1 vtrim0 svfb vint_divider
 vsinj svsense svint dc 0 ac 1
 xsload 0 0 svint svint sg13_hv_pmos w=1u l=3.6u ng=1

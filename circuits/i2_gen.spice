@@ -1,4 +1,4 @@
-.subckt i2_gen vdd vss i2 b2 b3
+.subckt i2_gen vdd vss i2 b2 b3 en enb
 
 * pmos ratio K = 4
 xmpa pa gp vdd vdd sg13_hv_pmos w=14.5u l=10u ng=2
@@ -25,7 +25,8 @@ xmrn vbn vbn vss vss sg13_hv_nmos w=1u l=23.5u ng=1 ; even split of mnb and mncb
 xmrnf vbn gp vdd vdd sg13_hv_pmos w=7.25u l=10u ng=1
 
 * start-up
-xms1 st vbn vdd vdd sg13_hv_pmos w=0.5u l=100u
+xms1e n1 enb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; series switch, off while EN is low, when parked vbn would turn xms1 on
+xms1 st vbn n1 vdd sg13_hv_pmos w=0.5u l=100u
 xms2 st gn vss vss sg13_hv_nmos w=2u l=1u
 xms3 gp st vss vss sg13_hv_nmos w=1u l=1u
 xms4 vbp st vss vss sg13_hv_nmos w=1u l=1u ; the pmos cascodes need their bias before any current flows
@@ -40,4 +41,14 @@ xmco i2 vbp po po sg13_hv_pmos w=14.5u l=2u ng=2
 xmpb2 b2 gp vdd vdd sg13_hv_pmos w=7.25u l=10u ng=1 ; I2/2 into the I2 mirror's replica
 xmpb3 b3 gp vdd vdd sg13_hv_pmos w=3.625u l=10u ng=1 ; I2/4, joins I1/4 as the Io mirror's replica feed
 
+* power-down parks, each gate at the rail that turns its devices off while EN is low
+xmpkgp gp en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; pmos mirror gate to vdd
+xmpkvp vbp en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; pmos cascode gate to vdd
+xmpkgn gn enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; nmos mirror gate to vss
+xmpkvn vbn enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; nmos cascode gate to vss
+* start-up clamp, held while EN is low and released after the parks: its gate falls only once en has risen
+* past the inverter's threshold, through a long pull-down
+xmcp stc en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xmcn stc en vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ; weak pull-down delays the release
+xmstc st stc vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; start-up node to vss
 .ends

@@ -1,4 +1,4 @@
-.subckt out_dac vdd vss io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout
+.subckt out_dac vdd vss io cal calb c4 c3 c2 c1 c0 c4b c3b c2b c1b c0b rcal iout en
 * one unit is inom/124, the input diode is 12 units
 * input diode with cascode
 xpin nin io vdd vdd sg13_hv_pmos w=12u l=10u ng=12 ; 12 units, long l for matching at 81 na a unit
@@ -44,4 +44,7 @@ xs4off vss c4 d4 vdd sg13_hv_pmos w=4u l=0.5u ng=2
 * output steering, rcal while cal is high
 xsrcal rcal calb out vdd sg13_hv_pmos w=8u l=0.5u ng=2
 xsiout iout cal out vdd sg13_hv_pmos w=8u l=0.5u ng=2
+
+* power-down park: the units' gate to vdd while EN is low, so iout sources nothing
+xpoff io en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 .ends

@@ -1,4 +1,4 @@
-.subckt vref vdd vss vx vbn
+.subckt vref vdd vss vx vbn en enb
 
 * pmos mirror
 xmp1 n1 pg vdd vdd sg13_hv_pmos w=4u l=8u ng=1
@@ -31,8 +31,19 @@ xmx vss vss ns ns sg13_hv_pmos w=16u l=4u ng=2 ; own n-well, body on source
 xmnb vbn vbn vss vss sg13_hv_nmos w=2u l=4u ng=1
 
 * start-up
-xmw st vx vdd vdd sg13_hv_pmos w=0.5u l=200u ng=1 ; weak pull-up, the only current left once started
+xmwe nw enb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; series switch, off while EN is low, when parked vx would turn xmw on
+xmw st vx nw vdd sg13_hv_pmos w=0.5u l=200u ng=1 ; weak pull-up, the only current left once started
 xms st vbn vss vss sg13_hv_nmos w=2u l=4u ng=1
 xmst pg st vss vss sg13_hv_nmos w=1u l=1u ng=1
 xcst st vss cap_cmim w=6u l=6u ; slows the start-up kick, which otherwise stalls the time step
+
+* power-down parks, each gate at the rail that turns its devices off while EN is low
+xmpkp pg en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; mirror gate to vdd
+xmpkn n1 enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; beta multiplier gate to vss
+xmpkb vbn enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; tail bias of vref's legs and of vint_reg to vss
+* start-up clamp, held while EN is low and released after the parks: its gate falls only once en has risen
+* past the inverter's threshold, through a long pull-down
+xmcp stc en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xmcn stc en vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ; weak pull-down delays the release
+xmstc st stc vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; start-up node to vss
 .ends

@@ -132,13 +132,73 @@ ms1 = Mos("pmosHV", 0.5, 100, 1, row_x, s_y)
 st_line = s_y + 0.25
 stack(ms1.strips[0], st_line, 1, 2)
 tap("st", ms1.strips[0], st_line)
-vline("m1", ms1.strips[1], v_rail, ms1.bottom, 0.29)
 vbn_line = ms1.head("top") + 0.8
 vline("m1", ms1.gate_centre(), vbn_line - 0.8, vbn_line, 0.3)
 stack(ms1.gate_centre(), vbn_line, 1, 2)
 tap("vbn", ms1.gate_centre(), vbn_line)
-box("nwell", row_x - 0.8, v_rail - 1.3, ms1.right + 0.8, s_y + 1.5)
-box("psd", row_x - 0.18, s_y - 0.4, ms1.right + 0.18, s_y + 0.9)
+
+# power-down devices beside ms1: the series switch ms1e and the pmos parks in ms1's well, gates headed up; the
+# nmos parks and the start-up clamp in a row above, gates headed down, rail on top. Drains rise or fall on
+# metal3 to a metal2 track for each net between the rows, which the taps join to the trunks
+a = ms1.right + 0.5
+assert a + 9.4 < v_end, "the pmos parks' sources drop to the vdd rail's tie"
+ms1e = Mos("pmosHV", 0.5, 0.4, 1, a, s_y)
+hline("m1", ms1.strips[1], ms1e.strips[0], s_y + 0.25, 0.29)
+vline("m1", ms1e.strips[1], v_rail, s_y, 0.29)
+p_bar = ms1e.head("top")
+stack(ms1e.gate_centre(), p_bar, 1, 3)
+pd_tracks = {net: s_y + 2.6 + 0.8 * k for k, net in enumerate(["gp", "vbp", "gn", "vbn", "st"])}
+n_y = s_y + 8.0
+n_bar, stc_line, n_rail = n_y - 0.49, n_y - 1.3, n_y + 1.5
+pd_end = a
+for x, net in ((a + 2.5, "gp"), (a + 5.0, "vbp"), (a + 7.5, "stc")):
+    park = Mos("pmosHV", 0.5, 0.4, 1, x, s_y)
+    vline("m1", park.strips[0], v_rail, s_y, 0.29)
+    park.head("top")
+    stack(park.gate_centre(), p_bar, 1, 2)
+    stack(park.strips[1], s_y + 0.25, 1, 3)
+    end = pd_tracks[net] if net in pd_tracks else stc_line
+    vline("m3", park.strips[1], s_y + 0.25, end)
+    stack(park.strips[1], end, 2, 3)
+    if net in pd_tracks:
+        tap(net, park.strips[1], end)
+    pd_end = park.right
+en_x = a + 11.0
+hline("m2", a + 2.5 + 0.54, en_x, p_bar)
+stack(en_x, p_bar, 2, 3)
+vline("m3", en_x, p_bar, n_bar)
+stack(en_x, n_bar, 2, 3)
+vline("m3", ms1e.gate_centre(), p_bar, n_bar)
+stack(ms1e.gate_centre(), n_bar, 2, 3)
+box("nwell", row_x - 0.8, v_rail - 1.3, pd_end + 0.8, s_y + 1.5)
+box("psd", row_x - 0.18, s_y - 0.4, pd_end + 0.18, s_y + 0.9)
+
+n_parts = {}
+for name, x, l, gate, net in (("mpkgn", a + 1.0, 0.45, "enb", "gn"), ("mpkvn", a + 3.0, 0.45, "enb", "vbn"),
+                              ("mcn", a + 5.0, 4, "en", "stc"), ("mstc", a + 11.8, 0.45, "stc", "st")):
+    park = Mos("nmosHV", 0.5, l, 1, x, n_y)
+    vline("m1", park.strips[0], n_y + 0.5, n_rail, 0.29)
+    bar = park.head("bottom")
+    stack(park.strips[1], n_y + 0.25, 1, 3)
+    end = pd_tracks.get(net, stc_line)
+    vline("m3", park.strips[1], n_y + 0.25, end)
+    stack(park.strips[1], end, 2, 3)
+    if net in pd_tracks:
+        tap(net, park.strips[1], end)
+    if gate == "stc":
+        vline("m1", park.gate_centre(), bar, stc_line, 0.3)
+        stack(park.gate_centre(), stc_line, 1, 2)
+    else:
+        stack(park.gate_centre(), bar, 1, 2)
+    n_parts[name] = park
+hline("m2", ms1e.gate_centre(), n_parts["mpkvn"].gate_centre(), n_bar)
+hline("m2", n_parts["mcn"].gate_centre(), en_x, n_bar)
+hline("m2", a + 7.5 + 0.93, n_parts["mstc"].gate_centre(), stc_line)
+n_end = n_parts["mstc"].right
+place("ptap1", a + 1.0, n_rail - 0.5, w=um(n_end - a - 1.0), l=um(1))
+stack(a + 2.0, n_rail, 1, 2)
+tap("vss", a + 2.0, n_rail)
+box("tgo", a - 1.0, s_y + 1.0, n_end + 1.6, n_rail + 1.2)
 
 r_end = r_spans[-1][1]
 box("tgo", row_x - 2.0, -0.6, r_end + 1.6, s_y + 1.9)
@@ -312,5 +372,7 @@ label("m2", "sb", sb_x, sb_line)
 label("m2", "i2", max(taps["i2", c_tracks["i2"]]), c_tracks["i2"])
 label("m2", "b2", max(taps["b2", v_tracks["b2"]]), v_tracks["b2"])
 label("m2", "b3", max(taps["b3", v_tracks["b3"]]), v_tracks["b3"])
+label("m2", "en", en_x, p_bar)
+label("m2", "enb", n_parts["mpkgn"].gate_centre(), n_bar)
 
 finish(gds_path, png_path)

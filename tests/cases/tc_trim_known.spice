@@ -3,7 +3,7 @@
 * (1 + s (T - 27)) with s = 60 - 14 (v - 8) ppm/K. At code 8 the slope and the box drift are 60 ppm/K, which
 * the known table sends to code 12 (49 to 63 ppm/K) without a clamp; there the code is 19, Iout at 27 C 9.5 uA,
 * and the drift 4 ppm/C
-.subckt jointroot_bias vdd vss vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n ovr ovr_code4 ovr_code3 ovr_code2 ovr_code1 ovr_code0 code4 code3 code2 code1 code0 done
+.subckt jointroot_bias vdd vss vddd iout rcal vrefcal vtrim3 vtrim2 vtrim1 vtrim0 clk por_n en ovr ovr_code4 ovr_code3 ovr_code2 ovr_code1 ovr_code0 code4 code3 code2 code1 code0 done
 bdone done vss v = 1.2 * ((v(ovr) > 0.6) * (time > 19.5u) + (time > 50u) > 0.5)
 btrim trim vss v = 8*(v(vtrim3) > 0.5*v(vdd)) + 4*(v(vtrim2) > 0.5*v(vdd)) + 2*(v(vtrim1) > 0.5*v(vdd)) + (v(vtrim0) > 0.5*v(vdd))
 bown own vss v = 21 - floor((v(trim) - 8) / 2 + 0.01)
