@@ -44,7 +44,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: drift-sweep crossings all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
+.PHONY: wake drift-sweep crossings all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
 
 all: build layout
 
@@ -93,6 +93,12 @@ startup: build check-args
 	@python3 -c "import re, sys; m = re.fullmatch(r'([0-9]*\.?[0-9]+(e-?[0-9]+)?)[munp]?', '$(VDD_RAMP)'); sys.exit(0 if m and float(m[1]) > 0 else 1)" \
 		|| { echo "error: VDD_RAMP=$(VDD_RAMP) is not a positive time such as 10u" >&2; exit 2; }
 	@$(NGRUN) benches/startup.sp $(POINT) --param vtrim=$(VTRIM) --param vramp=$(VDD_RAMP) --figures iout_ua,code,t_done_us,t_ready_us
+
+# the power-down current, Iout and the code before a power-down of 20 us and after the wake-up, and the wake-up
+# time, from a start-up with EN low from reset and a whole search once EN rises
+wake: build check-args
+	@$(NGRUN) benches/wake.sp $(POINT) --param vtrim=$(VTRIM) \
+		--figures idd_pd_ua,iout_before_ua,code_before,iout_after_ua,code_after,t_wake_us
 
 # output current noise and supply rejection of the chain after calibration, DAC code held at CODE
 noise: build check-args

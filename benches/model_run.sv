@@ -13,6 +13,7 @@ module model_run;
 
     logic       clk = 1'b0;
     logic       por_n = 1'b0;
+    logic       en = 1'b1;
     logic       ovr = 1'b0;
     logic [4:0] ovr_code = 5'd0;
     logic [3:0] vtrim = 4'd8;
@@ -33,7 +34,7 @@ module model_run;
     real        iout, i_rcal, io;
 
     jointroot_system dut (
-        .clk(clk), .por_n(por_n), .ovr(ovr), .ovr_code(ovr_code), .vtrim(vtrim),
+        .clk(clk), .por_n(por_n), .en(en), .ovr(ovr), .ovr_code(ovr_code), .vtrim(vtrim),
         .temp_k(temp_k), .vdd(vdd), .vrefcal(vrefcal),
         .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v), .reg_offset_v(reg_offset_v),
         .x_offset_v(x_offset_v), .i2_error(i2_error), .mirror_error(mirror_error), .cmp_offset_v(cmp_offset_v),

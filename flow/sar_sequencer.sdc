@@ -7,7 +7,7 @@ set_clock_uncertainty -setup 0.5 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # drivers and loads, as in the top netlist
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk ovr ovr_code[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk en ovr ovr_code[*]}]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports por]
 # cmp_out comes from level_down, whose thick-oxide inverter at 1.2 V gives slow edges
 set_input_transition -max 1.5 [get_ports cmp_out]
@@ -30,14 +30,18 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -clock_fall -max 250 [get_ports cmp_out]
 set_input_delay {*}$outside -clock_fall -min 1 [get_ports cmp_out]
 
-# por, ovr and ovr_code change with no relation to clk
-set_input_delay {*}$outside 0 [get_ports {por ovr ovr_code[*]}]
+# por, en, ovr and ovr_code change with no relation to clk
+set_input_delay {*}$outside 0 [get_ports {por en ovr ovr_code[*]}]
 # each bit of ovr and ovr_code enters a two-stage synchroniser, so hold does not apply; the bound keeps the
 # wire to the first stage short
 set_max_delay 10 -ignore_clock_latency -from [get_ports {ovr ovr_code[*]}]
 set_false_path -hold -from [get_ports {ovr ovr_code[*]}]
-# por clears every register of reset_sync at once, and its release reaches the rest through that synchroniser,
-# so removal at reset_sync does not apply
+# en enters a synchroniser the same way, and also gates done and cmp_en with no clock, a path that the input and
+# output delays bound; the bound to the first stage names the registers so that it leaves that path out
+set_max_delay 10 -ignore_clock_latency -from [get_ports en] -to [all_registers -data_pins]
+set_false_path -hold -from [get_ports en]
+# por clears every register of reset_sync and sets en_sync at once, and its release reaches the rest through those
+# synchronisers, so removal at either does not apply
 set_max_delay 10 -ignore_clock_latency -from [get_ports por]
 set_false_path -hold -from [get_ports por]
 

@@ -6,6 +6,7 @@
 module jointroot_system (
     input  logic       clk,
     input  logic       por_n,
+    input  logic       en,
     input  logic       ovr,
     input  logic [4:0] ovr_code,
     input  logic [3:0] vtrim,
@@ -34,7 +35,7 @@ module jointroot_system (
     real  i_dac, vint, i1, i2;
 
     sar_sequencer sequencer (
-        .clk(clk), .por(!por_n), .ovr(ovr), .ovr_code(ovr_code), .cmp_out(cmp_out),
+        .clk(clk), .por(!por_n), .en(en), .ovr(ovr), .ovr_code(ovr_code), .cmp_out(cmp_out),
         .code(code), .done(done), .cmp_en(cmp_en), .cmp_clk(cmp_clk), .cal(cal)
     );
 
@@ -49,9 +50,9 @@ module jointroot_system (
         .vint(vint), .i1(i1), .i2(i2), .io(io), .iout(i_dac)
     );
 
-    // output steering
-    assign i_rcal = cal ? i_dac : 0.0;
-    assign iout = cal ? 0.0 : i_dac;
+    // output steering, and nothing from the parked analog while en is low
+    assign i_rcal = en && cal ? i_dac : 0.0;
+    assign iout = en && !cal ? i_dac : 0.0;
 
     rcal_comparator pin (
         .i_rcal(i_rcal), .vrefcal(vrefcal), .offset_v(cmp_offset_v),

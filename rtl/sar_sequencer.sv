@@ -3,6 +3,7 @@
 module sar_sequencer (
     input  logic       clk,
     input  logic       por,
+    input  logic       en,
     input  logic       ovr,
     input  logic [4:0] ovr_code,
     input  logic       cmp_out,
@@ -18,6 +19,8 @@ module sar_sequencer (
 
     logic [1:0] reset_sync;
     logic       rst_n;
+    logic [1:0] en_sync;
+    logic       enabled, en_steady;
     logic [1:0] ovr_sync;
     logic [4:0] ovr_code_meta, ovr_code_sync;
     logic       ovr_seen;
@@ -27,8 +30,10 @@ module sar_sequencer (
     logic [5:0] mask;
     logic [4:0] result;
     logic       searched;
+    logic [1:0] confirm;
     logic [4:0] decided;
     logic       strobe;
+    logic       done_reg, cmp_en_reg;
 
     // reset synchroniser, asserted at once and released on the second clock
     always_ff @(posedge clk or posedge por)
@@ -36,6 +41,14 @@ module sar_sequencer (
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign rst_n = reset_sync[1];
+
+    // en synchroniser, set by por so that a part with en high leaves reset with no added clock
+    always_ff @(posedge clk or posedge por)
+        if (por) en_sync <= 2'b11;
+        else     en_sync <= {en_sync[0], en};
+
+    assign enabled = en_sync[1];
+    assign en_steady = en & en_sync[0] & en_sync[1];
 
     // override pins
     always_ff @(posedge clk or negedge rst_n)
@@ -63,27 +76,55 @@ module sar_sequencer (
             mask       <= 6'b100000;
             result     <= MID_CODE;
             searched   <= 1'b0;
+            confirm    <= 2'd0;
             code       <= MID_CODE;
-            done       <= 1'b0;
-            cmp_en     <= 1'b1;
+            done_reg   <= 1'b0;
+            cmp_en_reg <= 1'b1;
             strobe     <= 1'b0;
             cal        <= 1'b1;
+        end else if (!enabled) begin
+            // power-down: code and cal hold, the search stops and waits again from the start
+            state      <= WAIT;
+            wait_count <= 4'd0;
+            slot       <= 3'd0;
+            mask       <= 6'b100000;
+            confirm    <= 2'd0;
+            done_reg   <= 1'b0;
+            cmp_en_reg <= 1'b0;
+            strobe     <= 1'b0;
+            // the synchronised en lags the pin by two clocks, in which the comparator was already off, so a
+            // search that ended that recently may hold a decision taken without it
+            if (confirm != 2'd0) searched <= 1'b0;
         end else begin
             strobe <= 1'b0;
+            if (confirm != 2'd0) confirm <= confirm - 2'd1;
             case (state)
                 WAIT: begin
-                    code       <= ovr_sync[1] ? ovr_code_sync : MID_CODE;
+                    // after a completed search, a wake-up holds the kept code with the comparator off and cal low
+                    if (ovr_sync[1]) begin
+                        code       <= ovr_code_sync;
+                        cmp_en_reg <= 1'b1;
+                        cal        <= 1'b1;
+                    end else if (searched) begin
+                        code       <= result;
+                        cmp_en_reg <= 1'b0;
+                        cal        <= 1'b0;
+                    end else begin
+                        code       <= MID_CODE;
+                        cmp_en_reg <= 1'b1;
+                        cal        <= 1'b1;
+                    end
                     wait_count <= wait_count + 4'd1;
                     // a falling override starts the settling time again
                     if (ovr_seen && !ovr_sync[1]) wait_count <= 4'd0;
                     else if (wait_count == 4'd15) begin
-                        state <= ovr_sync[1] ? HOLD : SEARCH;
+                        state <= ovr_sync[1] || searched ? HOLD : SEARCH;
                         slot  <= 3'd0;
                         mask  <= 6'b100000;
-                        if (ovr_sync[1]) begin
-                            done   <= 1'b1;
-                            cmp_en <= 1'b0;
-                            cal    <= 1'b0;
+                        if (ovr_sync[1] || searched) begin
+                            done_reg   <= 1'b1;
+                            cmp_en_reg <= 1'b0;
+                            cal        <= 1'b0;
                         end
                     end
                 end
@@ -91,22 +132,23 @@ module sar_sequencer (
                 SEARCH: begin
                     if (ovr_sync[1]) begin
                         // an override drops the partial code, searched stays clear
-                        state  <= HOLD;
-                        code   <= ovr_code_sync;
-                        done   <= 1'b1;
-                        cmp_en <= 1'b0;
-                        cal    <= 1'b0;
+                        state      <= HOLD;
+                        code       <= ovr_code_sync;
+                        done_reg   <= 1'b1;
+                        cmp_en_reg <= 1'b0;
+                        cal        <= 1'b0;
                     end else if (slot == 3'd0) begin
                         code <= decided | mask[5:1];
                         slot <= 3'd1;
                         if (mask[0]) begin
-                            state    <= HOLD;
-                            result   <= decided;
-                            searched <= 1'b1;
-                            code     <= decided;
-                            done     <= 1'b1;
-                            cmp_en   <= 1'b0;
-                            cal      <= 1'b0;
+                            state      <= HOLD;
+                            result     <= decided;
+                            searched   <= 1'b1;
+                            confirm    <= 2'd2;
+                            code       <= decided;
+                            done_reg   <= 1'b1;
+                            cmp_en_reg <= 1'b0;
+                            cal        <= 1'b0;
                         end
                     end else if (slot == 3'd5) begin
                         strobe  <= 1'b1;
@@ -120,15 +162,15 @@ module sar_sequencer (
                 HOLD: begin
                     if (ovr_sync[1]) code <= ovr_code_sync;
                     else             code <= result;
-                    done   <= 1'b1;
-                    cmp_en <= 1'b0;
-                    cal    <= 1'b0;
+                    done_reg   <= 1'b1;
+                    cmp_en_reg <= 1'b0;
+                    cal        <= 1'b0;
                     if (!ovr_sync[1] && !searched) begin
                         state      <= WAIT;
                         wait_count <= 4'd0;
                         code       <= MID_CODE;
-                        done       <= 1'b0;
-                        cmp_en     <= 1'b1;
+                        done_reg   <= 1'b0;
+                        cmp_en_reg <= 1'b1;
                         cal        <= 1'b1;
                     end
                 end
@@ -136,6 +178,11 @@ module sar_sequencer (
                 default: state <= WAIT;
             endcase
         end
+
+    // en low turns the comparator off and drops done at once, also with the clock stopped. The synchroniser's
+    // stages keep both low until the registers have dropped, so a short low pulse gives no glitch when en returns.
+    assign done = done_reg & en_steady;
+    assign cmp_en = cmp_en_reg & en_steady;
 
     // the strobe leaves on the falling edge, half a clock late, so rcal settles for 5.5 us (5.4 time constants
     // of 100 kohm and 10.2 pf) in place of 5 us. The decision is taken on the next rising edge.

@@ -17,9 +17,12 @@ module sar_sequencer_tb;
     localparam int OVERRIDE_CASES = 8;
     localparam int GLITCH_CASES = 7 * 3;
     localparam int VTRIM_CASES = 2 * 2;
+    localparam int POWER_DOWN_CASES = 2 + 9 + 3 + 4 + 2;
+    localparam int WAKE_EDGE = 18;
 
     logic       clk = 1'b0;
     logic       por_n = 1'b1;
+    logic       en = 1'b1;
     logic       ovr = 1'b0;
     logic [4:0] ovr_code = 5'd0;
     logic [3:0] vtrim = 4'd8;
@@ -41,6 +44,7 @@ module sar_sequencer_tb;
     integer failures = 0;
     integer unknown_outputs = 0;
     integer override_failures = 0;  // failures met while the override cases run
+    bit     clock_stopped = 1'b0;
     bit     in_override_cases = 1'b0;
     bit     watch_done = 1'b0;
     bit     watch_reset = 1'b0;
@@ -54,13 +58,13 @@ module sar_sequencer_tb;
     logic   done_before = 1'b0;
 
     jointroot_system dut (
-        .clk(clk), .por_n(por_n), .ovr(ovr), .ovr_code(ovr_code), .vtrim(vtrim), .temp_k(temp_k), .vdd(vdd),
-        .vrefcal(vrefcal), .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v),
+        .clk(clk), .por_n(por_n), .en(en), .ovr(ovr), .ovr_code(ovr_code), .vtrim(vtrim), .temp_k(temp_k),
+        .vdd(vdd), .vrefcal(vrefcal), .r_scale(r_scale), .vr_scale(vr_scale), .core_offset_v(core_offset_v),
         .reg_offset_v(0.0), .x_offset_v(0.0), .i2_error(0.0), .mirror_error(0.0), .cmp_offset_v(cmp_offset_v),
         .code(code), .done(done), .iout(iout), .i_rcal(i_rcal), .io(io)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(PERIOD / 2) if (!clock_stopped) clk = ~clk;
 
     function automatic real magnitude(input real x);
         return x < 0.0 ? -x : x;
@@ -98,7 +102,7 @@ module sar_sequencer_tb;
     endfunction
 
     function automatic bit reset_values();
-        return code === 5'd16 && done === 1'b0 && dut.cal === 1'b1 && dut.cmp_en === 1'b1 && dut.cmp_clk === 1'b0;
+        return code === 5'd16 && done === 1'b0 && dut.cal === 1'b1 && dut.cmp_en === en && dut.cmp_clk === 1'b0;
     endfunction
 
     task automatic fail(input string what);
@@ -129,6 +133,7 @@ module sar_sequencer_tb;
         done_before = done;
 
         if (watch_reset && !reset_values()) fail("outputs left their reset values while reset is asserted");
+        if (en === 1'b0 && (done !== 1'b0 || dut.cmp_en !== 1'b0)) fail("done or cmp_en high while en is low");
 
         // a done code without override must be the searched one
         if (watch_done && por_n && done && ovr_low_edges >= 3 && code !== expected_code())
@@ -451,6 +456,238 @@ module sar_sequencer_tb;
         ovr = 1'b0;
     endtask
 
+    // en moves a quarter period after a rising edge, away from the clock
+    task automatic drop_en();
+        @(posedge clk);
+        #(PERIOD / 4);
+        en = 1'b0;
+        #0.01;
+        if (done !== 1'b0 || dut.cmp_en !== 1'b0) fail("done or cmp_en not low at once when en fell");
+    endtask
+
+    task automatic raise_en();
+        @(posedge clk);
+        #(PERIOD / 4);
+        en = 1'b1;
+        edges = 0;
+        done_edge = -1;
+        done_falls = 0;
+        strobes.delete();
+    endtask
+
+    // en held low once the synchroniser has passed it: no strobe, and code and cal hold. A strobe set before the
+    // sequencer sees en low leaves on the third falling edge, to the comparator that en has already turned off.
+    task automatic hold_down(input integer clocks);
+        logic [4:0] held;
+        logic       held_cal;
+        integer     strobes_before;
+        repeat (4) @(negedge clk);
+        held = code;
+        held_cal = dut.cal;
+        strobes_before = strobes.size();
+        repeat (clocks) begin
+            @(negedge clk);
+            if (code !== held || dut.cal !== held_cal) fail("code or cal moved while en is low");
+        end
+        if (strobes.size() != strobes_before) fail("comparator strobed while en is low");
+    endtask
+
+    // after a wake-up with no kept code, the whole search as after reset. The comparator comes on once the
+    // synchroniser has passed en, and not before.
+    task automatic full_search_after_wake(input string label);
+        integer n;
+        n = 0;
+        while (done !== 1'b1 && n < 80) begin
+            @(negedge clk);
+            n++;
+            if (done !== 1'b1 && dut.cmp_en !== (edges >= 3))
+                fail($sformatf("%s: cmp_en %b at edge %0d after en rose", label, dut.cmp_en, edges));
+        end
+        @(negedge clk);
+        // after a short low pulse, a strobe set before the sequencer saw en low can leave after en rose, to the
+        // comparator that is still off
+        while (strobes.size() != 0 && strobes[0] < 3) void'(strobes.pop_front());
+        check_sequence();
+        check_code(label);
+        check_iout();
+    endtask
+
+    // the kept code after 16 clocks, with the comparator off and cal low throughout
+    task automatic kept_code_after_wake(input logic [4:0] kept, input string label);
+        integer n;
+        n = 0;
+        while (done !== 1'b1 && n < 40) begin
+            @(negedge clk);
+            n++;
+            if (dut.cmp_en !== 1'b0 || dut.cal !== 1'b0)
+                fail($sformatf("%s: cmp_en or cal high in the wake-up", label));
+            // the code held while en was low until the synchroniser passes en
+            if (edges >= 3 && code !== kept)
+                fail($sformatf("%s: code %0d in the wake-up, kept %0d", label, code, kept));
+        end
+        repeat (3) @(negedge clk);
+        if (done !== 1'b1 || done_edge != WAKE_EDGE)
+            fail($sformatf("%s: done at edge %0d after en rose, expected %0d", label, done_edge, WAKE_EDGE));
+        if (code !== kept) fail($sformatf("%s: code %0d after the wake-up, kept %0d", label, code, kept));
+        if (strobes.size() != 0) fail($sformatf("%s: %0d strobes in the wake-up", label, strobes.size()));
+        if (dut.cal !== 1'b0 || dut.cmp_en !== 1'b0) fail($sformatf("%s: cal or cmp_en high after done", label));
+    endtask
+
+    // en low while por_n releases: no search until en rises, then the whole search
+    task automatic en_low_at_release(input real at_position, input bit stop_clock);
+        cases++;
+        if (stop_clock) begin
+            // reset and en low with no clock edge at all; restarted on the clock's own grid
+            real stop;
+            @(negedge clk);
+            stop = $realtime;
+            #1;
+            clock_stopped = 1'b1;
+            por_n = 1'b0;
+            en = 1'b0;
+            #(PERIOD / 8);
+            if (!reset_values() || done !== 1'b0 || dut.cmp_en !== 1'b0)
+                fail("done or cmp_en high with en low in reset and no clock");
+            por_n = 1'b1;
+            #(PERIOD * 2);
+            if (done !== 1'b0 || dut.cmp_en !== 1'b0) fail("done or cmp_en high with en low and no clock");
+            #(stop + 3.0 * PERIOD + PERIOD / 10 - $realtime);
+            clock_stopped = 1'b0;
+        end
+        en = 1'b0;
+        reset_and_release(io_at(at_position));
+        hold_down(40);
+        if (done !== 1'b0 || code !== 5'd16 || dut.cal !== 1'b1)
+            fail("outputs left their reset values with en low after por_n released");
+        if (strobes.size() != 0) fail("search ran with en low after por_n released");
+        raise_en();
+        full_search_after_wake("search when en rose after por_n released");
+    endtask
+
+    // en falling inside the search, the raw current moved while it is low; the search runs again from its start
+    task automatic en_falls_in_search(input integer fall_edge, input integer low_clocks, input real first,
+                                      input real second);
+        cases++;
+        reset_and_release(io_at(first));
+        while (edges < fall_edge - 1) @(negedge clk);
+        drop_en();
+        if (low_clocks > 1) hold_down(low_clocks);
+        if (done !== 1'b0) fail($sformatf("done with en low after a fall at edge %0d", fall_edge));
+        set_io(io_at(second));
+        raise_en();
+        full_search_after_wake($sformatf("search after en fell at edge %0d", fall_edge));
+    endtask
+
+    // en toggled after done: done low while en is low, then the kept code with no search
+    task automatic en_after_done(input real at_position, input integer low_clocks, input real moved);
+        logic [4:0] kept;
+        cases++;
+        calibrate(at_position);
+        kept = code;
+        strobes.delete();
+        drop_en();
+        if (low_clocks > 1) hold_down(low_clocks);
+        if (code !== kept) fail("kept code lost while en is low");
+        // a raw current that needs another code shows that no search ran
+        set_io(io_at(moved));
+        if (strobes.size() != 0) fail("comparator strobed while en is low");
+        raise_en();
+        kept_code_after_wake(kept, $sformatf("en low for %0d clocks after done", low_clocks));
+    endtask
+
+    // en with ovr high: the override code after the wake-up, and the kept code or a search once ovr falls
+    task automatic en_with_override(input bit search_first, input bit ovr_falls_while_down);
+        logic [4:0] kept;
+        integer fall_edge;
+        cases++;
+        ovr_code = 5'b01101;
+        if (search_first) begin
+            ovr = 1'b0;
+            calibrate(19.4);
+            kept = code;
+            #(PERIOD / 4);
+            ovr = 1'b1;
+            repeat (5) @(negedge clk);
+            if (code !== ovr_code) fail("override after a search not applied");
+        end else begin
+            ovr = 1'b1;
+            reset_and_release(io_at(19.4));
+            wait_done(40);
+            if (code !== ovr_code || done !== 1'b1) fail("override after reset not applied");
+        end
+
+        strobes.delete();
+        drop_en();
+        hold_down(8);
+        ovr_code = 5'b10010;
+        if (ovr_falls_while_down) begin
+            #(PERIOD / 4);
+            ovr = 1'b0;
+        end
+        hold_down(8);
+        raise_en();
+
+        if (!ovr_falls_while_down) begin
+            // the override code from the first clock after the synchroniser
+            while (done !== 1'b1 && edges < 40) begin
+                @(negedge clk);
+                if (edges >= 3 && code !== ovr_code) fail($sformatf("code %0d in the wake-up under override", code));
+            end
+            @(negedge clk);
+            if (done_edge != WAKE_EDGE)
+                fail($sformatf("override done at edge %0d after en rose, expected %0d", done_edge, WAKE_EDGE));
+            if (code !== ovr_code) fail("override code not applied after en rose");
+            if (strobes.size() != 0) fail("comparator strobed under override after en rose");
+            if (dut.cal !== 1'b0 || dut.cmp_en !== 1'b0) fail("cal or cmp_en high under override after en rose");
+            #(PERIOD / 4);
+            ovr = 1'b0;
+            fall_edge = edges;
+            if (search_first) begin
+                repeat (5) @(negedge clk);
+                if (code !== kept || done !== 1'b1)
+                    fail("kept code not restored when the override fell after en rose");
+                if (strobes.size() != 0) fail("a search ran when the override fell after en rose");
+            end else begin
+                repeat (4) @(negedge clk);
+                if (done !== 1'b0) fail("done kept after the override fell with no search");
+                done_edge = -1;
+                wait_done(80);
+                if (done_edge - fall_edge != 50)
+                    fail($sformatf("search after the override fell done %0d edges after the fall", done_edge - fall_edge));
+                check_code("search after the override fell after en rose");
+            end
+        end
+        else if (search_first) kept_code_after_wake(kept, "override lowered while en is low");
+        else full_search_after_wake("search when en rose after the override fell while en was low");
+    endtask
+
+    // por_n pulsed while en is low: the code cleared, and the whole search when en rises
+    task automatic reset_while_down(input real width, input real moved);
+        real fall;
+        cases++;
+        calibrate(9.6);
+        drop_en();
+        hold_down(4);
+        set_io(io_at(moved));
+        @(posedge clk);
+        #(PERIOD / 8);
+        fall = $realtime;
+        por_n = 1'b0;
+        #0.01;
+        if (!reset_values()) fail("reset did not assert at once with en low");
+        watch_reset = 1'b1;
+        #(fall + width * PERIOD - $realtime);
+        por_n = 1'b1;
+        strobes.delete();
+        repeat (2) @(posedge clk);
+        watch_reset = 1'b0;
+        hold_down(20);
+        if (code !== 5'd16 || done !== 1'b0 || dut.cal !== 1'b1) fail("code not cleared by por_n with en low");
+        if (strobes.size() != 0) fail("search ran with en low after por_n");
+        raise_en();
+        full_search_after_wake($sformatf("search when en rose after a %0.1f clock por_n pulse", width));
+    endtask
+
     task automatic group_ran(input string group, input integer expected);
         if (cases != expected) fail($sformatf("%0d %s cases run, expected %0d", cases, group, expected));
         $display("%s: %0d cases", group, cases);
@@ -458,6 +695,9 @@ module sar_sequencer_tb;
     endtask
 
     int     trim_ends[2] = '{0, 15};
+    // in the reset synchroniser, the wait, the search, and after the last strobe ahead of its decision; then low for
+    // one clock only
+    int     en_fall_edges[9] = '{1, 10, 22, 35, 47, 48, 30, 47, 48};
     integer stale;
 
     initial begin
@@ -534,6 +774,28 @@ module sar_sequencer_tb;
                 por_glitch(j == 0 ? 0.2 : j == 1 ? 1.0 : 3.5, i == 0 ? 1 : i == 1 ? 10 : i == 2 ? 24 : i == 3 ? 33 :
                     i == 4 ? 47 : i == 5 ? 49 : 60, (i + j) % 2 ? 11.5 : 20.5, (i + j) % 2 ? 20.5 : 11.5);
         group_ran("por glitch", GLITCH_CASES);
+
+        watch_done = 1'b0;
+
+        // power-down: en at por_n release, inside the search and after it, with the override, and por_n while down
+        en_low_at_release(7.4, 1'b1);
+        en_low_at_release(23.6, 1'b0);
+        foreach (en_fall_edges[i])
+            en_falls_in_search(en_fall_edges[i], i < 6 ? 12 : 1, i % 2 ? 4.5 : 27.5, i % 2 ? 27.5 : 4.5);
+        en_after_done(13.4, 5, 20.5);
+        en_after_done(28.6, 40, 3.5);
+        en_after_done(2.4, 1, 11.5);
+        in_override_cases = 1'b1;
+        en_with_override(1'b1, 1'b0);
+        en_with_override(1'b0, 1'b0);
+        en_with_override(1'b1, 1'b1);
+        en_with_override(1'b0, 1'b1);
+        in_override_cases = 1'b0;
+        ovr = 1'b0;
+        reset_while_down(0.2, 21.5);
+        reset_while_down(3.0, 6.5);
+        en = 1'b1;
+        group_ran("power-down", POWER_DOWN_CASES);
 
         // the figures carry the verdict of a bench that ran to its end
         completed = 1'b1;
