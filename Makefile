@@ -11,10 +11,12 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
-DRAWN := sqrt_core i1_gen i2_gen
-# drawn blocks whose extracted netlists the whole-circuit targets run, as signoff/jointroot_bias.toml does
+DRAWN := sqrt_core i1_gen i2_gen out_dac
+# drawn blocks whose extracted netlists whole-circuit targets use, as signoff/jointroot_bias.toml does: MERGED ones
+# through scripts/merge_extracted.py, which merges the parallel transistors of their arrays
 WHOLE := sqrt_core i1_gen
-EXTRACTED := $(WHOLE:%=build/extracted/%.spice)
+MERGED := out_dac
+EXTRACTED := $(WHOLE:%=build/extracted/%.spice) $(MERGED:%=build/merged/%.spice)
 STAND_INS := $(EXTRACTED:%=--stand-in %)
 
 # a recipe's pipeline fails with any of its commands, not only its last
@@ -44,7 +46,7 @@ RES_fs := typ
 VDD ?= $(VDD_$(CORNER))
 POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER)) --res $(RES_$(CORNER))
 
-.PHONY: wake drift-sweep crossings all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
+.PHONY: merged wake drift-sweep crossings all build layout sim startup noise psrr tc trim check-corner check-trim-args mc logic test check-args extract model-check model-yield model-codes trim-table model-trim datasheet flow clean
 
 all: build layout
 
@@ -67,6 +69,11 @@ extract: build layout check-args
 	@$(NGRUN) benches/branch.sp $(POINT) --param vtrim=$(VTRIM) $(STAND_INS) \
 		--folder build/runs/extract-branch --figures i1_ua,i2_ua,io_ua,vint_v,i1_track_pct,i2_track_pct,margin_min_v
 	@$(NGRUN) benches/core.sp $(POINT) $(STAND_INS) --folder build/runs/extract-core --figures core_gain
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_extracted.py
+	python3 scripts/merge_extracted.py $< $@
+
+merged: $(MERGED:%=build/merged/%.spice)
 
 build/sar_sequencer.vvp: rtl/sar_sequencer.sv
 	@mkdir -p build
