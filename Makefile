@@ -11,11 +11,13 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
-DRAWN := sqrt_core i1_gen i2_gen out_dac
+DRAWN := sqrt_core i1_gen i2_gen comparator out_dac
 # drawn blocks whose extracted netlists whole-circuit targets use, as signoff/jointroot_bias.toml does: MERGED ones
-# through scripts/merge_extracted.py, which merges the parallel transistors of their arrays
-WHOLE := sqrt_core i1_gen
-MERGED := out_dac
+# through scripts/merge_extracted.py, which merges the parallel transistors of their arrays and, for i2_gen, joins
+# its rsil bodies' floating nets to their stripes
+WHOLE := sqrt_core i1_gen comparator
+MERGED := out_dac i2_gen
+MERGE_FLAGS_i2_gen := --join-floating
 EXTRACTED := $(WHOLE:%=build/extracted/%.spice) $(MERGED:%=build/merged/%.spice)
 STAND_INS := $(EXTRACTED:%=--stand-in %)
 
@@ -71,7 +73,7 @@ extract: build layout check-args
 	@$(NGRUN) benches/core.sp $(POINT) $(STAND_INS) --folder build/runs/extract-core --figures core_gain
 
 build/merged/%.spice: build/extracted/%.spice scripts/merge_extracted.py
-	python3 scripts/merge_extracted.py $< $@
+	python3 scripts/merge_extracted.py $(MERGE_FLAGS_$*) $< $@
 
 merged: $(MERGED:%=build/merged/%.spice)
 

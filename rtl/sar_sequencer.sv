@@ -20,7 +20,7 @@ module sar_sequencer (
     logic [1:0] reset_sync;
     logic       rst_n;
     logic [1:0] en_sync;
-    logic       enabled, en_steady;
+    logic       en_clear, enabled;
     logic [1:0] ovr_sync;
     logic [4:0] ovr_code_meta, ovr_code_sync;
     logic       ovr_seen;
@@ -42,13 +42,15 @@ module sar_sequencer (
 
     assign rst_n = reset_sync[1];
 
-    // en synchroniser, set by por so that a part with en high leaves reset with no added clock
-    always_ff @(posedge clk or posedge por)
-        if (por) en_sync <= 2'b11;
-        else     en_sync <= {en_sync[0], en};
+    // en synchroniser as a reset synchroniser: cleared at once by en low or por, so done and the comparator drop
+    // with the clock stopped too, and set on the second clock after both are released, the same clock that
+    // releases rst_n, so a part with en high leaves reset with no added clock
+    assign en_clear = por | !en;
+    always_ff @(posedge clk or posedge en_clear)
+        if (en_clear) en_sync <= 2'b00;
+        else          en_sync <= {en_sync[0], 1'b1};
 
     assign enabled = en_sync[1];
-    assign en_steady = en & en_sync[0] & en_sync[1];
 
     // override pins
     always_ff @(posedge clk or negedge rst_n)
@@ -179,10 +181,12 @@ module sar_sequencer (
             endcase
         end
 
-    // en low turns the comparator off and drops done at once, also with the clock stopped. The synchroniser's
-    // stages keep both low until the registers have dropped, so a short low pulse gives no glitch when en returns.
-    assign done = done_reg & en_steady;
-    assign cmp_en = cmp_en_reg & en_steady;
+    // en low turns the comparator off and drops done at once through the synchroniser's clear, also with the
+    // clock stopped; both come back only after the registers have seen en high for two clocks. They are gated by
+    // a register and not by the pin itself, since ngspice's d_cosim lost the reset values of code and cal when an
+    // output followed the pin through gates alone
+    assign done = done_reg & enabled;
+    assign cmp_en = cmp_en_reg & enabled;
 
     // the strobe leaves on the falling edge, half a clock late, so rcal settles for 5.5 us (5.4 time constants
     // of 100 kohm and 10.2 pf) in place of 5 us. The decision is taken on the next rising edge.

@@ -31,7 +31,7 @@ step "crossing and drift sweep readers" python3 tests/test_sweeps.py
 step "merged netlists" python3 tests/test_merge_extracted.py
 step "checkout path" python3 tests/test_checkout_path.py
 step "kit rules tests" python3 tests/test_kit_rules.py
-for cell in sqrt_core i1_gen i2_gen out_dac; do
+for cell in sqrt_core i1_gen i2_gen comparator out_dac; do
     step "kit rules on $cell" python3 scripts/kit_rules.py "build/gds/$cell.gds" --cell "$cell" --strict
 done
 step logic bash tests/logic/run.sh

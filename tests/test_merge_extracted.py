@@ -26,6 +26,21 @@ def main():
         ("a device's own fingers kept", "ng=2" in found.get("X4", [])),
         ("the capacitor kept", any(line.startswith("C0 a vss 1.5f") for line in lines)),
     ]
+    floating = (ROOT / "tests/cases/merge_floating.spice").read_text().splitlines()
+    joined, count = merge_extracted.join_floating(floating, {"vdd", "vss"})
+    caps = [line.split()[1:4] for line in joined if line.startswith("C")]
+    checks += [
+        ("two floating nets joined", count == 2),
+        ("each body to the head it couples to most, not to the substrate",
+         ["h1", "vss", "7.5f"] in caps and ["h2", "vss", "7.5f"] in caps and ["h1", "h2", "4.4f"] in caps),
+        ("a capacitor left on one net dropped", not any(a == b for a, b, _ in caps)),
+        ("signoff's ground ties of the floating nets dropped", not any(line.startswith("Rfloat") for line in joined)),
+    ]
+    try:
+        merge_extracted.join_floating(["C0 b1 b2 1f", "C1 b2 b1 1f"], set())
+        checks.append(("floating nets that reach only each other fail", False))
+    except ValueError:
+        checks.append(("floating nets that reach only each other fail", True))
     with tempfile.TemporaryDirectory() as scratch:
         missing = subprocess.run([sys.executable, str(ROOT / "scripts/merge_extracted.py"), str(Path(scratch) / "none.spice"),
                                   str(Path(scratch) / "out.spice")], capture_output=True, text=True)

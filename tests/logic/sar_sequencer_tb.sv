@@ -102,7 +102,7 @@ module sar_sequencer_tb;
     endfunction
 
     function automatic bit reset_values();
-        return code === 5'd16 && done === 1'b0 && dut.cal === 1'b1 && dut.cmp_en === en && dut.cmp_clk === 1'b0;
+        return code === 5'd16 && done === 1'b0 && dut.cal === 1'b1 && dut.cmp_en === 1'b0 && dut.cmp_clk === 1'b0;
     endfunction
 
     task automatic fail(input string what);
