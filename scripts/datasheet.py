@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Write doc/datasheet.md and its plots from the last sign-off run, the model records and two short runs of
-its own (the start-up transient at tt and the Vint loop at the three corners)."""
+"""Write doc/datasheet.md and its plots from the last sign-off run, the drawn blocks' own runs, the model records
+and three runs of its own (the start-up and the wake-up at tt and the Vint loop at the three corners)."""
 import argparse
 import csv
 import datetime
@@ -16,6 +16,7 @@ import subprocess
 import sys
 import tempfile
 import tomllib
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -35,7 +36,7 @@ TRIM_STEPS = [
     ("2", "27 C", "Raise OVR with OVR_CODE equal to CODE, and measure Iout."),
     ("3", "125 C", "Measure Iout again with the same override."),
     ("4", "", "Take the slope (I(125 C) / I(27 C) - 1) / 98 K in ppm/K, and look up its VTRIM code in the tester's "
-              "table doc/records/trim_table.csv, in the band of CODE from step 1, which tracks the process and "
+              "table (record *trim table*), in the band of CODE from step 1, which tracks the process and "
               "resistor corner. A slope that is too high goes to a code above 8."),
     ("5", "", "Move the code towards 8 until the search code expected after the trim lies from 1 to 30, so "
               "that the calibration still reaches 10 uA, and program VTRIM."),
@@ -54,28 +55,13 @@ MODEL_FIGURES = ("cmp_offset_mv", "code", "iout_ua", "iout_raw_ua", "iout_model_
                  "code_diff", "error_pct")
 MODEL_REQUIRED = ("code", "iout_ua", "iout_model_ua", "model_code", "error_pct")
 BENCH_VIEWS = {"logic": "Icarus", "flow": "OpenROAD flow"}
-DRAWN = ("sqrt_core", "i1_gen", "i2_gen")
-DRAWN_TITLES = {"sqrt_core": "Square-root core", "i1_gen": "I1 generator", "i2_gen": "I2 generator"}
-# drawn blocks whose extracted netlists the whole-circuit rows run, as in signoff/jointroot_bias.toml
-WHOLE = ("sqrt_core", "i1_gen")
-VIEW_NOTES = {
-    "extracted core and i1_gen": "transistors, with the square-root core and i1_gen from their extracted layouts and "
-                                 "every other block, i2_gen among them, from its schematic",
-    "model against extracted core and i1_gen": "the real-number model against the transistors with the square-root "
-                                               "core and i1_gen from their extracted layouts",
-    "extracted blocks": "transistors, with the square-root core, i1_gen and i2_gen from their extracted layouts and "
-                        "every other block from its schematic",
-    "model against extracted blocks": "the real-number model against the transistors with the square-root core, "
-                                      "i1_gen and i2_gen from their extracted layouts",
-    "extracted core": "transistors, with the square-root core from its extracted layout and every other block from its "
-                      "schematic",
-    "schematic": "transistors, with every block of the bench from its schematic",
-    "model against extracted core": "the real-number model against the transistors with the extracted core",
-    "model against schematic": "the real-number model against the transistors with every block from its schematic",
-    "Icarus": "the sequencer's SystemVerilog in Icarus",
-    "OpenROAD flow": "the sequencer through the kit's OpenROAD flow",
-    "not run": "no run of the bench was found in the sign-off folder",
-}
+DRAWN = {"sqrt_core": "Square-root core", "i1_gen": "I1 generator", "i2_gen": "I2 generator", "comparator": "Comparator",
+         "out_dac": "Trim DAC"}
+FIXED_VIEWS = {"schematic": "transistors, with every block of the bench from its schematic",
+               "Icarus": "the sequencer's SystemVerilog in Icarus",
+               "OpenROAD flow": "the sequencer through the kit's OpenROAD flow",
+               "not run": "no run of the bench was found in the sign-off folder"}
+POWER_ROWS = ("power_down_current_typical", "power_down_current", "wake_time", "wake_code_kept", "en_start_iout")
 PSRR_SUPPLIES = (3.0, 3.3, 3.6)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 PLOT_SIZE = (8, 5)
@@ -120,8 +106,7 @@ def spice_number(text, path, what):
 
 
 def figure_values(text, path, name):
-    """Every `name = number` line of a log, in order. Lines with more after the number (meas output) are not
-    figures."""
+    """Every `name = number` line of a log, in order, without meas lines that carry more after the number."""
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
     return [number(value, path, name) for value in found]
 
@@ -160,12 +145,16 @@ def markdown_table(text, path, columns):
     return rows
 
 
+def comment_lines(text):
+    """The '#' lines at the head of a record, without their marks, and the lines after them."""
+    lines = text.splitlines()
+    count = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
+    return [line.lstrip("#").strip() for line in lines[:count]], lines[count:]
+
+
 def csv_rows(text, path, columns):
     """Rows of a CSV whose first lines may be '#' comments; returns the comments and the rows."""
-    lines = text.splitlines()
-    comments = []
-    while lines and lines[0].startswith("#"):
-        comments.append(lines.pop(0).lstrip("#").strip())
+    comments, lines = comment_lines(text)
     reader = csv.reader(io.StringIO("\n".join(lines)))
     header = next(reader, None)
     if header != columns:
@@ -185,10 +174,11 @@ def csv_rows(text, path, columns):
 # sign-off run
 
 def tc_run(folder):
-    """The code frozen from 27 C and the points (temperature in C, Iout in uA) of one corner's tc run."""
+    """The code frozen from 27 C, the points (temperature in C, Iout in uA) and the drift of one corner's tc run."""
     folder = Path(folder)
     log = folder / "command.log"
-    code = whole(str(figure(read_text(log), log, "code")), log, "code")
+    text = read_text(log)
+    code = whole(str(figure(text, log, "code")), log, "code")
     points = []
     runs = sorted(path for path in folder.glob("t*") if re.fullmatch(r"t-?\d+", path.name)) if folder.is_dir() else []
     for run in runs:
@@ -205,7 +195,7 @@ def tc_run(folder):
         points.append((temp, iout * 1e6))
     if len(points) < 2:
         raise InputError(f"{folder}: {len(points)} temperature runs (t*/run.log), expected at least two")
-    return code, sorted(points)
+    return code, sorted(points), figure(text, log, "drift_ppm")
 
 
 def line_run(path):
@@ -239,14 +229,11 @@ def comparator_offsets(spec, corner):
 
 
 def sigma(values):
-    if len(values) < 2:
-        raise ValueError("sigma needs at least two values")
     return statistics.stdev(values)
 
 
 def trim_run(path):
-    """The DAC's steps and end points against inom, in %, with inom in uA. The steps must add up from the low end
-    to the high end, which catches a lost or garbled line."""
+    """The DAC's steps and end points against inom in %, which must add up, so that a lost line shows."""
     text = read_text(path)
     steps = figure_values(text, path, "step_pct")
     if not steps:
@@ -283,31 +270,24 @@ def curve_points(text, path, name):
     return points
 
 
-def noise_run(path):
-    """The output noise density in pA/rtHz against frequency, and the figures of one corner's noise run."""
-    text = read_text(path)
-    points = curve_points(text, path, "noise_point")
-    if any(density <= 0 for _, density in points):
-        raise InputError(f"{path}: a noise density that is not positive")
-    figures = {name: figure(text, path, name) for name in ("noise_density_1khz_pa", "noise_int_na", "noise_int_ppm",
-                                                          "iout_ua")}
-    if figures["noise_int_na"] <= 0:
-        raise InputError(f"{path}: integrated noise {figures['noise_int_na']:g} nA is not positive")
-    return {"points": points, **figures}
+CURVE_FIGURES = {"noise": ("noise_density_1khz_pa", "noise_int_na", "noise_int_ppm", "iout_ua"),
+                 "psrr": ("psrr_dc_db", "psrr_1khz_db", "psrr_100khz_db", "iout_ua")}
 
 
-def psrr_run(path):
-    """The supply rejection in dB against frequency, and the figures of one corner's psrr run."""
+def curve_run(path, bench):
+    """Noise density in pA/rtHz or rejection in dB against frequency, and the figures, of a noise or psrr run."""
     text = read_text(path)
-    points = curve_points(text, path, "psrr_point")
-    figures = {name: figure(text, path, name) for name in ("psrr_dc_db", "psrr_1khz_db", "psrr_100khz_db", "iout_ua")}
+    points = curve_points(text, path, f"{bench}_point")
+    figures = {name: figure(text, path, name) for name in CURVE_FIGURES[bench]}
+    if bench == "noise" and (figures["noise_int_na"] <= 0 or any(density <= 0 for _, density in points)):
+        raise InputError(f"{path}: a noise density or integrated noise that is not positive")
     return {"points": points, **figures}
 
 
 def supply_runs(spec):
     """The psrr runs at each supply of the range, by corner and by supply in V."""
     spec = Path(spec)
-    return {corner: {vdd: psrr_run(spec / "psrr" / f"{corner}_vdd_{vdd:.1f}" / "run.log") for vdd in PSRR_SUPPLIES}
+    return {corner: {vdd: curve_run(spec / "psrr" / f"{corner}_vdd_{vdd:.1f}" / "run.log", "psrr") for vdd in PSRR_SUPPLIES}
             for corner in CORNERS}
 
 
@@ -317,8 +297,7 @@ def slope_pct(db):
 
 
 def trim_figures(rows_config, path_values):
-    """The tc bench's drift before and after the second-temperature trim and Iout after it: per corner, and over
-    the mismatch samples by corner, from every row that judges those figures."""
+    """The tc bench's drift before and after the trim and Iout after it, by corner and by mismatch sample."""
     _, values = csv_rows(read_text(path_values), path_values, VALUES_COLUMNS)
     found = {key: {} for key in TRIM_FIGURES}
     for key, name in TRIM_FIGURES.items():
@@ -342,7 +321,6 @@ def trim_figures(rows_config, path_values):
         if missing:
             raise InputError(f"{path_values}: no {', '.join(missing)} at {corner}")
         result["corners"][corner] = {key: found[key][(corner, None)] for key in TRIM_FIGURES}
-    for corner in CORNERS:
         samples = sorted(sample for place_corner, sample in found["before"] if place_corner == corner and sample)
         if not samples:
             continue
@@ -355,8 +333,7 @@ def trim_figures(rows_config, path_values):
 
 
 def trim_record(rows, path="model_trim.csv"):
-    """Per corner: the drift before and after the trim over the model's draws, and the draws that the clamp moved.
-    A clamp flag that disagrees with the codes, or a code out of range, marks a garbled record."""
+    """Per corner: the drift before and after the trim over the model's draws, and the draws that the clamp moved."""
     summary = {}
     for row in rows:
         corner = row["corner"]
@@ -366,7 +343,8 @@ def trim_record(rows, path="model_trim.csv"):
         table_code, code = whole(row["vtrim_table"], path, "vtrim_table"), whole(row["vtrim"], path, "vtrim")
         for name, value, high in (("vtrim_table", table_code, 15), ("vtrim", code, 15),
                                   ("code", whole(row["code"], path, "code"), 31),
-                                  ("code_trimmed", whole(row["code_trimmed"], path, "code_trimmed"), 31)):
+                                  ("code_trimmed", whole(row["code_trimmed"], path, "code_trimmed"), 31),
+                                  ("vtrim_best", whole(row["vtrim_best"], path, "vtrim_best"), 15)):
             if not 0 <= value <= high:
                 raise InputError(f"{path}: draw {draw} at {corner} has {name} {value}, outside 0 to {high}")
         clamped = row["clamped"].strip()
@@ -379,8 +357,6 @@ def trim_record(rows, path="model_trim.csv"):
         for name in ("iout_ua", "iout_trimmed_ua"):
             if number(row[name], path, name) <= 0:
                 raise InputError(f"{path}: draw {draw} at {corner} has {name} {row[name]}, not positive")
-        if not 0 <= whole(row["vtrim_best"], path, "vtrim_best") <= 15:
-            raise InputError(f"{path}: draw {draw} at {corner} has vtrim_best {row['vtrim_best']}, outside 0 to 15")
         entry = summary.setdefault(corner, {"draws": set(), "before": [], "after": [], "gain": [], "clamped": 0})
         if draw in entry["draws"]:
             raise InputError(f"{path}: draw {draw} at {corner} given twice")
@@ -410,9 +386,8 @@ def trim_record(rows, path="model_trim.csv"):
     return summary
 
 
-def pin_table(pins, top_netlist, bench_deck):
-    """The README's pin table with its VTRIM row written from the top netlist's trim pins and the benches' default
-    code."""
+def pin_table(pins, top_netlist, bench_deck, board_deck):
+    """The README's pin table with VTRIM and EN written from the top netlist, the benches and the board."""
     ports = re.search(r"(?im)^\.subckt\s+jointroot_bias\s+(.*)$", read_text(top_netlist))
     if not ports:
         raise InputError(f"{top_netlist}: no .subckt jointroot_bias")
@@ -423,13 +398,20 @@ def pin_table(pins, top_netlist, bench_deck):
     if not nominal:
         raise InputError(f"{bench_deck}: no .param vtrim")
     taps = 2 ** len(bits)
-    row = (f"| VTRIM[{len(bits) - 1}:0] | static input | VDD | Vint tap, one of {taps}, code {nominal[1]} nominal, "
-           f"code 0 lowest Vint and code {taps - 1} highest |")
-    lines = pins.split("\n")
+    lines = [line for line in pins.split("\n") if not re.match(r"\|\s*EN\s*\|", line)]
     found = [index for index, line in enumerate(lines) if re.match(r"\|\s*VTRIM(\[\d+:0\])?\s*\|", line)]
     if len(found) != 1:
         raise InputError(f"the README's pin table has {len(found)} VTRIM rows, expected one")
-    lines[found[0]] = row
+    lines[found[0]] = (f"| VTRIM[{len(bits) - 1}:0] | static input | VDD | Vint tap, one of {taps}, code {nominal[1]} "
+                       f"nominal, code 0 lowest Vint and code {taps - 1} highest |")
+    if re.search(r"\ben\b", ports[1], re.I):
+        if not re.search(r"(?m)^ven\s.*\{vddd", read_text(board_deck)):
+            raise InputError(f"{board_deck}: the top netlist has EN and the board drives no ven from VDDD")
+        reset = [index for index, line in enumerate(lines) if re.match(r"\|\s*POR_N\s*\|", line)]
+        if len(reset) != 1:
+            raise InputError(f"the README's pin table has {len(reset)} POR_N rows, expected one")
+        lines.insert(reset[0] + 1, "| EN | input | VDDD | enable, active high, low powers the IP down with the calibration "
+                                   "kept |")
     return "\n".join(lines)
 
 
@@ -450,13 +432,33 @@ def bench_view(spec, bench):
                 raise InputError(f"{path}: {cell} defined {len(found)} times")
             if found and any("extracted" in line.lower() for line in lines[max(0, found[0] - 3):found[0]]):
                 extracted.append(cell)
-        views.add("schematic" if not extracted else "extracted core" if extracted == ["sqrt_core"]
-                  else "extracted core and i1_gen" if extracted == ["sqrt_core", "i1_gen"]
-                  else "extracted blocks" if len(extracted) == len(DRAWN) else "extracted " + ", ".join(extracted))
+        views.add(extracted_view(extracted))
     if len(views) > 1:
         raise InputError(f"{Path(spec) / bench}: the runs of {bench} hold the drawn blocks in more than one view")
     view = views.pop()
     return f"model against {view}" if bench == "model" else view
+
+
+def extracted_view(cells):
+    names = ["core" if cell == "sqrt_core" else cell for cell in cells]
+    if not names:
+        return "schematic"
+    if len(names) == len(DRAWN):
+        return "extracted blocks"
+    return "extracted " + (f"{', '.join(names[:-1])} and {names[-1]}" if len(names) > 1 else names[0])
+
+
+def view_note(view):
+    if view in FIXED_VIEWS:
+        return FIXED_VIEWS[view]
+    if view.startswith("model against "):
+        return "the real-number model against the " + view_note(view.removeprefix("model against "))
+    if not view.startswith("extracted "):
+        return view
+    listed = "every drawn block" if view == "extracted blocks" else view.removeprefix("extracted ")
+    listed = re.sub(r"^core\b", "the square-root core", listed)
+    layouts = "their extracted layouts" if " and " in listed else "its extracted layout"
+    return f"transistors, with {listed} from {layouts} and every other block from its schematic"
 
 
 def where_parts(where):
@@ -480,19 +482,12 @@ def conditions(wheres):
     if any(part is None for part in parts):
         raise ValueError(f"unreadable place among {wheres}")
     corners = list(dict.fromkeys(part["corner"] for part in parts))
-    extra = []
     at = {}
     for part in parts:
         for key, value in part["at"]:
-            at.setdefault(key, [])
-            if value not in at[key]:
-                at[key].append(value)
-    for key, values in at.items():
-        extra.append(f"{key} {' and '.join(sorted(values, key=natural))}")
-    counts = {}
-    for part in parts:
-        if part["sample"] is not None:
-            counts[part["corner"]] = counts.get(part["corner"], 0) + 1
+            at.setdefault(key, {})[value] = True
+    extra = [f"{key} {' and '.join(sorted(values, key=natural))}" for key, values in at.items()]
+    counts = Counter(part["corner"] for part in parts if part["sample"] is not None)
     if counts:
         most = max(counts.values())
         extra.append(f"{most} mismatch samples" + (" each" if len(counts) > 1 else ""))
@@ -510,14 +505,18 @@ def typical(entries):
     return plain[0] if len(plain) == 1 else None
 
 
-def limit_text(text, path):
-    low = re.search(r"at least (\S+?)(?:,|$)", text)
-    high = re.search(r"at most (\S+?)(?:,|$)", text)
-    if not low and not high:
+def limit_bounds(text, path):
+    """The least and greatest value that a limit such as 'at least 9.7, at most 10.3' allows, None where open."""
+    found = [re.search(rf"at {word} (\S+?)(?:,|$)", text) for word in ("least", "most")]
+    if not any(found):
         raise InputError(f"{path}: limit {text!r} has neither 'at least' nor 'at most'")
-    if low and high:
-        return f"{low[1]} to {high[1]}"
-    return f"at least {low[1]}" if low else f"at most {high[1]}"
+    return tuple(None if match is None else number(match[1], path, "limit") for match in found)
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if high is None else f"at most {high:g}"
 
 
 def result_text(status):
@@ -546,21 +545,17 @@ def signoff_rows(spec, rows_config, path_table, path_values):
         if not name:
             raise InputError(f"{path_table}: row {row['Row']!r} is not a row of the sign-off configuration")
         bench = rows_config[name]["bench"]
-        if bench not in views:
-            views[bench] = bench_view(spec, bench)
+        views[bench] = views.get(bench) or bench_view(spec, bench)
         measured = row["Status"] != "not measured"
         found = entries.get(name, [])
         if measured and not found:
             raise InputError(f"{path_values}: no values of {name}, which {path_table} gives as {row['Status']}")
-        least = number(row["Least"], path_table, f"least of {name}") if measured else None
-        greatest = number(row["Greatest"], path_table, f"greatest of {name}") if measured else None
-        if measured:
-            number(row["Worst"], path_table, f"worst of {name}")
+        least, greatest, worst = (number(row[key], path_table, f"{key.lower()} of {name}") if measured else None
+                                  for key in ("Least", "Greatest", "Worst"))
         result.append({"name": name, "about": row["Row"], "conditions": conditions([where for where, _ in found]),
-                       "least": least, "typical": typical(found), "greatest": greatest,
-                       "worst": row["Worst"], "where": row["Where"], "limit": limit_text(row["Limit"], path_table),
-                       "unit": row["Unit"], "result": result_text(row["Status"]),
-                       "view": views[bench]})
+                       "least": least, "typical": typical(found), "greatest": greatest, "worst": worst,
+                       "where": row["Where"], "bounds": limit_bounds(row["Limit"], path_table), "unit": row["Unit"],
+                       "result": result_text(row["Status"]), "view": views[bench]})
     return result
 
 
@@ -583,7 +578,8 @@ def configuration(path):
             if "name" not in row or "figure" not in row or "." not in row["figure"]:
                 raise InputError(f"{source}: a [[spec]] without name or bench.figure")
             rows[row["name"]] = {"about": row.get("about", row["name"]), "bench": row["figure"].split(".")[0],
-                                 "figure": row["figure"], "min": row.get("min"), "max": row.get("max")}
+                                 "figure": row["figure"], "min": row.get("min"), "max": row.get("max"),
+                                 "unit": row.get("unit", "")}
         for corner in data.get("corner", []):
             corners[corner["name"]] = corner
     missing = [name for name in CORNERS if name not in corners]
@@ -593,45 +589,36 @@ def configuration(path):
 
 
 def block_run(folder, cell):
-    """Area, wiring, verdict, checks and every row of a drawn block's own sign-off run, or None where there is
-    none."""
+    """Area, wiring, verdict, checks and rows of a drawn block's own sign-off run, or None where there is none."""
     folder = Path(folder)
     if not folder.is_dir():
         return None
-    path = folder / "report.json"
+    run = signoff_report(folder / "report.json", cell)
+    for key in ("area_um2", "wiring_fF"):
+        value = run["figures"].get(f"{cell}.{key}")
+        run[key] = None if value is None else number(str(value), folder / "report.json", f"{cell}.{key}")
+    path = folder / "spec/table.md"
+    table = markdown_table(read_text(path), path, TABLE_COLUMNS) if path.exists() else []
+    run["rows"] = [{"about": row["Row"], "unit": row["Unit"], "where": row["Where"], "result": result_text(row["Status"]),
+                    "bounds": limit_bounds(row["Limit"], path), "view": f"extracted {cell} alone",
+                    **{key.lower(): number(row[key], path, key) if row[key] else None
+                       for key in ("Least", "Greatest", "Worst")}} for row in table]
+    return run
+
+
+def signoff_report(path, cell="jointroot_bias"):
     try:
         report = json.loads(read_text(path))
-        figures = report["figures"]
-        checks = {name: (check["status"], "; ".join(item["text"] for item in check.get("items", [])))
-                  for name, check in report["checks"].items()}
-        name = report.get("name", cell)
+        found = {"verdict": report["verdict"], "inputs": report.get("inputs", {}), "not_run": report.get("not_run", []),
+                 "figures": report["figures"], "date": stamp_date(path),
+                 "checks": {name: (check["status"], "; ".join(item["text"] for item in check.get("items", [])))
+                            for name, check in report["checks"].items()}}
+        name = report["name"]
     except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
         raise InputError(f"{path}: not a sign-off report ({error})") from None
     if name != cell:
         raise InputError(f"{path}: a report of {name}, not of {cell}")
-    found = {}
-    for key in ("area_um2", "wiring_fF"):
-        value = figures.get(f"{cell}.{key}")
-        found[key] = None if value is None else number(str(value), path, f"{cell}.{key}")
-    table_path = folder / "spec/table.md"
-    rows = markdown_table(read_text(table_path), table_path, TABLE_COLUMNS) if table_path.exists() else []
-    for row in rows:
-        limit_text(row["Limit"], table_path)
-    return {"cell": cell, "area": found["area_um2"], "wiring": found["wiring_fF"], "verdict": report.get("verdict", ""),
-            "not_run": report.get("not_run", []), "checks": checks, "rows": rows, "date": stamp_date(path)}
-
-
-def signoff_report(path):
-    try:
-        report = json.loads(read_text(path))
-        verdict = report["verdict"]
-        inputs = report.get("inputs", {})
-        name = report["name"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise InputError(f"{path}: not a sign-off report ({error})") from None
-    if name != "jointroot_bias":
-        raise InputError(f"{path}: a report of {name}, not of jointroot_bias")
-    return {"verdict": verdict, "inputs": inputs, "not_run": report.get("not_run", []), "date": stamp_date(path)}
+    return found
 
 
 def stamp_date(path):
@@ -641,14 +628,13 @@ def stamp_date(path):
 # records
 
 def yield_summary(rows, limits, path="model_yield.csv"):
-    """Per corner: draws, passes, yield and the ranges of calibrated Iout, raw Iout and code. A pass flag that
-    disagrees with the limits marks a record made against other limits."""
+    """Per corner: draws, passes, yield and the ranges of calibrated Iout, raw Iout and code."""
     summary = {}
     for row in rows:
         corner = row["corner"]
-        iout = number(row["iout_ua"], path, "iout_ua")
-        raw = number(row["iout_raw_ua"], path, "iout_raw_ua")
-        code = whole(row["code"], path, "code")
+        found = {"iout": number(row["iout_ua"], path, "iout_ua"), "raw": number(row["iout_raw_ua"], path, "iout_raw_ua"),
+                 "code": whole(row["code"], path, "code")}
+        iout = found["iout"]
         passed = row["pass"].strip()
         if passed not in ("0", "1"):
             raise InputError(f"{path}: pass is {passed!r}, not 0 or 1")
@@ -658,9 +644,8 @@ def yield_summary(rows, limits, path="model_yield.csv"):
         entry = summary.setdefault(corner, {"draws": 0, "passes": 0, "iout": [], "raw": [], "code": []})
         entry["draws"] += 1
         entry["passes"] += passed == "1"
-        entry["iout"].append(iout)
-        entry["raw"].append(raw)
-        entry["code"].append(code)
+        for key, value in found.items():
+            entry[key].append(value)
     for entry in summary.values():
         entry["yield_pct"] = 100 * entry["passes"] / entry["draws"]
         for key in ("iout", "raw", "code"):
@@ -682,8 +667,7 @@ def codes_table(rows, path="model_codes.csv"):
 
 
 def at_temperature(curves, temp, path):
-    """Iout by code at one temperature, interpolated linearly between the two nearest temperatures of the record
-    where it lacks that one; returns the curve and the temperatures used."""
+    """Iout by code at one temperature, interpolated where the record lacks it, and the temperatures used."""
     if temp in curves:
         return curves[temp], (temp,)
     below = [t for t in curves if t < temp]
@@ -772,22 +756,17 @@ def own_commit():
 
 
 def run_commit(checkout, inputs):
-    """The commit of the checkout that made a sign-off run, with the committed inputs whose hash in the report
-    differs from that commit, since the run may be older than the commit."""
+    """The checkout's commit and the inputs whose hash in the report differs from it, as a run may be older."""
     commit = git(checkout, "rev-parse", "--short", "HEAD").strip()
     tracked = set(git(checkout, "ls-files").split("\n"))
-    changed = []
-    for name, digest in sorted(inputs.items()):
-        if name in tracked:
-            content = git(checkout, "show", f"HEAD:{name}", binary=True)
-            if hashlib.sha256(content).hexdigest() != digest:
-                changed.append(name)
-    return commit, changed
+    return commit, [name for name, digest in sorted(inputs.items()) if name in tracked
+                    and hashlib.sha256(git(checkout, "show", f"HEAD:{name}", binary=True)).hexdigest() != digest]
 
 
 # own runs
 
 def run_deck(name, deck, folder, corner, point, stand_ins):
+    shutil.rmtree(folder, ignore_errors=True)
     command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--process", point["process"],
                "--temp", str(point["temp"]), "--vdd", str(point["vdd"]), "--vddd", str(point["vddd"]),
                "--res", point["res"], *(item for path in stand_ins for item in ("--stand-in", str(path))), "--folder", str(folder),
@@ -795,7 +774,7 @@ def run_deck(name, deck, folder, corner, point, stand_ins):
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if done.returncode:
         raise InputError(f"the {name} run at {corner} failed, see {folder}/run.log")
-    return done.stdout
+    (folder / "figures.txt").write_text(done.stdout)
 
 
 def variant(deck, lines, target):
@@ -833,51 +812,45 @@ def rise_time(time, signal, supply, path):
     raise InputError(f"{path}: DONE never rises")
 
 
-STARTUP_VECTORS = ["v(vdd)", "v(rcal)", "i(vsense)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
-                   "v(vddd)"]
-LOOP_VECTORS = ["loop_db", "loop_deg"]
+# the wrdata vectors and the printed figures of each of the generator's own runs, the longest first
+OWN_RUNS = {"wake": (["v(en)", "v(done)", "i(vsense)", "v(vddd)"],
+                     ("t_done_en_us", "iout_before_ua", "code_before", "t_wake_us", "iout_after_ua", "code_after")),
+            "startup": (["v(vdd)", "v(rcal)", "i(vsense)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)",
+                         "v(code0)", "v(vddd)"], ("iout_ua", "code", "t_done_us")),
+            "vint_loop": (["loop_db", "loop_deg"], ("pm_real_deg", "pm_deg", "ugf_khz"))}
 
 
-def own_runs(points, stand_ins, folder, reuse):
+def own_runs(points, stand_ins, folder, reuse, jobs=4):
     folder.mkdir(parents=True, exist_ok=True)
     stamp = folder / "commit.txt"
-    if reuse:
-        if not stamp.exists():
-            raise InputError(f"{stamp}: no earlier runs to reuse")
-        commit = read_text(stamp).strip()
-    else:
+    runs = [(bench, corner) for bench in OWN_RUNS for corner in (CORNERS if bench == "vint_loop" else ("tt",))]
+    if reuse and not stamp.exists():
+        raise InputError(f"{stamp}: no earlier runs to reuse")
+    if not reuse:
         commit = own_commit()
         stamp.unlink(missing_ok=True)
-        startup = variant(ROOT / "benches/startup.sp", ["set wr_singlescale", "set wr_vecnames",
-                                                        f"wrdata startup.txt {' '.join(STARTUP_VECTORS)}"],
-                          folder / "startup.sp")
-        loop = variant(ROOT / "benches/vint_loop.sp", ["set wr_singlescale", "set wr_vecnames",
-                                                       f"wrdata loop.txt {' '.join(LOOP_VECTORS)}"], folder / "vint_loop.sp")
-        jobs = [("startup", startup, folder / "startup-tt", "tt")]
-        jobs += [("vint_loop", loop, folder / f"vint_loop-{corner}", corner) for corner in CORNERS]
-        for job in jobs:
-            shutil.rmtree(job[2], ignore_errors=True)
-        with ThreadPoolExecutor(4) as pool:
-            outputs = list(pool.map(lambda job: run_deck(*job, points[job[3]], stand_ins), jobs))
-        for job, output in zip(jobs, outputs):
-            (job[2] / "figures.txt").write_text(output)
+        decks = {bench: variant(ROOT / f"benches/{bench}.sp", ["set wr_singlescale", "set wr_vecnames",
+                                                               f"wrdata {bench}.txt " + " ".join(vectors)],
+                                folder / f"{bench}.sp") for bench, (vectors, _) in OWN_RUNS.items()}
+        with ThreadPoolExecutor(jobs) as pool:
+            list(pool.map(lambda run: run_deck(run[0], decks[run[0]], folder / f"{run[0]}-{run[1]}", run[1],
+                                               points[run[1]], stand_ins), runs))
         stamp.write_text(commit + "\n")
 
-    start = folder / "startup-tt"
-    text = read_text(start / "figures.txt")
-    columns = ["time", *STARTUP_VECTORS]
-    startup = {"figures": {name: figure(text, start / "figures.txt", name) for name in ("iout_ua", "code", "t_done_us")},
-               "waves": dict(zip(columns, wrdata_table(start / "startup.txt", columns)))}
-    startup["done_us"] = rise_time(startup["waves"]["time"], startup["waves"]["v(done)"], startup["waves"]["v(vddd)"],
-                                   start / "startup.txt") * 1e6
-    loops = {}
-    for corner in CORNERS:
-        run = folder / f"vint_loop-{corner}"
+    found = {"commit": read_text(stamp).strip(), "date": stamp_date(stamp), "folder": folder}
+    for bench, corner in runs:
+        run = folder / f"{bench}-{corner}"
         text = read_text(run / "figures.txt")
-        frequency, gain, phase = wrdata_table(run / "loop.txt", ["frequency", *LOOP_VECTORS])
-        loops[corner] = {"frequency": frequency, "gain": gain, "phase": phase,
-                         **{name: figure(text, run / "figures.txt", name) for name in ("pm_real_deg", "pm_deg", "ugf_khz")}}
-    return commit, startup, loops
+        columns = ["frequency" if bench == "vint_loop" else "time", *OWN_RUNS[bench][0]]
+        found.setdefault(bench, {})[corner] = {"waves": dict(zip(columns, wrdata_table(run / f"{bench}.txt", columns))),
+                                               **{name: figure(text, run / "figures.txt", name)
+                                                  for name in OWN_RUNS[bench][1]}}
+    start = found["startup"]["tt"]
+    start["done_us"] = rise_time(start["waves"]["time"], start["waves"]["v(done)"], start["waves"]["v(vddd)"],
+                                 folder / "startup-tt/startup.txt") * 1e6
+    found["wake"]["tt"]["edges"] = [spice_number(value, folder / "wake.sp", name) * 1e6 for name, value in
+                                    re.findall(r"\b(ten[123])=(\S+)", read_text(folder / "wake.sp"))]
+    return found
 
 
 # plots
@@ -893,35 +866,48 @@ def plot_setup():
     return pyplot
 
 
-def save(pyplot, figure_, path):
+def save(pyplot, figure_, path, note=None):
+    if note:
+        figure_.text(0.01, 0.01, note, fontsize=7, color="0.4")
     figure_.tight_layout()
     figure_.savefig(path, dpi=PLOT_DPI)
     pyplot.close(figure_)
 
 
-def plot_temperature(pyplot, tc, path):
+def plot_lines(pyplot, path, series, title, xlabel, ylabel, scale="plot", legend=None, note=None):
+    """One axes of curves, each series an (x, y, style, color, label)."""
     figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    for corner, (code, points, drift) in tc.items():
-        axes.plot(*zip(*points), "o-", color=COLORS[corner], label=f"{corner}, code {code}, {drift:.4g} ppm/C")
-    axes.set(title="Calibrated output current against temperature, code frozen from 27 C",
-             xlabel="temperature (C)", ylabel="Iout (uA)")
-    axes.legend()
-    save(pyplot, figure_, path)
+    for x, y, style, color, label in series:
+        getattr(axes, scale)(x, y, style, color=color, label=label)
+    axes.set(title=title, xlabel=xlabel, ylabel=ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    if legend and legend.pop("margin", None):
+        axes.margins(y=0.2)
+    axes.legend(**(legend or {}))
+    save(pyplot, figure_, path, note)
 
 
-def plot_supply(pyplot, lines, path):
-    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    for corner, (points, regulation) in lines.items():
-        axes.plot(list(points), list(points.values()), "o-", color=COLORS[corner],
-                  label=f"{corner}, {regulation:.3g}% over the range")
-    axes.set(title="Calibrated output current against supply", xlabel="VDD (V)", ylabel="Iout (uA)")
-    axes.legend()
+def plot_histograms(pyplot, path, panels, title, xlabel, limits=(), counted="draws", bins=60):
+    """One panel a corner, each with its layers of (values, color, label) over a common range."""
+    figure_, rows = pyplot.subplots(len(panels), 1, figsize=PLOT_SIZE, sharex=True)
+    every = [value for layers in panels.values() for layer in layers for value in layer[0]] + list(limits)
+    margin = 0.05 * (max(every) - min(every))
+    for axes, (corner, layers) in zip(rows, panels.items()):
+        for values, color, label in layers:
+            axes.hist(values, bins=bins, range=(min(every) - margin, max(every) + margin), color=color, alpha=0.8,
+                      label=label)
+        for limit in limits:
+            axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
+        axes.set(ylabel=f"{counted} at {corner}")
+        axes.legend(loc="upper right")
+    rows[0].set_title(title)
+    rows[-1].set(xlabel=xlabel)
     save(pyplot, figure_, path)
 
 
 def plot_code(pyplot, curves, trims, step_limits, iout_limits, path):
     figure_, (left, right) = pyplot.subplots(1, 2, figsize=PLOT_SIZE)
-    for corner, (curve, temp) in curves.items():
+    for corner, (curve, temp, _) in curves.items():
         codes = sorted(curve)
         left.plot(codes, [curve[code] for code in codes], ".-", color=COLORS[corner], label=f"{corner}, {temp:g} C")
     left.axhspan(*iout_limits, color="0.85", label=f"{iout_limits[0]:g} to {iout_limits[1]:g} uA")
@@ -962,12 +948,30 @@ def plot_startup(pyplot, startup, vrefcal, path):
     save(pyplot, figure_, path)
 
 
+def plot_wake(pyplot, wake, path):
+    waves = wake["waves"]
+    time = [value * 1e6 for value in waves["time"]]
+    figure_, (top, bottom) = pyplot.subplots(2, 1, figsize=PLOT_SIZE, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    top.plot(time, [value * 1e6 for value in waves["i(vsense)"]], color="tab:green")
+    top.set(ylabel="Iout (uA)", title="Start-up from EN, power-down and wake-up at tt")
+    # DONE is drawn 1.5 supplies up so that its edges stay apart from those of EN
+    for index, (name, color) in enumerate((("EN", "tab:blue"), ("DONE", "tab:red"))):
+        bottom.plot(time, [value + 1.5 * index * max(waves["v(vddd)"]) for value in waves[f"v({name.lower()})"]],
+                    color=color, label=name)
+    bottom.set(xlabel="time (us)", ylabel="logic levels", yticks=[])
+    bottom.legend(loc="upper left")
+    for axes in (top, bottom):
+        for edge in wake["edges"]:
+            axes.axvline(edge, color="0.5", linestyle=":", linewidth=1)
+    save(pyplot, figure_, path)
+
+
 def plot_loop(pyplot, loops, path):
     figure_, (gain, phase) = pyplot.subplots(2, 1, figsize=PLOT_SIZE, sharex=True)
     for corner, loop in loops.items():
-        gain.semilogx(loop["frequency"], loop["gain"], color=COLORS[corner], label=corner)
-        phase.semilogx(loop["frequency"], loop["phase"], color=COLORS[corner],
-                       label=f"{corner}, {loop['pm_real_deg']:.3g} deg at {loop['ugf_khz']:.0f} kHz")
+        gain.semilogx(loop["waves"]["frequency"], loop["waves"]["loop_db"], color=COLORS[corner], label=corner)
+        phase.semilogx(loop["waves"]["frequency"], loop["waves"]["loop_deg"], color=COLORS[corner],
+                       label=f"{corner}, {rounded(loop['pm_real_deg'])} deg at {rounded(loop['ugf_khz'])} kHz")
         crossing = loop["ugf_khz"] * 1e3
         phase.plot([crossing], [loop["pm_real_deg"] - 180], "o", color=COLORS[corner])
         phase.annotate("", xy=(crossing, loop["pm_real_deg"] - 180), xytext=(crossing, -180),
@@ -982,109 +986,57 @@ def plot_loop(pyplot, loops, path):
     save(pyplot, figure_, path)
 
 
-def plot_offsets(pyplot, offsets, path):
-    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    names = list(offsets)
-    axes.hist([offsets[name] for name in names], bins=15, stacked=True, color=[COLORS[name] for name in names],
-              label=[f"{name}, sigma {sigma(offsets[name]):.3g} mV ({len(offsets[name])} samples)" for name in names])
-    axes.set(title="Comparator input offset, mismatch samples", xlabel="offset (mV)", ylabel="samples")
-    axes.legend()
-    save(pyplot, figure_, path)
-
-
-def plot_model(pyplot, model_curves, tc, path):
-    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    for corner, curve in model_curves.items():
-        code, points, _ = tc[corner]
-        axes.plot(list(curve), list(curve.values()), "-", color=COLORS[corner], label=f"{corner} model, code {code}")
-        axes.plot(*zip(*points), "o", color=COLORS[corner], label=f"{corner} transistors")
-    axes.set(title="Model against transistors, code frozen from 27 C", xlabel="temperature (C)", ylabel="Iout (uA)")
-    axes.margins(y=0.2)
-    axes.legend(ncol=3, loc="upper center")
-    save(pyplot, figure_, path)
-
-
-def plot_yield(pyplot, iouts, limits, path):
-    figure_, rows = pyplot.subplots(len(iouts), 1, figsize=PLOT_SIZE, sharex=True)
-    low = min(limits[0], *(min(values) for values in iouts.values()))
-    high = max(limits[1], *(max(values) for values in iouts.values()))
-    margin = 0.05 * (high - low)
-    for axes, (corner, values) in zip(rows, iouts.items()):
-        axes.hist(values, bins=60, range=(low - margin, high + margin), color=COLORS[corner],
-                  label=f"{corner}, {len(values)} draws")
-        for limit in limits:
-            axes.axvline(limit, color="0.3", linestyle="--", linewidth=1)
-        axes.set(ylabel="draws")
-        axes.legend(loc="upper right")
-    rows[0].set_title(f"Calibrated output current over the model's draws, limits {limits[0]:g} and {limits[1]:g} uA")
-    rows[-1].set(xlabel="Iout (uA)")
-    save(pyplot, figure_, path)
-
-
-def plot_noise(pyplot, noise, source, path):
-    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    for corner, run in noise.items():
-        axes.loglog(*zip(*run["points"]), color=COLORS[corner],
-                    label=f"{corner}, {run['noise_int_na']:.3g} nA rms from 0.1 Hz to 100 kHz ({run['iout_ua']:.4g} uA)")
-    axes.set(title="Output current noise density, DAC code 16", xlabel="frequency (Hz)",
-             ylabel="noise density (pA/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    figure_.text(0.01, 0.01, source, fontsize=7, color="0.4")
-    save(pyplot, figure_, path)
-
-
-def plot_psrr(pyplot, psrr, source, path):
-    figure_, axes = pyplot.subplots(figsize=PLOT_SIZE)
-    for corner, run in psrr.items():
-        axes.semilogx(*zip(*run["points"]), color=COLORS[corner],
-                      label=f"{corner}, {run['psrr_dc_db']:.3g} dB at 0.1 Hz, {run['psrr_1khz_db']:.3g} dB at 1 kHz")
-    axes.set(title="Rejection of VDD ripple on Iout, DAC code 16", xlabel="frequency (Hz)",
-             ylabel="Iout per volt over the change of Iout per volt of ripple (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left")
-    figure_.text(0.01, 0.01, source, fontsize=7, color="0.4")
-    save(pyplot, figure_, path)
-
-
-def plot_trim(pyplot, record, path):
-    figure_, rows = pyplot.subplots(len(record), 1, figsize=PLOT_SIZE, sharex=True)
-    high = max(max(entry["before"] + entry["after"]) for entry in record.values())
-    for axes, (corner, entry) in zip(rows, record.items()):
-        axes.hist(entry["before"], bins=60, range=(0, high * 1.02), color="0.7",
-                  label=f"before, median {entry['before_median']:.3g} ppm/C")
-        axes.hist(entry["after"], bins=60, range=(0, high * 1.02), color=COLORS[corner], alpha=0.8,
-                  label=f"after, median {entry['after_median']:.3g} ppm/C, {entry['clamped']} clamped")
-        axes.set(ylabel=f"draws at {corner}")
-        axes.legend(loc="upper right")
-    rows[0].set_title("Box-method drift before and after the second-temperature trim, model draws")
-    rows[-1].set(xlabel="drift (ppm/C)")
-    save(pyplot, figure_, path)
+def plot_curves(pyplot, bench, runs, note, path):
+    """The noise density or the supply rejection against frequency at every corner."""
+    if bench == "noise":
+        labels = {corner: f"{corner}, {rounded(run['noise_int_na'])} nA rms from 0.1 Hz to 100 kHz "
+                          f"({rounded(run['iout_ua'])} uA)" for corner, run in runs.items()}
+        setting = ("Output current noise density, DAC code 16", "noise density (pA/rtHz)", "loglog", {})
+    else:
+        labels = {corner: f"{corner}, {rounded(run['psrr_dc_db'])} dB at 0.1 Hz, {rounded(run['psrr_1khz_db'])} dB "
+                          "at 1 kHz" for corner, run in runs.items()}
+        setting = ("Rejection of VDD ripple on Iout, DAC code 16",
+                   "Iout per volt over the change of Iout per volt of ripple (dB)", "semilogx", {"loc": "lower left"})
+    plot_lines(pyplot, path, [(*zip(*run["points"]), "-", COLORS[corner], labels[corner]) for corner, run in runs.items()],
+               setting[0], "frequency (Hz)", setting[1], setting[2], setting[3], note)
 
 
 def curve_plots(spec, source, pyplot, out):
     """The noise and supply rejection plots alone from a folder of sign-off runs, named by source and each view."""
-    spec = Path(spec)
-    noise = {corner: noise_run(spec / "noise" / corner / "run.log") for corner in CORNERS}
-    psrr = {corner: psrr_run(spec / "psrr" / corner / "run.log") for corner in CORNERS}
-    views = {bench: bench_view(spec, bench) for bench in ("noise", "psrr")}
+    views = {}
     out.mkdir(parents=True, exist_ok=True)
-    plot_noise(pyplot, noise, f"{views['noise']}, noise bench of {source}", out / "output_noise.png")
-    plot_psrr(pyplot, psrr, f"{views['psrr']}, psrr bench of {source}", out / "supply_rejection.png")
+    for bench, name in (("noise", "output_noise.png"), ("psrr", "supply_rejection.png")):
+        views[bench] = bench_view(spec, bench)
+        runs = {corner: curve_run(Path(spec) / bench / corner / "run.log", bench) for corner in CORNERS}
+        plot_curves(pyplot, bench, runs, f"{views[bench]}, {bench} bench of {source}", out / name)
     return views
 
 
 # datasheet text
 
-def value_text(value):
-    return "" if value is None else f"{value:.5g}"
+def rounded(value, bounds=(), digits=3):
+    """Three significant digits, or more where three would put the figure on or across a limit; int stays whole."""
+    if value is None:
+        return ""
+    if isinstance(value, int) or value == 0:
+        return f"{value:g}"
+    for places in range(digits, 10):
+        exponent = math.floor(math.log10(abs(float(f"{value:.{places - 1}e}"))))
+        text = f"{value:.{places - 1}e}" if exponent < -3 else f"{value:.{max(0, places - 1 - exponent)}f}"
+        if all(limit is None or limit == value or (float(text) - limit) * (value - limit) > 0 for limit in bounds):
+            break
+    return text
 
 
 def volts(value):
-    if value is None:
-        return ""
-    text = f"{value:g}"
-    return text if "." in text or "e" in text else text + ".0"
+    text = "" if value is None else f"{value:g}"
+    return text if not text or "." in text or "e" in text else text + ".0"
+
+
+def rounded_text(text):
+    """Free text with every decimal figure of more than three significant digits rounded."""
+    return re.sub(r"(?<![\w/.])\d+\.\d+(?![\w/.])", lambda match: rounded(float(match[0]))
+                  if len(match[0].replace(".", "").lstrip("0")) > 3 else match[0], text)
 
 
 def table(header, rows):
@@ -1093,17 +1045,28 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def characteristics(rows):
+    """The table of rows as signoff_rows and block_run give them, without the columns that no row fills."""
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Worst", "Limit", "Unit", "Result", "View"]
+    cells = []
+    for row in rows:
+        shown = [rounded(row.get(key), row["bounds"]) for key in ("least", "typical", "greatest", "worst")]
+        cells.append([row["about"], row.get("conditions", ""), *shown[:3],
+                      f"{shown[3]} ({row['where']})" if shown[3] else "", limit_text(*row["bounds"]), row["unit"],
+                      row["result"], row["view"]])
+    keep = [index for index in range(len(header)) if any(line[index] for line in cells)]
+    return table([header[index] for index in keep], [[line[index] for index in keep] for line in cells])
+
+
 def noise_section(noise, psrr):
     out = ["## Noise and supply rejection", "",
-           "The noise and psrr benches hold the analog chain as it stands after calibration: VTRIM at 8, the DAC code "
-           "at 16 on static pins, CAL low so that the half-step cell is on and the output flows into the bias "
-           "distribution's diode load on IOUT, and the comparator powered down on RCAL and VREFCAL. The noise is "
-           "the .noise analysis of ngspice on Iout, in which the kit's poly resistors (rhigh, rsil and rppd) and the "
-           "sg13_hv MOS give their thermal and flicker noise.", ""]
-    rows = [[corner, value_text(noise[corner]["iout_ua"]), value_text(noise[corner]["noise_density_1khz_pa"]),
-             value_text(noise[corner]["noise_int_na"]), value_text(noise[corner]["noise_int_ppm"]),
-             value_text(psrr[corner]["psrr_dc_db"]), value_text(psrr[corner]["psrr_1khz_db"]),
-             value_text(psrr[corner]["psrr_100khz_db"])] for corner in CORNERS]
+           "The noise and psrr benches of the *sign-off run* hold the analog chain as it stands after calibration: "
+           "VTRIM at 8, the DAC code at 16 on static pins, CAL low so that the half-step cell is on and the output flows "
+           "into the bias distribution's diode load on IOUT, and the comparator powered down on RCAL and VREFCAL. The "
+           "noise is the .noise analysis of ngspice on Iout, in which the kit's poly resistors (rhigh, rsil and rppd) "
+           "and the sg13_hv MOS give their thermal and flicker noise.", ""]
+    rows = [[corner, *(rounded(noise[corner][name]) for name in ("iout_ua", *CURVE_FIGURES["noise"][:3])),
+             *(rounded(psrr[corner][name]) for name in CURVE_FIGURES["psrr"][:3])] for corner in CORNERS]
     out += [table(["Corner", "Iout (uA)", "Noise at 1 kHz (pA/rtHz)", "Noise, 0.1 Hz to 100 kHz (nA rms)",
                    "Noise against 10 uA (ppm)", "Rejection at 0.1 Hz (dB)", "At 1 kHz (dB)", "At 100 kHz (dB)"], rows), ""]
     out += ["The noise estimate leaves out:", ""] + [f"- {item}." for item in NOISE_LEAVES_OUT] + [""]
@@ -1127,44 +1090,38 @@ def supply_table(supplies, lines):
         cells = []
         for vdd in PSRR_SUPPLIES:
             db = supplies[corner][vdd]["psrr_dc_db"]
-            cells.append(f"{db:.1f} dB ({slope_pct(db):.2f} %/V)")
+            cells.append(f"{rounded(db)} dB ({rounded(slope_pct(db))} %/V)")
             if steepest is None or slope_pct(db) > steepest[0]:
                 steepest = (slope_pct(db), corner, vdd, secant)
-        rows.append([corner, *cells, f"{regulation:.3g} % ({secant:.2f} %/V)"])
+        rows.append([corner, *cells, f"{rounded(regulation)} % ({rounded(secant)} %/V)"])
     out += [table(["Corner", *(f"Rejection at 0.1 Hz, {vdd:.1f} V" for vdd in PSRR_SUPPLIES),
                    f"Line regulation, {low:.1f} to {high:.1f} V"], rows), ""]
-    out += [f"The steepest local slope is {steepest[0]:.2f} %/V, at {steepest[1]} and {steepest[2]:.1f} V, where the "
-            f"secant of that corner is {steepest[3]:.2f} %/V.", ""]
+    out += [f"The steepest local slope is {rounded(steepest[0])} %/V, at {steepest[1]} and {steepest[2]:.1f} V, where the "
+            f"secant of that corner is {rounded(steepest[3])} %/V.", ""]
     return out
 
 
-def trim_section(trim, record, record_source, tc_view, signoff_name):
+def trim_section(trim, record, tc_view):
     out = ["## Second-temperature trim", "",
            "A calibration at one temperature leaves the slope of Iout against temperature that mismatch and the "
            "spread of Vint give each part. The tester measures that slope once between 27 and 125 C and moves Vint "
            "by VTRIM, since a higher Vint lowers the slope. The part calibrates again afterwards, so Iout at 27 C "
            "stays at 10 uA.", "",
            table(["Step", "Temperature", "Action"], [list(step) for step in TRIM_STEPS]), "",
-           f"The drift before and after the trim, and the calibrated Iout after it, are figures of the tc bench of "
-           f"{signoff_name} ({tc_view}).", ""]
-    rows = [[corner, value_text(trim["corners"][corner]["before"]), value_text(trim["corners"][corner]["after"]),
-             value_text(trim["corners"][corner]["iout"])] for corner in CORNERS]
+           f"The drift before and after the trim, and the calibrated Iout after it, are figures of the tc bench of the "
+           f"*sign-off run* ({tc_view}).", ""]
+    rows = [[corner, *(rounded(trim["corners"][corner][key]) for key in ("before", "after", "iout"))] for corner in CORNERS]
     out += [table(["Corner", "Drift before (ppm/C)", "Drift after (ppm/C)", "Iout after the trim (uA)"], rows), ""]
     if trim["samples"]:
-        rows = []
-        for corner, pairs in trim["samples"].items():
-            before, after = [pair[0] for pair in pairs], [pair[1] for pair in pairs]
-            rows.append([corner, len(pairs), value_text(statistics.mean(before)), value_text(max(before)),
-                         value_text(statistics.mean(after)), value_text(max(after))])
+        rows = [[corner, len(pairs), *(rounded(summary([pair[side] for pair in pairs])) for side in (0, 1)
+                                       for summary in (statistics.mean, max))] for corner, pairs in trim["samples"].items()]
         out += ["With mismatch samples:", "",
                 table(["Corner", "Samples", "Mean before (ppm/C)", "Greatest before", "Mean after (ppm/C)",
                        "Greatest after"], rows), ""]
-    out += [f"Over the model's draws (doc/records/model_trim.csv, {record_source}), the procedure above gives:", ""]
-    rows = [[corner, record[corner]["draws"], value_text(record[corner]["before_median"]),
-             value_text(record[corner]["before_p99"]), value_text(record[corner]["after_median"]),
-             value_text(record[corner]["after_p99"]), value_text(record[corner]["after_max"]), record[corner]["clamped"],
-             value_text(record[corner]["gain_p99"])]
-            for corner in CORNERS]
+    out += ["Over the model's draws (record *model trim*), the procedure above gives:", ""]
+    rows = [[corner, record[corner]["draws"], *(rounded(record[corner][key]) for key in
+                                                ("before_median", "before_p99", "after_median", "after_p99", "after_max")),
+             record[corner]["clamped"], rounded(record[corner]["gain_p99"])] for corner in CORNERS]
     out += [table(["Corner", "Draws", "Median before (ppm/C)", "99th percentile before", "Median after (ppm/C)",
                    "99th percentile after", "Greatest after", "Clamped", "Best code's gain, 99th percentile (ppm/C)"],
                   rows), "",
@@ -1174,50 +1131,110 @@ def trim_section(trim, record, record_source, tc_view, signoff_name):
     return out
 
 
-def layout_section(blocks, where):
-    """The drawn blocks, each with its picture, area, wiring, checks and own rows; blocks maps a cell to its
-    block_run or None, where to the commit text of its run."""
+def power_section(rows, rows_config, wait):
+    """The power-down sequence and the rows on it, each row that the sign-off run lacks marked so."""
+    out = ["## Power-down", "",
+           "EN low powers the IP down for the chip's ship mode. The calibration is kept, so a wake-up needs no new "
+           "search. EN is shifted up to VDD like the other controls.", "",
+           table(["Event", "Analog blocks", "Sequencer"], [
+               ["EN falls", "The gates of vref, vint_reg, i2_gen and the DAC are parked at their off rails, the start-up "
+                            "nodes are clamped to VSS and the comparator is off. IOUT sources nothing.",
+                "DONE falls and CODE is kept."],
+               ["EN rises", "The parks are released, and then the start-up legs.",
+                f"After {wait} settling clocks DONE rises with the kept code if a search completed with EN high. "
+                "Otherwise the whole search runs."],
+               ["POR_N low", "", "The code is cleared, and the whole search runs once POR_N and EN are high."]]), ""]
+    present = {row["name"]: row for row in rows}
+    missing = [name for name in POWER_ROWS if name in rows_config and name not in present]
+    entries = [present.get(name) or {"about": rows_config[name]["about"], "unit": rows_config[name]["unit"], "view": "",
+                                     "bounds": (rows_config[name]["min"], rows_config[name]["max"]),
+                                     "result": "no figure in the sign-off run"}
+               for name in POWER_ROWS if name in rows_config]
+    if missing:
+        out += [f"The *sign-off run* holds no figure for the rows {', '.join(missing)}, so only their limits are "
+                "given.", ""]
+    return out + [characteristics(entries), ""] if entries else out
+
+
+def layout_section(blocks, folders, whole_view):
     out = ["## Layout", "",
-           "The square-root core, i1_gen and i2_gen are drawn by layout/sqrt_core.py, layout/i1_gen.py and "
-           "layout/i2_gen.py (`make layout`). Each drawn block has a sign-off run of its own (signoff/NAME.toml) "
-           "that checks its DRC, LVS and extraction and measures the block alone on its extracted netlist. The "
-           "whole-circuit rows run on the extracted netlists of the core and i1_gen; i2_gen's extracted netlist holds "
-           "a floating net for the body of each of its 92 rsil stripes, with which the whole-circuit runs stalled, so "
-           "they take i2_gen from its schematic (signoff/pending). Every other block is simulated from its "
-           "schematic.", ""]
-    for cell in DRAWN:
+           f"The blocks {', '.join(list(DRAWN)[:-1])} and {list(DRAWN)[-1]} are drawn by layout/NAME.py (`make "
+           "layout`). Each drawn block has a sign-off run of its own (signoff/NAME.toml) that checks its DRC, LVS "
+           "and extraction and measures the block alone on its extracted netlist. The whole-circuit rows of the "
+           f"*sign-off run* simulate {view_note(whole_view)}. i2_gen's extracted netlist holds a floating net for the "
+           "body of each of its 92 rsil stripes, with which the whole-circuit runs stalled, so they take i2_gen from "
+           "its schematic (signoff/pending).", ""]
+    for cell, title in DRAWN.items():
         run = blocks.get(cell)
-        out += [f"### {DRAWN_TITLES[cell]} ({cell})", "", f"![drawn {cell}]({cell}_layout.png)", ""]
+        picture = (ROOT / f"doc/{cell}_layout.png").is_file()
+        out += [f"### {title} ({cell})", "", f"![drawn {cell}]({cell}_layout.png)" if picture
+                else f"No picture of {cell} was found (doc/{cell}_layout.png, written by `make layout`).", ""]
         if run is None:
-            out += [f"No sign-off run of {cell} was found, so its area, its checks and its own rows are not given.", ""]
+            out += [f"No sign-off run of {cell} was found in {folders[cell]}, so its area, its checks and its own rows "
+                    "are not given.", ""]
             continue
         failed = [f"{name} {status}" for name, (status, _) in run["checks"].items() if status not in ("pass", "n/a")]
-        lines = [f"From `signoff run signoff/{cell}.toml` {where.get(cell, '')}{run['date']}, which ended "
-                 f"{run['verdict']}" + (f" ({', '.join(failed)})" if failed else "")
-                 + (f" with {', '.join(run['not_run'])} not run." if run["not_run"] else ".")]
-        lines.append(f"The cell covers {run['area']:.5g} um2." if run["area"] is not None else "The run gives no area.")
-        lines.append(f"Extraction gives {run['wiring']:.4g} fF of wiring capacitance." if run["wiring"] is not None
-                     else "The run gives no wiring capacitance.")
-        out += [" ".join(lines), ""]
-        checks = [[name.upper(), status, text] for name, (status, text) in run["checks"].items()
+        area = "The run gives no area." if run["area_um2"] is None else f"The cell covers {rounded(run['area_um2'])} um2."
+        wiring = ("The run gives no wiring capacitance." if run["wiring_fF"] is None
+                  else f"Extraction gives {rounded(run['wiring_fF'])} fF of wiring capacitance.")
+        out += [f"From the *{cell} run*, which ended {run['verdict']}" + (f" ({', '.join(failed)})" if failed else "")
+                + (f" with {', '.join(run['not_run'])} not run." if run["not_run"] else ".") + f" {area} {wiring}", ""]
+        checks = [[name.upper(), status, rounded_text(text)] for name, (status, text) in run["checks"].items()
                   if name in ("drc", "lvs", "pex")]
         if checks:
             out += [table(["Check", "Status", "Result"], checks), ""]
-        if run["rows"]:
-            out += [table(["Parameter", "Min", "Max", "Unit", "Limit", "Result", "View"],
-                          [[row["Row"], row["Least"], row["Greatest"], row["Unit"],
-                            limit_text(row["Limit"], f"{cell} table.md"), result_text(row["Status"]),
-                            f"extracted {cell} alone"] for row in run["rows"]]), ""]
-        else:
-            out += [f"The run gives no rows of {cell} alone.", ""]
+        out += [characteristics(run["rows"]) if run["rows"] else f"The run gives no rows of {cell} alone.", ""]
     return out
+
+
+def record_source(comments):
+    """The generator, date and commit that a record's first header line gives, and the rest of its header."""
+    match = re.match(r"generated by (`[^`]+`(?: \([^)]*\))?) on (\S+), commit (\w+)[,;]?\s*(.*)",
+                     comments[0] if comments else "")
+    if not match:
+        return {"made": "no generator in its header", "date": "", "commit": "", "notes": " ".join(comments)}
+    notes = " ".join(line.rstrip(".") + "." for line in [match[4], *comments[1:]] if line)
+    return {"made": match[1], "date": match[2], "commit": match[3], "notes": notes}
+
+
+def shown(path, base):
+    path = Path(path).resolve()
+    return str(path.relative_to(base)) if base and path.is_relative_to(base) else str(path)
+
+
+def sources_section(data, options):
+    """The runs and records that the datasheet uses, each under the short name by which the text names it."""
+    report, checkout = data["report"], data["checkout"]
+    changed = f" (its {', '.join(data['run_changed'])} differ from that commit)" if data["run_changed"] else ""
+    rows = [["*sign-off run*", f"`signoff run signoff/jointroot_bias.toml`, ended {report['verdict']}",
+             data["run_commit"] + changed, report["date"], checkout, shown(options.signoff, checkout)]]
+    for cell in DRAWN:
+        run = data["blocks"][cell]
+        place = (Path(options.checkout) if options.checkout else checkout_of(data["block_folders"][cell])) if run else None
+        commit = git(place, "rev-parse", "--short", "HEAD").strip() if place else ""
+        rows.append([f"*{cell} run*", f"`signoff run signoff/{cell}.toml`, ended {run['verdict']}" if run else "not found",
+                     commit, run["date"] if run else "", place or "", shown(data["block_folders"][cell], place)])
+    notes = []
+    for name, source in data["records"]:
+        rows.append([f"*{Path(name).stem.replace('_', ' ')}*", source["made"], source["commit"], source["date"], "",
+                     shown(Path(options.records) / name, ROOT)])
+        notes += [f"- *{Path(name).stem.replace('_', ' ')}*: {source['notes']}"] if source["notes"] else []
+    own = data["own"]
+    rows.append(["*datasheet runs*", "`make datasheet` (scripts/datasheet.py): startup and wake at tt, vint_loop at "
+                 + ", ".join(own["vint_loop"]), own["commit"], own["date"], ROOT, shown(own["folder"], ROOT)])
+    out = ["## Runs and records", "",
+           "Every measured figure of this datasheet comes from one of these runs and records, which the text names by "
+           "the first column.", "",
+           table(["Name", "Made by", "Commit", "Date", "Checkout", "Folder or file"], rows), ""]
+    return out + (["The records' headers add:", "", *notes, ""] if notes else [])
 
 
 def gather(options):
     spec = Path(options.signoff) / "spec"
-    data = {}
+    data = {"spec": spec}
     data["readme"] = readme_parts(ROOT / "README.md")
-    data["pins"] = pin_table(data["readme"]["pins"], ROOT / "circuits/jointroot_bias.spice", ROOT / "benches/startup.sp")
+    data["pins"] = pin_table(data["readme"]["pins"], ROOT / "circuits/jointroot_bias.spice", ROOT / "benches/startup.sp",
+                             ROOT / "benches/board.inc")
     data["rows_config"], data["corners"] = configuration(ROOT / "signoff/jointroot_bias.toml")
     for name in ("iout", "dac_step"):
         if name not in data["rows_config"]:
@@ -1229,24 +1246,16 @@ def gather(options):
         raise InputError(f"{ROOT / 'benches/tc.py'}: no calibration temperature")
     data["calibration_temp"] = number(match[1], ROOT / "benches/tc.py", "calibration temperature")
     data["pending"] = pending_items(read_text(ROOT / "signoff/pending"), ROOT / "signoff/pending")
-    data["layout_png"] = {cell: ROOT / f"doc/{cell}_layout.png" for cell in DRAWN}
-    missing = [str(path) for path in data["layout_png"].values() if not path.is_file()]
-    if missing:
-        raise InputError(f"no {', '.join(missing)} (run make layout)")
 
-    data["report"] = signoff_report(Path(options.signoff) / "report.json")
     data["rows"] = signoff_rows(spec, data["rows_config"], spec / "table.md", spec / "values.csv")
-    data["tc"] = {}
-    for corner in CORNERS:
-        code, points = tc_run(spec / "tc" / corner)
-        data["tc"][corner] = (code, points, figure(read_text(spec / "tc" / corner / "command.log"),
-                                                    spec / "tc" / corner / "command.log", "drift_ppm"))
+    data["report"] = signoff_report(Path(options.signoff) / "report.json")
+    data["tc"] = {corner: tc_run(spec / "tc" / corner) for corner in CORNERS}
     data["line"] = {corner: line_run(spec / "line" / corner / "run.log") for corner in CORNERS}
     data["offsets"] = {corner: comparator_offsets(spec, corner) for corner in CORNERS}
     data["trim"] = {corner: trim_run(spec / "trim" / corner / "run.log") for corner in CORNERS}
     data["model"] = {corner: model_run(spec / "model" / corner / "command.log") for corner in CORNERS}
-    data["noise"] = {corner: noise_run(spec / "noise" / corner / "run.log") for corner in CORNERS}
-    data["psrr"] = {corner: psrr_run(spec / "psrr" / corner / "run.log") for corner in CORNERS}
+    for bench in ("noise", "psrr"):
+        data[bench] = {corner: curve_run(spec / bench / corner / "run.log", bench) for corner in CORNERS}
     data["supplies"] = supply_runs(spec)
     data["trim_drift"] = trim_figures(data["rows_config"], spec / "values.csv")
     data["views"] = {bench: bench_view(spec, bench)
@@ -1254,25 +1263,23 @@ def gather(options):
     data["block_folders"] = block_folders(options)
     data["blocks"] = {cell: block_run(folder, cell) for cell, folder in data["block_folders"].items()}
 
-    checkout = Path(options.checkout) if options.checkout else checkout_of(options.signoff)
-    if checkout is None:
+    data["checkout"] = Path(options.checkout).resolve() if options.checkout else checkout_of(options.signoff)
+    if data["checkout"] is None:
         raise InputError(f"{options.signoff} lies in no git checkout; give the checkout that made it with --checkout")
-    data["run_commit"], data["run_changed"] = run_commit(checkout, data["report"]["inputs"])
+    data["run_commit"], data["run_changed"] = run_commit(data["checkout"], data["report"]["inputs"])
 
     records = Path(options.records)
-    comments, rows = csv_rows(read_text(records / "model_yield.csv"), records / "model_yield.csv", YIELD_COLUMNS)
-    data["yield_source"] = comments
+    data["records"] = [(path.name, record_source(comment_lines(read_text(path))[0]))
+                       for path in sorted(records.glob("*.csv"))]
+    _, rows = csv_rows(read_text(records / "model_yield.csv"), records / "model_yield.csv", YIELD_COLUMNS)
     limits = (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"])
     data["yield"] = yield_summary(rows, limits, records / "model_yield.csv")
-    data["yield_iout"] = {corner: data["yield"][corner]["iout"] for corner in CORNERS if corner in data["yield"]}
     missing = [corner for corner in CORNERS if corner not in data["yield"]]
     if missing:
         raise InputError(f"{records / 'model_yield.csv'}: no draws at {', '.join(missing)}")
-    comments, rows = csv_rows(read_text(records / "model_trim.csv"), records / "model_trim.csv", TRIM_COLUMNS)
-    data["trim_source"] = comments
+    _, rows = csv_rows(read_text(records / "model_trim.csv"), records / "model_trim.csv", TRIM_COLUMNS)
     data["trim_record"] = trim_record(rows, records / "model_trim.csv")
-    comments, rows = csv_rows(read_text(records / "model_codes.csv"), records / "model_codes.csv", CODES_COLUMNS)
-    data["codes_source"] = comments
+    _, rows = csv_rows(read_text(records / "model_codes.csv"), records / "model_codes.csv", CODES_COLUMNS)
     codes = codes_table(rows, records / "model_codes.csv")
     data["code_curves"], data["model_curves"] = {}, {}
     for corner in CORNERS:
@@ -1282,22 +1289,16 @@ def gather(options):
         curve, used = at_temperature(codes[corner], temp, records / "model_codes.csv")
         data["code_curves"][corner] = (curve, temp, used)
         frozen = data["tc"][corner][0]
-        missing = [t for t in codes[corner] if frozen not in codes[corner][t]]
-        if missing:
+        if any(frozen not in codes[corner][t] for t in codes[corner]):
             raise InputError(f"{records / 'model_codes.csv'}: no code {frozen} at {corner}")
         data["model_curves"][corner] = {t: codes[corner][t][frozen] for t in sorted(codes[corner])}
-
     return data
 
 
 def block_folders(options):
-    """The sign-off folder of each drawn block: NAME in --drawn-signoff, which defaults to the folder beside
-    --signoff, with --core-signoff in place of sqrt_core's."""
     base = Path(options.drawn_signoff) if options.drawn_signoff else Path(options.signoff).parent
-    folders = {cell: base / cell for cell in DRAWN}
-    if options.core_signoff:
-        folders["sqrt_core"] = Path(options.core_signoff)
-    return folders
+    return {cell: Path(options.core_signoff) if cell == "sqrt_core" and options.core_signoff else base / cell
+            for cell in DRAWN}
 
 
 def points_of(corners):
@@ -1307,31 +1308,18 @@ def points_of(corners):
 
 
 def write(data, options):
-    corners = data["corners"]
-    rows_config = data["rows_config"]
-    report = data["report"]
-    changed = data["run_changed"]
-    signoff_name = (f"`signoff run signoff/jointroot_bias.toml` on commit {data['run_commit']}"
-                    + (f" (its {', '.join(changed)} differ from that commit)" if changed else "")
-                    + f", {report['date']}")
-    data["run_name"] = signoff_name.replace("`", "")
-    own = f"`make datasheet` on commit {data['own_commit']}"
+    corners, rows_config, report, views, own = (data[key] for key in ("corners", "rows_config", "report", "views", "own"))
     limits_iout = (rows_config["iout"]["min"], rows_config["iout"]["max"])
-    views = data["views"]
 
-    def records_name(comments):
-        return ". ".join(comments) if comments else "no source line"
-
-    out = ["<!-- generated by `make datasheet` (scripts/datasheet.py) from the last sign-off run and the model records; "
-           "do not edit by hand -->", "", f"# {data['readme']['title']} datasheet", "", data["readme"]["intro"], ""]
+    out = ["<!-- generated by `make datasheet` (scripts/datasheet.py) from the runs and records listed under Runs and "
+           "records; do not edit by hand -->", "", f"# {data['readme']['title']} datasheet", "", data["readme"]["intro"], ""]
 
     out += ["## Block diagram", "", "```", data["readme"]["diagram"], "```", ""]
     out += ["## Pins", "", data["pins"], ""]
 
     vdds = [corner["vdd"] for corner in corners.values()]
     temps = [corner["temp"] for corner in corners.values()]
-    vddds = [corner.get("params", {}).get("vddd") for corner in corners.values()]
-    vddds = [value for value in vddds if value is not None]
+    vddds = [corner["params"]["vddd"] for corner in corners.values() if "vddd" in corner.get("params", {})]
     typical_corner = corners["tt"]
     b = data["board"]
     out += ["## Operating conditions", "",
@@ -1360,213 +1348,224 @@ def write(data, options):
             "output moves to IOUT. With OVR high the sequencer takes OVR_CODE in place of a search and raises DONE "
             "after the settling wait.", ""]
 
+    present = {row["name"] for row in data["rows"]}
+    absent = [name for name in rows_config if name not in present and name not in POWER_ROWS]
     out += ["## Electrical characteristics", "",
-            f"From {signoff_name}, which ended {report['verdict']}"
+            f"From the *sign-off run*, which ended {report['verdict']}"
             + ("." if report["verdict"] == "PASS" else ", so the design is not signed off.")
             + (f" Checks not run: {', '.join(report['not_run'])}." if report["not_run"] else "")
             + " Min and max are the least and greatest values over the conditions, and typ is the value at the tt "
             "corner where the row has one. Worst is the value that sign-off holds to the limit, with the place where it "
-            "was taken. A stretch goal is printed but gates nothing.", ""]
-    rows = []
-    for row in data["rows"]:
-        rows.append([row["about"], row["conditions"], value_text(row["least"]), value_text(row["typical"]),
-                     value_text(row["greatest"]), f"{row['worst']} ({row['where']})" if row["worst"] else "",
-                     row["limit"], row["unit"], row["result"], row["view"]])
-    out += [table(["Parameter", "Conditions", "Min", "Typ", "Max", "Worst", "Limit", "Unit", "Result", "View"], rows), ""]
+            "was taken. A stretch goal is printed but gates nothing. Every figure in this datasheet is rounded to three "
+            "significant digits, or to whole units above 999. Where that would put a figure on its limit or across it, "
+            "it keeps as many more digits as show on which side of the limit it lies. Codes and counts are whole "
+            "numbers. The rows on EN are given under Power-down."
+            + (f" The sign-off run holds no figure for the rows {', '.join(absent)}." if absent else ""), "",
+            characteristics([row for row in data["rows"] if row["name"] not in POWER_ROWS]), ""]
     used = list(dict.fromkeys(row["view"] for row in data["rows"]))
     out += ["The View column names what was simulated:", ""]
-    out += [f"- *{view}* means {VIEW_NOTES.get(view, view)}." for view in used] + [""]
-
-    figures = []
-
-    def add(name, title, caption):
-        figures.append((name, title, caption))
+    out += [f"- *{view}* means {view_note(view)}." for view in used] + [""]
 
     def seen(view):
-        return VIEW_NOTES.get(view, view)[0].upper() + VIEW_NOTES.get(view, view)[1:]
+        return view_note(view)[0].upper() + view_note(view)[1:]
 
     temps = [temp for temp, _ in data["tc"]["tt"][1]]
-    add("iout_temperature.png", "Output current against temperature",
-        f"Iout at each corner's process and supply from {min(temps):g} to {max(temps):g} C, with the code calibrated at "
-        f"{data['calibration_temp']:g} C and frozen through the override pins. The legend gives the code and the "
-        f"box-method drift. {seen(views['tc'])}, tc bench of {signoff_name}.")
-    add("iout_supply.png", "Output current against supply",
-        f"Calibrated Iout with VDD stepped across its range at each corner's process and temperature. "
-        f"{seen(views['line'])}, line bench of {signoff_name}.")
     used_text = "; ".join(f"{corner} at {temp:g} C" + (f", interpolated between the record's {used[0]:g} and {used[1]:g} C"
                                                         if len(used) == 2 else "")
                           for corner, (_, temp, used) in data["code_curves"].items())
-    add("iout_code.png", "Output current against trim code",
-        f"Left, Iout from the real-number model at every code at each corner's own temperature ({used_text}). Model, "
-        f"from the record doc/records/model_codes.csv ({records_name(data['codes_source'])}). Right, the step of the "
-        f"DAC between adjacent codes against inom, with the limits of the step row. {seen(views['trim'])} (out_dac "
-        f"alone), trim bench of {signoff_name}.")
-    start = data["startup"]
-    add("startup.png", "Start-up and calibration",
-        f"The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and "
-        f"the output moves to IOUT when DONE rises (dotted line at {start['done_us']:.4g} us, "
-        f"{start['figures']['t_done_us']:.4g} us after the end of the ramp). The final Iout is "
-        f"{start['figures']['iout_ua']:.5g} uA at code {start['figures']['code']:.0f}. {seen('extracted core and i1_gen')}, "
-        f"startup bench at tt, {own}.")
-    add("vint_loop.png", "Vint loop gain and phase",
-        "Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the "
-        "DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes "
-        "the lower of this margin and that of a heavier stand-in load in the same bench ("
-        + ", ".join(f"{corner} {loop['pm_deg']:.3g} deg" for corner, loop in data["loops"].items())
-        + f"). {seen('extracted core and i1_gen')}, vint_loop bench, {own}.")
-    add("comparator_offset.png", "Comparator offset",
-        f"Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. "
-        f"{seen(views['comparator'])} (comparator and level_down), comparator bench of {signoff_name}.")
-    add("calibration_yield.png", "Calibration yield",
-        f"Calibrated Iout over the model's draws at each corner, with the limits of {limits_iout[0]:g} and "
-        f"{limits_iout[1]:g} uA (dashed). Model, from the same record as the table above.")
-    noise_corners = "; ".join(f"{corner} {run['noise_int_na']:.3g} nA ({run['noise_int_ppm']:.3g} ppm of 10 uA)"
-                              for corner, run in data["noise"].items())
-    add("output_noise.png", "Output current noise",
-        f"Noise density of Iout into the bias distribution's diode load, with the chain held at DAC code 16 and VTRIM 8 "
-        f"after calibration, at each corner. The integral from 0.1 Hz to 100 kHz is {noise_corners}. "
-        f"{seen(views['noise'])}, noise bench of {signoff_name}.")
-    add("supply_rejection.png", "Supply rejection",
-        f"Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, "
-        f"so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. "
-        f"{seen(views['psrr'])}, psrr bench of {signoff_name}.")
-    add("trim_drift.png", "Drift before and after the second-temperature trim",
-        f"Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the "
-        f"draws whose code the clamp moved. Model, from the record doc/records/model_trim.csv "
-        f"({records_name(data['trim_source'])}).")
-    add("model_temperature.png", "Model against transistors over temperature",
-        f"Lines are Iout from the model at the code that the tc bench froze at each corner, from the record "
-        f"doc/records/model_codes.csv ({records_name(data['codes_source'])}). Points are the "
-        f"{VIEW_NOTES[views['tc']]}, tc bench of {signoff_name}.")
+    start, wake = own["startup"]["tt"], own["wake"]["tt"]
+    edges = [f"{edge:g}" for edge in wake["edges"]]
+    figures = [
+        ("iout_temperature.png", "Output current against temperature",
+         f"Iout at each corner's process and supply from {min(temps):g} to {max(temps):g} C, with the code calibrated at "
+         f"{data['calibration_temp']:g} C and frozen through the override pins. The legend gives the code and the "
+         f"box-method drift. {seen(views['tc'])}, tc bench of the *sign-off run*."),
+        ("iout_supply.png", "Output current against supply",
+         f"Calibrated Iout with VDD stepped across its range at each corner's process and temperature. "
+         f"{seen(views['line'])}, line bench of the *sign-off run*."),
+        ("iout_code.png", "Output current against trim code",
+         f"Left, Iout from the real-number model at every code at each corner's own temperature ({used_text}), from the "
+         f"record *model codes*. Right, the step of the DAC between adjacent codes against inom, with the limits of the "
+         f"step row. {seen(views['trim'])} (out_dac alone), trim bench of the *sign-off run*."),
+        ("startup.png", "Start-up and calibration",
+         f"The supply ramps up, POR_N is released and the search runs. V(RCAL) is compared with VREFCAL once a bit, and "
+         f"the output moves to IOUT when DONE rises (dotted line at {rounded(start['done_us'])} us, "
+         f"{rounded(start['t_done_us'])} us after the end of the ramp). The final Iout is {rounded(start['iout_ua'])} uA "
+         f"at code {int(start['code'])}. {seen(data['own_view'])}, startup bench at tt of the *datasheet runs*."),
+        ("vint_loop.png", "Vint loop gain and phase",
+         "Loop gain of the Vint regulator, broken at the divider input, with the real load of i1_gen, the core and the "
+         "DAC at the three corners. The arrows mark the phase margin at the unity-gain frequency. The sign-off row takes "
+         "the lower of this margin and that of a heavier stand-in load in the same bench ("
+         + ", ".join(f"{corner} {rounded(loop['pm_deg'])} deg" for corner, loop in own["vint_loop"].items())
+         + f"). {seen(data['own_view'])}, vint_loop bench of the *datasheet runs*."),
+        ("comparator_offset.png", "Comparator offset",
+         f"Input-referred offset of the preamplifier and latch over the mismatch samples at each corner. "
+         f"{seen(views['comparator'])} (comparator and level_down), comparator bench of the *sign-off run*."),
+        ("wake.png", "Start-up from EN and wake-up",
+         f"EN is low from reset and rises at {edges[0]} us. No search has run, so the sequencer searches, and DONE rises "
+         f"{rounded(wake['t_done_en_us'])} us later with Iout at {rounded(wake['iout_before_ua'])} uA and code "
+         f"{int(wake['code_before'])}. EN is low again from {edges[1]} to {edges[2]} us (dotted lines). DONE is high "
+         f"with Iout within 1 % of its value before the power-down {rounded(wake['t_wake_us'])} us after EN rises, at "
+         f"code {int(wake['code_after'])} and {rounded(wake['iout_after_ua'])} uA. {seen(data['own_view'])}, wake bench "
+         "at tt of the *datasheet runs*."),
+        ("calibration_yield.png", "Calibration yield",
+         f"Calibrated Iout over the model's draws at each corner, with the limits of {limits_iout[0]:g} and "
+         f"{limits_iout[1]:g} uA (dashed). Model, from the record *model yield*."),
+        ("output_noise.png", "Output current noise",
+         "Noise density of Iout into the bias distribution's diode load, with the chain held at DAC code 16 and VTRIM 8 "
+         "after calibration, at each corner. The integral from 0.1 Hz to 100 kHz is "
+         + "; ".join(f"{corner} {rounded(run['noise_int_na'])} nA ({rounded(run['noise_int_ppm'])} ppm of 10 uA)"
+                     for corner, run in data["noise"].items())
+         + f". {seen(views['noise'])}, noise bench of the *sign-off run*."),
+        ("supply_rejection.png", "Supply rejection",
+         f"Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, "
+         f"so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. "
+         f"{seen(views['psrr'])}, psrr bench of the *sign-off run*."),
+        ("trim_drift.png", "Drift before and after the second-temperature trim",
+         "Box-method drift over the model's draws at each corner, before the trim (grey) and after it, with the draws "
+         "whose code the clamp moved. Model, from the record *model trim*."),
+        ("model_temperature.png", "Model against transistors over temperature",
+         f"Lines are Iout from the model at the code that the tc bench froze at each corner, from the record *model "
+         f"codes*. Points are the {view_note(views['tc'])}, tc bench of the *sign-off run*.")]
 
-    def place(name):
+    def place(name, heading=False):
         index, (_, title, caption) = next((index, entry) for index, entry in enumerate(figures, 1) if entry[0] == name)
-        return [f"![{title}](plots/{name})", "", f"Figure {index}. {caption}", ""]
+        return [f"### {title}", ""] * heading + [f"![{title}](plots/{name})", "", f"Figure {index}. {caption}", ""]
 
     out += ["## Typical curves", ""]
-    for name, title, _ in figures:
-        if name not in ("model_temperature.png", "calibration_yield.png", "output_noise.png", "supply_rejection.png",
-                        "trim_drift.png"):
-            out += [f"### {title}", "", *place(name)]
+    for name in ("iout_temperature.png", "iout_supply.png", "iout_code.png", "startup.png", "vint_loop.png",
+                 "comparator_offset.png"):
+        out += place(name, True)
+    out += power_section(data["rows"], rows_config, s["wait"]) + place("wake.png")
 
     out += ["## Calibration yield", "",
             f"The model calibrates each draw as the sequencer does and counts it as passing when the calibrated output "
-            f"lies from {limits_iout[0]:g} to {limits_iout[1]:g} uA. Model, from the record doc/records/model_yield.csv "
-            f"({records_name(data['yield_source'])}).", ""]
-    rows = []
-    for corner in CORNERS:
-        entry = data["yield"][corner]
-        rows.append([corner, entry["draws"], entry["passes"], f"{entry['yield_pct']:.4g}",
-                     f"{entry['iout_min']:.5g} to {entry['iout_max']:.5g}", f"{entry['raw_min']:.5g} to {entry['raw_max']:.5g}",
-                     f"{entry['code_min']} to {entry['code_max']}"])
+            f"lies from {limits_iout[0]:g} to {limits_iout[1]:g} uA. Model, from the record *model yield*.", ""]
+    rows = [[corner, entry["draws"], entry["passes"], rounded(entry["yield_pct"]),
+             f"{rounded(entry['iout_min'])} to {rounded(entry['iout_max'])}",
+             f"{rounded(entry['raw_min'])} to {rounded(entry['raw_max'])}", f"{entry['code_min']} to {entry['code_max']}"]
+            for corner, entry in ((corner, data["yield"][corner]) for corner in CORNERS)]
     out += [table(["Corner", "Draws", "Pass", "Yield (%)", "Calibrated Iout (uA)", "Iout before calibration (uA)",
                    "Code"], rows), ""]
     out += place("calibration_yield.png")
 
     out += noise_section(data["noise"], data["psrr"])
-    out += ["### Output current noise", "", *place("output_noise.png")]
-    out += ["### Supply rejection", "", *place("supply_rejection.png")]
+    out += place("output_noise.png", True) + place("supply_rejection.png", True)
     out += supply_table(data["supplies"], data["line"])
-    out += trim_section(data["trim_drift"], data["trim_record"], records_name(data["trim_source"]),
-                        VIEW_NOTES.get(views["tc"], views["tc"]), signoff_name)
-    out += place("trim_drift.png")
+    out += trim_section(data["trim_drift"], data["trim_record"], view_note(views["tc"])) + place("trim_drift.png")
 
     model = data["model"]
     out += ["## Model against transistors", "",
             f"The model bench fits the real-number model's parameters to block runs at each corner, calibrates the "
             f"transistors in the start-up bench and runs the model at the code found. This is "
-            f"{VIEW_NOTES.get(views['model'], views['model'])}, model bench of {signoff_name}.", ""]
-    rows = []
-    for corner in CORNERS:
-        figures_ = model[corner]
-        rows.append([corner, f"{figures_['code']:.0f}", f"{figures_['model_code']:.0f}", value_text(figures_["iout_ua"]),
-                     value_text(figures_["iout_model_ua"]), value_text(figures_["error_pct"]),
-                     value_text(figures_.get("iout_raw_ua")), value_text(figures_.get("iout_raw_model_ua"))])
+            f"{view_note(views['model'])}, model bench of the *sign-off run*.", ""]
+    rows = [[corner, int(model[corner]["code"]), int(model[corner]["model_code"]),
+             *(rounded(model[corner].get(name)) for name in ("iout_ua", "iout_model_ua", "error_pct", "iout_raw_ua",
+                                                             "iout_raw_model_ua"))] for corner in CORNERS]
     out += [table(["Corner", "Code, transistors", "Code, model", "Iout, transistors (uA)", "Iout, model (uA)",
                    "Difference (%)", "Raw Iout, transistors (uA)", "Raw Iout, model (uA)"], rows), ""]
     out += place("model_temperature.png")
     names = [name for name in model["tt"] if name not in MODEL_FIGURES]
     if names:
         out += ["The fitted parameters at each corner are:", ""]
-        out += [table(["Parameter", *CORNERS], [[name, *(value_text(model[corner].get(name)) for corner in CORNERS)]
+        out += [table(["Parameter", *CORNERS], [[name, *(rounded(model[corner].get(name)) for corner in CORNERS)]
                                                  for name in names]), ""]
 
-    where = {}
-    for cell, run in data["blocks"].items():
-        checkout = Path(options.checkout) if options.checkout else checkout_of(data["block_folders"][cell])
-        where[cell] = f"on commit {git(checkout, 'rev-parse', '--short', 'HEAD').strip()}, " if run and checkout else ""
-    out += layout_section(data["blocks"], where)
-
+    out += layout_section(data["blocks"], data["block_folders"], views["tc"])
     out += ["## Not met", "",
             "These rows and parts are not met or not built yet (signoff/pending):", ""]
-    out += [f"- `{key}`: {reason}" for key, reason in data["pending"]] if data["pending"] else ["- none"]
-    out += [""]
+    out += [f"- `{key}`: {rounded_text(reason)}" for key, reason in data["pending"]] if data["pending"] else ["- none"]
+    out += [""] + sources_section(data, options)
     return "\n".join(out), figures
+
+
+def draw(pyplot, data, folder):
+    rows_config, own, tc = data["rows_config"], data["own"], data["tc"]
+    iout = (rows_config["iout"]["min"], rows_config["iout"]["max"])
+    plot_lines(pyplot, folder / "iout_temperature.png",
+               [(*zip(*points), "o-", COLORS[corner], f"{corner}, code {code}, {rounded(drift)} ppm/C")
+                for corner, (code, points, drift) in tc.items()],
+               "Calibrated output current against temperature, code frozen from 27 C", "temperature (C)", "Iout (uA)")
+    plot_lines(pyplot, folder / "iout_supply.png",
+               [(list(points), list(points.values()), "o-", COLORS[corner], f"{corner}, {rounded(regulation)}% over the "
+                 "range") for corner, (points, regulation) in data["line"].items()],
+               "Calibrated output current against supply", "VDD (V)", "Iout (uA)")
+    plot_code(pyplot, data["code_curves"], data["trim"], (rows_config["dac_step"]["min"], rows_config["dac_step"]["max"]),
+              iout, folder / "iout_code.png")
+    plot_startup(pyplot, own["startup"]["tt"], data["board"]["vrefcal"], folder / "startup.png")
+    plot_loop(pyplot, own["vint_loop"], folder / "vint_loop.png")
+    plot_histograms(pyplot, folder / "comparator_offset.png",
+                    {corner: [(values, COLORS[corner], f"{corner}, sigma {rounded(sigma(values))} mV, {len(values)} "
+                                                       "samples")] for corner, values in data["offsets"].items()},
+                    "Comparator input offset, mismatch samples", "offset (mV)", counted="samples", bins=15)
+    plot_wake(pyplot, own["wake"]["tt"], folder / "wake.png")
+    plot_histograms(pyplot, folder / "calibration_yield.png",
+                    {corner: [(data["yield"][corner]["iout"], COLORS[corner],
+                               f"{corner}, {data['yield'][corner]['draws']} draws")] for corner in CORNERS},
+                    f"Calibrated output current over the model's draws, limits {iout[0]:g} and {iout[1]:g} uA",
+                    "Iout (uA)", iout)
+    curve_plots(data["spec"], data["run_name"], pyplot, folder)
+    plot_histograms(pyplot, folder / "trim_drift.png",
+                    {corner: [(entry["before"], "0.7", f"before, median {rounded(entry['before_median'])} ppm/C"),
+                              (entry["after"], COLORS[corner], f"after, median {rounded(entry['after_median'])} ppm/C, "
+                                                               f"{entry['clamped']} clamped")]
+                     for corner, entry in data["trim_record"].items()},
+                    "Box-method drift before and after the second-temperature trim, model draws", "drift (ppm/C)")
+    plot_lines(pyplot, folder / "model_temperature.png",
+               [line for corner, curve in data["model_curves"].items() for line in (
+                   (list(curve), list(curve.values()), "-", COLORS[corner], f"{corner} model, code {tc[corner][0]}"),
+                   (*zip(*tc[corner][1]), "o", COLORS[corner], f"{corner} transistors"))],
+               "Model against transistors, code frozen from 27 C", "temperature (C)", "Iout (uA)",
+               legend={"ncol": 3, "loc": "upper center", "margin": True})
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default=str(ROOT / "build/signoff/jointroot_bias"), help="the sign-off run folder")
     parser.add_argument("--drawn-signoff", metavar="DIR",
-                        help="the folder that holds the drawn blocks' own sign-off runs, DIR/sqrt_core, DIR/i1_gen and "
-                             "DIR/i2_gen (default: the folder that holds --signoff)")
+                        help="the folder that holds the drawn blocks' own sign-off runs, DIR/NAME for each of "
+                             f"{', '.join(DRAWN)} (default: the folder that holds --signoff)")
     parser.add_argument("--core-signoff", help="sqrt_core's own sign-off folder, in place of DIR/sqrt_core")
     parser.add_argument("--checkout", help="the checkout that made the sign-off run, where the folder lies outside it")
     parser.add_argument("--records", default=str(ROOT / "doc/records"))
-    parser.add_argument("--stand-in", action="append", help="a drawn block's netlist (default: every drawn block extracted)")
+    parser.add_argument("--stand-in", action="append", help="a drawn block's netlist (default: the extracted netlist of "
+                        "each block with a layout in signoff/jointroot_bias.toml)")
     parser.add_argument("--runs", default=str(ROOT / "build/datasheet"), help="folder of the generator's own runs")
-    parser.add_argument("--reuse-runs", action="store_true", help="take the start-up and loop data of the last runs")
+    parser.add_argument("--reuse-runs", action="store_true", help="take the data of the own runs of the last time")
+    parser.add_argument("--jobs", type=int, default=4, help="own runs at a time, one ngspice thread each")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--curves-only", metavar="SOURCE",
                         help="write only the noise and supply rejection plots from --signoff, which may be a signoff "
                              "sim, with SOURCE naming the command that made it")
     options = parser.parse_args()
 
-    if options.curves_only:
-        try:
-            if not Path(options.signoff).is_dir():
-                raise InputError(f"no sign-off folder {options.signoff}")
-            views = curve_plots(Path(options.signoff) / "spec", options.curves_only, plot_setup(),
-                                Path(options.out) / "plots")
-        except InputError as error:
-            sys.exit(f"datasheet: {error}")
-        print(f"datasheet: wrote {Path(options.out) / 'plots'}/output_noise.png and supply_rejection.png "
-              f"({views['noise']}, {views['psrr']})")
-        return
-
     try:
         if not Path(options.signoff).is_dir():
             raise InputError(f"no sign-off folder {options.signoff}")
-        stand_ins = [Path(path) for path in options.stand_in or [ROOT / f"build/extracted/{cell}.spice" for cell in WHOLE]]
+        if options.curves_only:
+            views = curve_plots(Path(options.signoff) / "spec", options.curves_only, plot_setup(),
+                                Path(options.out) / "plots")
+            print(f"datasheet: wrote {Path(options.out) / 'plots'}/output_noise.png and supply_rejection.png "
+                  f"({views['noise']}, {views['psrr']})")
+            return
+        data = gather(options)
+        cells = tomllib.loads(read_text(ROOT / "signoff/jointroot_bias.toml")).get("cell", [])
+        extracted = [ROOT / cell.get("extracted", f"build/extracted/{cell['name']}.spice")
+                     for cell in cells if "layout" in cell]
+        stand_ins = [Path(path) for path in options.stand_in or extracted]
         for path in stand_ins:
             if not path.is_file() and not options.reuse_runs:
                 raise InputError(f"no {path} (run make extract)")
-        data = gather(options)
         pyplot = plot_setup()
-        data["own_commit"], data["startup"], data["loops"] = own_runs(points_of(data["corners"]), stand_ins,
-                                                                      Path(options.runs), options.reuse_runs)
+        data["own"] = own_runs(points_of(data["corners"]), stand_ins, Path(options.runs), options.reuse_runs, options.jobs)
+        data["own_view"] = extracted_view([cell for cell in DRAWN if any(path.stem == cell for path in stand_ins)])
+        data["run_name"] = f"the sign-off run on commit {data['run_commit']}, {data['report']['date']}"
         text, figures = write(data, options)
 
         out = Path(options.out)
         with tempfile.TemporaryDirectory() as scratch:
             scratch = Path(scratch)
-            plot_temperature(pyplot, data["tc"], scratch / "iout_temperature.png")
-            plot_supply(pyplot, data["line"], scratch / "iout_supply.png")
-            plot_code(pyplot, {corner: (curve, temp) for corner, (curve, temp, _) in data["code_curves"].items()},
-                      data["trim"], (data["rows_config"]["dac_step"]["min"], data["rows_config"]["dac_step"]["max"]),
-                      (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"]), scratch / "iout_code.png")
-            plot_startup(pyplot, data["startup"], data["board"]["vrefcal"], scratch / "startup.png")
-            plot_loop(pyplot, data["loops"], scratch / "vint_loop.png")
-            plot_offsets(pyplot, data["offsets"], scratch / "comparator_offset.png")
-            plot_model(pyplot, data["model_curves"], data["tc"], scratch / "model_temperature.png")
-            plot_yield(pyplot, data["yield_iout"], (data["rows_config"]["iout"]["min"], data["rows_config"]["iout"]["max"]),
-                       scratch / "calibration_yield.png")
-            source = f"{data['run_name']}"
-            plot_noise(pyplot, data["noise"], f"{data['views']['noise']}, noise bench of {source}",
-                       scratch / "output_noise.png")
-            plot_psrr(pyplot, data["psrr"], f"{data['views']['psrr']}, psrr bench of {source}",
-                      scratch / "supply_rejection.png")
-            plot_trim(pyplot, data["trim_record"], scratch / "trim_drift.png")
+            draw(pyplot, data, scratch)
             missing = [name for name, _, _ in figures if not (scratch / name).is_file()]
             if missing:
                 raise InputError(f"plots not written: {', '.join(missing)}")

@@ -46,9 +46,9 @@ def test_tc_points():
     with tempfile.TemporaryDirectory() as scratch:
         folder = tc_folder(Path(scratch), {125: "point = 125 1.0073E-05 1.95061E-05", -40: "point = -40 1.0101e-05",
                                            27: "point = 27 9.999E-06"})
-        code, points = datasheet.tc_run(folder)
-        if code != 15:
-            misses.append(f"code {code}, expected 15")
+        code, points, drift = datasheet.tc_run(folder)
+        if code != 15 or drift != 61.9:
+            misses.append(f"code {code} and drift {drift}, expected 15 and 61.9")
         wanted = [(-40.0, 10.101), (27.0, 9.999), (125.0, 10.073)]
         if [temp for temp, _ in points] != [temp for temp, _ in wanted]:
             misses.append(f"temperatures {[temp for temp, _ in points]}, expected -40, 27, 125 in order")
@@ -208,13 +208,14 @@ def test_conditions_and_limits():
         got = datasheet.typical(entries)
         if got != wanted:
             misses.append(f"typical of {entries}: {got}, expected {wanted}")
-    for text, wanted in (("at least 9.7, at most 10.3", "9.7 to 10.3"), ("at most 200", "at most 200"),
-                         ("at least 55", "at least 55")):
-        got = datasheet.limit_text(text, "table.md")
-        if got != wanted:
-            misses.append(f"limit {text!r}: {got!r}, expected {wanted!r}")
-    if fails(datasheet.limit_text, "between 1 and 2", "table.md"):
-        misses.append("an unreadable limit was accepted")
+    for text, bounds, wanted in (("at least 9.7, at most 10.3", (9.7, 10.3), "9.7 to 10.3"),
+                                 ("at most 200", (None, 200), "at most 200"), ("at least -55", (-55, None), "at least -55")):
+        got = datasheet.limit_bounds(text, "table.md")
+        if got != bounds or datasheet.limit_text(*got) != wanted:
+            misses.append(f"limit {text!r}: {got!r} and {datasheet.limit_text(*got)!r}, expected {bounds} and {wanted!r}")
+    for text in ("between 1 and 2", "at most high"):
+        if fails(datasheet.limit_bounds, text, "table.md"):
+            misses.append(f"the limit {text!r} was accepted")
     for status, wanted in (("met on the schematic", "met"), ("missed on the schematic (stretch)", "missed, stretch goal"),
                            ("met on the schematic (stretch)", "met, stretch goal"), ("not measured", "not measured"),
                            ("met", "met"), ("missed on the extracted layout", "missed")):
@@ -257,11 +258,12 @@ def test_signoff_rows():
         write(spec / "startup/tt/cells.spice", EXTRACTED_BLOCKS)
         write(spec / "comparator/tt_sample_1/cells.spice", "* the cells\n.subckt comparator a b\n.ends\n")
         rows = datasheet.signoff_rows(spec, CONFIG, write(spec / "table.md", TABLE), write(spec / "values.csv", VALUES))
-        wanted = [("output current", "tt, slow, fast", 9.9, 9.95, 10.2, "9.7 to 10.3", "met", "extracted blocks"),
-                  ("offset", "tt, fast, sigma of 2 samples each", 0.9, 0.9, 1.2, "at most 3", "met", "schematic"),
-                  ("slack", "", None, None, None, "at least 0", "not measured", "OpenROAD flow")]
-        got = [(row["about"], row["conditions"], row["least"], row["typical"], row["greatest"], row["limit"],
-                row["result"], row["view"]) for row in rows]
+        wanted = [("output current", "tt, slow, fast", 9.9, 9.95, 10.2, 10.2, (9.7, 10.3), "met",
+                   "extracted core, i1_gen and i2_gen"),
+                  ("offset", "tt, fast, sigma of 2 samples each", 0.9, 0.9, 1.2, 1.2, (None, 3), "met", "schematic"),
+                  ("slack", "", None, None, None, None, (0, None), "not measured", "OpenROAD flow")]
+        got = [(row["about"], row["conditions"], row["least"], row["typical"], row["greatest"], row["worst"],
+                row["bounds"], row["result"], row["view"]) for row in rows]
         misses += [f"row {a}, expected {b}" for a, b in zip(got, wanted) if a != b]
         if len(got) != len(wanted):
             misses.append(f"{len(got)} rows, expected {len(wanted)}")
@@ -296,7 +298,8 @@ def test_views():
         write(spec / "noise/tt/cells.spice", EXTRACTED_BLOCKS.replace("* i2_gen, extracted by Magic\n", ""))
         for bench, wanted in (("tc", "extracted core"), ("branch", "schematic"), ("trim", "schematic"),
                               ("model", "model against extracted core"), ("logic", "Icarus"), ("flow", "OpenROAD flow"),
-                              ("line", "not run"), ("psrr", "extracted blocks"), ("noise", "extracted core and i1_gen")):
+                              ("line", "not run"), ("psrr", "extracted core, i1_gen and i2_gen"),
+                              ("noise", "extracted core and i1_gen")):
             got = datasheet.bench_view(spec, bench)
             if got != wanted:
                 misses.append(f"view of {bench}: {got!r}, expected {wanted!r}")
@@ -370,12 +373,12 @@ def test_noise_and_psrr():
     misses = []
     with tempfile.TemporaryDirectory() as scratch:
         path = write(Path(scratch) / "noise.log", NOISE_LOG)
-        run = datasheet.noise_run(path)
+        run = datasheet.curve_run(path, "noise")
         if run["points"] != [(0.1, 3200.0), (1.0, 918.0), (1000.0, 27.4)]:
             misses.append(f"noise points {run['points']}")
         misses += close(run["noise_int_na"], 5.2, "integrated noise in nA")
         misses += close(run["noise_density_1khz_pa"], 27.4, "density at 1 kHz")
-        run = datasheet.psrr_run(write(Path(scratch) / "psrr.log", PSRR_LOG))
+        run = datasheet.curve_run(write(Path(scratch) / "psrr.log", PSRR_LOG), "psrr")
         if run["points"] != [(0.1, 51.6), (1e6, 15.0)]:
             misses.append(f"psrr points {run['points']}")
         misses += close(run["psrr_dc_db"], 51.6, "rejection at 0.1 Hz")
@@ -388,11 +391,12 @@ def test_noise_and_psrr():
                            ("one point", "".join(line + "\n" for line in NOISE_LOG.splitlines()
                                                  if not line.startswith("noise_point = 0.1")
                                                  and not line.startswith("noise_point = 1 ")))):
-            if fails(datasheet.noise_run, write(Path(scratch) / "noise.log", text)):
+            if fails(datasheet.curve_run, write(Path(scratch) / "noise.log", text), "noise"):
                 misses.append(f"a noise run with {name} was accepted")
-        if fails(datasheet.psrr_run, write(Path(scratch) / "psrr.log", PSRR_LOG.replace("psrr_dc_db = 51.6\n", ""))):
+        if fails(datasheet.curve_run, write(Path(scratch) / "psrr.log", PSRR_LOG.replace("psrr_dc_db = 51.6\n", "")),
+                 "psrr"):
             misses.append("a psrr run without its rejection at 0.1 Hz was accepted")
-        if fails(datasheet.psrr_run, Path(scratch) / "missing.log"):
+        if fails(datasheet.curve_run, Path(scratch) / "missing.log", "psrr"):
             misses.append("a missing psrr run was accepted")
     return misses
 
@@ -421,8 +425,8 @@ def test_supply_rejection():
         text = "\n".join(datasheet.supply_table(runs, lines))
         for wanted in ("| Corner | Rejection at 0.1 Hz, 3.0 V | Rejection at 0.1 Hz, 3.3 V | Rejection at 0.1 Hz, 3.6 V | "
                        "Line regulation, 3.0 to 3.6 V |",
-                       "| tt | 50.0 dB (0.32 %/V) | 44.0 dB (0.63 %/V) | 38.0 dB (1.26 %/V) | 0.2 % (0.33 %/V) |",
-                       "| fast | 46.0 dB (0.50 %/V) | 40.0 dB (1.00 %/V) | 34.0 dB (2.00 %/V) | 0.6 % (1.00 %/V) |",
+                       "| tt | 50.0 dB (0.316 %/V) | 44.0 dB (0.631 %/V) | 38.0 dB (1.26 %/V) | 0.200 % (0.333 %/V) |",
+                       "| fast | 46.0 dB (0.501 %/V) | 40.0 dB (1.00 %/V) | 34.0 dB (2.00 %/V) | 0.600 % (1.00 %/V) |",
                        "The steepest local slope is 2.00 %/V, at fast and 3.6 V, where the secant of that corner is "
                        "1.00 %/V."):
             if wanted not in text:
@@ -471,18 +475,19 @@ def test_block_run():
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         run = datasheet.block_run(block_folder(scratch), "i1_gen")
-        misses += close(run["area"], 1670.0, "area in um2")
-        misses += close(run["wiring"], 43.33142, "wiring in fF")
+        misses += close(run["area_um2"], 1670.0, "area in um2")
+        misses += close(run["wiring_fF"], 43.33142, "wiring in fF")
         if run["verdict"] != "FAIL" or run["checks"]["lvs"] != ("pass", "5 devices and 5 ports match"):
             misses.append(f"verdict {run['verdict']!r}, lvs {run['checks'].get('lvs')!r}")
-        if [row["Row"] for row in run["rows"]] != ["I1 against the square law, i1_gen alone",
-                                                   "overshoot of I1 after a step", "settling of I1"]:
-            misses.append(f"rows {[row['Row'] for row in run['rows']]}, expected all three in order")
-        if run["rows"][1]["Greatest"] != "6.4" or run["rows"][2]["Status"] != "not measured":
+        if [row["about"] for row in run["rows"]] != ["I1 against the square law, i1_gen alone",
+                                                     "overshoot of I1 after a step", "settling of I1"]:
+            misses.append(f"rows {[row['about'] for row in run['rows']]}, expected all three in order")
+        if (run["rows"][1]["greatest"], run["rows"][1]["bounds"], run["rows"][2]["result"]) != (6.4, (None, 10),
+                                                                                              "not measured"):
             misses.append(f"second and third rows {run['rows'][1:]}")
         report = dict(BLOCK_REPORT, figures={"spec.law_err": -0.3})
         run = datasheet.block_run(block_folder(scratch, report=report, table=None), "i1_gen")
-        if run["area"] is not None or run["wiring"] is not None or run["rows"]:
+        if run["area_um2"] is not None or run["wiring_fF"] is not None or run["rows"]:
             misses.append(f"a run without area, wiring and table gave {run}")
         if datasheet.block_run(scratch / "i2_gen", "i2_gen") is not None:
             misses.append("a missing block folder did not give None")
@@ -506,8 +511,8 @@ def test_block_run():
     base = {"signoff": "/runs/jointroot_bias", "drawn_signoff": None, "core_signoff": None}
     for given, wanted in (({}, {cell: Path("/runs") / cell for cell in datasheet.DRAWN}),
                           ({"drawn_signoff": "/blocks"}, {cell: Path("/blocks") / cell for cell in datasheet.DRAWN}),
-                          ({"core_signoff": "/core"}, {"sqrt_core": Path("/core"), "i1_gen": Path("/runs/i1_gen"),
-                                                       "i2_gen": Path("/runs/i2_gen")})):
+                          ({"core_signoff": "/core"}, {cell: Path("/core") if cell == "sqrt_core" else Path("/runs") / cell
+                                                       for cell in datasheet.DRAWN})):
         got = datasheet.block_folders(argparse.Namespace(**dict(base, **given)))
         if got != wanted:
             misses.append(f"folders with {given}: {got}, expected {wanted}")
@@ -523,17 +528,25 @@ def test_layout_section():
                     checks={name: check for name, check in BLOCK_REPORT["checks"].items() if name != "faults"})
         blocks = {"sqrt_core": datasheet.block_run(block_folder(scratch, "sqrt_core", core), "sqrt_core"),
                   "i1_gen": datasheet.block_run(block_folder(scratch), "i1_gen"), "i2_gen": None}
-        text = "\n".join(datasheet.layout_section(blocks, {"sqrt_core": "on commit abc1234, "}))
+        folders = {cell: scratch / cell for cell in datasheet.DRAWN}
+        text = "\n".join(datasheet.layout_section(blocks, folders, "extracted core and i1_gen"))
         for wanted in ("## Layout", "take i2_gen from its schematic",
-                       "Every other block is simulated from its schematic.",
+                       "The whole-circuit rows of the *sign-off run* simulate transistors, with the square-root core and "
+                       "i1_gen from their extracted layouts and every other block from its schematic.",
                        "![drawn sqrt_core](sqrt_core_layout.png)", "![drawn i1_gen](i1_gen_layout.png)",
-                       "![drawn i2_gen](i2_gen_layout.png)", "`signoff run signoff/sqrt_core.toml` on commit abc1234, ",
-                       "which ended PASS. The cell covers 9359.5 um2. Extraction gives 592.7 fF of wiring capacitance.",
-                       "which ended FAIL (faults error). The cell covers 1670 um2. Extraction gives 43.33 fF",
+                       "![drawn i2_gen](i2_gen_layout.png)", "### Comparator (comparator)", "### Trim DAC (out_dac)",
+                       "From the *sqrt_core run*, which ended PASS. The cell covers 9359 um2. Extraction gives 593 fF of "
+                       "wiring capacitance.",
+                       "which ended FAIL (faults error). The cell covers 1670 um2. Extraction gives 43.3 fF",
                        "| LVS | pass | 5 devices and 5 ports match |",
-                       "| overshoot of I1 after a step | 2.3 | 6.4 | % | at most 10 | met | extracted sqrt_core alone |",
-                       "| settling of I1 |  |  | us | at most 5 | not measured | extracted i1_gen alone |",
-                       "No sign-off run of i2_gen was found"):
+                       "| Parameter | Min | Max | Worst | Limit | Unit | Result | View |",
+                       "| overshoot of I1 after a step | 2.30 | 6.40 | 6.40 (fast) | at most 10 | % | met | extracted "
+                       "sqrt_core alone |",
+                       "| I1 against the square law, i1_gen alone | -0.297 | -0.0499 | -0.297 (slow) | -1 to 1 | % | met |",
+                       "| settling of I1 |  |  |  | at most 5 | us | not measured | extracted i1_gen alone |",
+                       f"No sign-off run of i2_gen was found in {scratch / 'i2_gen'}",
+                       f"No sign-off run of comparator was found in {scratch / 'comparator'}",
+                       f"No sign-off run of out_dac was found in {scratch / 'out_dac'}"):
             if wanted not in text:
                 misses.append(f"layout section lacks {wanted!r}")
         if text.count("| I1 against the square law, i1_gen alone |") != 2 or "FAULTS" in text or "LEF" in text:
@@ -632,50 +645,210 @@ def test_new_sections():
     misses = []
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
-        noise = {corner: datasheet.noise_run(write(scratch / f"noise_{corner}.log", NOISE_LOG)) for corner in datasheet.CORNERS}
-        psrr = {corner: datasheet.psrr_run(write(scratch / f"psrr_{corner}.log", PSRR_LOG)) for corner in datasheet.CORNERS}
-        text = "\n".join(datasheet.noise_section(noise, psrr))
-        if "| tt | 10.1 | 27.4 | 5.2 | 520 | 51.6 | 50 | 14.1 |" not in text or "leaves out" not in text:
+        runs = {bench: {corner: datasheet.curve_run(write(scratch / f"{bench}_{corner}.log", log), bench)
+                        for corner in datasheet.CORNERS} for bench, log in (("noise", NOISE_LOG), ("psrr", PSRR_LOG))}
+        text = "\n".join(datasheet.noise_section(runs["noise"], runs["psrr"]))
+        if "| tt | 10.1 | 27.4 | 5.20 | 520 | 51.6 | 50.0 | 14.1 |" not in text or "leaves out" not in text:
             misses.append(f"noise section {text!r}")
         trim = datasheet.trim_figures(TRIM_CONFIG, write(scratch / "values.csv", TRIM_VALUES))
         _, rows = datasheet.csv_rows(TRIM_RECORD.read_text(), TRIM_RECORD, datasheet.TRIM_COLUMNS)
         record = datasheet.trim_record(rows)
-        text = "\n".join(datasheet.trim_section(trim, record, "by hand", "schematic", "a run"))
-        for wanted in ("| slow | 90 | 45 | 9.95 |", "| tt | 2 | 106 | 131 | 32.5 | 40 |", "| tt | 3 | 120 | 150 | 30 | 60 | 60 | 1 |",
-                       "| 6 | 27 C |"):
+        text = "\n".join(datasheet.trim_section(trim, record, "schematic"))
+        for wanted in ("| slow | 90.0 | 45.0 | 9.95 |", "| tt | 2 | 106 | 131 | 32.5 | 40.0 |",
+                       "| tt | 3 | 120 | 150 | 30.0 | 60.0 | 60.0 | 1 |", "| 6 | 27 C |", "record *model trim*"):
             if wanted not in text:
                 misses.append(f"trim section lacks {wanted!r}")
         try:
             pyplot = datasheet.plot_setup()
         except datasheet.InputError as error:
             return misses + [str(error)]
-        datasheet.plot_noise(pyplot, noise, "a run", scratch / "noise.png")
-        datasheet.plot_psrr(pyplot, psrr, "a run", scratch / "psrr.png")
-        datasheet.plot_trim(pyplot, record, scratch / "trim.png")
-        misses += [f"no plot {name}" for name in ("noise.png", "psrr.png", "trim.png") if not (scratch / name).stat().st_size]
+        for bench in ("noise", "psrr"):
+            datasheet.plot_curves(pyplot, bench, runs[bench], "a run", scratch / f"{bench}.png")
+        datasheet.plot_histograms(pyplot, scratch / "trim.png",
+                                  {corner: [(entry["before"], "0.7", "before"), (entry["after"], "tab:red", "after")]
+                                   for corner, entry in record.items()}, "drift", "drift (ppm/C)")
+        steps = range(100)
+        waves = {"time": [step * 1e-6 for step in steps], "v(vddd)": [1.2] * 100,
+                 "i(vsense)": [1e-5 * (step > 30) for step in steps],
+                 "v(en)": [1.2 * (10 < step < 40 or step > 60) for step in steps],
+                 "v(done)": [1.2 * (30 < step < 40 or step > 70) for step in steps]}
+        wake = {"edges": [10.0, 40.0, 60.0], "waves": waves}
+        datasheet.plot_wake(pyplot, wake, scratch / "wake.png")
+        misses += [f"no plot {name}" for name in ("noise.png", "psrr.png", "trim.png", "wake.png")
+                   if not (scratch / name).stat().st_size]
+    return misses
+
+
+def test_rounding():
+    """Three significant digits, whole numbers for codes, and more digits only where a limit needs them."""
+    misses = []
+    cases = [((54.125,), "54.1"), ((5.1537,), "5.15"), ((0.0037662,), "0.00377"), ((2.2401e-05,), "2.24e-05"),
+             ((9359.46,), "9359"), ((9.996,), "10.0"), ((-0.0051411,), "-0.00514"), ((16,), "16"), ((0.0,), "0"),
+             ((None,), ""), ((0.10356, (0.1, None)), "0.104"), ((10.3, (9.7, 10.3)), "10.3"),
+             ((10.304, (9.7, 10.3)), "10.304"), ((9.6996, (9.7, 10.3)), "9.6996"), ((55.04, (55, None)), "55.04"),
+             ((0.09996, (None, 0.1)), "0.09996"), ((0.099996, (None, 0.1)), "0.099996"),
+             ((10.296, (9.7, 10.3)), "10.296"), ((0.0945, (0, None)), "0.0945")]
+    for arguments, wanted in cases:
+        got = datasheet.rounded(*arguments)
+        if got != wanted:
+            misses.append(f"rounded{arguments}: {got!r}, expected {wanted!r}")
+    text = ("worst 11.701 uA at fast sample 6, 3.0 to 3.6 V, 0.72 us, 1e15 ohm, commit 9d8932a, build/a1.2345/b, 4.5% of "
+            "10.0004")
+    if datasheet.rounded_text(text) != ("worst 11.7 uA at fast sample 6, 3.0 to 3.6 V, 0.72 us, 1e15 ohm, commit 9d8932a, "
+                                        "build/a1.2345/b, 4.5% of 10.0"):
+        misses.append(f"free text rounded as {datasheet.rounded_text(text)!r}")
+    row = {"about": "wake time", "bounds": (None, 25.0), "least": 24.996, "typical": 17.5061, "greatest": 24.996,
+           "worst": 24.996, "where": "slow", "conditions": "tt, slow, fast", "unit": "us", "result": "met", "view": "x"}
+    line = datasheet.characteristics([row]).split("\n")[2]
+    if line != "| wake time | tt, slow, fast | 24.996 | 17.5 | 24.996 | 24.996 (slow) | at most 25 | us | met | x |":
+        misses.append(f"a row near its limit printed as {line!r}")
+    return misses
+
+
+def test_own_runs_reused():
+    """The last own runs read back, with the edges of EN from the wake deck, and no reuse without them."""
+    misses = []
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(scratch)
+        if fails(datasheet.own_runs, {}, [], folder, True):
+            misses.append("a reuse without earlier runs was accepted")
+        write(folder / "commit.txt", "abc1234\n")
+        write(folder / "wake.sp", "* wake\n.param en0=0 ten1=12.25u ten2=66u ten3=86u\n")
+        figures = {"wake": "t_done_en_us = 48.3\niout_before_ua = 10.05\ncode_before = 16\nt_wake_us = 17.5\n"
+                           "iout_after_ua = 10.05\ncode_after = 16\n",
+                   "startup": "iout_ua = 9.9\ncode = 15\nt_done_us = 48.5\n", "vint_loop": "pm_real_deg = 75\npm_deg = 75\n"
+                                                                                   "ugf_khz = 300\n"}
+        for bench, (vectors, _) in datasheet.OWN_RUNS.items():
+            for corner in datasheet.CORNERS if bench == "vint_loop" else ("tt",):
+                write(folder / f"{bench}-{corner}/figures.txt", figures[bench])
+                scale = "frequency" if bench == "vint_loop" else "time"
+                rows = [[index * 1e-6, *({"v(vddd)": 1.2, "v(done)": 1.2 * (index > 1)}.get(name, 0.0) for name in vectors)]
+                        for index in range(4)]
+                write(folder / f"{bench}-{corner}/{bench}.txt", f" {scale} {' '.join(vectors)}\n"
+                      + "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
+        found = datasheet.own_runs({}, [], folder, True)
+        if found["commit"] != "abc1234" or sorted(found["vint_loop"]) != sorted(datasheet.CORNERS):
+            misses.append(f"own runs {found['commit']} with loops at {list(found['vint_loop'])}")
+        wake = found["wake"]["tt"]
+        if [round(edge, 9) for edge in wake["edges"]] != [12.25, 66.0, 86.0] or wake["t_wake_us"] != 17.5:
+            misses.append(f"wake edges {wake['edges']} and time {wake['t_wake_us']}")
+        misses += close(found["startup"]["tt"]["done_us"], 1.5, "DONE crossing in the start-up run in us")
+        (folder / "wake-tt/figures.txt").write_text("t_wake_us = 17.5\n")
+        if fails(datasheet.own_runs, {}, [], folder, True):
+            misses.append("a wake run without its figures was accepted")
+    return misses
+
+
+POWER_CONFIG = {name: {"about": f"about {name}", "unit": unit, "min": low, "max": high} for name, unit, low, high in
+                (("power_down_current_typical", "uA", None, 0.1), ("power_down_current", "uA", None, 1),
+                 ("wake_time", "us", None, 25), ("wake_code_kept", "codes", None, 0), ("en_start_iout", "uA", 9.7, 10.3))}
+
+
+def test_power_section():
+    """A run without the power-down rows says so and prints no figure for them."""
+    misses = []
+    text = "\n".join(datasheet.power_section([], POWER_CONFIG, 16))
+    for wanted in ("After 16 settling clocks DONE rises with the kept code", "| POR_N low |",
+                   "holds no figure for the rows power_down_current_typical, power_down_current, wake_time, "
+                   "wake_code_kept, en_start_iout",
+                   "| Parameter | Limit | Unit | Result |",
+                   "| about wake_time | at most 25 | us | no figure in the sign-off run |",
+                   "| about en_start_iout | 9.7 to 10.3 | uA | no figure in the sign-off run |"):
+        if wanted not in text:
+            misses.append(f"power-down section without runs lacks {wanted!r}")
+    if text.count("no figure in the sign-off run") != 5 or "| Min |" in text:
+        misses.append("the power-down section gives a figure that the run lacks, or not every missing row")
+    row = {"name": "wake_time", "about": "about wake_time", "bounds": (None, 25.0), "least": 17.5061, "typical": 17.5061,
+           "greatest": 18.2, "worst": 18.2, "where": "slow", "conditions": "tt, slow, fast", "unit": "us", "result": "met",
+           "view": "schematic"}
+    text = "\n".join(datasheet.power_section([row], POWER_CONFIG, 16))
+    for wanted in ("| about wake_time | tt, slow, fast | 17.5 | 17.5 | 18.2 | 18.2 (slow) | at most 25 | us | met | "
+                   "schematic |", "holds no figure for the rows power_down_current_typical, power_down_current, "
+                   "wake_code_kept, en_start_iout,"):
+        if wanted not in text:
+            misses.append(f"power-down section with one row lacks {wanted!r}")
+    return misses
+
+
+def test_sources():
+    """Every run and record once in the table under its short name, with the record's own generator and commit."""
+    misses = []
+    header = ("# generated by `make model-codes` (scripts/model_records.py codes) on 2026-12-26, commit b2e4d5b; fitted "
+              "on the extracted core\n# 1000 draws a corner\n")
+    source = datasheet.record_source(datasheet.comment_lines(header + "corner,code\ntt,1\n")[0])
+    if source != {"made": "`make model-codes` (scripts/model_records.py codes)", "date": "2026-12-26",
+                  "commit": "b2e4d5b", "notes": "fitted on the extracted core. 1000 draws a corner."}:
+        misses.append(f"record header read as {source}")
+    if datasheet.record_source(["made by hand"])["made"] != "no generator in its header":
+        misses.append("a header without a generator line was given one")
+    with tempfile.TemporaryDirectory() as scratch:
+        scratch = Path(scratch)
+        core = dict(BLOCK_REPORT, name="sqrt_core", verdict="PASS")
+        blocks = {cell: None for cell in datasheet.DRAWN}
+        blocks["sqrt_core"] = datasheet.block_run(block_folder(scratch, "sqrt_core", core), "sqrt_core")
+        data = {"report": {"verdict": "PASS", "date": "2026-12-26"}, "checkout": ROOT, "run_changed": ["benches/tc.py"],
+                "run_commit": "abc1234", "blocks": blocks,
+                "block_folders": {cell: scratch / cell for cell in datasheet.DRAWN},
+                "records": [("model_codes.csv", source), ("trim_table.csv", datasheet.record_source([]))],
+                "own": {"commit": "def5678", "date": "2026-12-27", "folder": scratch / "runs",
+                        "vint_loop": dict.fromkeys(datasheet.CORNERS)}}
+        options = argparse.Namespace(checkout=str(ROOT), signoff=str(ROOT / "build/signoff/jointroot_bias"),
+                                     records=str(ROOT / "doc/records"))
+        text = "\n".join(datasheet.sources_section(data, options))
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True).stdout.strip()
+        for wanted in ("## Runs and records",
+                       "| *sign-off run* | `signoff run signoff/jointroot_bias.toml`, ended PASS | abc1234 (its benches/tc.py "
+                       f"differ from that commit) | 2026-12-26 | {ROOT} | build/signoff/jointroot_bias |",
+                       f"| *sqrt_core run* | `signoff run signoff/sqrt_core.toml`, ended PASS | {commit} |",
+                       f"| *out_dac run* | not found |  |  |  | {scratch / 'out_dac'} |",
+                       "| *model codes* | `make model-codes` (scripts/model_records.py codes) | b2e4d5b | 2026-12-26 |  | "
+                       "doc/records/model_codes.csv |",
+                       "| *trim table* | no generator in its header |",
+                       "| *datasheet runs* | `make datasheet` (scripts/datasheet.py): startup and wake at tt, vint_loop at "
+                       "tt, slow, fast | def5678 | 2026-12-27 |",
+                       "- *model codes*: fitted on the extracted core. 1000 draws a corner."):
+            if wanted not in text:
+                misses.append(f"runs and records lack {wanted!r}")
+        names = ["sign-off run", "datasheet runs", "model codes", "trim table", *(f"{cell} run" for cell in datasheet.DRAWN)]
+        misses += [f"*{name}* is in the table {text.count(f'| *{name}* |')} times" for name in names
+                   if text.count(f"| *{name}* |") != 1]
     return misses
 
 
 PINS = "| Pin | Direction | Domain | Use |\n|---|---|---|---|\n| VDD | supply | 3.3 V | supply |\n" \
-       "| VTRIM[1:0] | static input | VDD | Vint tap, 2 is nominal |\n| CLK | input | VDDD | clock |"
+       "| VTRIM[1:0] | static input | VDD | Vint tap, 2 is nominal |\n| POR_N | input | VDDD | reset |\n" \
+       "| CLK | input | VDDD | clock |"
+BOARD = "ven nen 0 pwl(0 0 {tvddd} {vddd*en0} {ten1} {vddd*en0} {ten1+5n} {vddd})\nren nen en 200\n"
 
 
 def test_pin_table():
     misses = []
     with tempfile.TemporaryDirectory() as scratch:
-        top = write(Path(scratch) / "top.spice", ".subckt jointroot_bias vdd vss vtrim3 vtrim2 vtrim1 vtrim0 clk\n.ends\n")
+        top = write(Path(scratch) / "top.spice",
+                    ".subckt jointroot_bias vdd vss vtrim3 vtrim2 vtrim1 vtrim0 por_n clk\n.ends\n")
         deck = write(Path(scratch) / "startup.sp", "* startup\n.param vdd=3.3 vramp=10u vtrim=8 ovr=0\n")
-        lines = datasheet.pin_table(PINS, top, deck).split("\n")
+        board = write(Path(scratch) / "board.inc", BOARD)
+        lines = datasheet.pin_table(PINS, top, deck, board).split("\n")
         wanted = "| VTRIM[3:0] | static input | VDD | Vint tap, one of 16, code 8 nominal, code 0 lowest Vint and code 15 highest |"
-        if lines[3] != wanted or len(lines) != 5 or lines[4] != "| CLK | input | VDDD | clock |":
+        if lines[3] != wanted or len(lines) != 6 or lines[5] != "| CLK | input | VDDD | clock |":
             misses.append(f"pin table {lines}")
+        write(top, ".subckt jointroot_bias vdd vss vtrim3 vtrim2 vtrim1 vtrim0 por_n en clk\n.ends\n")
+        lines = datasheet.pin_table(PINS + "\n| EN | input | VDDD | old text |", top, deck, board).split("\n")
+        if lines[4:6] != ["| POR_N | input | VDDD | reset |", "| EN | input | VDDD | enable, active high, low powers the IP "
+                          "down with the calibration kept |"] or len(lines) != 7:
+            misses.append(f"pin table with EN {lines}")
+        if fails(datasheet.pin_table, PINS, top, deck, write(Path(scratch) / "board.inc", "ren nen en 200\n")):
+            misses.append("an EN pin that the board does not drive was accepted")
+        if fails(datasheet.pin_table, PINS.replace("POR_N", "RESET"), top, deck, write(board, BOARD)):
+            misses.append("an EN pin without a POR_N row to follow was accepted")
         write(top, ".subckt jointroot_bias vdd vss vtrim3 vtrim1 vtrim0 clk\n.ends\n")
-        if fails(datasheet.pin_table, PINS, top, deck):
+        if fails(datasheet.pin_table, PINS, top, deck, board):
             misses.append("trim pins vtrim3, vtrim1 and vtrim0 were accepted")
         write(top, ".subckt jointroot_bias vdd vss vtrim3 vtrim2 vtrim1 vtrim0 clk\n.ends\n")
-        if fails(datasheet.pin_table, PINS.replace("VTRIM[1:0]", "TRIM"), top, deck):
+        if fails(datasheet.pin_table, PINS.replace("VTRIM[1:0]", "TRIM"), top, deck, board):
             misses.append("a pin table without VTRIM was accepted")
-        if fails(datasheet.pin_table, PINS, top, write(deck, "* startup\n.param vdd=3.3\n")):
+        if fails(datasheet.pin_table, PINS, top, write(deck, "* startup\n.param vdd=3.3\n"), board):
             misses.append("a bench without its vtrim parameter was accepted")
     return misses
 
@@ -710,7 +883,8 @@ def test_generator_fails():
 TESTS = (test_tc_points, test_tc_garbled, test_comparator_sigma, test_line_and_trim, test_yield_summary,
          test_codes_at_temperature, test_conditions_and_limits, test_signoff_rows, test_views, test_small_parsers,
          test_readme_parts, test_noise_and_psrr, test_supply_rejection, test_block_run, test_layout_section,
-         test_trim_record, test_trim_figures, test_pin_table, test_new_sections,
+         test_trim_record, test_trim_figures, test_pin_table, test_new_sections, test_rounding, test_power_section,
+         test_sources, test_own_runs_reused,
          test_generator_fails)
 
 
