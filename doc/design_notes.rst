@@ -580,3 +580,63 @@ Time step tolerance of the digital devices
    calibration at tt, and switching at 3 us stopped one point at tt, so the switch is at 10 us. The second
    calibration of the trim stage stopped mid-search under the usual tolerance at tt in samples 2 and 4 (VTRIM 11
    and 4), so calibrations keep the tight tolerance throughout.
+
+Power-down on EN
+----------------
+
+Parks and start-up legs
+   With EN low the gates of vref (pg to VDD, n1 and vbn to VSS), of vint_reg's pass device (o1 to VDD), of i2_gen
+   (gp and vbp to VDD, gn and vbn to VSS) and of the DAC's units (io to VDD) are parked by 0.5 um switches, and
+   Vint falls with the regulator off, so i1_gen and the core carry nothing. The parked state is the state that the
+   start-up legs detect: with vx and vbn low, vref's pull-up xmw and i2_gen's xms1 would conduct and their kick
+   devices would pull the parked mirror gates down. Each pull-up has a series PMOS on enb, off while EN is low,
+   and each start-up node a clamp to VSS whose gate comes from an inverter on en with a 4 um pull-down, so that
+   it lets go only after en has risen past the parks. ``power_down`` (EN low from reset, the code on the override
+   pins, 20 us) gave 2.1, 8.0 and 24 nA of VDD current at tt, slow and fast on the schematics (``scripts/ngrun.py``,
+   commit 4192b64 with a sequencer whose outputs were gated by EN, 2026-12-26).
+
+Parked gate left floating
+   The planted fault ``vint_reg_park_open`` leaves out the park of the pass device. Its gate o1 then has no driver
+   while EN is low: the Miller capacitor holds it near Vint, which is low, so the pass device turns fully on during
+   the supply ramp and Vint rises to 2.5 V. ``power_down`` at tt read 8.08 uA against 0.1 uA. A floating mirror gate
+   of vref or i2_gen would not show: xcpg couples pg and gp to VDD during the ramp, which keeps those mirrors off.
+
+Wake-up
+   ``wake`` holds EN low from reset, raises it at 12.25 us, powers down at 66 us for 20 us and wakes at 86 us. On
+   the schematics (commit 022789e, one ngspice thread, 96 s of CPU at tt) the first DONE came 48.3 us after EN at
+   every corner, the code before and after was 16, 22 and 7 at tt, slow and fast, and DONE with Iout within 1 % came
+   17.5 us after EN at each, with Iout after the wake within 0.0003 % of before.
+
+Sequencer decisions near a power-down
+   The synchronised EN lags the pin by two clocks, in which the comparator is already off. A search whose last
+   decision falls in those two clocks would set the searched flag with a decision taken blind, and a later wake-up
+   would keep it. The sequencer clears the flag if EN is seen low within two clocks of the last decision, so the
+   wake-up runs the whole search; the logic testbench's cases with EN falling at edges 47 and 48 fail without it.
+
+Vint trim steps from operating points
+   With i2_gen's extracted netlist in the whole circuit, ``branch`` at slow took the sixteen Vint taps from
+   operating points, and several of them failed gmin and source stepping and fell back to a pseudo-transient that
+   ended in a dead state (-0.50 mV for the smallest step; a 100 Gohm shunt on every node made it worse, 0.08 V at
+   code 0). The run at code 8 now counts the codes up one every 3 us in its own transient after the 40 us ramp and
+   reads Vint at the end of each slot: 6.56 mV at slow on the extracted i2_gen and 6.43 mV at tt, and the slot at
+   code 8 agrees with the settled ramp within 0.001 mV.
+
+Drawn DAC
+---------
+
+Array
+   The trim DAC's 169 units (1u/10u) lie in one 13 by 13 common-centroid array in a ring of dummies tied to VDD.
+   Every group is point-symmetric about the half-step unit at the centre; each row takes at most five groups,
+   whose drains run on metal3 tracks to one trunk a group at the right. The cascodes lie in two rows below, each
+   bit's switch pair under its cascode. KLayout's DRC failed twice on the first build: NW.e1 on the array's ntap
+   rails (the well now reaches 0.7 um past them, for the 0.62 um that thick oxide asks), and M2.b on a 0.18 um notch
+   where the output riser ran beside a drain via of the base cascode (the riser now stands on a drain strip).
+
+Extracted units in the whole circuit
+   Magic's netlist of the drawn DAC holds 416 transistors (each unit, each cascode finger and the 56 dummies)
+   against 35 in the schematic. A whole-circuit start-up at tt with it took 162 s of CPU against 67 s with the
+   DAC's schematic, which the 39 start-ups of a CI run can't afford. scripts/merge_extracted.py merges the
+   transistors that share all four nets, their model and their length into one, as the schematic draws them, and
+   drops the dummies, keeping every capacitor; signoff takes the result through the DAC's ``extracted`` key and
+   checks it against the schematic. The same start-up took 72 s with it and gave the same Iout (9.89339 uA) and
+   code. A merged group draws one mismatch sample, as the schematic's multi-finger device does.
