@@ -13,10 +13,10 @@ PROCESSES := tt ss ff sf fs
 NGRUN := python3 scripts/ngrun.py
 DRAWN := sqrt_core i1_gen i2_gen comparator out_dac
 # drawn blocks whose extracted netlists whole-circuit targets use, as signoff/jointroot_bias.toml does: MERGED ones
-# through scripts/merge_extracted.py, which merges the parallel transistors of their arrays and, for i2_gen, joins
-# its rsil bodies' floating nets to their stripes
-WHOLE := sqrt_core i1_gen comparator
-MERGED := out_dac i2_gen
+# through scripts/merge_extracted.py, which merges their parallel transistors and, for i2_gen, joins its rsil
+# bodies' floating nets to their stripes
+WHOLE := sqrt_core i1_gen
+MERGED := out_dac i2_gen comparator
 MERGE_FLAGS_i2_gen := --join-floating
 EXTRACTED := $(WHOLE:%=build/extracted/%.spice) $(MERGED:%=build/merged/%.spice)
 STAND_INS := $(EXTRACTED:%=--stand-in %)
@@ -52,7 +52,7 @@ POINT = --process $(CORNER) --temp $(TEMP) --vdd $(VDD) --vddd $(VDDD_$(CORNER))
 
 all: build layout
 
-build: build/sar_sequencer.vvp
+build: build/sar_sequencer.vvp build/held_sequencer.vvp
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -78,6 +78,11 @@ build/merged/%.spice: build/extracted/%.spice scripts/merge_extracted.py
 merged: $(MERGED:%=build/merged/%.spice)
 
 build/sar_sequencer.vvp: rtl/sar_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# the sequencer's held outputs that the drift points of tc load in its place
+build/held_sequencer.vvp: benches/held_sequencer.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 

@@ -5,19 +5,24 @@
 vdig ndig 0 pwl(0 0 {tvddd} {vddd})
 rdig ndig vddd 2
 
-* 1 mhz clock with 5 ns edges, stopped after clocks periods where a bench has nothing left to clock
-.param clocks=1e6
-vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u {clocks})
+* 1 mhz clock with 5 ns edges from tclk0, stopped after clocks periods where a bench has nothing left to clock. A
+* bench whose reset holds past the supply ramp starts it one period before the release, on the same phase, since
+* the sequencer does nothing with the edges before and each costs about 40 time points
+.param clocks=1e6 tclk0=0.5u
+vclk nclk 0 pulse(0 {vddd} {tclk0} 5n 5n 495n 1u {clocks})
 rclk nclk clk 200
 
 * override and trim pins, the override falling at tovroff where a bench releases it
 .param tovroff=1
 vovr novr 0 pwl(0 {vddd*ovr} {tovroff} {vddd*ovr} {tovroff+5n} 0)
 rovr novr ovr 200
-* enable pin, high with vddd unless a bench, after this file, holds it low from reset (en0=0) or moves it: rising at ten1, falling
-* at ten2 and rising again at ten3
+* enable pin, stepping high once vddd is up unless a bench, after this file, holds it low from reset (en0=0) or
+* moves it: rising at ten1, falling at ten2 and rising again at ten3. A step once vddd is up and not a ramp with it:
+* a drift point at slow and -40 C with the ramp stopped on d_cosim's "time reversal" error at 0.25 us, half way up
+* the 0.5 us ramp, where the pin crossed its buffer's threshold
 .param en0=1 ten1=1 ten2=2 ten3=3
-ven nen 0 pwl(0 0 {tvddd} {vddd*en0} {ten1} {vddd*en0} {ten1+5n} {vddd} {ten2} {vddd} {ten2+5n} 0 {ten3} 0 {ten3+5n} {vddd})
+ven nen 0 pwl(0 0 {tvddd} 0 {tvddd+5n} {vddd*en0} {ten1} {vddd*en0} {ten1+5n} {vddd} {ten2} {vddd} {ten2+5n} 0
++ {ten3} 0 {ten3+5n} {vddd})
 ren nen en 200
 vovc4 novc4 0 {vddd*(floor(ovcode/16)-2*floor(ovcode/32))}
 vovc3 novc3 0 {vddd*(floor(ovcode/8)-2*floor(ovcode/16))}

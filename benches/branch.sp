@@ -12,19 +12,10 @@ vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * static pins, vdd level through 1 kohm
 ehigh high 0 vdd 0 1
 vlow low 0 0
-* the run's code until tsweep; after it, in the run at the nominal code 8 only, the codes 0 to 15 in turn, one every
-* tslot, so that the trim steps come from the settled transient and not from operating points, which on the
-* drawn i2_gen can fail and fall back to a pseudo-transient that finds the dead state
-.param tsweep=40u tslot=3u sweep={vtrim == 8 ? 1 : 0}
-* the sweep counts up one code a slot, each bit a 0/1 wave with 50 ns edges, since a step stalls the time step
-vsw3 sw3 0 pwl(0 1 {tsweep} 1 {tsweep+50n} 0 {tsweep+8*tslot} 0 {tsweep+8*tslot+50n} 1)
-vsw2 sw2 0 pulse(0 1 {tsweep+4*tslot} 50n 50n {4*tslot-50n} {8*tslot})
-vsw1 sw1 0 pulse(0 1 {tsweep+2*tslot} 50n 50n {2*tslot-50n} {4*tslot})
-vsw0 sw0 0 pulse(0 1 {tsweep+tslot} 50n 50n {tslot-50n} {2*tslot})
-bt3 nt3 0 v = v(vdd) * (sweep > 0.5 ? v(sw3) : {floor(vtrim/8)-2*floor(vtrim/16)})
-bt2 nt2 0 v = v(vdd) * (sweep > 0.5 ? v(sw2) : {floor(vtrim/4)-2*floor(vtrim/8)})
-bt1 nt1 0 v = v(vdd) * (sweep > 0.5 ? v(sw1) : {floor(vtrim/2)-2*floor(vtrim/4)})
-bt0 nt0 0 v = v(vdd) * (sweep > 0.5 ? v(sw0) : {vtrim-2*floor(vtrim/2)})
+et3 nt3 0 vdd 0 {floor(vtrim/8)-2*floor(vtrim/16)}
+et2 nt2 0 vdd 0 {floor(vtrim/4)-2*floor(vtrim/8)}
+et1 nt1 0 vdd 0 {floor(vtrim/2)-2*floor(vtrim/4)}
+et0 nt0 0 vdd 0 {vtrim-2*floor(vtrim/2)}
 rt3 nt3 vtrim3 1k
 rt2 nt2 vtrim2 1k
 rt1 nt1 vtrim1 1k
@@ -102,9 +93,9 @@ save @n.xpms4.nsg13_hv_nmos[vds] @n.xpms4.nsg13_hv_nmos[vdss] @n.xpmc4.nsg13_hv_
 save @n.xpmso.nsg13_hv_nmos[vds] @n.xpmso.nsg13_hv_nmos[vdss] @n.xpmco.nsg13_hv_nmos[vds] @n.xpmco.nsg13_hv_nmos[vdss]
 save @n.xpm2.nsg13_hv_pmos[ids]
 
-* supply ramp, read once settled at 40 us, then the code sweep of the run at code 8
-tran 0.1u 88u 0 50n
-let n = floor(mean(time le 40u) * length(time) - 0.5)
+* supply ramp, read once settled
+tran 0.1u 40u 0 50n
+let n = length(time) - 1
 let i1_ua = vm1#branch[n]*1e6
 let i2_ua = vm2#branch[n]*1e6
 let io_ua = vmo#branch[n]*1e6
@@ -157,26 +148,46 @@ print sink_i2_in_margin_v cas_i2_in_margin_v sink_i2_margin_v cas_i2_margin_v si
 print cas_io_in_margin_v sink_m4_margin_v cas_m4_margin_v sink_io_margin_v cas_io_margin_v m8b_margin_v m8c_margin_v
 print margin_min_v
 
-* trim codes from the settled end of each slot of the sweep, which the run at code 8 makes
+* trim codes from operating points on the full supply, the run code checks them against the ramp. Each operating
+* point costs about 4 s on the drawn i2_gen, so only a run at the nominal code 8 steps through the codes
+* a shell variable keeps six digits, so vint is carried as whole millivolts plus the fraction
 let vtop = v(vdd)[n]
 let code_run = 8*(v(vtrim3)[n] gt vtop/2) + 4*(v(vtrim2)[n] gt vtop/2) + 2*(v(vtrim1)[n] gt vtop/2) + (v(vtrim0)[n] gt vtop/2)
 set code_run = $&code_run
 if $code_run = 8
-let vint_code = vector(16)
+set vint_run = $&vint_v
+set wholes = ( )
+set parts = ( )
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let tread = 40u + ($code + 1) * 3u - 0.2u
-  meas tran vread find v(vint) at=$&tread
-  let vint_code[$code] = vread
+  let bit3 = floor($code/8)
+  let bit2 = floor($code/4) - 2*floor($code/8)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit0 = $code - 2*floor($code/2)
+  alter et3 gain = $&bit3
+  alter et2 gain = $&bit2
+  alter et1 gain = $&bit1
+  alter et0 gain = $&bit0
+  op
+  let vend = v(vint)*1e3
+  let whole = floor(vend)
+  let part = vend - whole
+  set wholes = ( $wholes $&whole )
+  set parts = ( $parts $&part )
+  if $code = $code_run
+    let vint_op_check_mv = vend - $vint_run*1e3
+    print vint_op_check_mv
+  end
 end
-* the sweep's code 8 against the settled ramp, so an unsettled slot shows
-let vint_sweep_check_mv = (vint_code[8] - vint_v) * 1e3
+compose whole values $wholes
+compose part values $parts
+let vint_code = (whole + part)/1e3
 let vint_code0_v = vint_code[0]
 let vint_code8_v = vint_code[8]
 let vint_code15_v = vint_code[15]
 let step = vint_code[1,15] - vint_code[0,14]
 let vint_step_min_mv = vecmin(step)*1e3
 let vint_step_max_mv = vecmax(step)*1e3
-print vint_sweep_check_mv vint_code0_v vint_code8_v vint_code15_v vint_step_min_mv vint_step_max_mv
+print vint_code0_v vint_code8_v vint_code15_v vint_step_min_mv vint_step_max_mv
 end
 .endc
 .end

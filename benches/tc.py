@@ -18,11 +18,16 @@ import trim_table  # noqa: E402
 TEMPERATURES = (-40, -10, 27, 50, 75, 100, 125)
 TABLE = ROOT / "doc/records/trim_table.csv"
 
-# bench clock periods: the search ends near 50.5 us and the override's settling wait near 19.5 us, and the clock
-# stops two periods later, since the latched code needs no clock and each period costs about 80 time points
+# bench clock periods: the search ends near 50.5 us, and the clock stops two periods later, since the latched code
+# needs no clock and each period costs about 80 time points
 CALIBRATION_CLOCKS = 53
-POINT_CLOCKS = 21
 POINT_SETTLED_S = 22e-6
+
+# the drift points load the sequencer's held outputs (benches/held_sequencer.sv) in its place: the code from the
+# override pins and CAL low from the start, so that a point needs no clock edges, which took six sevenths of its
+# time through the override's settling wait of 16 clocks. The calibrations run the sequencer itself
+POINT_CLOCKS = 1
+HELD = {"build/sar_sequencer.vvp": "build/held_sequencer.vvp"}
 CALIBRATION_READ_S = 54e-6
 
 # second calibration: the override holds the first code from power-up until its DONE near 19.5 us, then POR_N
@@ -98,8 +103,8 @@ def deck_text(body, params):
     return "* tc\n" + template.split("\n", 1)[1] + "\n" + "".join(f".param {k}={v}\n" for k, v in params.items()) + body
 
 
-def run(name, text, options):
-    return run_deck(name, text, options.folder, options.ngrun)
+def run(name, text, options, designs=None):
+    return run_deck(name, text, options.folder, options.ngrun, designs=designs)
 
 
 def read_pins(log, name):
@@ -136,8 +141,8 @@ def sweep(label, params, vtrim, options):
     """Iout at every temperature with the given deck parameters, each run checked for DONE before the output is
     read and for the VTRIM code on its pins."""
     with ThreadPoolExecutor(options.jobs) as pool:
-        logs = list(pool.map(lambda temp: (temp, run(f"{label}{temp}", deck_text(POINT.format(temp=temp), params), options)),
-                             TEMPERATURES))
+        logs = list(pool.map(lambda temp: (temp, run(f"{label}{temp}", deck_text(POINT.format(temp=temp), params), options,
+                                                     HELD)), TEMPERATURES))
     points = {}
     for temp, text in logs:
         found = re.search(r"(?m)^point = (\S+) (\S+) (\S+)$", text)

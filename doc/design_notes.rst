@@ -116,7 +116,16 @@ Floating resistor bodies in the extracted i2_gen
    too (see Drift points at the first clock edge), so the floating bodies are shown to be the cause only of the
    failed operating points (``psrr``, ``branch``) and not of those stalls. The whole-circuit rows take i2_gen from
    its schematic, its own configuration (signoff/i2_gen.toml) checks its layout and simulates its extracted netlist
-   alone, and the case stands in ``signoff/pending``.
+   alone, and the case stands in ``signoff/pending``. With the power-down devices drawn, ``psrr`` at tt and slow ran on Magic's
+   netlist, but ``branch`` at slow still found dead states in its Vint tap operating points (see Vint trim steps
+   from operating points), ``line`` at slow ran past its 5 minute time-out and the model bench at slow past its 10
+   minutes (``signoff sim`` with i2_gen's layout key on the circuits of commit 022789e). scripts/merge_extracted.py
+   --join-floating now writes the netlist that the whole-circuit rows take: Magic's, with each net that only
+   capacitors reach joined to the net it couples to most other than the rails (the head of its own or the next
+   stripe, 0.02 fF against 7.5 fF to the substrate, which stays), parallel fingers merged and signoff's ground ties
+   dropped; it keeps 1543 of Magic's 1753 fF, the rest being body-to-body capacitance between bodies joined to one
+   net. ``line`` at slow ran with it (0.65 %, 3 min 47 s under a load of twelve runs on eight cores) and ``psrr``
+   at tt gave 48.1 dB as before.
 
 Drift points at the first clock edge
    With the drawn core, the drift point of the nominal part at tt and -40 C stopped with a time step too small at
@@ -613,13 +622,91 @@ Sequencer decisions near a power-down
    would keep it. The sequencer clears the flag if EN is seen low within two clocks of the last decision, so the
    wake-up runs the whole search; the logic testbench's cases with EN falling at edges 47 and 48 fail without it.
 
+EN as a ramp in the drift points
+   With EN ramping with VDDD over 0.5 us, the drift point of the slow corner at -40 C stopped on d_cosim's "time
+   reversal" error at 0.25 us, half way up, where EN crossed its buffer's threshold; its figures were printed but
+   the run counted as failed (``.ci/run`` on commit c01f8c4). The bench board now steps EN up 5 ns after VDDD is up.
+
+Reset values lost behind gates from the pin
+   The first sequencer with EN gated DONE and the comparator enable with the EN pin itself, so that they drop with
+   the clock stopped. Icarus alone reset it as expected, and so did a deck with the sequencer alone in d_cosim, but
+   in the whole circuit at tt the reset values of CODE and CAL never reached ngspice: CODE read 0 and CAL stayed low
+   through the search, RCAL carried nothing at the first strobe, and the search ended at code 15 with a raw current
+   of 0 (``startup`` at tt, 2026-12-26). The same sequencer with those two outputs ungated, or the former sequencer
+   with an EN input added, came out right, so the gates from the pin were the cause; the mechanism inside d_cosim
+   was not found. The synchroniser of EN is now cleared at once by EN low or POR, like a reset synchroniser, and
+   the outputs are gated by its last stage, a register: they still drop with the clock stopped, the comparator is
+   now off during reset as well, and ``startup`` at tt found code 16 with 9.974 uA raw and 10.054 uA calibrated, as
+   before EN.
+
 Vint trim steps from operating points
-   With i2_gen's extracted netlist in the whole circuit, ``branch`` at slow took the sixteen Vint taps from
+   With Magic's netlist of the drawn i2_gen in the whole circuit, ``branch`` at slow took the sixteen Vint taps from
    operating points, and several of them failed gmin and source stepping and fell back to a pseudo-transient that
    ended in a dead state (-0.50 mV for the smallest step; a 100 Gohm shunt on every node made it worse, 0.08 V at
-   code 0). The run at code 8 now counts the codes up one every 3 us in its own transient after the 40 us ramp and
-   reads Vint at the end of each slot: 6.56 mV at slow on the extracted i2_gen and 6.43 mV at tt, and the slot at
-   code 8 agrees with the settled ramp within 0.001 mV.
+   code 0). Stepping the codes in a transient after the ramp instead, one every 3 us, gave 6.56 mV at slow, but at
+   fast, 3.0 V and -40 C it stopped with a time step too small as a tap changed, in binary order (two bits at
+   once, 50 ns edges, ``.ci/run`` on commit c01f8c4) and in Gray order with 200 ns edges alike. With i2_gen's
+   merged netlist, whose floating nets are joined (see Floating resistor bodies in the extracted i2_gen), the
+   operating points converge again: the deck keeps them, and gave 6.36 mV at fast with headroom_fast_cold at
+   0.109 V (``signoff sim``, 2026-12-26).
+
+CI time with five drawn blocks
+   The first ``.ci/run`` with every drawn block in the whole circuit and the power-down rows (clean clone of commit
+   c01f8c4, 2026-12-26) took 44 min 7 s and 16171 s of user CPU on 8 cores, against 27 min 25 s and 10388 s before:
+   the rows of jointroot_bias.toml took 35 min and its faults 5.5 min. A whole-circuit start-up at tt took 104 s of
+   CPU with the drawn views against 84 s with i2_gen and the comparator from their schematics, the drift bench held
+   54 % of the rows' time, its 14 points a run each about 32 s, six sevenths of it in the 21 clock periods of the
+   override's settling wait, and the fault ``dac_bits_crossed`` reran the model bench at every corner (329 s). Four
+   changes followed, each checked against the former way:
+
+   * the drift points load benches/held_sequencer.sv in the sequencer's place, which drives its outputs as the
+     sequencer holds them after an override's DONE (the code from the override pins, CAL and the comparator low),
+     so a point needs no clock: at tt, 27 and -40 C, and for mismatch sample 6 at -40 and 125 C, Iout agreed with
+     the clocked point to all six printed digits, at 12 s of CPU against 32 s (eight runs at once; the mismatch
+     draws follow the transistors' order, which the swap leaves alone). The calibrations run the sequencer itself;
+   * the comparator's extracted fingers are merged for the whole circuit as the DAC's are (75 to 36 transistors,
+     about a tenth of a start-up);
+   * the clock of ``startup``, ``line``, ``wake`` and ``power_down`` starts one period before the reset ends, on the
+     same phase, and not during the supply ramp, when the sequencer is held in reset: a start-up at tt took 74.6
+     against 79.6 s with the same figures;
+   * ``dac_bits_crossed`` is caught by the row ``iout`` (at slow its search ends at 8.89 uA), which reruns one
+     start-up a corner, and not by ``model_agreement``. The comparator's own configuration takes its offset samples
+     at the typical corner, as the specification's row does; the whole-circuit rows keep them at all three.
+
+Drawn comparator
+----------------
+
+Wiring imbalance in the drawn comparator
+   The first drawing gave a decision offset of 1.35 mV at tt on the extracted netlist without mismatch, against
+   0.001 mV on the schematic, and removing its wiring capacitors brought it back to 0.001 mV. Its tracks had been
+   given levels in order of position, so partner nets of the latch lay on different levels beside different
+   neighbours (up to clkb 3.5 fF, down to clkb 0.6 fF). The latch is now one half mirrored about its axis with
+   partner nets on shared levels, clkb's gate track reaches equally far on both sides, and the load resistors'
+   lines run the array's full width in the order qn dp dn qp between vss lines. The offset without mismatch is
+   0.14 mV, most of the rest from the short cross-coupling tracks of xmc1 to xmc4 at the axis.
+
+Folded load resistors in LVS
+   The loads, folded in four stripes with the PCell l that gives 200 um by the kit's bend formula, failed LVS with
+   205.64 um (xrn, xrp) and 202.88 um (xrqp, xrqn), because the match counts each bend as 2 w + ps of length. The
+   PCell l is now 46.865 um for w = 2 um and 48.365 um for w = 1 um, which the match reads as 200 um.
+
+Rail stub beside an ntap
+   The metal1 stub that carries the tail2 rail past the latch to its riser started at the end of the ntap1, whose
+   own metal1 stops 0.08 um short of it. The tail2 drains of xmpt2 were left open in LVS and DRC reported M1.b. The
+   stub now starts 1 um inside the rail.
+
+Shared gate tracks of the output latch
+   The output latch's xmpq and xmnq fingers (l of 0.4 and 0.45 um) share gate nets column by column, and their two
+   vias on one track fell 0.025 to 0.1 um apart and merged into shapes that fail V1.a. A via closer than 0.6 um to
+   one on the same track is now replaced by metal1 to it, and the middle band takes one row's own gate nets lowest,
+   shared ones next and the other row's own highest, so that no gate drop crosses another net's.
+
+Offset on the extracted comparator
+   Over seeds 1 to 30 the extracted comparator gives an offset sigma of 0.608, 0.589 and 0.734 mV at tt, slow and
+   fast (signoff/comparator.toml), and at tt 0.73 mV over seeds 31 to 60, against 0.955 and 1.02 mV on the
+   schematic over the same seeds. Its wiring capacitance is not the reason (0.617 mV with every capacitor removed);
+   the cause was not found. On the schematic, seed 60 at tt stops with a time step too small at node out at
+   3.2506 us, just after a clock edge; the extracted netlist ran all 150 seeds tried.
 
 Drawn DAC
 ---------

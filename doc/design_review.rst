@@ -306,7 +306,7 @@ Review of the headroom, area, drawn-block and power-down plan
 
 The plan's sections from the cascode bias that follows the devices to the CPU time were read against the
 specification, the circuits as built, the design notes and the kit's model cards, by hand calculation. No
-simulation was run in the reading. P3 and P4 belong to the power-down mode, which is not built yet.
+simulation was run in the reading. P3, P4 and P6 are built with the power-down mode and the drawn DAC.
 
 .. list-table::
    :header-rows: 1
@@ -337,12 +337,18 @@ simulation was run in the reading. P3 and P4 belong to the power-down mode, whic
      - The start-up pull-ups of vref and i2_gen would conduct in power-down and fight the parked gates.
      - serious
      - A series PMOS in each pull-up, off while EN is low, and each start-up node clamped to VSS.
-     - Not built yet: the power-down mode stands in ``signoff/pending``.
+     - Rows ``power_down_current_typical`` and ``power_down_current`` (``power_down``, EN low from reset) and
+       ``wake_time``, ``wake_code_kept`` and ``en_start_iout`` (``wake``, the start-up from EN) at every corner, and
+       the fault ``vint_reg_park_open``, in the ``.ci/run`` named in README.md; doc/design_notes.rst, Parks and
+       start-up legs.
    * - P4
      - A code that was never searched would be kept across a power-down.
      - serious
      - Only a search completed with EN high sets the searched flag, and a wake-up without it searches again.
-     - Not built yet: the power-down mode stands in ``signoff/pending``.
+     - The logic testbench's 20 power-down cases (EN low when POR_N releases, EN falling mid-search at six edges,
+       EN toggled after DONE, EN with OVR high, POR_N during power-down), row ``logic_bench``, and the ``wake``
+       rows, whose first search runs from EN after EN was low from reset; doc/design_notes.rst, Sequencer
+       decisions near a power-down.
    * - P5
      - Stopping the clock after DONE alone would not keep CI within its time with the new rows.
      - minor
@@ -354,4 +360,5 @@ simulation was run in the reading. P3 and P4 belong to the power-down mode, whic
      - The DAC's array count was wrong: out_dac holds 169 unit devices.
      - minor
      - All 169 unit devices go into one common-centroid array with dummies.
-     - Not built yet: the drawn DAC stands in ``signoff/pending``.
+     - signoff/out_dac.toml (DRC, LVS, row ``dac_step`` on the extracted DAC alone, fault ``out_dac_track_slip``)
+       and the whole-circuit rows ``dac_step``, ``dac_span_low`` and ``dac_span_high`` on the drawn DAC.

@@ -24,13 +24,13 @@ VTRIMS = (0, 8, 15)
 STALL = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 
 
-def attempt(name, text, folder, ngrun_args, reuse=False):
+def attempt(name, text, folder, ngrun_args, reuse=False, designs=None):
     """(log, None) for a run that passed, or (None, reason) for one that stopped. With reuse, a run whose folder
     already holds a log is read and not run again."""
     done = Path(folder, name, "run.log")
     if not (reuse and done.is_file()):
         try:
-            return run_deck(name, text, folder, ngrun_args), None
+            return run_deck(name, text, folder, ngrun_args, designs=designs), None
         except SystemExit:
             pass
     elif not re.search(r"ngspice failed|run failed", done.read_text()):
@@ -53,7 +53,8 @@ def part(process, seed, vtrim, folder, stand_ins, reuse=False):
     rows = []
     for temp in TEMPERATURES:
         params = {"vtrim": vtrim, "ovr": 1, "ovcode": code, "clocks": tc.POINT_CLOCKS}
-        log, failure = attempt(f"t{temp}", tc.deck_text(tc.POINT.format(temp=temp), params), where, ngrun_args, reuse)
+        log, failure = attempt(f"t{temp}", tc.deck_text(tc.POINT.format(temp=temp), params), where, ngrun_args, reuse,
+                               tc.HELD)
         found = log and re.search(r"(?m)^point = (\S+) (\S+) (\S+)$", log)
         if failure or not found:
             rows.append((process, seed, vtrim, temp, code, "", failure or "no current printed"))

@@ -30,11 +30,13 @@ def parameters(args):
     return [f".param vdd={args.vdd}", f".param vddd={args.vddd}", *(f".param {item}" for item in args.param)]
 
 
-def expand(text, folder):
+def expand(text, folder, designs=None):
     """$ROOT set in a deck's text. ngspice lowercases the deck, so a compiled design that d_cosim loads is copied
-    into the run folder and named by a lowercase path relative to it, as signoff does for its own decks."""
+    into the run folder and named by a lowercase path relative to it, as signoff does for its own decks. designs
+    maps a compiled design's path under the project to another's that the run loads in its place: the drift points
+    of tc take the sequencer's held outputs (benches/held_sequencer.sv) in place of rtl/sar_sequencer.sv."""
     def local(match):
-        source = ROOT / match[1]
+        source = ROOT / (designs or {}).get(match[1], match[1])
         if not source.is_file():
             sys.exit(f"ngrun: no compiled design {source} (run make build)")
         name = re.sub(r"[^a-z0-9_.]", "_", source.name.lower())
@@ -44,7 +46,7 @@ def expand(text, folder):
     return text.replace("$ROOT", str(ROOT))
 
 
-def inline(lines, folder, seen=()):
+def inline(lines, folder, seen=(), designs=None):
     """The project's own .include files written out, with $ROOT set, as signoff reads a deck."""
     for line in lines:
         match = re.match(r"""\.include\s+["']?([^"'\s]+)["']?""", line.strip(), re.I)
@@ -52,16 +54,17 @@ def inline(lines, folder, seen=()):
         if not path or not path.is_relative_to(ROOT) or path in seen:
             yield line
         else:
-            yield from inline(expand(path.read_text(), folder).split("\n"), folder, (*seen, path))
+            yield from inline(expand(path.read_text(), folder, designs).split("\n"), folder, (*seen, path), designs)
 
 
-def run_deck(name, text, folder, ngrun_args=(), res=None):
+def run_deck(name, text, folder, ngrun_args=(), res=None, designs=None):
     """One deck of a command bench in its own folder: under signoff on its header and netlist, otherwise through
-    this script with the given options. res runs the deck at another passive corner. Exits when the simulation
-    fails, and returns the log."""
+    this script with the given options. res runs the deck at another passive corner, designs swaps compiled designs
+    (see expand). Exits when the simulation fails, and returns the log."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
+    designs = designs or {}
     if os.environ.get("SIGNOFF_HEADER"):
         lines = text.split("\n")
         header = os.environ["SIGNOFF_HEADER"]
@@ -73,7 +76,7 @@ def run_deck(name, text, folder, ngrun_args=(), res=None):
             own.write_text(header_text)
             header = str(own)
         top = [f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-        body = list(inline(lines[1:], folder))
+        body = list(inline(lines[1:], folder, designs=designs))
 
         # the corner's parameters again after the deck's own defaults, since the last .param wins
         corner = [line for line in Path(header).read_text().split("\n") if line.strip().lower().startswith(".param")]
@@ -85,6 +88,7 @@ def run_deck(name, text, folder, ngrun_args=(), res=None):
     else:
         deck.write_text(text)
         command = [sys.executable, str(ROOT / "scripts/ngrun.py"), str(deck), "--folder", str(folder / "run"), *ngrun_args]
+        command += [f"--design={old}={new}" for old, new in designs.items()]
         if res:
             command += ["--res", res]
         done = subprocess.run(command, capture_output=True, text=True)
@@ -127,7 +131,15 @@ def main():
     parser.add_argument("--figures", help="NAME,NAME,... print only these figures, in the deck's order")
     parser.add_argument("--stand-in", action="append", default=[], metavar="FILE",
                         help="a netlist whose subcircuits replace the project's own of the same names (test cases)")
+    parser.add_argument("--design", action="append", default=[], metavar="OLD=NEW",
+                        help="load the compiled design NEW where the deck names OLD, both under the project")
     args = parser.parse_args()
+    designs = {}
+    for item in args.design:
+        old, _, new = item.partition("=")
+        if not new or not (ROOT / new).is_file():
+            sys.exit(f"ngrun: --design {item}: give OLD=NEW with NEW a compiled design under the project")
+        designs[old] = new
     if args.process not in PROCESSES:
         sys.exit(f"ngrun: process {args.process!r} is not one of {' '.join(PROCESSES)}")
     if args.res not in PASSIVES:
@@ -142,7 +154,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
-    body = expand(deck.read_text(), folder).split("\n")
+    body = expand(deck.read_text(), folder, designs).split("\n")
     for path in args.stand_in:
         if not Path(path).is_file():
             sys.exit(f"ngrun: no stand-in netlist {path}")
@@ -150,7 +162,7 @@ def main():
                  for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(path).read_text())}
     if "jointroot_bias" in stand_ins:
         body = [re.sub(r"circuits/jointroot_bias\.spice", str(stand_ins["jointroot_bias"]), line) for line in body]
-    body = list(inline(body[1:], folder))
+    body = list(inline(body[1:], folder, designs=designs))
     leaves = [f'.include "{path}"' for path in sorted((ROOT / "circuits").glob("*.spice"))
               if path.name != "jointroot_bias.spice" and path.stem.lower() not in stand_ins]
     leaves += [f'.include "{path}"' for path in dict.fromkeys(stand_ins.values()) if path != stand_ins.get("jointroot_bias")]

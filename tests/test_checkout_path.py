@@ -52,6 +52,24 @@ def sequencer_run(copy):
     return [] if found == {"code": "21", "done": "1"} else [f"expected code = 21 and done = 1, got {found}"]
 
 
+def held_run(copy):
+    """The same deck with the sequencer's held outputs that the drift points load in its place (--design): the code
+    pins read the override code with no clock edge to move a register, and the run folder holds the held design."""
+    folder = copy / "build" / "Held"
+    run = subprocess.run([sys.executable, "scripts/ngrun.py", "tests/cases/sequencer_override.sp", "--quiet",
+                          "--folder", str(folder), "--design=build/sar_sequencer.vvp=build/held_sequencer.vvp"],
+                         cwd=copy, capture_output=True, text=True)
+    if run.returncode:
+        return [f"the run failed: {run.stderr.strip()[-300:]}"]
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", run.stdout))
+    found = {name: found.get(name) for name in ("code", "done")}
+    misses = [] if found == {"code": "21", "done": "1"} else [f"expected code = 21 and done = 1, got {found}"]
+    deck = (folder / "run.sp").read_text()
+    if '"./held_sequencer.vvp"' not in deck or not (folder / "held_sequencer.vvp").is_file():
+        misses.append("the run did not load build/held_sequencer.vvp")
+    return misses
+
+
 def corner_parameters(copy):
     """Under sign-off, a command bench's deck keeps the corner's supply although the deck sets its own default."""
     folder = copy / "build" / "Corner"
@@ -94,7 +112,8 @@ def main():
             print("checkout_path: 0 passed, 1 failed")
             return 1
         for name, case in (("deck writer", deck_writer), ("corner parameters", corner_parameters),
-                           ("sequencer run", sequencer_run), ("failed target", failed_target)):
+                           ("sequencer run", sequencer_run), ("held sequencer run", held_run),
+                           ("failed target", failed_target)):
             misses = case(copy)
             print(f"{'ok  ' if not misses else 'MISS'} {name} at a path with capital letters"
                   + "".join(f"\n     {miss}" for miss in misses))

@@ -167,6 +167,14 @@ module sar_sequencer_tb;
             io * 1.0e6, search_current(16) * 1.0e6, cal_gain, offset_per_neper * 1.0e3);
     endtask
 
+    // the counts of a sequence start again
+    task automatic restart_counts();
+        edges = 0;
+        done_edge = -1;
+        done_falls = 0;
+        strobes.delete();
+    endtask
+
     // release well away from the clock edges
     task automatic reset_and_release(input real target_io);
         por_n = 1'b0;
@@ -175,10 +183,7 @@ module sar_sequencer_tb;
         #(PERIOD / 4);
         if (!reset_values()) fail("reset values");
         por_n = 1'b1;
-        edges = 0;
-        done_edge = -1;
-        done_falls = 0;
-        strobes.delete();
+        restart_counts();
     endtask
 
     task automatic wait_done(input integer limit);
@@ -469,10 +474,7 @@ module sar_sequencer_tb;
         @(posedge clk);
         #(PERIOD / 4);
         en = 1'b1;
-        edges = 0;
-        done_edge = -1;
-        done_falls = 0;
-        strobes.delete();
+        restart_counts();
     endtask
 
     // en held low once the synchroniser has passed it: no strobe, and code and cal hold. A strobe set before the

@@ -9,7 +9,7 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 ```
              VDD 3.0-3.6 V                                          VDDD 1.2 V
    +-------+   +----------+   Vint   +--------+  I1  +-----------+     +---------------+
-   | vref  |-->| vint_reg |--------->| i1_gen |----->|           |     | sar_sequencer |<-- CLK, POR_N
+   | vref  |-->| vint_reg |--------->| i1_gen |----->|           |     | sar_sequencer |<-- CLK, POR_N, EN
    | Vx    |   | + divider|<- VTRIM  +--------+      | sqrt_core |     | (Icarus in    |<-- OVR, OVR_CODE
    +-------+   +----------+          +--------+  I2  | M1..M4    |     |  d_cosim)     |--> CODE, DONE
                                      | i2_gen |----->| Io=k*sqrt |     +---------------+
@@ -99,17 +99,22 @@ The planted faults rerun their rows afterwards (188 s of wall time, most of it t
 
 ## Layout
 
-Three blocks are drawn, each by one klayout.db script that places the kit's PCells (library SG13_dev) and wires
-them by coordinates, with no router or generator library: layout/sqrt_core.py, layout/i1_gen.py and layout/i2_gen.py.
-`make layout` writes build/gds/NAME.gds and doc/NAME_layout.png for each. Each drawn block has its own configuration
-of kind analog (signoff/NAME.toml, with the locked corners of signoff/NAME.limits.toml), one row on the block alone
-and a planted layout fault that LVS catches. The core and i1_gen have their layout keys in
-signoff/jointroot_bias.toml, so every whole-circuit row runs on their extracted netlists. i2_gen's extracted netlist
-gives the body of each of its 92 rsil stripes a floating net, with which the whole-circuit runs stalled or found no
-operating point, so those rows take i2_gen from its schematic, and the case stands in `signoff/pending` as an item
-of the sign-off tool; signoff/i2_gen.toml simulates its extracted netlist alone. Extraction is capacitance only. The estimated wire loads
-of the top netlist stay on the nets between blocks (i1, i2, io, b1 to b3 and the others), which no drawn block
-holds.
+Five blocks are drawn, each by one klayout.db script that places the kit's PCells (library SG13_dev) and wires
+them by coordinates, with no router or generator library: layout/sqrt_core.py, layout/i1_gen.py, layout/i2_gen.py,
+layout/comparator.py and layout/out_dac.py. `make layout` writes build/gds/NAME.gds and doc/NAME_layout.png for
+each. Each drawn block has its own configuration of kind analog (signoff/NAME.toml, with the locked corners of
+signoff/NAME.limits.toml), one row on the block alone and a planted layout fault that LVS catches. All five have
+their layout keys in signoff/jointroot_bias.toml, so every whole-circuit row runs on their extracted netlists
+(capacitance only). The core, i1_gen and the comparator run on signoff's own extraction. For the DAC and i2_gen
+the whole-circuit rows take build/merged/NAME.spice, which `make merged` writes from signoff's extraction with
+scripts/merge_extracted.py and which signoff matches against the schematic through the cell's `extracted` key: the
+DAC's 416 extracted transistors (every unit, finger and dummy) are merged into the schematic's 35, keeping every
+capacitor, because they made a whole-circuit start-up 2.4 times as long; i2_gen's rsil stripe bodies, each a net
+that only capacitors reach in Magic's netlist, are joined to the stripe head each couples to most, because they
+failed operating points and stalled transients, and that case stands in `signoff/pending` as an item of the
+sign-off tool. The blocks' own configurations sign off signoff's extraction of each block alone. The estimated wire
+loads of the top netlist stay only on the nets between blocks (i1, i2, io, b1 to b3, the controls and the pins),
+whose wiring no drawn block holds, since there is no top cell yet.
 
 ![drawn square-root core](doc/sqrt_core_layout.png)
 
@@ -134,7 +139,23 @@ i2_gen places the ratio pair as an mpa well at each end of the mpb well ([D A] [
 for both devices, the NMOS mirror as D A B A B D, the cascodes, replicas, start-up devices and output copy in rows
 above, and the rsil resistor as 92 stripes of 105 um in blocks D1 C1 B1 A1 A2 B2 C2 D2 (A to D are xr1 to xr4), each
 block a serpentine of neighbouring stripes, with a dummy stripe at each end. The inner nets gp, gn, vbp, vbn, st and
-sb are labelled.
+sb are labelled. Its power-down devices (the series switch of the start-up pull-up, the four parks, the clamp and
+its inverter) sit beside the start-up source above the channel.
+
+![drawn comparator](doc/comparator_layout.png)
+
+The comparator's input pair is ABBAABBA and its mirror image in the tail well, with a dummy at each end, so both
+devices share one centroid; its second stage is drawn the same way. The latch and the output latch are one half
+mirrored about one axis with partner nets on shared track levels, and the four rhigh loads lie side by side in one
+orientation, each folded in four stripes.
+
+![drawn trim DAC](doc/out_dac_layout.png)
+
+The DAC's 169 unit devices (12 input, 92 base, 1 half step, 62 in the bits and 2 bias) form one 13 by 13 array in a
+ring of dummies. The half-step unit is the centre and every group is point-symmetric about it, so each group's
+centroid is the array's; the script asserts the counts, the centroids and that the second moments of every group of
+four or more units lie within 5 % of the array's. The cascodes and switches sit in two rows below, each bit's
+switch pair under its cascode.
 
 ## Model
 
@@ -156,15 +177,19 @@ of the core's mirrors, whose change with temperature the attribution bench measu
 `model`) runs the block decks at the corner through signoff's header and netlist (Vint with its load against
 temperature, supply and tap; I1, I2 and Io on a set Vint; a replica of a core device for N; i2_gen at the three
 resistor corners for P; the DAC at every code; the comparator), fits the parameters (model/fit.py), runs the
-whole-circuit start-up on the transistors with the core and i1_gen extracted, and runs the model at that code through
-OVR_CODE. It prints `error_pct` for `model_agreement` and `code_diff`, the distance of the model's own search from
+whole-circuit start-up on the transistors with the five drawn blocks extracted, and runs the model at that code
+through OVR_CODE. The model takes EN: while it is low IOUT and the RCAL current are 0. It prints `error_pct` for `model_agreement` and `code_diff`, the distance of the model's own search from
 the transistors' code, for the project row `model_search`.
 
 ## Sequencer and flow
 
-rtl/sar_sequencer.sv is the calibration sequencer. Its testbench in tests/logic runs it around the model over ten
-codes, eleven search thresholds, every override case and POR_N glitches, and checks every output for unknown values
-at each clock. flow/run.sh takes it through the kit's stock OpenROAD flow (flow/config.mk, constraints in
+rtl/sar_sequencer.sv is the calibration sequencer. EN enters it through a synchroniser that EN low or POR clears
+at once, so that DONE and the comparator's enable drop with the clock stopped too; while EN is low no search runs
+and CODE is kept. When EN rises it waits its 16 settling clocks, then raises DONE with the kept code if a search
+completed with EN high since the last reset, or runs the whole search. Its testbench in tests/logic runs it around
+the model over ten codes, eleven search thresholds, every override case, POR_N glitches and 20 power-down cases
+(EN low when POR_N releases, EN falling mid-search, EN toggled after DONE, EN with OVR high, POR_N during
+power-down), and checks every output for unknown values at each clock. flow/run.sh takes it through the kit's stock OpenROAD flow (flow/config.mk, constraints in
 flow/sar_sequencer.sdc) with the slow and fast Liberty corners, then times the routed block with one corner loaded
 at a time and a 5% derate (flow/sta.tcl), and reads the detailed router's violations.
 
@@ -178,7 +203,7 @@ The project needs:
 | ngspice 45 with d_cosim and the Icarus shim | every bench |
 | Icarus Verilog (`iverilog -g2012`, `vvp`) | the sequencer, in ngspice and in its own testbench |
 | IHP SG13G2 under `$PDK_ROOT` | models, the kit's buffer cells and its KLayout PCells (library SG13_dev) |
-| KLayout (`klayout -zz`) | draws the core, i1_gen and i2_gen in layout/NAME.py |
+| KLayout (`klayout -zz`) | draws the core, i1_gen, i2_gen, the comparator and the DAC in layout/NAME.py |
 | OpenROAD-flow-scripts under `$FLOW_HOME` (OpenROAD, Yosys with read_slang) | the sequencer's place and route in flow/run.sh |
 | Python 3 with the `klayout` package (PyPI) | scripts/kit_rules.py; `.ci/run` installs it where the interpreter lacks it |
 | Python 3 with NumPy | the model's fit (model/fit.py) and the records (scripts/model_records.py) |
@@ -195,12 +220,13 @@ Run the main job (supply ramp and calibration at tt), then the tests:
     make startup
     make test
 
-`make test` builds the sequencer and the three drawn blocks' GDS, runs the measurement tests on known waveforms (with the trim stage of `tc` and the noise and supply-rejection decks) and on the kit's devices' noise, the check that
+`make test` builds the sequencer and the five drawn blocks' GDS, runs the measurement tests on known waveforms (with the trim stage of `tc` and the noise and supply-rejection decks) and on the kit's devices' noise, the check that
 the replicas in benches/core_probe.inc copy the core's devices (model, sizes and nets) and that the attribution bench's copy of i2_gen copies its devices, the model's fit on block
 figures with known parameters and its equations in Icarus (tests/test_model.py), the datasheet generator's parsers
-(tests/test_datasheet.py), the tester's trim table reader on a written table, on one with bands of calibration codes and on broken ones (tests/test_trim_table.py), the readers of `make crossings` and `make drift-sweep` on made-up logs (tests/test_sweeps.py), the arithmetic of the model's records, of the table and of the drift attribution (tests/test_model_records.py), the test of the deck writers and make targets from a checkout path with capital letters,
-the kit rules script on drawn test cases and on each drawn block, the sequencer's testbench around the model, and
-`signoff run` on every configuration in `signoff/` (i1_gen.toml, i2_gen.toml, jointroot_bias.toml and sqrt_core.toml),
+(tests/test_datasheet.py), the tester's trim table reader on a written table, on one with bands of calibration codes and on broken ones (tests/test_trim_table.py), the readers of `make crossings` and `make drift-sweep` on made-up logs (tests/test_sweeps.py), the arithmetic of the model's records, of the table and of the drift attribution (tests/test_model_records.py), the merging of extracted netlists on made-up ones (tests/test_merge_extracted.py), the test of the deck writers and make targets from a checkout path with capital letters,
+the kit rules script on drawn test cases and on each drawn block, the sequencer's testbench around the model, the
+merged netlists of i2_gen and out_dac (`make merged`), and `signoff run` on every configuration in `signoff/`
+(comparator.toml, i1_gen.toml, i2_gen.toml, jointroot_bias.toml, out_dac.toml and sqrt_core.toml),
 which also runs the model
 bench, the logic bench and the OpenROAD flow as benches of jointroot_bias.toml, then prints `signoff/pending`. `.ci/run` installs what the project takes from Debian and PyPI and
 calls `make test`.
@@ -211,23 +237,25 @@ calls `make test`.
 |---|---|
 | `make sim CORNER=ss TEMP=-40` | calibrated Iout, raw Iout and trim code, then I1, I2, Io and Vint of the analog chain |
 | `make startup VDD_RAMP=10u` | settled Iout, the code, the time to DONE and to Iout within 1% after the ramp |
+| `make wake CORNER=ff TEMP=125` | the VDD current in power-down, Iout and the code before a power-down of 20 us and after the wake-up, and the time from EN rising to DONE with Iout within 1 % of before; the part starts with EN low from reset and searches once EN rises |
 | `make tc` | the code found at 27 C, Iout at -40, 27 and 125 C with that code frozen, and the box-method drift at VTRIM 8, then the same after the second-temperature trim (VTRIM from the tester's table, POR_N pulsed, a new search) |
 | `make mc SEED=7` | Iout before calibration (code 16) and after, for one mismatch sample |
 | `make noise CORNER=ff TEMP=125` | output current noise density at 10 Hz, 1 kHz and 100 kHz and its integral from 0.1 Hz to 100 kHz, on the chain after calibration with the code on static pins and the comparator off |
 | `make psrr` | rejection of supply ripple on Iout at 0.1 Hz, 1 kHz and 100 kHz, on the same chain |
 | `make logic` | the sequencer's self-checking testbench around the real-number model in Icarus, with its reset test |
-| `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (core and i1_gen extracted), the model's Iout at that code, the model's own code and the difference in percent |
+| `make model-check CORNER=ss TEMP=-40` | the transistors' code and calibrated Iout (drawn blocks extracted), the model's Iout at that code, the model's own code and the difference in percent |
 | `make model-yield` | calibration yield over 1,000 fixed-seed draws of R, Vr, core offset and comparator offset at tt, slow and fast, on the model; writes doc/records/model_yield.csv |
 | `make model-codes` | Iout at every code from -40 to 125 C at tt, slow and fast, on the model; writes doc/records/model_codes.csv |
 | `make trim-table` | the tester's table of the second-temperature trim, from the model fitted at each sign-off corner: for each band of the code that the first calibration finds at 27 C (one band a corner), the VTRIM code for each range of the 27 to 125 C slope; writes doc/records/trim_table.csv |
 | `make model-trim` | the second-temperature trim over 1,000 fixed-seed draws at tt, slow and fast on the model: drift before and after, parts that the clamp limits, calibrated Iout after the trim; writes doc/records/model_trim.csv |
-| `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the core and i1_gen extracted (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
+| `make trim CORNER=ss SEED=3` | the second-temperature trim of one part on the transistors with the drawn blocks extracted (SEED=0 or none is the nominal part): the code found at 27 C, the 27 to 125 C slope, the VTRIM code from the table and after the clamp, the drift before and after, and Iout after the new calibration |
 | `make flow` | the sequencer through the kit's OpenROAD flow: worst setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations |
 | `make datasheet` | writes doc/datasheet.md and doc/plots/ from the last `signoff run` and the records |
-| `make layout` | writes build/gds/NAME.gds and doc/NAME_layout.png for sqrt_core, i1_gen and i2_gen from layout/NAME.py |
-| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the three drawn blocks through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain at that corner, with the core and i1_gen extracted |
-| `make crossings` | the branch bench at ten crossings of process, supply, temperature and passives that the sign-off corners leave out, each at VTRIM 0, 8 and 15, with the core and i1_gen extracted: the smallest vds - vdsat under Vint and its device; fails where one is below 0.1 V |
-| `make drift-sweep` | the drift points of `tc` at tt, ss, ff, sf and fs, -40 and 125 C, VTRIM 0, 8 and 15 and five mismatch samples, each part calibrated at 27 C first, with the core and i1_gen extracted; writes doc/records/drift_sweep.csv and fails where a run stops |
+| `make layout` | writes build/gds/NAME.gds and doc/NAME_layout.png for sqrt_core, i1_gen, i2_gen, comparator and out_dac from layout/NAME.py |
+| `make merged` | writes build/merged/i2_gen.spice and build/merged/out_dac.spice from signoff's extracted netlists (scripts/merge_extracted.py), which the whole-circuit rows take |
+| `make extract CORNER=ss TEMP=-40` | DRC, LVS and extraction of the five drawn blocks through signoff, then I1, I2, Io, Vint, the core's tracking and headroom in the analog chain and the core's gain at that corner, with the drawn blocks extracted |
+| `make crossings` | the branch bench at ten crossings of process, supply, temperature and passives that the sign-off corners leave out, each at VTRIM 0, 8 and 15, with the drawn blocks extracted: the smallest vds - vdsat under Vint and its device; fails where one is below 0.1 V |
+| `make drift-sweep` | the drift points of `tc` at tt, ss, ff, sf and fs, -40 and 125 C, VTRIM 0, 8 and 15 and five mismatch samples, each part calibrated at 27 C first, with the drawn blocks extracted; writes doc/records/drift_sweep.csv and fails where a run stops |
 | `make build` (and `make all`, which adds `layout`) | compiles the sequencer for d_cosim into build/sar_sequencer.vvp |
 | `make test` | the project's tests and `signoff run` on every configuration, as `.ci/run` calls it |
 | `make clean` | removes build/ |
@@ -260,6 +288,7 @@ smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal
 | VTRIM[3:0] | static input | VDD | Vint tap, 16 codes about 0.29 % of Vint apart, 8 is nominal, 0 lowest and 15 highest |
 | CLK | input | VDDD | 1 MHz clock |
 | POR_N | input | VDDD | power-on reset, active low, asynchronous |
+| EN | input | VDDD | enable, active high; low parks every analog block with the code kept, high wakes it with that code after 16 clocks, or with a whole search if none completed with EN high |
 | OVR, OVR_CODE[4:0] | input | VDDD | override enable and code |
 | CODE[4:0], DONE | output | VDDD | trim code in use, calibration finished |
 
@@ -272,7 +301,8 @@ smallest margin of the spaces beside wide lines on Metal1 to Metal5 and TopMetal
   (scripts/datasheet.py).
 - doc/records/: the model's long records and the tester's trim table, written by `make model-yield`, `make model-codes`,
   `make model-trim` and `make trim-table`.
-- doc/sqrt_core_layout.png, doc/i1_gen_layout.png and doc/i2_gen_layout.png: the drawn blocks, written by `make
+- doc/sqrt_core_layout.png, doc/i1_gen_layout.png, doc/i2_gen_layout.png, doc/comparator_layout.png and
+  doc/out_dac_layout.png: the drawn blocks, written by `make
   layout`.
 - doc/records/drift_sweep.csv: the drift points over every process, written by `make drift-sweep`.
 - signoff/pending: every row and part that is not met or not built yet, with its reason.
