@@ -5,11 +5,9 @@
 vdig ndig 0 pwl(0 0 {tvddd} {vddd})
 rdig ndig vddd 2
 
-* 1 mhz clock with 5 ns edges from tclk0, stopped after clocks periods where a bench has nothing left to clock. A
-* bench whose reset holds past the supply ramp starts it one period before the release, on the same phase, since
-* the sequencer does nothing with the edges before and each costs about 40 time points
-.param clocks=1e6 tclk0=0.5u
-vclk nclk 0 pulse(0 {vddd} {tclk0} 5n 5n 495n 1u {clocks})
+* 1 mhz clock with 5 ns edges, stopped after clocks periods where a bench has nothing left to clock
+.param clocks=1e6
+vclk nclk 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u {clocks})
 rclk nclk clk 200
 
 * override and trim pins, the override falling at tovroff where a bench releases it

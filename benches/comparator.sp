@@ -1,6 +1,10 @@
 comparator offset and supply current
 
 vdd vdd 0 {vdd}
+
+* a 0.1 fF floor on every node: with the drawn comparator's fingers merged, sample 24 at slow stopped with a time step
+* too small at the output as the latch regenerated at the fifth strobe
+.option cshunt=1e-16
 .csparam supply={vdd}
 
 * input search, each strobe moves inp against the decision by a step that

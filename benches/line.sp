@@ -9,9 +9,8 @@ rpor npor por_n 200
 
 .include benches/board.inc
 
-* DONE rises near 58.6 us, and the latched code needs no clock through the supply steps; the clock starts one
-* period before the reset ends, on the same phase
-.param clocks=51 tclk0=9.5u
+* DONE rises near 58.6 us, and the latched code needs no clock through the supply steps
+.param clocks=60
 
 * the clock costs about 80 time points a period, so this long run takes a looser tolerance
 .option method=trap reltol=1e-3

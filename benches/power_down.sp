@@ -11,7 +11,7 @@ rpor npor por_n 200
 .include benches/board.inc
 
 * EN stays low: nothing is to be searched, so a few clocks take the sequencer out of reset and the clock stops
-.param clocks=5 en0=0 tclk0=9.5u
+.param clocks=14 en0=0
 
 .option method=gear reltol=1e-3
 

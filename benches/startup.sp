@@ -14,9 +14,8 @@ rpor npor por_n 200
 .include benches/board.inc
 
 * DONE rises 48.3 us after the reset whatever the corner, and the latched code needs no clock, so the clock stops
-* two periods later and the window ends near 5 us after DONE; it starts one period before the reset ends
-.param clocks={ceil(tpor/1u) + 50 - floor(tpor/1u - 0.5)} tstop={tpor + 53.75u}
-.param tclk0={floor(tpor/1u - 0.5)*1u + 0.5u}
+* two periods later and the window ends near 5 us after DONE
+.param clocks={ceil(tpor/1u) + 50} tstop={tpor + 53.75u}
 
 * the clock costs about 80 time points a period, so this long run takes a looser tolerance. gear rather than trap,
 * and a 1 Tohm shunt on every node (at most 3.6 pA a node), because the kit's osdi mos models stalled the time step

@@ -12,7 +12,7 @@ rpor npor por_n 200
 * clocks and DONE rises about 48.3 us later. EN falls 5.45 us after that, as the start-up bench's window ends,
 * stays low for 20 us and rises again at 86 us, between clock edges
 .include benches/board.inc
-.param en0=0 ten1=12.25u ten2=66u ten3=86u tclk0=9.5u
+.param en0=0 ten1=12.25u ten2=66u ten3=86u
 
 * the clock costs about 80 time points a period, so this long run takes a looser tolerance, with gear and a
 * 1 Tohm shunt on every node as in the start-up bench
