@@ -663,15 +663,29 @@ CI time with five drawn blocks
      sequencer holds them after an override's DONE (the code from the override pins, CAL and the comparator low),
      so a point needs no clock: at tt, 27 and -40 C, and for mismatch sample 6 at -40 and 125 C, Iout agreed with
      the clocked point to all six printed digits, at 12 s of CPU against 32 s (eight runs at once; the mismatch
-     draws follow the transistors' order, which the swap leaves alone). The calibrations run the sequencer itself;
+     draws follow the transistors' order, which the swap leaves alone). The calibrations run the sequencer itself.
+     The first held design drove the override's code and CAL low from the start, and in that ``.ci/run`` the point
+     of mismatch sample 2 at tt, -40 C and VTRIM 10 stopped with a time step too small at 0.80 us, in the supply
+     ramp; the held design now gives the reset state (code 16, CAL high) while POR is high, as the sequencer does,
+     and that point ran, with the six points above again equal to the clocked ones to six digits;
    * the comparator's extracted fingers are merged for the whole circuit as the DAC's are (75 to 36 transistors,
      about a tenth of a start-up);
-   * the clock of ``startup``, ``line``, ``wake`` and ``power_down`` starts one period before the reset ends, on the
-     same phase, and not during the supply ramp, when the sequencer is held in reset: a start-up at tt took 74.6
-     against 79.6 s with the same figures;
+   * the clock of ``startup``, ``line``, ``wake`` and ``power_down`` started one period before the reset ends, on
+     the same phase, and not during the supply ramp: a start-up at tt took 74.6 against 79.6 s with the same
+     figures, but in the next ``.ci/run`` (commit 67cbb9c, 32 min 38 s) mismatch sample 1 of ``startup`` at slow
+     stopped with a time step too small at 2.99 us, during the ramp, and the clock starts at 0.5 us again;
    * ``dac_bits_crossed`` is caught by the row ``iout`` (at slow its search ends at 8.89 uA), which reruns one
      start-up a corner, and not by ``model_agreement``. The comparator's own configuration takes its offset samples
-     at the typical corner, as the specification's row does; the whole-circuit rows keep them at all three.
+     at the typical corner, as the specification's row does; the whole-circuit rows keep them at all three;
+   * the test steps run side by side, and the drawn blocks' own configurations beside the whole circuit's, whose
+     rows keep every core busy, in place of 2.6 and 2.3 minutes one after another.
+
+Comparator bench on the merged comparator
+   With the comparator's fingers merged, mismatch sample 24 of ``comparator`` at slow stopped with a time step too
+   small at the output at 5.25 us, as the latch regenerated at the fifth strobe (``.ci/run`` on commit 67cbb9c,
+   again with ``signoff sim``); the schematic had stopped so at tt in sample 60, and Magic's netlist ran 150
+   samples. A 0.1 fF floor on every node let it run, and the 30 samples at tt, slow and fast gave 0.744, 0.707
+   and 0.911 mV of offset sigma.
 
 Drawn comparator
 ----------------
