@@ -22,11 +22,18 @@ rovr novr ovr 200
 ven nen 0 pwl(0 0 {tvddd} 0 {tvddd+5n} {vddd*en0} {ten1} {vddd*en0} {ten1+5n} {vddd} {ten2} {vddd} {ten2+5n} 0
 + {ten3} 0 {ten3+5n} {vddd})
 ren nen en 200
-vovc4 novc4 0 {vddd*(floor(ovcode/16)-2*floor(ovcode/32))}
-vovc3 novc3 0 {vddd*(floor(ovcode/8)-2*floor(ovcode/16))}
-vovc2 novc2 0 {vddd*(floor(ovcode/4)-2*floor(ovcode/8))}
-vovc1 novc1 0 {vddd*(floor(ovcode/2)-2*floor(ovcode/4))}
-vovc0 novc0 0 {vddd*(ovcode-2*floor(ovcode/2))}
+* override code pins at ovcode, moving to ovcode2 at tovc where a bench sets one
+.param ovcode2=-1 tovc=1
+vovc4 novc4 0 pwl(0 {vddd*(floor(ovcode/16)-2*floor(ovcode/32))} {tovc} {vddd*(floor(ovcode/16)-2*floor(ovcode/32))} {tovc+5n}
++ {vddd*(ovcode2 < 0 ? floor(ovcode/16)-2*floor(ovcode/32) : floor(ovcode2/16)-2*floor(ovcode2/32))})
+vovc3 novc3 0 pwl(0 {vddd*(floor(ovcode/8)-2*floor(ovcode/16))} {tovc} {vddd*(floor(ovcode/8)-2*floor(ovcode/16))} {tovc+5n}
++ {vddd*(ovcode2 < 0 ? floor(ovcode/8)-2*floor(ovcode/16) : floor(ovcode2/8)-2*floor(ovcode2/16))})
+vovc2 novc2 0 pwl(0 {vddd*(floor(ovcode/4)-2*floor(ovcode/8))} {tovc} {vddd*(floor(ovcode/4)-2*floor(ovcode/8))} {tovc+5n}
++ {vddd*(ovcode2 < 0 ? floor(ovcode/4)-2*floor(ovcode/8) : floor(ovcode2/4)-2*floor(ovcode2/8))})
+vovc1 novc1 0 pwl(0 {vddd*(floor(ovcode/2)-2*floor(ovcode/4))} {tovc} {vddd*(floor(ovcode/2)-2*floor(ovcode/4))} {tovc+5n}
++ {vddd*(ovcode2 < 0 ? floor(ovcode/2)-2*floor(ovcode/4) : floor(ovcode2/2)-2*floor(ovcode2/4))})
+vovc0 novc0 0 pwl(0 {vddd*(floor(ovcode/1)-2*floor(ovcode/2))} {tovc} {vddd*(floor(ovcode/1)-2*floor(ovcode/2))} {tovc+5n}
++ {vddd*(ovcode2 < 0 ? floor(ovcode/1)-2*floor(ovcode/2) : floor(ovcode2/1)-2*floor(ovcode2/2))})
 rovc4 novc4 ovc4 200
 rovc3 novc3 ovc3 200
 rovc2 novc2 ovc2 200

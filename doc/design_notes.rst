@@ -674,11 +674,15 @@ CI time with five drawn blocks
      the same phase, and not during the supply ramp: a start-up at tt took 74.6 against 79.6 s with the same
      figures, but in the next ``.ci/run`` (commit 67cbb9c, 32 min 38 s) mismatch sample 1 of ``startup`` at slow
      stopped with a time step too small at 2.99 us, during the ramp, and the clock starts at 0.5 us again;
-   * ``dac_bits_crossed`` is caught by the row ``iout`` (at slow its search ends at 8.89 uA), which reruns one
-     start-up a corner, and not by ``model_agreement``. The comparator's own configuration takes its offset samples
+   * ``dac_bits_crossed`` is caught by the project row ``override_step`` (benches/override.sp: Iout with OVR_CODE 8
+     against 16, 0.872 at tt, 1.147 with the fault), a 32 us deck a corner, and not by ``model_agreement``; a fault
+     runs its row's corners one after another, and the model bench took 329 s of the faults' 5.5 minutes. The row
+     ``iout`` caught it too (at slow the search ends at 8.89 uA), but three start-ups in turn took 255 s; The comparator's own configuration takes its offset samples
      at the typical corner, as the specification's row does; the whole-circuit rows keep them at all three;
    * the test steps run side by side, and the drawn blocks' own configurations beside the whole circuit's, whose
-     rows keep every core busy, in place of 2.6 and 2.3 minutes one after another.
+     rows keep every core busy, in place of 2.6 and 2.3 minutes one after another;
+   * the drift rows with mismatch samples come first among the project rows, so that their ten long runs start
+     before the short ones: the rows of the next ``.ci/run`` took 1414 s against 1656 s.
 
 Comparator bench on the merged comparator
    With the comparator's fingers merged, mismatch sample 24 of ``comparator`` at slow stopped with a time step too
