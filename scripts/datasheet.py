@@ -49,7 +49,7 @@ NOISE_LEAVES_OUT = [
     "noise on VDD, VDDD, VREFCAL and the trim pins, which are ideal sources",
     "the code found by calibration, since the DAC code is held at 16 at every corner (the calibrated code is lower "
     "at fast, where Iout at code 16 is above 10 uA)",
-    "mismatch, and the extracted wiring of every block but the square-root core, i1_gen and i2_gen",
+    "mismatch, and the wiring of vref, vint_reg, the divider and the level shifters, which are not drawn",
 ]
 MODEL_FIGURES = ("cmp_offset_mv", "code", "iout_ua", "iout_raw_ua", "iout_model_ua", "iout_raw_model_ua", "model_code",
                  "code_diff", "error_pct")
@@ -1161,9 +1161,9 @@ def layout_section(blocks, folders, whole_view):
            f"The blocks {', '.join(list(DRAWN)[:-1])} and {list(DRAWN)[-1]} are drawn by layout/NAME.py (`make "
            "layout`). Each drawn block has a sign-off run of its own (signoff/NAME.toml) that checks its DRC, LVS "
            "and extraction and measures the block alone on its extracted netlist. The whole-circuit rows of the "
-           f"*sign-off run* simulate {view_note(whole_view)}. i2_gen's extracted netlist holds a floating net for the "
-           "body of each of its 92 rsil stripes, with which the whole-circuit runs stalled, so they take i2_gen from "
-           "its schematic (signoff/pending).", ""]
+           f"*sign-off run* simulate {view_note(whole_view)}, the DAC's, the comparator's and i2_gen's with their "
+           "parallel fingers merged and i2_gen's floating rsil bodies joined to their stripes (build/merged/NAME.spice, "
+           "scripts/merge_extracted.py; signoff/pending).", ""]
     for cell, title in DRAWN.items():
         run = blocks.get(cell)
         picture = (ROOT / f"doc/{cell}_layout.png").is_file()

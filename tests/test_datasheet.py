@@ -530,9 +530,9 @@ def test_layout_section():
                   "i1_gen": datasheet.block_run(block_folder(scratch), "i1_gen"), "i2_gen": None}
         folders = {cell: scratch / cell for cell in datasheet.DRAWN}
         text = "\n".join(datasheet.layout_section(blocks, folders, "extracted core and i1_gen"))
-        for wanted in ("## Layout", "take i2_gen from its schematic",
+        for wanted in ("## Layout", "i2_gen's floating rsil bodies joined to their stripes (build/merged/NAME.spice",
                        "The whole-circuit rows of the *sign-off run* simulate transistors, with the square-root core and "
-                       "i1_gen from their extracted layouts and every other block from its schematic.",
+                       "i1_gen from their extracted layouts and every other block from its schematic, the DAC's,",
                        "![drawn sqrt_core](sqrt_core_layout.png)", "![drawn i1_gen](i1_gen_layout.png)",
                        "![drawn i2_gen](i2_gen_layout.png)", "### Comparator (comparator)", "### Trim DAC (out_dac)",
                        "From the *sqrt_core run*, which ended PASS. The cell covers 9359 um2. Extraction gives 593 fF of "
