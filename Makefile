@@ -153,7 +153,7 @@ logic: build
 test: build layout
 	bash tests/run.sh
 
-# block fits, transistor start-up with the core and i1_gen extracted and the model at the code found, at the given
+# block fits, transistor start-up with the drawn blocks extracted and the model at the code found, at the given
 # corner
 model-check: build check-args $(EXTRACTED)
 	@python3 benches/model.py --folder build/runs/model-$(CORNER)-$(TEMP) -- $(POINT) \
@@ -180,7 +180,7 @@ crossings: $(EXTRACTED)
 	python3 scripts/crossings.py --jobs $(JOBS) $(STAND_INS)
 
 # the drift points at every process, -40 and 125 C and VTRIM 0, 8 and 15, over five mismatch samples each, with the
-# core and i1_gen extracted; a run that stops is listed and makes the target fail
+# drawn blocks extracted; a run that stops is listed and makes the target fail
 drift-sweep: build $(EXTRACTED)
 	python3 scripts/drift_sweep.py --jobs $(JOBS) $(STAND_INS)
 

@@ -70,7 +70,11 @@ Spread before calibration
    and slow then gave 2 runs outside at fast (worst 11.83 uA) and 1 at slow (8.46 uA), so the row is still missed.
    The change was not kept, because the trim reaches 10 uA only from 8.05 uA of raw current, and the lowest slow
    sample would come within 5% of that instead of 9%. A spread inside 15% needs a smaller spread of R or a second
-   resistor type, not a shift.
+   resistor type, not a shift. With the five drawn blocks the row was missed in 3 of 30 runs, all at fast, worst 11.825 uA (``.ci/run``
+   on commit fac0c35). A third attempt lengthened each rsil stripe of i2_gen from 105 to 108 um, in the schematic
+   and the drawing, for 2.9 % more resistance and about 2.8 % less raw current: at fast the nominal part gave 11.23
+   uA and eight of the ten samples 11.10 to 11.59 uA, sample 6 still above 11.5 uA, while two samples ran past the
+   5 minute time-out under a load of three other sweeps (``signoff sim``, 2026-12-26). The change was not kept.
 
 Cascode bias that follows the devices
    The input cascodes of the core's three mirrors took their gate bias from an rhigh drop, which follows the
@@ -551,6 +555,13 @@ Attribution on the larger devices
    model at tt the slope's variance now splits as vref 38 %, the regulator and divider 22 %, i2_gen 15 %, the core's
    mirrors 14 %, the core's loop 8 % and i1_gen 2 %, so vref and the regulator now set most of the spread. The
    model's draws take these sigmas (scripts/model_records.py) and its temperature terms these slopes.
+   An attempt on the stretch row of drift with mismatch gave vref's xmn1 and xmn2 and the regulator's input pair
+   xm1 and xm2 four times their area at the same W/L (80u/8u, 640u/8u and 80u/8u), to halve their offsets. On the
+   circuits of commit fac0c35 ``tc`` at tt gave 831 ppm/C for the nominal part with 8.87 uA at 27 C after
+   calibration, and 470 to 1554 ppm/C over seven mismatch samples (``signoff sim``, 2026-12-26, stopped before the
+   last three samples): at twice the length those pairs leave the bias point that the reference's temperature law
+   rests on. The change was not kept; a smaller offset needs area at the pairs' own length, which moves their
+   inversion level, or a trim of the offset.
 
 Tester's table by corner
    The tester's table came from the model at tt alone, where the nominal slope is about 94 ppm/K, while the
@@ -690,6 +701,13 @@ Comparator bench on the merged comparator
    again with ``signoff sim``); the schematic had stopped so at tt in sample 60, and Magic's netlist ran 150
    samples. A 0.1 fF floor on every node let it run, and the 30 samples at tt, slow and fast gave 0.744, 0.707
    and 0.911 mV of offset sigma.
+
+Drift points at fs after the held sequencer
+   The two drift points of ``make drift-sweep`` that had stopped at fs and -40 C (sample 1 at VTRIM 15, sample 4 at
+   VTRIM 8) ran on the decks of commit fac0c35, whose points load the held sequencer: 10.1654 and 10.1563 uA at
+   -40 C, 9.9806 and 10.1777 uA at 125 C, each after its calibration at 27 C (scripts/drift_sweep.py's part, run
+   by hand, 2026-12-26). doc/records/drift_sweep.csv was not written again and still holds the runs of commit
+   04f3d2b.
 
 Drawn comparator
 ----------------

@@ -25,77 +25,89 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit f4b3f0b at the path
-/tmp/CI_Run12/JointRoot-Bias, on 2026-12-26, with an empty HOME and a copy of the shared lock beside it. It passed
-all 18 steps and ran `signoff run` on the four configurations, which ended with `SIGNOFF PASS i1_gen`, `SIGNOFF PASS
-i2_gen`, `SIGNOFF PASS jointroot_bias` and `SIGNOFF PASS sqrt_core`. Every binding row is met at every corner, and
-so is every project row. Two stretch goals are missed, and `signoff/pending` lists them with the parts not built
-yet and one item of the sign-off tool: the whole-circuit rows take i2_gen from its schematic, because the floating
-resistor bodies of its extracted netlist stalled them. The datasheet, doc/datasheet.md, holds the whole table of
-that run with the view of each row, the curves, the model's records and the layout. A later `.ci/run` on a clean
-clone of commit 866608e (/tmp/CI_Run13/JointRoot-Bias, the same conditions), with one more test step, passed all 19
-steps with the same four SIGNOFF PASS lines and the same values.csv, in 27 min 25 s wall and 10388 s user CPU.
+The figures below are from one `.ci/run` on a clean clone of commit fac0c35 at the path
+/tmp/CI_Run19/JointRoot-Bias, on 2026-12-26, with an empty HOME and a copy of the shared lock beside it. It passed all 25 steps and ran `signoff run` on the six
+configurations, which ended with `SIGNOFF PASS` on comparator, i1_gen, i2_gen, jointroot_bias, out_dac and
+sqrt_core. Every binding row is met at every corner, and so is every project row, the power-down rows among them.
+Two stretch goals are missed, and `signoff/pending` lists them with one item of the sign-off tool (the floating
+resistor bodies of i2_gen's extracted netlist, for which the whole-circuit rows take the project's merged netlist). The datasheet, doc/datasheet.md, holds the whole table of that
+run with the view of each row, the curves, the model's records and the layout.
 
-| Row | Limit | Worst | Where | View |
-|---|---|---|---|---|
-| calibrated Iout, every corner | 9.7 to 10.3 uA | 9.9304 uA | slow | extracted core and i1_gen |
-| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 10.098 uA (least 9.921 uA) | fast sample 6 | extracted core and i1_gen |
-| calibrated Iout at VTRIM 0 and 15 | 9.7 to 10.3 uA | 10.07 uA (least 9.940 uA) | slow, VTRIM 0 | extracted core and i1_gen |
-| drift, box method, -40 to 125 C, VTRIM 8 | at most 200 ppm/C | 66.2 ppm/C | fast | extracted core and i1_gen |
-| drift with mismatch, 10 samples at tt, VTRIM 8 | at most 200 ppm/C | 90.3 ppm/C | tt sample 6 | extracted core and i1_gen |
-| drift after the second-temperature trim | at most 80 ppm/C | 59.5 ppm/C | tt | extracted core and i1_gen |
-| drift after the trim, 10 samples at tt | at most 80 ppm/C | 61.4 ppm/C | tt sample 10 | extracted core and i1_gen |
-| calibrated Iout after the trim, corners and 10 samples at tt | 9.7 to 10.3 uA | 9.9097 uA | fast | extracted core and i1_gen |
-| Vint step between adjacent VTRIM codes | at least 5 mV | 6.357 mV | fast | extracted core and i1_gen |
-| smallest saturation margin under Vint, VTRIM 0, 8 and 15 | at least 0.1 V | 0.1036 V | slow, VTRIM 0 | extracted core and i1_gen |
-| the same at ff, bcs, 3.0 V and -40 C | at least 0.1 V | 0.1090 V | fast at 3.0 V and -40 C | extracted core and i1_gen |
-| line regulation, 3.0 to 3.6 V | at most 2 % | 0.398 % | tt | extracted core and i1_gen |
-| Vint loop phase margin, VTRIM 0, 8 and 15 | at least 55 deg | 71.7 deg | fast | extracted core and i1_gen |
-| output current noise, 0.1 Hz to 100 kHz | at most 1000 ppm of 10 uA | 504 ppm | fast | extracted core and i1_gen |
-| supply rejection at 0.1 Hz and 1 kHz, and at 0.1 Hz at 3.0, 3.3 and 3.6 V | at least 34 dB | 39.1 dB | tt and fast at 3.6 V | extracted core and i1_gen |
-| supply current, tt, 3.3 V, 27 C | at most 130 uA | 34.1 uA | tt | extracted core and i1_gen |
-| model against transistors, calibrated Iout | at most 1.5 % | 0.022 % | tt | model against extracted core and i1_gen |
-| model's own search against the transistors' code | at most 1 code | 0 | every corner | model against extracted core and i1_gen |
-| logic testbench failures, unknown outputs | 0 | 0 and 0 | Icarus | RTL around the model |
-| core's own loop, 10 % step of I2: overshoot, settling to 1 % | at most 10 %, 5 us | 6.37 %, 0.61 us | fast | extracted core alone |
-| spread before calibration (stretch) | 8.5 to 11.5 uA | 11.70 uA, 9 of 30 outside | fast sample 6 | extracted core and i1_gen |
-| drift with mismatch at VTRIM 8 (stretch) | at most 80 ppm/C | 90.3 ppm/C, 1 of 10 above | tt sample 6 | extracted core and i1_gen |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| calibrated Iout, every corner | 9.7 to 10.3 uA | 10.07 uA | fast |
+| calibrated Iout, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.91 uA (greatest 10.07 uA) | fast sample 8 |
+| calibrated Iout at VTRIM 0 and 15 | 9.7 to 10.3 uA | 10.08 uA (least 10.00 uA) | fast, VTRIM 15 |
+| drift, box method, -40 to 125 C, VTRIM 8 | at most 200 ppm/C | 64.5 ppm/C | fast |
+| drift with mismatch, 10 samples at tt, VTRIM 8 | at most 200 ppm/C | 118 ppm/C | tt sample 6 |
+| drift after the second-temperature trim | at most 80 ppm/C | 58.9 ppm/C | tt |
+| drift after the trim, 10 samples at tt | at most 80 ppm/C | 58.6 ppm/C | tt sample 9 |
+| calibrated Iout after the trim, corners and 10 samples at tt | 9.7 to 10.3 uA | 10.08 uA | tt |
+| Vint step between adjacent VTRIM codes | at least 5 mV | 6.36 mV | fast |
+| smallest saturation margin under Vint, VTRIM 0, 8 and 15 | at least 0.1 V | 0.104 V | slow, VTRIM 0 |
+| the same at ff, bcs, 3.0 V and -40 C | at least 0.1 V | 0.109 V | fast at 3.0 V and -40 C |
+| line regulation, 3.0 to 3.6 V | at most 2 % | 0.718 % | fast |
+| Vint loop phase margin, VTRIM 0, 8 and 15 | at least 55 deg | 71.7 deg | fast |
+| output current noise, 0.1 Hz to 100 kHz | at most 1000 ppm of 10 uA | 499 ppm | fast |
+| supply rejection at 0.1 Hz and 1 kHz, and at 0.1 Hz at 3.0, 3.3 and 3.6 V | at least 34 dB | 39.1 dB | tt and fast at 3.6 V |
+| supply current, tt, 3.3 V, 27 C | at most 130 uA | 34.0 uA | tt |
+| comparator offset sigma, 30 samples | at most 3 mV | 0.911 mV | fast |
+| VDD current with EN low, tt and 27 C | at most 0.1 uA | 0.00285 uA | tt |
+| VDD current with EN low, every corner | at most 1 uA | 0.0223 uA | fast |
+| EN rising to DONE with Iout within 1 % of before | at most 25 us | 17.5 us | slow |
+| code after the wake-up against before | 0 codes | 0 | every corner |
+| Iout with OVR_CODE 8 against 16, through the level shifters | 0.862 to 0.882 | 0.872 | every corner |
+| calibrated Iout after a start-up from EN | 9.7 to 10.3 uA | 10.07 uA | fast |
+| DAC step, whole circuit and DAC alone | 1.45 to 1.77 % | 1.614 % | fast |
+| model against transistors, calibrated Iout | at most 1.5 % | 0.054 % | tt |
+| model's own search against the transistors' code | at most 1 code | 0 | every corner |
+| logic testbench failures, unknown outputs | 0 | 0 and 0 | Icarus |
+| flow slack at slow and fast, violations | at least 0 ns, 0 | 0.374 and 0.0948 ns, 0 | OpenROAD |
+| core's own loop, 10 % step of I2: overshoot, settling to 1 % | at most 10 %, 5 us | 6.37 %, 0.61 us | fast, core alone |
+| I1 against the square law, i1_gen alone | -1 to 1 % | -0.297 % | slow |
+| I2 from a supply ramp, i2_gen alone | 0.6 to 1.8 uA | 0.953 uA (greatest 1.15 uA) | slow |
+| comparator offset sigma, comparator alone, 30 samples | at most 3 mV | 0.608 mV | tt |
+| spread before calibration (stretch) | 8.5 to 11.5 uA | 11.8 uA, 3 of 30 outside | fast sample 6 |
+| drift with mismatch at VTRIM 8 (stretch) | at most 80 ppm/C | 118 ppm/C, 1 of 10 above | tt sample 6 |
 
-Extracted core and i1_gen means transistors, with the square-root core and i1_gen from the netlists that signoff
-extracts from build/gds/sqrt_core.gds and build/gds/i1_gen.gds (capacitance only) and every other block, i2_gen
-among them, from its schematic; signoff writes "on the schematic" in its Status column for these rows because
-the other blocks are schematics. The six planted faults of jointroot_bias.toml were each caught, and so was the
-layout fault of each drawn block, by LVS.
+Every whole-circuit row runs on transistors with the five drawn blocks extracted (capacitance only): the core and
+i1_gen from signoff's extraction, the comparator, the DAC and i2_gen from build/merged/NAME.spice (see Layout), and
+vref, vint_reg, the divider, the level shifters and the kit's cells from their schematics; signoff writes "on the
+schematic" in its Status column for these rows because those blocks are schematics. The rows of the drawn blocks
+alone run on signoff's own extraction of each. The seven planted faults of jointroot_bias.toml were each caught, `dac_bits_crossed` by the project row `override_step` (1.147 with the fault, 0.872 without), and so was the layout fault of each drawn block, by LVS.
 
-Before the second-temperature trim the ten samples at tt drift 55.5 to 90.3 ppm/C, so the stretch row on drift
-with mismatch (80 ppm/C) is still missed in one sample; after the trim they drift 52.8 to 61.4 ppm/C. Over the
-model's 1,000 draws a corner (doc/records/model_trim.csv) the trim takes the 99th percentile from 110.9, 112.4 and
-118.9 ppm/C at tt, slow and fast to 61.1, 60.2 and 64.9 ppm/C, with 0, 7 and 1 parts limited by the clamp.
+Before the second-temperature trim the ten samples at tt drift 57.0 to 118 ppm/C, so the stretch row on drift with
+mismatch (80 ppm/C) is still missed in one sample; after the trim they drift 53.8 to 58.6 ppm/C. The records of the
+model (doc/records/) were written before the power-down and the drawn comparator and DAC, whose netlists they do
+not read; each names its commit.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 10775 s user and 104 s system CPU, 28 min 51 s wall, of
-which `signoff run signoff/jointroot_bias.toml` took 24 min 4 s for its rows and 3 min 8 s for its faults. The run
-before it, on commit a2a1997, gave the same values.csv in 32 min 42 s (12310 s CPU), with square pulses where the
-drift points now force their time steps with a triangle. The benches of jointroot_bias.toml took, by the run
-folders of the f4b3f0b run (each run's wall time from its first file to its last, one ngspice thread a run except
-the drift bench, which runs two):
+CPU time on this 8-core machine: that whole `.ci/run` took 11190 s user and 112 s system CPU, 25 min 56 s wall, of
+which `signoff run signoff/jointroot_bias.toml` took 22 min 43 s for its rows and 1 min 59 s for its faults; the
+test steps run side by side, and the five drawn blocks' own configurations beside the whole circuit's. The benches
+of jointroot_bias.toml took, by the run folders of that run (each run's wall time from its first file to its last,
+one ngspice thread a run except the drift and model benches, which run two):
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) | Share |
 |---|---|---|---|---|
-| tc | 13 | 5609 | 495 | 55.7 % |
-| startup | 39 | 2940 | 94 | 29.2 % |
-| comparator | 93 | 356 | 6 | 3.5 % |
-| model | 3 | 318 | 111 | 3.2 % |
-| line | 3 | 283 | 173 | 2.8 % |
-| branch | 13 | 231 | 38 | 2.3 % |
-| flow | 1 | 101 | 101 | 1.0 % |
-| psrr | 12 | 95 | 13 | 0.9 % |
-| slowramp | 3 | 52 | 21 | 0.5 % |
-| vint_loop | 3 | 46 | 18 | 0.5 % |
-| noise | 3 | 23 | 12 | 0.2 % |
-| trim, level_up, logic | 14 | 17 | 3 | 0.2 % |
+| tc | 13 | 4287 | 362 | 39.8 % |
+| startup | 39 | 3942 | 149 | 36.6 % |
+| wake | 3 | 468 | 163 | 4.3 % |
+| model | 3 | 390 | 136 | 3.6 % |
+| branch | 13 | 368 | 59 | 3.4 % |
+| line | 3 | 340 | 228 | 3.2 % |
+| comparator | 93 | 306 | 6 | 2.8 % |
+| psrr | 12 | 177 | 24 | 1.6 % |
+| override | 3 | 142 | 55 | 1.3 % |
+| flow | 1 | 121 | 121 | 1.1 % |
+| power_down | 3 | 71 | 41 | 0.7 % |
+| slowramp | 3 | 54 | 21 | 0.5 % |
+| vint_loop | 3 | 50 | 19 | 0.5 % |
+| noise | 3 | 40 | 22 | 0.4 % |
+| level_up, logic, trim | 14 | 16 | 2 | 0.1 % |
 
-The planted faults rerun their rows afterwards (188 s of wall time, most of it the model bench under
-`dac_bits_crossed`), and the three drawn blocks' own configurations took about 10 s each.
+The drift points of `tc` load the sequencer's held outputs (benches/held_sequencer.sv) in its place, so that a point
+needs no clock, and gave the same currents to six digits as the clocked points (doc/design_notes.rst, CI time with
+five drawn blocks).
 
 ## Layout
 
@@ -263,11 +275,11 @@ calls `make test`.
 CORNER is one of tt, ss, ff, sf and fs (supply and passives follow it), TEMP lies from -40 to 125, SEED is 1 or
 more, VTRIM (default 8) selects the Vint tap from 0 to 15, and CODE (default 16) is the DAC code that `noise` and
 `psrr` hold on static pins. Anything else stops with an error. A target prints the figures of
-a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `tc` and `mc` run the
-drawn blocks from their schematics, as do `noise` and `psrr`; `make extract`, `crossings`, `drift-sweep`, `trim`,
-`model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim` run the extracted netlists of the core and
-i1_gen, as `signoff run` does for every whole-circuit row, and extract them first where build/extracted/NAME.spice is
-missing.
+a run only when the run has passed, and exits non-zero otherwise. `make sim`, `startup`, `wake`, `tc` and `mc` run
+the drawn blocks from their schematics, as do `noise` and `psrr`; `make extract`, `crossings`, `drift-sweep`, `trim`,
+`model-check`, `model-yield`, `model-codes`, `trim-table` and `model-trim` run the netlists of the five drawn blocks
+that `signoff run` takes for every whole-circuit row (build/extracted/NAME.spice for the core and i1_gen,
+build/merged/NAME.spice for the others), and make them first where they are missing.
 
 The measurement of the kit rules runs on its own on each drawn block, as
 
