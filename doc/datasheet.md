@@ -424,10 +424,9 @@ From the *out_dac run*, which ended PASS. The cell covers 16529 um2. Extraction 
 
 These rows and parts are not met or not built yet (signoff/pending):
 
-- `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA in 3 of 30 mismatch runs, all at fast, worst 11.8 uA at fast sample 6 (.ci/run on clean clones of commits 1b6b441 and 2a96c62, 2026-12-26, with the five drawn blocks; 9 of 30 and 11.7 uA on commit f4b3f0b with i2_gen, the comparator and the DAC from their schematics, 7 of 30 and 11.8 uA before the cascode bias and the larger devices, commit 9d8932a); the fast corner's raw current sits high, and most of the spread is the absolute value of the rsil resistor. An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs outside and halved the margin to the trim reach at slow (doc/design_notes.rst, Spread before calibration)
-- `drift_mismatch_stretch`: stretch goal not met: box-method drift with mismatch at VTRIM 8, before the second-temperature trim, above 80 ppm/C in 1 of 10 runs at tt, 118 ppm/C at sample 6, the others 57.0 to 74.0 ppm/C (.ci/run on clean clones of commits 1b6b441 and 2a96c62, 2026-12-26, with the five drawn blocks, whose extra devices give each sample other mismatch draws than before; 1 of 10 and 90.3 ppm/C on commit f4b3f0b, 3 of 10 and 82.5 ppm/C on commit 9d8932a before the larger sinks and i2_gen mirror); the row drift_mismatch, at most 200 ppm/C, is met, and after the trim the same ten runs give 53.8 to 58.6 ppm/C (row drift_trimmed_mismatch, met). Through the model the slope's spread is set mostly by vref and the regulator (doc/design_notes.rst, Attribution on the larger devices)
+- `spread_stretch`: stretch goal not met: output before calibration outside 8.5 to 11.5 uA in 3 of 30 mismatch runs, all at fast, worst 11.8 uA at fast sample 6 (.ci/run on clean clones of commits 1b6b441 and 2a96c62, 2026-12-26, with the five drawn blocks; 9 of 30 and 11.7 uA on commit f4b3f0b with i2_gen, the comparator and the DAC from their schematics, 7 of 30 and 11.8 uA before the cascode bias and the larger devices, commit 9d8932a); the fast corner's raw current sits high, and most of the spread is the absolute value of the rsil resistor. An attempt that lowered the raw current by 4% at every corner left 3 of 20 runs outside and halved the margin to the trim reach at slow, and one that lengthened i2_gen's rsil by 2.9% (drawn and extracted) left fast sample 6 at 11.6 uA (signoff sim on the circuits of commit fac0c35, 8 of the 10 fast samples ran, 2026-12-26; not kept) (doc/design_notes.rst, Spread before calibration)
+- `drift_mismatch_stretch`: stretch goal not met: box-method drift with mismatch at VTRIM 8, before the second-temperature trim, above 80 ppm/C in 1 of 10 runs at tt, 118 ppm/C at sample 6, the others 57.0 to 74.0 ppm/C (.ci/run on clean clones of commits 1b6b441 and 2a96c62, 2026-12-26, with the five drawn blocks, whose extra devices give each sample other mismatch draws than before; 1 of 10 and 90.3 ppm/C on commit f4b3f0b, 3 of 10 and 82.5 ppm/C on commit 9d8932a before the larger sinks and i2_gen mirror); the row drift_mismatch, at most 200 ppm/C, is met, and after the trim the same ten runs give 53.8 to 58.6 ppm/C (row drift_trimmed_mismatch, met). Through the model the slope's spread is set mostly by vref and the regulator; an attempt that gave vref's beta-multiplier pair and the regulator's input pair four times their area at the same W/L (twice W and L) moved the drift of the nominal part at tt to 831 ppm/C and its calibrated Iout at 27 C to 8.87 uA (signoff sim of tc on the circuits of commit fac0c35, 2026-12-26; not kept) (doc/design_notes.rst, Attribution on the larger devices)
 - `i2_gen_in_whole_circuit`: tool: signoff's extracted netlist of the drawn i2_gen gives the body of each of its rsil stripes a net joined only to capacitors, which signoff ties to ground through 1e15 ohm, below ngspice's pivot tolerance; with it in the whole circuit, operating points of branch at slow failed into a dead state and line at slow ran past its time-out (signoff sim on the circuits of commit 022789e with its layout key, 2026-12-26), as ten rows failed on commit 9be74a7. The whole-circuit rows therefore take the project's netlist build/merged/i2_gen.spice, which scripts/merge_extracted.py writes from signoff's by joining each such net to the stripe head it couples to most and merging parallel fingers, and which signoff checks against the schematic through the cell's extracted key; signoff/i2_gen.toml signs off signoff's own netlist of i2_gen alone (doc/design_notes.rst, Floating resistor bodies in the extracted i2_gen)
-- `drift_point_stalls`: two drift points of `make drift-sweep` stop with a time step too small, both at fs and -40 C: sample 1 at VTRIM 15 at 0.72 us and sample 4 at VTRIM 8 at 2.68 us (doc/records/drift_sweep.csv, commit 04f3d2b, 2026-12-26; 148 of 150 points and all 75 calibrations ran); fs is no sign-off corner, and the point decks' node floor, tolerances and the triangle that forces their time steps cured the cases met at tt (doc/design_notes.rst, Drift points over every process)
 
 ## Runs and records
 
