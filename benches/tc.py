@@ -23,9 +23,9 @@ TABLE = ROOT / "doc/records/trim_table.csv"
 CALIBRATION_CLOCKS = 53
 POINT_SETTLED_S = 22e-6
 
-# the drift points load the sequencer's held outputs (benches/held_sequencer.sv) in its place: the code from the
-# override pins and CAL low from the start, so that a point needs no clock edges, which took six sevenths of its
-# time through the override's settling wait of 16 clocks. The calibrations run the sequencer itself
+# the drift points load the sequencer's held outputs (benches/held_sequencer.sv) in its place: its reset state while
+# POR is high, then the code of the override pins with CAL low, so that a point needs no clock edges, which took six
+# sevenths of its time through the override's settling wait of 16 clocks. The calibrations run the sequencer itself
 POINT_CLOCKS = 1
 HELD = {"build/sar_sequencer.vvp": "build/held_sequencer.vvp"}
 CALIBRATION_READ_S = 54e-6
