@@ -294,6 +294,12 @@ Start-up and line windows
    slow and 0.390 to 0.381 % at fast, in about two thirds of the CPU time. The regulation figure therefore moves in
    its third digit, by the solver's tolerance on the currents behind it.
 
+Line figure read before settling
+   The README and the datasheet gave the ``line`` figure as the static change of Iout over 3.0 to 3.6 V, and read
+   its peak at 3.3 V as a bend of the curve. The deck averages each level 3 to 10 us after its supply step, while
+   Iout is still settling from the step, so the figure lies above the static change and the peak is the settling.
+   The documents now say when each level is read, and give the static slope as the rejection at 0.1 Hz.
+
 Time step stalls at power-up
    After the Vint tap moved, a whole ``signoff run`` lost three of the 30 ``startup`` mismatch runs (tt sample 10,
    slow samples 1 and 9) and ``slowramp`` at slow, each with a time step too small while the supplies ramp: in

@@ -213,6 +213,72 @@ def line_run(path):
     return dict(sorted(points.items())), figure(text, path, "line_pct")
 
 
+def line_windows(path):
+    """Each level that the line deck averages: its supply, whether VDD rose or fell to it, and the averaging window
+    in us after the end of that step, from the deck's supply source and meas lines."""
+    text = read_text(path)
+    source = re.search(r"(?m)^vsup\s+\S+\s+\S+\s+pwl\(([^)]*)\)\s*$", text)
+    if not source:
+        raise InputError(f"{path}: no vsup pwl line")
+    fields = source[1].split()
+    if len(fields) < 4 or len(fields) % 2:
+        raise InputError(f"{path}: the vsup pwl has {len(fields)} fields, not pairs of time and level")
+    times = [spice_number(field, path, "pwl time") for field in fields[0::2]]
+    levels = [None if re.fullmatch(r"\{\w+\}", field) else spice_number(field, path, "pwl level")
+              for field in fields[1::2]]
+
+    windows = []
+    for name, start, stop in re.findall(r"(?m)^meas\s+tran\s+(\w+)\s+avg\s+i\(vsense\)\s+from=(\S+)\s+to=(\S+)\s*$",
+                                        text):
+        start, stop = spice_number(start, path, f"{name} from"), spice_number(stop, path, f"{name} to")
+        flat = [index for index in range(1, len(times) - 1)
+                if times[index] <= start < stop <= times[index + 1] and levels[index] is not None
+                and levels[index] == levels[index + 1] and levels[index - 1] != levels[index]]
+        if not flat:
+            raise InputError(f"{path}: {name} averages from {start:g} to {stop:g} s, not on one level after a step")
+        index = flat[0]
+        before = levels[index - 1]
+        windows.append({"level": levels[index], "way": None if before is None else "rises" if before < levels[index]
+                        else "falls", "from_us": round((start - times[index]) * 1e6, 6),
+                        "to_us": round((stop - times[index]) * 1e6, 6)})
+    if len(windows) < 2:
+        raise InputError(f"{path}: {len(windows)} meas lines averaging i(vsense), expected at least two")
+    return windows
+
+
+def line_reading(windows):
+    """When the line deck reads its levels, in words, with the levels of one window after their step together."""
+    groups = {}
+    for window in windows:
+        groups.setdefault((window["from_us"], window["to_us"]), []).append(window)
+    parts = []
+    for (start, stop), group in groups.items():
+        ways = {window["way"] for window in group}
+        way = ways.pop() if len(ways) == 1 and None not in ways else "steps"
+        parts.append(f"{start:g} to {stop:g} us after {'it' if parts else 'VDD'} {way} to "
+                     + " and to ".join(f"{window['level']:.1f}" for window in group) + " V")
+    return ", ".join(parts[:-1]) + (", and " if len(parts) > 1 else "") + parts[-1]
+
+
+def line_conditions(windows):
+    """What the line regulation row's conditions add to its corners."""
+    return (f"each level averaged {min(window['from_us'] for window in windows):g} to "
+            f"{max(window['to_us'] for window in windows):g} us after a step of VDD, before Iout has settled, so the "
+            "figure lies above the static change")
+
+
+def line_peak(lines, windows):
+    """A sentence on the corners whose highest reading is the level read soonest after its step, or none."""
+    soonest = min(windows, key=lambda window: window["to_us"])["level"]
+    corners = [corner for corner, (points, _) in lines.items()
+               if max(points, key=points.get) == soonest and len(points) > 2]
+    if not corners:
+        return ""
+    where = "" if len(corners) == len(lines) else " at " + " and ".join(corners)
+    return (f"The peak at {soonest:.1f} V{where} is that settling and not a bend of the static curve, whose local slope "
+            "is the rejection at 0.1 Hz. ")
+
+
 def comparator_offsets(spec, corner):
     """The offsets in mV of one corner's mismatch samples, in sample order."""
     folder = Path(spec) / "comparator"
@@ -1073,31 +1139,22 @@ def noise_section(noise, psrr):
     return out
 
 
-def supply_table(supplies, lines):
+def supply_table(supplies, lines, windows):
     """The rejection at 0.1 Hz at each supply of the range beside the line regulation, by corner."""
     low, high = min(PSRR_SUPPLIES), max(PSRR_SUPPLIES)
     out = [f"The psrr bench runs again at VDD of {', '.join(f'{vdd:.1f}' for vdd in PSRR_SUPPLIES[:-1])} and "
-           f"{high:.1f} V at each corner. Its rejection at 0.1 Hz is the local slope of Iout against VDD at that supply, "
-           "100 x 10^(-dB/20) in % of Iout per volt, so that 40 dB is 1 %/V. The line regulation of the line bench is a "
-           f"secant over {low:.1f} to {high:.1f} V, the spread of Iout over the range against Iout at the middle "
-           "supply, given also per volt of the range. Read together, a local slope above the secant shows where in the "
-           "range Iout bends.", ""]
+           f"{high:.1f} V at each corner. Its rejection at 0.1 Hz is the local slope of the static curve of Iout against "
+           "VDD at that supply, 100 x 10^(-dB/20) in % of Iout per volt, so that 40 dB is 1 %/V. The line bench reads "
+           f"each of its levels within {max(window['to_us'] for window in windows):g} us of a supply step, before Iout "
+           "has settled, so its figure is no secant of the static curve and lies above it.", ""]
     rows = []
-    steepest = None
     for corner in CORNERS:
-        points, regulation = lines[corner]
-        secant = regulation / (max(points) - min(points))
-        cells = []
-        for vdd in PSRR_SUPPLIES:
-            db = supplies[corner][vdd]["psrr_dc_db"]
-            cells.append(f"{rounded(db)} dB ({rounded(slope_pct(db))} %/V)")
-            if steepest is None or slope_pct(db) > steepest[0]:
-                steepest = (slope_pct(db), corner, vdd, secant)
-        rows.append([corner, *cells, f"{rounded(regulation)} % ({rounded(secant)} %/V)"])
+        _, regulation = lines[corner]
+        cells = [f"{rounded(db)} dB ({rounded(slope_pct(db))} %/V)"
+                 for db in (supplies[corner][vdd]["psrr_dc_db"] for vdd in PSRR_SUPPLIES)]
+        rows.append([corner, *cells, f"{rounded(regulation)} %"])
     out += [table(["Corner", *(f"Rejection at 0.1 Hz, {vdd:.1f} V" for vdd in PSRR_SUPPLIES),
                    f"Line regulation, {low:.1f} to {high:.1f} V"], rows), ""]
-    out += [f"The steepest local slope is {rounded(steepest[0])} %/V, at {steepest[1]} and {steepest[2]:.1f} V, where the "
-            f"secant of that corner is {rounded(steepest[3])} %/V.", ""]
     return out
 
 
@@ -1251,6 +1308,7 @@ def gather(options):
     data["report"] = signoff_report(Path(options.signoff) / "report.json")
     data["tc"] = {corner: tc_run(spec / "tc" / corner) for corner in CORNERS}
     data["line"] = {corner: line_run(spec / "line" / corner / "run.log") for corner in CORNERS}
+    data["line_windows"] = line_windows(ROOT / "benches/line.sp")
     data["offsets"] = {corner: comparator_offsets(spec, corner) for corner in CORNERS}
     data["trim"] = {corner: trim_run(spec / "trim" / corner / "run.log") for corner in CORNERS}
     data["model"] = {corner: model_run(spec / "model" / corner / "command.log") for corner in CORNERS}
@@ -1361,7 +1419,9 @@ def write(data, options):
             "it keeps as many more digits as show on which side of the limit it lies. Codes and counts are whole "
             "numbers. The rows on EN are given under Power-down."
             + (f" The sign-off run holds no figure for the rows {', '.join(absent)}." if absent else ""), "",
-            characteristics([row for row in data["rows"] if row["name"] not in POWER_ROWS]), ""]
+            characteristics([dict(row, conditions=f"{row['conditions']}, {line_conditions(data['line_windows'])}")
+                             if row["name"] == "line_regulation" else row
+                             for row in data["rows"] if row["name"] not in POWER_ROWS]), ""]
     used = list(dict.fromkeys(row["view"] for row in data["rows"]))
     out += ["The View column names what was simulated:", ""]
     out += [f"- *{view}* means {view_note(view)}." for view in used] + [""]
@@ -1381,8 +1441,9 @@ def write(data, options):
          f"{data['calibration_temp']:g} C and frozen through the override pins. The legend gives the code and the "
          f"box-method drift. {seen(views['tc'])}, tc bench of the *sign-off run*."),
         ("iout_supply.png", "Output current against supply",
-         f"Calibrated Iout with VDD stepped across its range at each corner's process and temperature. "
-         f"{seen(views['line'])}, line bench of the *sign-off run*."),
+         f"Calibrated Iout averaged {line_reading(data['line_windows'])}, before Iout has settled, at each corner's "
+         f"process and temperature. {line_peak(data['line'], data['line_windows'])}{seen(views['line'])}, line bench "
+         "of the *sign-off run*."),
         ("iout_code.png", "Output current against trim code",
          f"Left, Iout from the real-number model at every code at each corner's own temperature ({used_text}), from the "
          f"record *model codes*. Right, the step of the DAC between adjacent codes against inom, with the limits of the "
@@ -1451,7 +1512,7 @@ def write(data, options):
 
     out += noise_section(data["noise"], data["psrr"])
     out += place("output_noise.png", True) + place("supply_rejection.png", True)
-    out += supply_table(data["supplies"], data["line"])
+    out += supply_table(data["supplies"], data["line"], data["line_windows"])
     out += trim_section(data["trim_drift"], data["trim_record"], view_note(views["tc"])) + place("trim_drift.png")
 
     model = data["model"]

@@ -107,6 +107,17 @@ def test_comparator_sigma():
     return misses
 
 
+LINE_DECK = """* line deck written out for this test
+vsup nsup 0 pwl(0 0 10u {vdd} 75u {vdd} 80u 3.0 90u 3.0 95u 3.6 105u 3.6 108u 3.3 115u 3.3)
+.control
+run
+meas tran ilow avg i(vsense) from=86u to=90u
+meas tran ihigh avg i(vsense) from=101u to=105u
+meas tran imid avg i(vsense) from=111u to=115u
+.endc
+"""
+
+
 def test_line_and_trim():
     misses = []
     with tempfile.TemporaryDirectory() as scratch:
@@ -119,6 +130,31 @@ def test_line_and_trim():
         write(path, "iout_3v0_ua = 10.01\niout_3v0_ua = 10.02\niout_3v6_ua = 10.04\nline_pct = 0.3\n")
         if fails(datasheet.line_run, path):
             misses.append("a supply printed twice was accepted")
+
+        deck = write(Path(scratch) / "line.sp", LINE_DECK)
+        windows = datasheet.line_windows(deck)
+        wanted = [(3.0, None, 6.0, 10.0), (3.6, "rises", 6.0, 10.0), (3.3, "falls", 3.0, 7.0)]
+        if [(window["level"], window["way"], window["from_us"], window["to_us"]) for window in windows] != wanted:
+            misses.append(f"line windows {windows}, expected {wanted}")
+        reading = datasheet.line_reading(windows)
+        if reading != "6 to 10 us after VDD steps to 3.0 and to 3.6 V, and 3 to 7 us after it falls to 3.3 V":
+            misses.append(f"line reading {reading!r}")
+        if not datasheet.line_conditions(windows).startswith("each level averaged 3 to 10 us after a step of VDD"):
+            misses.append(f"line conditions {datasheet.line_conditions(windows)!r}")
+        lines = {"tt": ({3.0: 10.01, 3.3: 10.08, 3.6: 10.02}, 0.66), "fast": ({3.0: 10.01, 3.3: 10.02, 3.6: 10.08}, 0.7)}
+        peak = datasheet.line_peak(lines, windows)
+        if not peak.startswith("The peak at 3.3 V at tt is that settling"):
+            misses.append(f"line peak {peak!r}")
+        if datasheet.line_peak({"fast": lines["fast"]}, windows):
+            misses.append("a peak was named where no corner has one")
+        for name, text in (("a window across a step", LINE_DECK.replace("from=86u", "from=78u")),
+                           ("a window on the corner supply", LINE_DECK.replace("from=86u to=90u", "from=60u to=70u")),
+                           ("no supply source", LINE_DECK.replace("vsup nsup", "vmain nsup")),
+                           ("one window", "".join(line + "\n" for line in LINE_DECK.splitlines()
+                                                  if not line.startswith(("meas tran ihigh", "meas tran imid"))))):
+            write(deck, text)
+            if fails(datasheet.line_windows, deck):
+                misses.append(f"line deck with {name} was accepted")
 
         path = write(Path(scratch) / "trim.log", "step_pct = 1.6\nstep_pct = 1.7\nspan_low_pct = -25\n"
                                                  "span_high_pct = -21.7\ninom_ua = 10.0\n")
@@ -422,15 +458,18 @@ def test_supply_rejection():
         misses += close(runs["tt"][3.0]["psrr_dc_db"], 50.0, "rejection at tt and 3.0 V")
         lines = {"tt": ({3.0: 9.99, 3.3: 10.0, 3.6: 10.01}, 0.2), "slow": ({3.0: 9.99, 3.6: 10.02}, 0.3),
                  "fast": ({3.0: 9.97, 3.3: 10.0, 3.6: 10.03}, 0.6)}
-        text = "\n".join(datasheet.supply_table(runs, lines))
+        windows = [{"level": 3.0, "way": None, "from_us": 6.0, "to_us": 10.0},
+                   {"level": 3.3, "way": "falls", "from_us": 3.0, "to_us": 12.5}]
+        text = "\n".join(datasheet.supply_table(runs, lines, windows))
         for wanted in ("| Corner | Rejection at 0.1 Hz, 3.0 V | Rejection at 0.1 Hz, 3.3 V | Rejection at 0.1 Hz, 3.6 V | "
                        "Line regulation, 3.0 to 3.6 V |",
-                       "| tt | 50.0 dB (0.316 %/V) | 44.0 dB (0.631 %/V) | 38.0 dB (1.26 %/V) | 0.200 % (0.333 %/V) |",
-                       "| fast | 46.0 dB (0.501 %/V) | 40.0 dB (1.00 %/V) | 34.0 dB (2.00 %/V) | 0.600 % (1.00 %/V) |",
-                       "The steepest local slope is 2.00 %/V, at fast and 3.6 V, where the secant of that corner is "
-                       "1.00 %/V."):
+                       "| tt | 50.0 dB (0.316 %/V) | 44.0 dB (0.631 %/V) | 38.0 dB (1.26 %/V) | 0.200 % |",
+                       "| fast | 46.0 dB (0.501 %/V) | 40.0 dB (1.00 %/V) | 34.0 dB (2.00 %/V) | 0.600 % |",
+                       "reads each of its levels within 12.5 us of a supply step, before Iout has settled"):
             if wanted not in text:
                 misses.append(f"supply table lacks {wanted!r}")
+        if "steepest" in text or any(line.startswith("| ") and line.endswith("%/V) |") for line in text.splitlines()):
+            misses.append("the supply table still gives the line regulation per volt")
         garbled = spec / "psrr/slow_vdd_3.3/run.log"
         write(garbled, PSRR_LOG.replace("psrr_dc_db = 51.6\n", ""))
         if fails(datasheet.supply_runs, spec):

@@ -46,7 +46,7 @@ run with the view of each row, the curves, the model's records and the layout.
 | Vint step between adjacent VTRIM codes | at least 5 mV | 6.36 mV | fast |
 | smallest saturation margin under Vint, VTRIM 0, 8 and 15 | at least 0.1 V | 0.104 V | slow, VTRIM 0 |
 | the same at ff, bcs, 3.0 V and -40 C | at least 0.1 V | 0.109 V | fast at 3.0 V and -40 C |
-| line regulation, 3.0 to 3.6 V | at most 2 % | 0.718 % | fast |
+| line regulation, 3.0 to 3.6 V (levels read within 10 us of each supply step, settling included) | at most 2 % | 0.718 % | fast |
 | Vint loop phase margin, VTRIM 0, 8 and 15 | at least 55 deg | 71.7 deg | fast |
 | output current noise, 0.1 Hz to 100 kHz | at most 1000 ppm of 10 uA | 499 ppm | fast |
 | supply rejection at 0.1 Hz and 1 kHz, and at 0.1 Hz at 3.0, 3.3 and 3.6 V | at least 34 dB | 39.1 dB | tt and fast at 3.6 V |
