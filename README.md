@@ -25,8 +25,8 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit fac0c35 at the path
-/tmp/CI_Run19/JointRoot-Bias, on 2026-12-26, with an empty HOME and a copy of the shared lock beside it. It passed all 25 steps and ran `signoff run` on the six
+The figures below are from one `.ci/run` on a clean clone of commit 05d0ec4 at the path
+/tmp/CI_Run21/JointRoot-Bias, on 2026-12-27, with an empty HOME and a copy of the shared lock beside it. It passed all 25 steps and ran `signoff run` on the six
 configurations, which ended with `SIGNOFF PASS` on comparator, i1_gen, i2_gen, jointroot_bias, out_dac and
 sqrt_core. Every binding row is met at every corner, and so is every project row, the power-down rows among them.
 Two stretch goals are missed, and `signoff/pending` lists them with one item of the sign-off tool (the floating

@@ -76,7 +76,7 @@ From the *sign-off run*, which ended PASS. Min and max are the least and greates
 | calibrated output current with mismatch at every corner | tt, slow, fast, 10 mismatch samples each | 9.91 |  | 10.1 | 9.91 (fast sample 8) | 9.7 to 10.3 | uA | met | extracted blocks |
 | box-method drift from -40 to 125 C, code calibrated at 27 C and frozen | tt, slow, fast | 57.0 | 57.0 | 64.5 | 64.5 (fast) | at most 200 | ppm/C | met | extracted blocks |
 | box-method drift, stretch goal | tt, slow, fast | 57.0 | 57.0 | 64.5 | 64.5 (fast) | at most 80 | ppm/C | met, stretch goal | extracted blocks |
-| calibrated output current change over a 3.0 to 3.6 V supply | tt, slow, fast | 0.652 | 0.661 | 0.718 | 0.718 (fast) | at most 2 | % | met | extracted blocks |
+| calibrated output current change over a 3.0 to 3.6 V supply | tt, slow, fast, each level averaged 3 to 10 us after a step of VDD, before Iout has settled, so the figure lies above the static change | 0.652 | 0.661 | 0.718 | 0.718 (fast) | at most 2 | % | met | extracted blocks |
 | 3.3 V supply current after calibration, comparator off, one 10 uA output | tt | 34.0 | 34.0 | 34.0 | 34.0 (tt) | at most 130 | uA | met | extracted blocks |
 | from the end of a 10 us supply ramp with a 1 MHz clock to done raised and Iout within 1% of final | tt, slow, fast | 48.6 | 48.6 | 48.6 | 48.6 (slow) | at most 80 | us | met | extracted blocks |
 | self-biased blocks start on a slow supply ramp: output at the mid trim code lies inside the 25% trim range | tt, slow, fast | 8.96 | 9.93 | 11.5 | 11.5 (fast) | 7.5 to 12.5 | uA | met | extracted blocks |
@@ -119,7 +119,7 @@ From the *sign-off run*, which ended PASS. Min and max are the least and greates
 | output current noise density at 1 kHz, chain at DAC code 16 and VTRIM 8 | tt, slow, fast | 20.4 | 21.7 | 23.3 | 23.3 (fast) | at most 60 | pA/rtHz | met | extracted blocks |
 | rejection of VDD ripple on Iout at 0.1 Hz, 20 log of Iout per volt over the change of Iout per volt of ripple (34 dB is 2 % of Iout for 1 V) | tt, slow, fast | 39.1 | 48.1 | 54.4 | 39.1 (fast) | at least 34 | dB | met | extracted blocks |
 | rejection of VDD ripple on Iout at 1 kHz, in the same dB as at 0.1 Hz | tt, slow, fast | 39.1 | 48.1 | 54.6 | 39.1 (fast) | at least 34 | dB | met | extracted blocks |
-| rejection of VDD ripple on Iout at 0.1 Hz at each supply of the range, the local slope that line regulation takes as a secant over 3.0 to 3.6 V | tt, slow, fast, vdd 3.0 and 3.3 and 3.6 | 39.1 |  | 54.4 | 39.1 (tt vdd=3.6) | at least 34 | dB | met | extracted blocks |
+| rejection of VDD ripple on Iout at 0.1 Hz at each supply of the range, the local slope of the static Iout against VDD there | tt, slow, fast, vdd 3.0 and 3.3 and 3.6 | 39.1 |  | 54.4 | 39.1 (tt vdd=3.6) | at least 34 | dB | met | extracted blocks |
 | the model's own calibration search against the code that the transistors found, in codes | tt, slow, fast | 0 | 0 | 0 | 0 (tt) | at most 1 |  | met | model against extracted blocks |
 
 The View column names what was simulated:
@@ -145,7 +145,7 @@ Figure 1. Iout at each corner's process and supply from -40 to 125 C, with the c
 
 ![Output current against supply](plots/iout_supply.png)
 
-Figure 2. Calibrated Iout with VDD stepped across its range at each corner's process and temperature. Transistors, with every drawn block from its extracted layout and every other block from its schematic, line bench of the *sign-off run*.
+Figure 2. Calibrated Iout averaged 6 to 10 us after VDD steps to 3.0 and to 3.6 V, and 3 to 7 us after it falls to 3.3 V, before Iout has settled, at each corner's process and temperature. The peak at 3.3 V is that settling and not a bend of the static curve, whose local slope is the rejection at 0.1 Hz. Transistors, with every drawn block from its extracted layout and every other block from its schematic, line bench of the *sign-off run*.
 
 ### Output current against trim code
 
@@ -237,15 +237,13 @@ Figure 9. Noise density of Iout into the bias distribution's diode load, with th
 
 Figure 10. Rejection of a ripple on VDD at Iout, as 20 log of Iout per volt over the change of Iout per volt of ripple, so 40 dB means that 1 V of ripple moves Iout by 1 %. Same chain as the noise curve. Transistors, with every drawn block from its extracted layout and every other block from its schematic, psrr bench of the *sign-off run*.
 
-The psrr bench runs again at VDD of 3.0, 3.3 and 3.6 V at each corner. Its rejection at 0.1 Hz is the local slope of Iout against VDD at that supply, 100 x 10^(-dB/20) in % of Iout per volt, so that 40 dB is 1 %/V. The line regulation of the line bench is a secant over 3.0 to 3.6 V, the spread of Iout over the range against Iout at the middle supply, given also per volt of the range. Read together, a local slope above the secant shows where in the range Iout bends.
+The psrr bench runs again at VDD of 3.0, 3.3 and 3.6 V at each corner. Its rejection at 0.1 Hz is the local slope of the static curve of Iout against VDD at that supply, 100 x 10^(-dB/20) in % of Iout per volt, so that 40 dB is 1 %/V. The line bench reads each of its levels within 10 us of a supply step, before Iout has settled, so its figure is no secant of the static curve and lies above it.
 
 | Corner | Rejection at 0.1 Hz, 3.0 V | Rejection at 0.1 Hz, 3.3 V | Rejection at 0.1 Hz, 3.6 V | Line regulation, 3.0 to 3.6 V |
 |---|---|---|---|---|
-| tt | 54.1 dB (0.197 %/V) | 48.1 dB (0.393 %/V) | 39.1 dB (1.11 %/V) | 0.661 % (1.10 %/V) |
-| slow | 54.4 dB (0.190 %/V) | 48.9 dB (0.360 %/V) | 39.8 dB (1.02 %/V) | 0.652 % (1.09 %/V) |
-| fast | 53.7 dB (0.206 %/V) | 47.9 dB (0.403 %/V) | 39.1 dB (1.11 %/V) | 0.718 % (1.20 %/V) |
-
-The steepest local slope is 1.11 %/V, at tt and 3.6 V, where the secant of that corner is 1.10 %/V.
+| tt | 54.1 dB (0.197 %/V) | 48.1 dB (0.393 %/V) | 39.1 dB (1.11 %/V) | 0.661 % |
+| slow | 54.4 dB (0.190 %/V) | 48.9 dB (0.360 %/V) | 39.8 dB (1.02 %/V) | 0.652 % |
+| fast | 53.7 dB (0.206 %/V) | 47.9 dB (0.403 %/V) | 39.1 dB (1.11 %/V) | 0.718 % |
 
 ## Second-temperature trim
 
@@ -434,18 +432,18 @@ Every measured figure of this datasheet comes from one of these runs and records
 
 | Name | Made by | Commit | Date | Checkout | Folder or file |
 |---|---|---|---|---|---|
-| *sign-off run* | `signoff run signoff/jointroot_bias.toml`, ended PASS | fac0c35 | 2026-12-26 | /tmp/CI_Run19/JointRoot-Bias | build/signoff/jointroot_bias |
-| *sqrt_core run* | `signoff run signoff/sqrt_core.toml`, ended PASS | fac0c35 | 2026-12-26 | /tmp/CI_Run19/JointRoot-Bias | build/signoff/sqrt_core |
-| *i1_gen run* | `signoff run signoff/i1_gen.toml`, ended PASS | fac0c35 | 2026-12-26 | /tmp/CI_Run19/JointRoot-Bias | build/signoff/i1_gen |
-| *i2_gen run* | `signoff run signoff/i2_gen.toml`, ended PASS | fac0c35 | 2026-12-26 | /tmp/CI_Run19/JointRoot-Bias | build/signoff/i2_gen |
-| *comparator run* | `signoff run signoff/comparator.toml`, ended PASS | fac0c35 | 2026-12-26 | /tmp/CI_Run19/JointRoot-Bias | build/signoff/comparator |
-| *out_dac run* | `signoff run signoff/out_dac.toml`, ended PASS | fac0c35 | 2026-12-26 | /tmp/CI_Run19/JointRoot-Bias | build/signoff/out_dac |
+| *sign-off run* | `signoff run signoff/jointroot_bias.toml`, ended PASS | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/signoff/jointroot_bias |
+| *sqrt_core run* | `signoff run signoff/sqrt_core.toml`, ended PASS | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/signoff/sqrt_core |
+| *i1_gen run* | `signoff run signoff/i1_gen.toml`, ended PASS | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/signoff/i1_gen |
+| *i2_gen run* | `signoff run signoff/i2_gen.toml`, ended PASS | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/signoff/i2_gen |
+| *comparator run* | `signoff run signoff/comparator.toml`, ended PASS | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/signoff/comparator |
+| *out_dac run* | `signoff run signoff/out_dac.toml`, ended PASS | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/signoff/out_dac |
 | *drift sweep* | `make drift-sweep` (scripts/drift_sweep.py) | 04f3d2b | 2026-12-26 |  | doc/records/drift_sweep.csv |
 | *model codes* | `make model-codes` (scripts/model_records.py codes) | b2e4d5b | 2026-12-26 |  | doc/records/model_codes.csv |
 | *model trim* | `make model-trim` (scripts/model_records.py trim) | 1698a2d | 2026-12-26 |  | doc/records/model_trim.csv |
 | *model yield* | `make model-yield` (scripts/model_records.py yield) | 0a47e5f | 2026-12-26 |  | doc/records/model_yield.csv |
 | *trim table* | `make trim-table` (scripts/model_records.py table) | 0a47e5f | 2026-12-26 |  | doc/records/trim_table.csv |
-| *datasheet runs* | `make datasheet` (scripts/datasheet.py): startup and wake at tt, vint_loop at tt, slow, fast | fac0c35 with uncommitted changes | 2026-12-26 | /work/main | build/datasheet |
+| *datasheet runs* | `make datasheet` (scripts/datasheet.py): startup and wake at tt, vint_loop at tt, slow, fast | 05d0ec4 | 2026-12-27 | /tmp/CI_Run21/JointRoot-Bias | build/datasheet |
 
 The records' headers add:
 
