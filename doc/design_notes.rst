@@ -304,7 +304,9 @@ Line at slow near its time-out
    and 4989), but at ss and -40 C the sparse matrix is reordered with 21795 fill-in entries against 3444 at tt,
    and factoring takes 163 s against 14 s. The deck and its figures stay as they are; every time-out in signoff/jointroot_bias.toml is now at least
    three times its bench's longest run in the run on 05d0ec4: ``line`` 15 minutes, ``tc`` 20, ``wake`` 15,
-   ``startup`` 10.
+   ``startup`` 10. In the clean-clone ``.ci/run`` on commit c88055f, which has them (``/tmp/CI_Run22``, 38 min 56
+   s), ``line`` at slow took 347 s, past the 5 minutes it had, and every step passed with the sign-off values of
+   the run on 05d0ec4.
 
 Line figure read before settling
    The README and the datasheet gave the ``line`` figure as the static change of Iout over 3.0 to 3.6 V, and read

@@ -25,13 +25,16 @@ a successive-approximation sequencer trims the output with a 5-bit DAC against a
 
 ## Results
 
-The figures below are from one `.ci/run` on a clean clone of commit 05d0ec4 at the path
-/tmp/CI_Run21/JointRoot-Bias, on 2026-12-27, with an empty HOME and a copy of the shared lock beside it. It passed all 25 steps and ran `signoff run` on the six
-configurations, which ended with `SIGNOFF PASS` on comparator, i1_gen, i2_gen, jointroot_bias, out_dac and
-sqrt_core. Every binding row is met at every corner, and so is every project row, the power-down rows among them.
-Two stretch goals are missed, and `signoff/pending` lists them with one item of the sign-off tool (the floating
-resistor bodies of i2_gen's extracted netlist, for which the whole-circuit rows take the project's merged netlist). The datasheet, doc/datasheet.md, holds the whole table of that
-run with the view of each row, the curves, the model's records and the layout.
+The figures below are from one `.ci/run` on a clean clone of commit c88055f at the path
+/tmp/CI_Run22/JointRoot-Bias, on 2026-12-27, with an empty HOME and a copy of the shared lock beside it, whose
+sign-off values (build/signoff/jointroot_bias/spec/values.csv) are byte for byte those of the `.ci/run` on commit
+05d0ec4 (/tmp/CI_Run21/JointRoot-Bias), from which the datasheet was written. It passed all 25 steps and ran
+`signoff run` on the six configurations, which ended with `SIGNOFF PASS` on comparator, i1_gen, i2_gen,
+jointroot_bias, out_dac and sqrt_core. Every binding row is met at every corner, and so is every project row, the
+power-down rows among them. Two stretch goals are missed, and `signoff/pending` lists them with one item of the
+sign-off tool (the floating resistor bodies of i2_gen's extracted netlist, for which the whole-circuit rows take
+the project's merged netlist). The datasheet, doc/datasheet.md, holds the whole table of the run on 05d0ec4 with the
+view of each row, the curves, the model's records and the layout.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -81,29 +84,34 @@ mismatch (80 ppm/C) is still missed in one sample; after the trim they drift 53.
 model (doc/records/) were written before the power-down and the drawn comparator and DAC, whose netlists they do
 not read; each names its commit.
 
-CPU time on this 8-core machine: that whole `.ci/run` took 11190 s user and 112 s system CPU, 25 min 56 s wall, of
-which `signoff run signoff/jointroot_bias.toml` took 22 min 43 s for its rows and 1 min 59 s for its faults; the
+CPU time on this 8-core machine: that whole `.ci/run` took 16778 s user and 146 s system CPU, 38 min 56 s wall, of
+which `signoff run signoff/jointroot_bias.toml` took 33 min 51 s for its rows and 3 min 22 s for its faults; the
 test steps run side by side, and the five drawn blocks' own configurations beside the whole circuit's. The benches
 of jointroot_bias.toml took, by the run folders of that run (each run's wall time from its first file to its last,
 one ngspice thread a run except the drift and model benches, which run two):
 
 | Bench | Runs | Sum of run times (s) | Longest run (s) | Share |
 |---|---|---|---|---|
-| tc | 13 | 4287 | 362 | 39.8 % |
-| startup | 39 | 3942 | 149 | 36.6 % |
-| wake | 3 | 468 | 163 | 4.3 % |
-| model | 3 | 390 | 136 | 3.6 % |
-| branch | 13 | 368 | 59 | 3.4 % |
-| line | 3 | 340 | 228 | 3.2 % |
-| comparator | 93 | 306 | 6 | 2.8 % |
-| psrr | 12 | 177 | 24 | 1.6 % |
-| override | 3 | 142 | 55 | 1.3 % |
-| flow | 1 | 121 | 121 | 1.1 % |
-| power_down | 3 | 71 | 41 | 0.7 % |
-| slowramp | 3 | 54 | 21 | 0.5 % |
-| vint_loop | 3 | 50 | 19 | 0.5 % |
-| noise | 3 | 40 | 22 | 0.4 % |
-| level_up, logic, trim | 14 | 16 | 2 | 0.1 % |
+| startup | 39 | 6164 | 215 | 38.7 % |
+| tc | 13 | 6118 | 506 | 38.4 % |
+| wake | 3 | 667 | 236 | 4.2 % |
+| branch | 13 | 541 | 89 | 3.4 % |
+| line | 3 | 539 | 347 | 3.4 % |
+| model | 3 | 488 | 170 | 3.1 % |
+| comparator | 93 | 461 | 8 | 2.9 % |
+| psrr | 12 | 251 | 37 | 1.6 % |
+| override | 3 | 185 | 75 | 1.2 % |
+| flow | 1 | 144 | 144 | 0.9 % |
+| power_down | 3 | 134 | 76 | 0.8 % |
+| vint_loop | 3 | 82 | 31 | 0.5 % |
+| slowramp | 3 | 82 | 35 | 0.5 % |
+| noise | 3 | 51 | 25 | 0.3 % |
+| level_up, logic, trim | 14 | 24 | 4 | 0.2 % |
+
+A deck's run time moves from one run to another on this machine: the run on 05d0ec4 took 28 min 41 s wall, with
+`line` at slow 265 s against 347 s here, and the project's CI took 43 min on commit bc8e316 against 27 min on
+fac0c35. Each bench's time-out in jointroot_bias.toml is at least three times its longest run in the run on 05d0ec4
+(doc/design_notes.rst, Line at slow near its time-out).
 
 The drift points of `tc` load the sequencer's held outputs (benches/held_sequencer.sv) in its place, so that a point
 needs no clock, and gave the same currents to six digits as the clocked points (doc/design_notes.rst, CI time with
