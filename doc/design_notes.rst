@@ -299,14 +299,14 @@ Line at slow near its time-out
    min, against 27 min on commit fac0c35; the part of its output that was kept did not name the step. In the
    clean-clone run on 05d0ec4 (``/tmp/CI_Run21``) ``line`` at slow had taken 265 s of its 5 minute time-out, four
    times ``line`` at tt (66 s), and alone (``signoff sim``, one thread) it took 293 s, with ``line`` at tt 108 s,
-   so the machine's speed had moved by about 1.6 times between those runs. By ngspice's ``rusage all`` on that
-   deck the two corners take nearly the same Newton iterations (23971 at slow, 24668 at tt) and time points (4890
-   and 4989), but at ss and -40 C the sparse matrix is reordered with 21795 fill-in entries against 3444 at tt,
-   and factoring takes 163 s against 14 s. The deck and its figures stay as they are; every time-out in signoff/jointroot_bias.toml is now at least
-   three times its bench's longest run in the run on 05d0ec4: ``line`` 15 minutes, ``tc`` 20, ``wake`` 15,
-   ``startup`` 10. In the clean-clone ``.ci/run`` on commit c88055f, which has them (``/tmp/CI_Run22``, 38 min 56
-   s), ``line`` at slow took 347 s, past the 5 minutes it had, and every step passed with the sign-off values of
-   the run on 05d0ec4.
+   so the machine's speed had moved by about 1.6 times between those runs. By ngspice's ``rusage all`` on that deck
+   the two corners take nearly the same Newton iterations (23971 at slow, 24668 at tt) and time points (4890 and
+   4989), but at ss and -40 C the sparse matrix is reordered with 21795 fill-in entries against 3444 at tt, and
+   factoring takes 163 s against 14 s. The deck and its figures stay as they are; every time-out in
+   signoff/jointroot_bias.toml is now at least three times its bench's longest run in the run on 05d0ec4: ``line``
+   15 minutes, ``tc`` 20, ``wake`` 15, ``startup`` 10. In the clean-clone ``.ci/run`` on commit c88055f, which has
+   them (``/tmp/CI_Run22``, 38 min 56 s), ``line`` at slow took 347 s, past the 5 minutes it had, and every step
+   passed with the sign-off values of the run on 05d0ec4.
 
 Line figure read before settling
    The README and the datasheet gave the ``line`` figure as the static change of Iout over 3.0 to 3.6 V, and read
