@@ -1308,7 +1308,7 @@ def gather(options):
     data["report"] = signoff_report(Path(options.signoff) / "report.json")
     data["tc"] = {corner: tc_run(spec / "tc" / corner) for corner in CORNERS}
     data["line"] = {corner: line_run(spec / "line" / corner / "run.log") for corner in CORNERS}
-    data["line_windows"] = line_windows(ROOT / "benches/line.sp")
+    data["line_windows"] = line_windows(spec / "line" / CORNERS[0] / "run.sp")
     data["offsets"] = {corner: comparator_offsets(spec, corner) for corner in CORNERS}
     data["trim"] = {corner: trim_run(spec / "trim" / corner / "run.log") for corner in CORNERS}
     data["model"] = {corner: model_run(spec / "model" / corner / "command.log") for corner in CORNERS}
